@@ -1,0 +1,60 @@
+# anirx: build, run and check. `make lane` runs the lane at tt; `make check` is what CI runs.
+# Both set up their own Python environment first (.venv, from requirements.txt).
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := .venv
+VPY     := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(wildcard signoff/*.toml)
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+# configurations to judge: every signoff/*.toml but the included limits files
+RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup tools lane lane-behavioural channel plots test check sweep clean
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(VPY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# Every tool the checks need must be there: a missing one fails, it is never skipped.
+tools:
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit: ihp-sg13g2 under PDK_ROOT"; exit 1; }
+
+# The generated channel ladders (committed; regenerate after changing model/channel.py)
+channel: setup
+	$(VPY) model/channel.py --write
+
+# The lane at the typical corner, transistors (the main job)
+lane: setup tools
+	signoff sim signoff/anirx.toml lane --corner tt
+
+# The lane closed on behavioural stand-ins (benches/behavioural): not a sign-off run
+lane-behavioural: setup tools
+	$(VPY) benches/lane.py --behavioural --dir build/lane_behavioural
+
+plots: setup
+	$(VPY) model/channel.py --plot doc/plots/channel_loss.png
+
+test: setup
+	$(VPY) -m pytest -q tests
+
+# Everything CI runs: the unit tests, then signoff on each configuration, then the open items.
+check: setup tools test
+	@status=0; for c in $(RUNNABLE); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
+
+# Longer sweeps, results recorded under runs/ (failures too): the lane at every corner, one at a time.
+sweep: setup tools
+	@mkdir -p runs
+	@for c in $(CORNERS); do \
+	  echo "== lane at $$c"; \
+	  signoff sim signoff/anirx.toml lane --corner $$c 2>&1 | tee runs/lane_$$c.txt || true; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+# anirx logic (not built yet)
+
+The logic is the next part to be built (architecture, section 5: `rx_deser`, `rx_prbs7`, `rx_seq`,
+`rx_regs`, `rx_logic`). Until it exists, the lane bench sets its codes by the plain procedure written
+in `benches/lane.py` and in `signoff/pending`. This page holds rules that the logic must follow,
+found after the plan was written; each has a row in `signoff/pending` until the part that meets it is
+built and tested.
+
+## rx_seq: wait for data after trim (second review of the plan, case 1)
+
+Offset trim runs with the far-end transmitter in electrical idle (`line_idle` set by the SoC). After
+TRIM the sequencer does not go straight to ADAPT: with h1 = 0 and an idle line the trimmed slicers turn
+noise into random bits, both adapted levels settle near 0 mV and the level checks would report FAIL
+`no signal` on a healthy link. So:
+
+- TRIM ends in a state WAIT_DATA: `cal_short` released, status "trim done" visible in the registers.
+- WAIT_DATA leaves for ADAPT only after the SoC clears `line_idle`, and after a settling count (in
+  `clk_word` cycles, a register) for the coupling capacitors and the CTLE to settle.
+- WAIT_DATA has its own time-out (a register, counted in `pclk` by the watchdog) ending in FAIL
+  `no data`.
+- The cocotb bench has a case with a late transmitter: the plant sends data only some time after
+  `line_idle` is cleared, and the link must still end in DONE; and a case where data never comes, which
+  must end in FAIL `no data`.
