@@ -338,8 +338,11 @@ def step_dac(ctx, centre_plus, centre_minus, tag):
     t_end = t_start + cycles * TCK
     step = 3e-3
     # ramps over the candidates' nominal thresholds, 35 % wider than the nominal step either side
-    lo_p, hi_p = (min(cands_p) * step * 0.65 - 8e-3), (max(cands_p) * step * 1.35 + 8e-3)
-    lo_m, hi_m = (min(cands_m) * step * 1.35 - 8e-3), (max(cands_m) * step * 0.65 + 8e-3)
+    def span(cands):
+        ends = [c * step * f for c in cands for f in (0.65, 1.35)]
+        return min(ends) - 8e-3, max(ends) + 8e-3
+    lo_p, hi_p = span(cands_p)
+    lo_m, hi_m = span(cands_m)
     body = [supply_block(vdd)]
     body.append("XbiasT iref ib1 ib2 iunit vdd 0 lane_bias")
     body.append("Rib1 ib1 0 1k\nRib2 ib2 0 1k")  # the CTLE bias outputs, into a low-value load

@@ -1,0 +1,29 @@
+* bus_couple: AC-couples the CTLE output onto the slicer bus (sbus) and biases the bus at
+* 0.7 x vdd (0.84 V at 1.2 V), the common mode the NMOS-input StrongARMs want (F7).
+* Ports: in_p in_n out_p out_n vdd vss   (in = ctle output, out = sbus)
+* Loss into the bus load (nine StrongARM gates + 80 fF wire, taken as 150 fF a side):
+*   Cc / (Cc + Cload) = 2.0 / 2.15 -> -0.6 dB (<= 1 dB).
+* Coupling corner: 1 / (2 pi (Rb + Rdiv) (Cc + Cload)) = 1 / (2 pi x 364k x 2.15p) = 0.2 MHz at tt
+* (0.27 MHz with rhigh at bcs), well under 1 MHz. Static current: the divider, 2.2 uA.
+.subckt bus_couple in_p in_n out_p out_n vdd vss
+* coupling caps: 2.0 pF MIM, 36.5 x 36.5 um
+XCC_P in_p out_p cap_cmim w=36.5u l=36.5u
+XCC_N in_n out_n cap_cmim w=36.5u l=36.5u
+* bias resistors: rhigh 0.5 x 92 um, 300 kohm at tt, from the bias node to each bus side
+XRB_P vb out_p vss rhigh w=0.5u l=92u
+XRB_N vb out_n vss rhigh w=0.5u l=92u
+* 0.7 x vdd divider: ten equal rhigh units (0.5 x 20 um, 65 kohm), three above, seven below,
+* so the ratio is set by matching, not by the sheet resistance or its corner.
+XRU1 vdd u1 vss rhigh w=0.5u l=20u
+XRU2 u1 u2 vss rhigh w=0.5u l=20u
+XRU3 u2 vb vss rhigh w=0.5u l=20u
+XRL1 vb l1 vss rhigh w=0.5u l=20u
+XRL2 l1 l2 vss rhigh w=0.5u l=20u
+XRL3 l2 l3 vss rhigh w=0.5u l=20u
+XRL4 l3 l4 vss rhigh w=0.5u l=20u
+XRL5 l4 l5 vss rhigh w=0.5u l=20u
+XRL6 l5 l6 vss rhigh w=0.5u l=20u
+XRL7 l6 vss vss rhigh w=0.5u l=20u
+* bias-node decap: 1.0 pF MIM (26 x 26 um) keeps supply noise off the bus common mode
+XCB vb vss cap_cmim w=26u l=26u
+.ends bus_couple
