@@ -2,8 +2,8 @@
 * Ports (architecture, section 2): the pads (behind the board's coupling capacitors), the four bench
 * clock phases, the 50 uA reference current (flowing in), the static codes from the logic (boost,
 * cal_short, DFE force, every slicer's DAC code), the demux outputs and clk300, the supply.
-* Levels below: ctle (two ctle_stage), lane_core (clock buffers, slicers, demux), which includes
-* slicer_pair and err_slicer.
+* Levels below: lane_front (rx_term, lane_bias, ctle, bus_couple) and lane_core (clock buffers,
+* slicer_pair, err_slicer, demux).
 .subckt lane pad_p pad_n ck0 ck1 ck2 ck3 iref boost0 boost1 boost2 cal_short frc_en frc_sel
 + cp0_0 cp0_1 cp0_2 cp0_3 cp0_4 cp0_5 cp0_6 cm0_0 cm0_1 cm0_2 cm0_3 cm0_4 cm0_5 cm0_6 cp1_0
 + cp1_1 cp1_2 cp1_3 cp1_4 cp1_5 cp1_6 cm1_0 cm1_1 cm1_2 cm1_3 cm1_4 cm1_5 cm1_6 cp2_0 cp2_1
@@ -11,17 +11,9 @@
 + cp3_3 cp3_4 cp3_5 cp3_6 cm3_0 cm3_1 cm3_2 cm3_3 cm3_4 cm3_5 cm3_6 ce0 ce1 ce2 ce3 ce4 ce5 ce6
 + q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clk300 vdd vss
 
-* 100 ohm termination at the pads, with the calibration short
-xterm pad_p pad_n cal_short vdd vss rx_term
-* bias: reference mirror, the CTLE stages' bias currents and the DAC unit
-xbias iref ib1 ib2 iunit vdd vss lane_bias
-* two-stage CTLE, one boost code
-xctle pad_p pad_n co_p co_n boost0 boost1 boost2 ib1 ib2 vdd vss ctle
-* AC coupling onto the slicer bus at the slicers' common mode (F7)
-xbus co_p co_n sbus_p sbus_n vdd vss bus_couple
-* wire estimate: the slicer bus to nine slicers (and three dummies), 80 fF per side
-Cw_sbus_p sbus_p vss 80f
-Cw_sbus_n sbus_n vss 80f
+* pads to the slicer bus
+xfront pad_p pad_n iref boost0 boost1 boost2 cal_short sbus_p sbus_n iunit vdd vss lane_front
+* the slicer bus to the demux outputs
 xcore sbus_p sbus_n ck0 ck1 ck2 ck3 frc_en frc_sel cp0_0 cp0_1 cp0_2 cp0_3 cp0_4 cp0_5 cp0_6
 + cm0_0 cm0_1 cm0_2 cm0_3 cm0_4 cm0_5 cm0_6 cp1_0 cp1_1 cp1_2 cp1_3 cp1_4 cp1_5 cp1_6 cm1_0
 + cm1_1 cm1_2 cm1_3 cm1_4 cm1_5 cm1_6 cp2_0 cp2_1 cp2_2 cp2_3 cp2_4 cp2_5 cp2_6 cm2_0 cm2_1
