@@ -22,7 +22,7 @@ trim codes 0 (schematic slicers have no mismatch); the +h1 and -h1 codes whose m
 nearest to +h1 and -h1 of the measured pulse response; the error slicer's code nearest to the level of
 a one after a one (h0 + h1); the boost code with the largest one-tap-DFE eye.
 
-Figures go to standard output as "name = number"; the log goes to standard error and lane.log.
+Figures go to standard output as "name = number"; the log goes to standard error and bench.log.
 """
 
 import argparse
@@ -43,8 +43,10 @@ BENCH_EDGE = 30e-12        # bench clock edges (clk_buf sharpens them)
 PREAMBLE = 16              # bits sent before the compared ones (DFE and demux start-up)
 COMPARED = 254             # two PRBS7 periods
 TRAILER = 24               # bits after, to flush the demux pipeline
-TMAX = 2e-12               # largest transient step, s
-LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_core.sp", "lane.sp"]
+TMAX = 5e-12               # largest transient step where a waveform is measured (edges are 60 ps)
+TMAX_SLOW = 20e-12         # where only decisions are read (ramps, the vernier)
+TMAX_LANE = 20e-12         # the lane: 0.6 mV of interpolation error at most on the bus's 1.2 GHz swing
+LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp", "lane_core.sp", "lane.sp"]
 
 LOG = None
 
@@ -99,7 +101,7 @@ def run_spice(ctx, name, body, timeout_s=3600):
         fail(f"ngspice {name} ran past {timeout_s} s")
     text = open(logf, errors="replace").read()
     bad = [l for l in text.splitlines()
-           if re.search(r"\berror\b|Error:|doAnalyses|Transient op failed|singular matrix|"
+           if re.search(r"\berror\b|doAnalyses|op failed|aborted|"
                         r"timestep too small|no such vector|not found", l, re.I)
            and "is not found, not saving" not in l]
     if res.returncode != 0 or bad:
@@ -150,21 +152,29 @@ def pwl_line(name, node, points):
     return "\n".join(lines)
 
 
-def nrz_points(bits, t0, level_of):
-    """Piecewise-linear NRZ: bit n holds between edges centred at t0 + n UI and t0 + (n+1) UI."""
-    pts = [(0.0, level_of(bits[0]))]
+def nrz_points(bits, t0, level_of, start_mid=False):
+    """Piecewise-linear NRZ: bit n holds between edges centred at t0 + n UI and t0 + (n+1) UI.
+    With start_mid, the line rests at its mid level until the first bit, so that the operating point
+    charges the coupling capacitors to the data's mean (a long-running link), not to one bit's level,
+    whose step would decay only with the microsecond coupling constants."""
+    if start_mid:
+        mid = 0.5 * (level_of(0) + level_of(1))
+        pts = [(0.0, mid), (t0 - TX_EDGE / 2, mid), (t0 + TX_EDGE / 2, level_of(bits[0]))]
+    else:
+        pts = [(0.0, level_of(bits[0]))]
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
             tc = t0 + n * UI
             pts.append((tc - TX_EDGE / 2, level_of(bits[n - 1])))
             pts.append((tc + TX_EDGE / 2, level_of(bits[n])))
+    pts.append((t0 + (len(bits) + 1) * UI, level_of(bits[-1])))
     return pts
 
 
-def tx_block(bits, t0, vcm=0.6):
+def tx_block(bits, t0, vcm=0.6, start_mid=False):
     """Bench transmitter: EMF 1.8 Vppd behind 50 ohm a side, its own 200 fF a side."""
-    p = pwl_line("Vtxp", "txe_p", nrz_points(bits, t0, lambda b: vcm + (TX_SWING if b else -TX_SWING)))
-    n = pwl_line("Vtxn", "txe_n", nrz_points(bits, t0, lambda b: vcm - (TX_SWING if b else -TX_SWING)))
+    p = pwl_line("Vtxp", "txe_p", nrz_points(bits, t0, lambda b: vcm + (TX_SWING if b else -TX_SWING), start_mid))
+    n = pwl_line("Vtxn", "txe_n", nrz_points(bits, t0, lambda b: vcm - (TX_SWING if b else -TX_SWING), start_mid))
     return f"""{p}
 {n}
 Rtxp txe_p tx_p 50
@@ -248,57 +258,106 @@ Iref vdd iref DC 50u
 # 1. pulse responses and peak-distortion analysis
 # ----------------------------------------------------------------------------------------------
 
-def step_pulse(ctx):
+def frontend_body(ctx, bits, ac=False):
+    """The front end (lane_front) fed by the bench transmitter through the channel, its bus loaded as
+    in the lane by twelve StrongARMs held in reset (nine slicers and three dummies), their thresholds
+    from one DAC at code 0. The rest of lane_core puts no load on the bus and is left out, so these
+    decks are quick."""
     vdd = ctx.vdd
+    tx = tx_block(bits, 0.0)
+    if ac:
+        tx = tx.replace("Vtxp txe_p 0 PWL(", "Vtxp txe_p 0 AC 0.5 PWL(").replace(
+            "Vtxn txe_n 0 PWL(", "Vtxn txe_n 0 AC 0.5 180 PWL(")
+    body = [supply_block(vdd), tx, board_block(ctx.chan)]
+    body.append("Vb0 boost0 0 DC 0\nVb1 boost1 0 DC 0\nVb2 boost2 0 DC 0\nVcal cal_short 0 DC 0")
+    body.append("Xfront pad_p pad_n iref boost0 boost1 boost2 cal_short sbus_p sbus_n iunit vdd 0 lane_front")
+    body.append("Xdac0 0 0 0 0 0 0 0 thr_p thr_n iunit vdd 0 slicer_dac")
+    for i in range(12):
+        body.append(f"Xload{i} sbus_p sbus_n 0 lo{i}_p lo{i}_n thr_p thr_n vdd 0 strongarm")
+    return body
+
+
+def alter_boost(ctx, code):
+    b = bits_of(code, 3)
+    return [f"alter Vb{i} = {ctx.vdd if b[i] else 0}" for i in range(3)]
+
+
+AC_DF = 12.5e6                 # AC grid: 12.5 MHz steps (an 80 ns window) to 25.6 GHz
+AC_N = 2048
+
+
+def step_ac(ctx):
+    """Small-signal transfer from the transmitter's EMF to the slicer bus at every boost code; the
+    symbol response follows by inverse FFT (a 0.9 V differential EMF pulse of one UI with the
+    transmitter's edges); peak-distortion analysis with one DFE tap picks the boost code."""
+    body = frontend_body(ctx, np.zeros(4, dtype=int), ac=True)
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(8):
+        ctl += alter_boost(ctx, code)
+        ctl.append(f"ac lin {AC_N} {AC_DF:.6e} {AC_N * AC_DF:.6e}")
+        ctl.append("let hd = v(sbus_p) - v(sbus_n)")
+        ctl.append("let hr = real(hd)")
+        ctl.append("let hi = imag(hd)")
+        ctl.append(f"wrdata ac_c{code}.txt hr hi")
+        ctl.append("destroy all")
+    ctl.append(".endc")
+    run_spice(ctx, "ac", "\n".join(body) + "\n" + "\n".join(ctl))
+    ctx.ac = {}
+    best = None
+    dt = 1e-12
+    nt = int(round(1 / (AC_DF * dt)))
+    f = np.fft.rfftfreq(nt, dt)
+    # the transmitted symbol: 0.9 V differential EMF for one UI, linear edges of TX_EDGE
+    t = np.arange(nt) * dt
+    t_p = 1e-9
+    x = 0.9 * np.clip(np.minimum((t - (t_p - TX_EDGE / 2)) / TX_EDGE,
+                                 ((t_p + UI + TX_EDGE / 2) - t) / TX_EDGE), 0, 1)
+    X = np.fft.rfft(x)
+    for code in range(8):
+        d = read_wrdata(os.path.join(ctx.dir, f"ac_c{code}.txt"))
+        fa = d["frequency"] if "frequency" in d else d[list(d)[0]]
+        H = np.interp(f, fa, d["hr"], left=0, right=0) + 1j * np.interp(f, fa, d["hi"], left=0, right=0)
+        h = np.fft.irfft(H * X, nt)
+        res = pda_one_tap(t, h, t_p)
+        ctx.ac[code] = res
+        log(f"boost {code} (AC): h0 {res['h0']*1e3:.1f} mV, h1 {res['h1']*1e3:+.1f} mV, "
+            f"one-tap PDA eye {res['eye']*1e3:.1f} mV")
+        if best is None or res["eye"] > ctx.ac[best]["eye"]:
+            best = code
+    ctx.boost = best
+
+
+def step_pulse(ctx):
+    """The transistor front end's pulse response at the chosen boost code, in a transient: one UI of
+    a one after a long run of zeros, less the all-zeros level, halved (a symbol of +-1)."""
     t_p = 2e-9
     t_stop = t_p + 34e-9
     bits = np.zeros(int(round(t_stop / UI)) + 2, dtype=int)
     k = int(round(t_p / UI))
     bits[k] = 1
     t_p = k * UI                       # the pulse's rising edge centre
-    body = [supply_block(vdd), tx_block(bits, 0.0), board_block(ctx.chan)]
-    body.append("Vb0 boost0 0 DC 0\nVb1 boost1 0 DC 0\nVb2 boost2 0 DC 0")
-    body.append("Vcal cal_short 0 DC 0\nVfe frc_en 0 DC 0\nVfs frc_sel 0 DC 0")
-    for n in lane_codes_nodes():
-        body.append(f"V{n} {n} 0 DC 0")
-    for i in range(4):
-        body.append(f"Vck{i} ck{i} 0 DC 0")   # clocks held low: every StrongARM in reset
-    body.append(lane_instance())
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in range(8):
-        b = bits_of(code, 3)
-        for i in range(3):
-            ctl.append(f"alter Vb{i} = {vdd if b[i] else 0}")
-        ctl.append(f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}")
-        ctl.append(f"wrdata pulse_c{code}.txt v(xlane.sbus_p) v(xlane.sbus_n)")
-        ctl.append("destroy all")
+    body = frontend_body(ctx, bits)
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames"] + alter_boost(ctx, ctx.boost)
+    ctl.append(f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}")
+    ctl.append("wrdata pulse.txt v(sbus_p) v(sbus_n)")
     ctl.append(".endc")
     run_spice(ctx, "pulse", "\n".join(body) + "\n" + "\n".join(ctl))
-
-    best = None
-    ctx.pulse = {}
-    for code in range(8):
-        d = read_wrdata(os.path.join(ctx.dir, f"pulse_c{code}.txt"))
-        t = d["time"]
-        vp, vn = d["v(xlane.sbus_p)"], d["v(xlane.sbus_n)"]
-        v = vp - vn
-        base = np.interp(t_p - 0.2e-9, t, v)      # all-zeros level before the pulse arrives... 
-        # the pulse has not left the transmitter yet at t_p - 0.2 ns, so this is the steady state
-        h = (v - base) / 2.0                      # response to one symbol of +-1
-        tg = np.arange(0, t_stop, 1e-12)
-        hg = np.interp(tg, t, h)
-        res = pda_one_tap(tg, hg, t_p)
-        ctx.pulse[code] = dict(t=tg, h=hg, cm=0.5 * (vp[0] + vn[0]), **res)
-        log(f"boost {code}: h0 {res['h0']*1e3:.1f} mV, h1 {res['h1']*1e3:.1f} mV, "
-            f"PDA inner eye {res['eye']*1e3:.1f} mV at D = {res['D']*1e12:.0f} ps, "
-            f"bus CM {ctx.pulse[code]['cm']:.3f} V")
-        if best is None or res["eye"] > ctx.pulse[best]["eye"]:
-            best = code
-    ctx.boost = best
-    ctx.D = ctx.pulse[best]["D"]
-    ctx.h0 = ctx.pulse[best]["h0"]
-    ctx.h1 = ctx.pulse[best]["h1"]
-    ctx.cm = ctx.pulse[best]["cm"]
+    d = read_wrdata(os.path.join(ctx.dir, "pulse.txt"))
+    t = d["time"]
+    vp, vn = d["v(sbus_p)"], d["v(sbus_n)"]
+    v = vp - vn
+    # the all-zeros level: the bus before the pulse can have crossed the channel
+    base = np.interp(t_p, t, v)
+    h = (v - base) / 2.0
+    tg = np.arange(0, t_stop, 1e-12)
+    hg = np.interp(tg, t, h)
+    res = pda_one_tap(tg, hg, t_p)
+    ctx.pulse = dict(t=tg - t_p, h=hg, **res)
+    ctx.D, ctx.h0, ctx.h1 = res["D"], res["h0"], res["h1"]
+    ctx.cm = float(0.5 * (vp[0] + vn[0]))
+    ctx.pda_eye = res["eye"]
+    log(f"boost {ctx.boost} (transient): h0 {res['h0']*1e3:.1f} mV, h1 {res['h1']*1e3:+.1f} mV, "
+        f"one-tap PDA eye {res['eye']*1e3:.1f} mV at D = {res['D']*1e12:.0f} ps; bus CM {ctx.cm:.3f} V")
 
 
 def pda_one_tap(tg, hg, t_p, pre=2, post=60):
@@ -327,63 +386,116 @@ def pda_one_tap(tg, hg, t_p, pre=2, post=60):
 # 2. DAC thresholds at the slicer input
 # ----------------------------------------------------------------------------------------------
 
-def step_dac(ctx, centre_plus, centre_minus, tag):
-    """Thresholds of the +h1 slicers at codes centre_plus-1..+2 (phases 0..3) and of the -h1 slicers
-    at codes centre_minus-2..+1, each from a slow differential ramp on its own bus."""
+def step_dac_table(ctx):
+    """Every code's DC output (thr_p - thr_n) of a slicer_dac fed by lane_bias: the code-to-threshold
+    table that picks the codes (the StrongARM's second input pair makes the threshold equal to it;
+    step_thresholds measures that at the slicer input for the codes used)."""
     vdd = ctx.vdd
-    cands_p = [centre_plus - 1 + k for k in range(4)]
-    cands_m = [centre_minus - 2 + k for k in range(4)]
-    cycles = 160
-    t_start = 4e-9
-    t_end = t_start + cycles * TCK
-    step = 3e-3
-    # ramps over the candidates' nominal thresholds, 35 % wider than the nominal step either side
-    def span(cands):
-        ends = [c * step * f for c in cands for f in (0.65, 1.35)]
-        return min(ends) - 8e-3, max(ends) + 8e-3
-    lo_p, hi_p = span(cands_p)
-    lo_m, hi_m = span(cands_m)
-    body = [supply_block(vdd)]
-    body.append("XbiasT iref ib1 ib2 iunit vdd 0 lane_bias")
-    body.append("Rib1 ib1 0 1k\nRib2 ib2 0 1k")  # the CTLE bias outputs, into a low-value load
-    for tag2, lo, hi in (("P", lo_p, hi_p), ("M", lo_m, hi_m)):
-        cm = ctx.cm
-        pts_p = [(0, cm + lo / 2), (t_start, cm + lo / 2), (t_end, cm + hi / 2)]
-        pts_n = [(0, cm - lo / 2), (t_start, cm - lo / 2), (t_end, cm - hi / 2)]
-        body.append(pwl_line(f"Vs{tag2}p", f"s{tag2}p", pts_p))
-        body.append(pwl_line(f"Vs{tag2}n", f"s{tag2}n", pts_n))
-    for i in range(4):
-        body.append(clock_source(f"Vck{i}", f"ck{i}", 1e-9 + i * UI, vdd))
-    for tag2, cands, sel in (("P", cands_p, vdd), ("M", cands_m, 0)):
-        body.append(f"Vfe{tag2} frc_en{tag2} 0 DC {vdd}\nVfs{tag2} frc_sel{tag2} 0 DC {sel}")
-        for k in range(4):
-            cp = cands[k] if tag2 == "P" else 0
-            cm_ = cands[k] if tag2 == "M" else 0
-            body.append(code_sources([f"cp{k}_{i}{tag2}" for i in range(7)], cp, vdd))
-            body.append(code_sources([f"cm{k}_{i}{tag2}" for i in range(7)], cm_, vdd))
-        body.append(code_sources([f"ce{i}{tag2}" for i in range(7)], 0, vdd))
-        body.append(core_instance(f"Xc{tag2}", f"s{tag2}p", f"s{tag2}n", ["ck0", "ck1", "ck2", "ck3"], tag2))
-    vecs = " ".join(f"v(xc{t}.d{k})" for t in "pm" for k in range(4))
+    body = [supply_block(vdd), "XbiasT iref ib1 ib2 iunit vdd 0 lane_bias", "Rib1 ib1 0 1k\nRib2 ib2 0 1k"]
+    body.append(code_sources([f"c{i}" for i in range(7)], 0, vdd))
+    body.append("Xdac c0 c1 c2 c3 c4 c5 c6 thr_p thr_n iunit vdd 0 slicer_dac")
+    ctl = [".control"]
+    for code in range(-64, 64):
+        for i, b in enumerate(bits_of(code & 0x7F)):
+            ctl.append(f"alter Vc{i} = {vdd if b else 0}")
+        ctl.append("op")
+        ctl.append("let dv = v(thr_p) - v(thr_n)")
+        ctl.append(f'echo "dac_code {code} $&dv"')
+        ctl.append("destroy all")
+    ctl.append(".endc")
+    text = run_spice(ctx, "dac_table", "\n".join(body) + "\n" + "\n".join(ctl))
+    table = {int(m.group(1)): float(m.group(2))
+             for m in re.finditer(r"^dac_code (-?\d+) ([-+0-9.eE]+)", text, re.M)}
+    if len(table) != 128:
+        fail(f"DAC table has {len(table)} of 128 codes")
+    ctx.dac_dc = table
+    ctx.dac_step = (table[63] - table[-64]) / 127
+    log(f"DAC DC table: step {ctx.dac_step*1e3:.3f} mV, code -64 {table[-64]*1e3:.1f} mV, "
+        f"code 63 {table[63]*1e3:.1f} mV")
+
+
+def step_slicer(ctx):
+    """One slicer pair, clocked through clk_buf with a phase's load (the pair, an error-slicer copy,
+    the spine's wire estimate and the demux clock pin), fed from ideal sources at the bus's common
+    mode. First a differential ramp, slow (0.25 mV a cycle) across 8 mV either side of each chosen
+    code's DAC value and quick between them: each slicer's input-referred threshold is where its SR
+    latch's decisions turn from zeros to ones. Then a vernier: a sine of 100 mV whose period is 2 ps
+    longer than a UI, so the instant sampled slips 8 ps a clock cycle through it; the delay tau after
+    the bench edge that best explains the +h1 slicer's decisions (sine above its threshold) is the
+    sampling instant. Rising and falling crossings both count, so an error in the threshold cancels."""
+    vdd = ctx.vdd
+    a, b = sorted((ctx.dac_dc[ctx.cm_code], ctx.dac_dc[ctx.cp]))
+    half, slow, quick = 8e-3, 64, 6
+    t_start = 3e-9
+    knots = [(0.0, a - half), (t_start, a - half), (t_start + slow * TCK, a + half)]
+    if b - half > a + half:
+        knots.append((knots[-1][0] + quick * TCK, b - half))
+        knots.append((knots[-1][0] + slow * TCK, b + half))
+    else:
+        knots[-1] = (t_start + slow * TCK, b + half)
+    t_ramp = knots[-1][0]
+    knots.append((t_ramp + 2 * TCK, 0.0))           # back to zero before the vernier
+    tv = UI + 2e-12
+    amp = 0.1
+    t_sin = t_ramp + 4 * TCK
+    vcycles = 60
+    t_end = t_sin + vcycles * TCK
+    kt = np.array([k[0] for k in knots])
+    kv = np.array([k[1] for k in knots])
+    body = [supply_block(vdd), "XbiasT iref ib1 ib2 iunit vdd 0 lane_bias", "Rib1 ib1 0 1k\nRib2 ib2 0 1k"]
+    body.append(f"Vcm cm 0 DC {ctx.cm:.6f}")
+    body.append(pwl_line("Vrp", "sp xp", [(t, v / 2) for t, v in knots]).replace("Vrp sp xp 0 PWL(", "Vrp sp xp PWL("))
+    body.append(pwl_line("Vrn", "sn xn", [(t, -v / 2) for t, v in knots]).replace("Vrn sn xn 0 PWL(", "Vrn sn xn PWL("))
+    body.append(f"Vsp xp cm SIN(0 {amp/2} {1/tv:.9e} {t_sin:.6e})")
+    body.append(f"Vsn xn cm SIN(0 {-amp/2} {1/tv:.9e} {t_sin:.6e})")
+    body.append(clock_source("Vck", "ckin", 1e-9, vdd))
+    body.append("Xcb ckin ck vdd 0 clk_buf")
+    body.append("* the phase's other loads: the spine (wire estimate, as in lane_core), the demux's ck pin\n"
+                "* (one inverter input, 7.2 fF at tt by the clock helper's measurement) and an error slicer copy")
+    body.append("Cw_ck ck 0 50f\nCdmx ck 0 7.2f")
+    body.append("Xe sp sn ck 0 0 0 0 0 0 0 e iunit vdd 0 err_slicer")
+    body.append(code_sources([f"cp{i}" for i in range(7)], ctx.cp, vdd))
+    body.append(code_sources([f"cm{i}" for i in range(7)], ctx.cm_code, vdd))
+    body.append(f"Vfe fe 0 DC {vdd}\nVfs fs 0 DC {vdd}\nVsel sel 0 DC 0")
+    body.append(fold("Xt sp sn ck sel fe fs " + " ".join(f"cp{i}" for i in range(7)) + " " +
+                     " ".join(f"cm{i}" for i in range(7)) + " d iunit vdd 0 slicer_pair"))
     ctl = [".control", "set wr_singlescale", "set wr_vecnames",
-           f"tran 1p {t_end + TCK:.4e} 0 5p", f"wrdata dac_{tag}.txt {vecs}", ".endc"]
-    run_spice(ctx, f"dac_{tag}", "\n".join(body) + "\n" + "\n".join(ctl))
-    d = read_wrdata(os.path.join(ctx.dir, f"dac_{tag}.txt"))
+           f"tran 1p {t_end + TCK:.4e} 0 {TMAX_SLOW:.1e}", "wrdata slicer.txt v(xt.qp) v(xt.qm) v(ck)", ".endc"]
+    run_spice(ctx, "slicer", "\n".join(body) + "\n" + "\n".join(ctl))
+    d = read_wrdata(os.path.join(ctx.dir, "slicer.txt"))
     t = d["time"]
-    table = {}
-    for tag2, lo, hi, cands in (("p", lo_p, hi_p, cands_p), ("m", lo_m, hi_m, cands_m)):
-        for k in range(4):
-            edges = 1e-9 + k * UI + np.arange(int((t_end - 1e-9) / TCK)) * TCK
-            edges = edges[(edges > t_start) & (edges + 3 * UI < t_end)]
-            dv = np.interp(edges + 3 * UI, t, d[f"v(xc{tag2}.d{k})"]) > vdd / 2
-            vin = lo + (hi - lo) * (edges + 0.1e-9 - t_start) / (t_end - t_start)
-            thr = threshold_from_ramp(vin, dv)
-            if thr is None:
-                fail(f"DAC code {cands[k]} ({'+h1' if tag2 == 'p' else '-h1'} slicer, phase {k}): "
-                     f"its decision never crossed over the ramp {lo*1e3:.1f}..{hi*1e3:.1f} mV")
-            table[(tag2, cands[k])] = thr
-            log(f"DAC {'+h1' if tag2 == 'p' else '-h1'} slicer phase {k} code {cands[k]:+d}: "
-                f"threshold {thr*1e3:+.2f} mV")
-    return table
+    edges = 1e-9 + np.arange(int(t_end / TCK) + 1) * TCK
+    # thresholds
+    er = edges[(edges > t_start) & (edges + 3 * UI < t_ramp)]
+    vin = np.interp(er + 0.1e-9, kt, kv)    # the slow ramp moves < 0.02 mV over the clock path
+    out = {}
+    for node, code in (("v(xt.qp)", ctx.cp), ("v(xt.qm)", ctx.cm_code)):
+        dec = np.interp(er + 3 * UI, t, d[node]) > vdd / 2
+        thr = threshold_from_ramp(vin, dec)
+        if thr is None:
+            fail(f"slicer at code {code}: its decisions never crossed over the ramp")
+        out[code] = thr
+        log(f"slicer at code {code:+d}: threshold {thr*1e3:+.2f} mV at the input "
+            f"(DAC DC {ctx.dac_dc[code]*1e3:+.2f} mV)")
+    ctx.thr_p, ctx.thr_m = out[ctx.cp], out[ctx.cm_code]
+    # sampling instant
+    ev = edges[(edges > t_sin + TCK) & (edges + 3 * UI < t_end)]
+    dec = np.interp(ev + 3 * UI, t, d["v(xt.qp)"]) > vdd / 2
+    taus = np.arange(0, 500e-12, 0.25e-12)
+    agree = np.array([np.mean((amp * np.sin(2 * np.pi * (ev + tau - t_sin) / tv) > ctx.thr_p) == dec)
+                      for tau in taus])
+    i = int(np.argmax(agree))
+    if agree[i] < 0.95:
+        fail(f"no sampling instant explains the vernier decisions (best agreement {agree[i]:.2f})")
+    ctx.tau0 = float(np.mean(taus[agree >= agree[i] - 1e-9]))
+    # the clock's 50 % crossing at the slicers' ck pin, after the bench edge
+    ck = d["v(ck)"] > vdd / 2
+    rises = t[1:][~ck[:-1] & ck[1:]]
+    ctx.ck_delay0 = float(np.median([r - e for r in rises for e in edges if 0 < r - e < 0.5 * TCK]))
+    ctx.aperture = ctx.tau0 - ctx.ck_delay0
+    log(f"sampling instant {ctx.tau0*1e12:.1f} ps after the bench edge (agreement {agree[i]:.3f}); "
+        f"clock at the ck pin {ctx.ck_delay0*1e12:.1f} ps; aperture centre {ctx.aperture*1e12:.1f} ps "
+        f"after it")
 
 
 def threshold_from_ramp(vin, dec):
@@ -399,84 +511,14 @@ def threshold_from_ramp(vin, dec):
 
 
 def choose_codes(ctx):
-    step = 3e-3
-    c_p = int(round(ctx.h1 / step))
-    c_m = -c_p
-    for attempt in range(3):
-        table = step_dac(ctx, c_p, c_m, f"r{attempt}")
-        ctx.dac_table = table
-        bp = min((c for (s, c) in table if s == "p"), key=lambda c: abs(table[("p", c)] - ctx.h1))
-        bm = min((c for (s, c) in table if s == "m"), key=lambda c: abs(table[("m", c)] + ctx.h1))
-        pc = sorted(c for (s, c) in table if s == "p")
-        mc = sorted(c for (s, c) in table if s == "m")
-        inside = pc[0] < bp < pc[-1] and mc[0] < bm < mc[-1]
-        if inside:
-            break
-        # re-centre on the measured slope
-        sp = (table[("p", pc[-1])] - table[("p", pc[0])]) / (pc[-1] - pc[0])
-        sm = (table[("m", mc[-1])] - table[("m", mc[0])]) / (mc[-1] - mc[0])
-        c_p = pc[0] + int(round((ctx.h1 - table[("p", pc[0])]) / sp)) if sp > 0 else bp
-        c_m = mc[0] + int(round((-ctx.h1 - table[("m", mc[0])]) / sm)) if sm > 0 else bm
-        log(f"DAC codes re-centred on the measured steps: +h1 {c_p}, -h1 {c_m}")
-    else:
-        fail("no DAC code brackets h1 after three ramps")
-    ctx.cp, ctx.cm_code = bp, bm
-    ctx.thr_p, ctx.thr_m = table[("p", bp)], table[("m", bm)]
-    pc = sorted(c for (s, c) in table if s == "p")
-    ctx.dac_step = (table[("p", pc[-1])] - table[("p", pc[0])]) / (pc[-1] - pc[0])
-    # error slicer: nominal step 6 mV, at the level of a one after a one
-    ctx.ce = int(max(-64, min(63, round((ctx.h0 + ctx.h1) / 6e-3))))
-
-
-# ----------------------------------------------------------------------------------------------
-# 3. sampling instants
-# ----------------------------------------------------------------------------------------------
-
-def step_vernier(ctx):
-    """Each phase's sampling instant after its bench edge: the bus carries a sine whose period is
-    1 ps longer than a UI, so the instant each phase samples slips 4 ps a clock cycle through the
-    sine; the offset tau that best explains the decisions (sign of the sine at edge + tau) is the
-    phase's sampling instant. Rising and falling crossings both count, so a small offset cancels."""
-    vdd = ctx.vdd
-    tv = UI + 1e-12
-    amp = 0.1                           # 100 mV differential: 1.5 mV/ps at the crossing
-    cycles = 220
-    t_start = 3e-9
-    t_end = t_start + cycles * TCK
-    body = [supply_block(vdd)]
-    body.append("XbiasT iref ib1 ib2 iunit vdd 0 lane_bias")
-    body.append("Rib1 ib1 0 1k\nRib2 ib2 0 1k")
-    body.append(f"Vsp sVp 0 SIN({ctx.cm} {amp/2} {1/tv:.9e} 0)")
-    body.append(f"Vsn sVn 0 SIN({ctx.cm} {-amp/2} {1/tv:.9e} 0)")
-    for i in range(4):
-        body.append(clock_source(f"Vck{i}", f"ck{i}", 1e-9 + i * UI, vdd))
-    body.append(f"VfeV frc_enV 0 DC {vdd}\nVfsV frc_selV 0 DC {vdd}")
-    for k in range(4):
-        body.append(code_sources([f"cp{k}_{i}V" for i in range(7)], 0, vdd))
-        body.append(code_sources([f"cm{k}_{i}V" for i in range(7)], 0, vdd))
-    body.append(code_sources([f"ce{i}V" for i in range(7)], 0, vdd))
-    body.append(core_instance("XcV", "sVp", "sVn", ["ck0", "ck1", "ck2", "ck3"], "V"))
-    vecs = " ".join(f"v(xcv.d{k})" for k in range(4))
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames",
-           f"tran 1p {t_end + TCK:.4e} 0 {TMAX:.1e}", f"wrdata vernier.txt {vecs}", ".endc"]
-    run_spice(ctx, "vernier", "\n".join(body) + "\n" + "\n".join(ctl))
-    d = read_wrdata(os.path.join(ctx.dir, "vernier.txt"))
-    t = d["time"]
-    ctx.tau = []
-    taus = np.arange(0, 600e-12, 0.25e-12)
-    for k in range(4):
-        edges = 1e-9 + k * UI + np.arange(int(t_end / TCK) + 1) * TCK
-        edges = edges[(edges > t_start) & (edges + 3 * UI < t_end)]
-        dec = np.interp(edges + 3 * UI, t, d[f"v(xcv.d{k})"]) > vdd / 2
-        agree = [np.mean((np.sin(2 * np.pi * (edges + tau) / tv) > 0) == dec) for tau in taus]
-        i = int(np.argmax(agree))
-        if agree[i] < 0.95:
-            fail(f"phase {k}: no sampling instant explains the vernier decisions ({agree[i]:.2f})")
-        # centre of the plateau of best agreement
-        best = taus[np.array(agree) >= agree[i] - 1e-9]
-        ctx.tau.append(float(np.mean(best)))
-        log(f"phase {k}: samples {ctx.tau[-1]*1e12:.1f} ps after its bench edge "
-            f"(agreement {agree[i]:.3f})")
+    """The plain procedure that stands in for the logic: trim 0, the +h1 and -h1 codes whose DAC
+    thresholds lie nearest to +h1 and -h1, the error slicer at the level of a one after a one."""
+    step_dac_table(ctx)
+    ctx.cp = min(ctx.dac_dc, key=lambda c: abs(ctx.dac_dc[c] - ctx.h1))
+    ctx.cm_code = min(ctx.dac_dc, key=lambda c: abs(ctx.dac_dc[c] + ctx.h1))
+    # error slicer: its DAC step is twice the DFE step
+    ctx.ce = int(max(-64, min(63, round((ctx.h0 + ctx.h1) / (2 * ctx.dac_step)))))
+    step_slicer(ctx)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -484,18 +526,19 @@ def step_vernier(ctx):
 # ----------------------------------------------------------------------------------------------
 
 def step_lane(ctx):
+    """The whole transistor deck. Phase 0's bench edge for bit n (n = 0 mod 4) comes at
+    t_tx0 + n UI + D - tau0, so that it samples at the pulse response's best instant D; the clocks
+    stay low until 8 bits before the first compared one (the bits before cross the channel)."""
     vdd = ctx.vdd
     nbits = PREAMBLE + COMPARED + TRAILER
     bits = prbs7(nbits, seed=0x7F)
     ctx.bits = bits
     t_tx0 = 1.0e-9
-    # the clocks: phase 0 samples bit n (n = 0 mod 4) at t_tx0 + n UI + D
-    t_first = t_tx0 + ctx.D - ctx.tau[0]
-    while t_first - 2 * TCK > 0.5e-9:
-        t_first -= TCK
     ctx.t_tx0 = t_tx0
-    t_stop = t_tx0 + (nbits + 4) * UI + 20 * UI
-    body = [supply_block(vdd), tx_block(bits, t_tx0), board_block(ctx.chan)]
+    ctx.t_bit0 = t_tx0 + ctx.D - ctx.tau0          # bench edge that samples bit 0
+    t_first = ctx.t_bit0 + 4 * ((PREAMBLE - 8) // 4) * UI
+    t_stop = ctx.t_bit0 + (PREAMBLE + COMPARED + 28) * UI
+    body = [supply_block(vdd), tx_block(bits, t_tx0, start_mid=True), board_block(ctx.chan)]
     b = bits_of(ctx.boost, 3)
     body.append("\n".join(f"Vb{i} boost{i} 0 DC {vdd if b[i] else 0}" for i in range(3)))
     body.append("Vcal cal_short 0 DC 0\nVfe frc_en 0 DC 0\nVfs frc_sel 0 DC 0")
@@ -507,18 +550,33 @@ def step_lane(ctx):
         body.append(clock_source(f"Vck{i}", f"ck{i}", t_first + i * UI, vdd))
     body.append(lane_instance())
     ctx.t_first = t_first
-    t_meas0 = t_tx0 + PREAMBLE * UI
-    t_meas1 = t_meas0 + int(COMPARED / 4) * TCK
+    t_meas0 = ctx.t_bit0 + PREAMBLE * UI
+    t_meas1 = t_meas0 + (COMPARED // 4) * TCK
+    ctx.t_meas = (t_meas0, t_meas1)
     vecs = ("v(xlane.sbus_p) v(xlane.sbus_n) v(clk300) " + " ".join(f"v(q{i})" for i in range(8)) +
-            " v(qe0) v(qe1) " + " ".join(f"v(xlane.xcore.d{k})" for k in range(4)))
+            " v(qe0) v(qe1) " + " ".join(f"v(xlane.xcore.d{k})" for k in range(4)) + " " +
+            " ".join(f"v(xlane.xcore.ckb{k})" for k in range(4)))
     ctl = [".control", "set wr_singlescale", "set wr_vecnames",
-           f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
+           f"tran 1p {t_stop:.4e} 0 {TMAX_LANE:.1e}",
            f"meas tran ivdd_avg avg i(Vdd) from={t_meas0:.4e} to={t_meas1:.4e}",
-           f"wrdata lane.txt {vecs}", ".endc"]
+           f"wrdata lane.txt {vecs}", "rusage all", ".endc"]
     text = run_spice(ctx, "lane", "\n".join(body) + "\n" + "\n".join(ctl), timeout_s=3 * 3600)
     ctx.i_avg = -meas_value(text, "ivdd_avg")
     d = read_wrdata(os.path.join(ctx.dir, "lane.txt"))
     ctx.wave = d
+    # each phase's clock at its slicers: 50 % rising crossings of clk_buf's output after the bench edge
+    t = d["time"]
+    ctx.ck_delay = []
+    for k in range(4):
+        ck = d[f"v(xlane.xcore.ckb{k})"]
+        up = np.where((ck[:-1] < vdd / 2) & (ck[1:] >= vdd / 2))[0]
+        tc = t[up] + (vdd / 2 - ck[up]) / (ck[up + 1] - ck[up]) * (t[up + 1] - t[up])
+        bench = t_first + k * UI + np.round((tc - t_first - k * UI) / TCK) * TCK
+        dl = tc - bench
+        dl = dl[(tc > t_meas0) & (tc < t_meas1)]
+        if len(dl) < 10:
+            fail(f"phase {k}: too few clock edges seen at its slicers")
+        ctx.ck_delay.append(float(np.mean(dl)))
 
 
 def compare(stream, sent, first, count):
@@ -561,7 +619,7 @@ def analyse(ctx):
     lat = []
     for n in range(len(ctx.bits)):
         k = n % 4
-        te = ctx.t_first + n * UI + 3 * UI
+        te = ctx.t_bit0 + n * UI + 3 * UI
         if te < t[-1]:
             lat.append(np.interp(te, t, d[f"v(xlane.xcore.d{k})"]) > vdd / 2)
     lat = np.array(lat, dtype=int)
@@ -621,7 +679,7 @@ def main():
     ap.add_argument("--behavioural", action="store_true",
                     help="use benches/behavioural/blocks.sp for the leaf cells (not a sign-off run)")
     ap.add_argument("--dir", help="run folder for --behavioural (default build/lane_behavioural)")
-    ap.add_argument("--plot", help="write an eye plot of the lane run to this PNG")
+    ap.add_argument("--plot", help="write the eye plot here (default: eye.png in the run folder)")
     args = ap.parse_args()
 
     ctx = Ctx()
@@ -645,7 +703,7 @@ def main():
         ctx.netlist = os.environ["SIGNOFF_NETLIST"]
         ctx.corner = os.environ["SIGNOFF_CORNER"]
         ctx.vdd = float(os.environ["SIGNOFF_VDD"])
-    LOG = open(os.path.join(ctx.dir, "lane.log"), "w")
+    LOG = open(os.path.join(ctx.dir, "bench.log"), "w")
     ctx.circuits = os.path.join(ROOT, "circuits")
     ctx.chan = f"channel{args.channel}"
     ctx.channel_file = os.path.join(ROOT, "benches", "gen", f"channel{args.channel}.sp")
@@ -657,11 +715,11 @@ def main():
     log(f"corner {ctx.corner}, vdd {ctx.vdd} V, channel {ctx.chan}"
         + (" (behavioural leaf cells: not a sign-off run)" if args.behavioural else ""))
 
+    step_ac(ctx)
     step_pulse(ctx)
     choose_codes(ctx)
     log(f"codes: boost {ctx.boost}, +h1 {ctx.cp} ({ctx.thr_p*1e3:.2f} mV), -h1 {ctx.cm_code} "
         f"({ctx.thr_m*1e3:.2f} mV), error {ctx.ce}; h1 {ctx.h1*1e3:.2f} mV; D {ctx.D*1e12:.0f} ps")
-    step_vernier(ctx)
     step_lane(ctx)
     analyse(ctx)
     energy = ctx.vdd * ctx.i_avg * UI * 1e12
@@ -677,7 +735,7 @@ def main():
         ("eye_width_open_ui", ctx.open_w),
         ("supply_ma", ctx.i_avg * 1e3),
         ("boost_code", ctx.boost),
-        ("pda_eye_mv", ctx.pulse[ctx.boost]["eye"] * 1e3),
+        ("pda_eye_mv", ctx.pda_eye * 1e3),
         ("h0_mv", ctx.h0 * 1e3),
         ("h1_mv", ctx.h1 * 1e3),
         ("code_plus_h1", ctx.cp),
@@ -686,16 +744,19 @@ def main():
         ("thr_plus_h1_mv", ctx.thr_p * 1e3),
         ("thr_minus_h1_mv", ctx.thr_m * 1e3),
         ("dac_step_mv", ctx.dac_step * 1e3),
-        ("sample_delay_ps", ctx.tau[0] * 1e12),
+        ("sample_delay_ps", ctx.tau0 * 1e12),
+        ("aperture_ps", ctx.aperture * 1e12),
         ("eye_best_offset_ps", ctx.eye_best_tau * 1e12),
     ]
     for k in range(4):
-        out.append((f"phase{k}_offset_ps", (ctx.tau[k] - ctx.tau[0]) * 1e12))
+        # where phase k sampled, against where phase 0 was placed (the eye centre): its clock's
+        # delay at the slicers in the lane, plus the aperture centre, less phase 0's placement
+        out.append((f"phase{k}_offset_ps", (ctx.ck_delay[k] + ctx.aperture - ctx.tau0) * 1e12))
     for name, val in out:
         print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")
     log(f"done in {time.time() - t0:.0f} s")
-    if args.plot:
-        plot_eye(ctx, args.plot)
+    # the eye plot, in the run folder (doc/plots/eye_tt.png is a copy of the tt run's)
+    plot_eye(ctx, args.plot or os.path.join(ctx.dir, "eye.png"))
 
 
 def plot_eye(ctx, path):

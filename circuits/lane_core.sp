@@ -40,12 +40,17 @@ Cw_d1 d1 vss 20f
 Cw_d2 d2 vss 20f
 Cw_d3 d3 vss 20f
 
-* Error slicer on phase 0; the same cell, with its code at 0 and its output unused, loads phases 1 to 3
-* so that every phase's clock and the bus see the same load (F10).
+* Error slicer on phase 0. Phases 1 to 3 carry dummies of its clock and bus load (F10): the same
+* StrongARM and SR latch, unused outputs, their thresholds from one shared DAC at code 0 (a DAC puts
+* no load on the clock, so one serves the three, and the lane saves two DACs' current).
 xes sbus_p sbus_n ckb0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 e0 iunit vdd vss err_slicer
-xdum1 sbus_p sbus_n ckb1 vss vss vss vss vss vss vss edum1 iunit vdd vss err_slicer
-xdum2 sbus_p sbus_n ckb2 vss vss vss vss vss vss vss edum2 iunit vdd vss err_slicer
-xdum3 sbus_p sbus_n ckb3 vss vss vss vss vss vss vss edum3 iunit vdd vss err_slicer
+xdumdac vss vss vss vss vss vss vss dthr_p dthr_n iunit vdd vss slicer_dac k=2
+xdsa1 sbus_p sbus_n ckb1 do1_p do1_n dthr_p dthr_n vdd vss strongarm
+xdsl1 do1_p do1_n dq1 dq1_n vdd vss sr_latch
+xdsa2 sbus_p sbus_n ckb2 do2_p do2_n dthr_p dthr_n vdd vss strongarm
+xdsl2 do2_p do2_n dq2 dq2_n vdd vss sr_latch
+xdsa3 sbus_p sbus_n ckb3 do3_p do3_n dthr_p dthr_n vdd vss strongarm
+xdsl3 do3_p do3_n dq3 dq3_n vdd vss sr_latch
 
 * Retiming, alignment and 1:2 demux to eight bits and two error bits at 300 MHz.
 xdmx ckb0 ckb1 ckb2 ckb3 d0 d1 d2 d3 e0 q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clk300 vdd vss demux
