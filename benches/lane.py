@@ -93,14 +93,17 @@ def run_spice(ctx, name, body, timeout_s=3600):
         f.write(body)
         f.write("\n.end\n")
     logf = os.path.join(ctx.dir, name + ".log")
+    errf = os.path.join(ctx.dir, name + ".err")
     t0 = time.time()
     try:
+        # standard error apart, so that its notes cannot split a printed line of standard output
         res = subprocess.run(["ngspice", "-b", deck], cwd=ctx.dir, stdout=open(logf, "w"),
-                             stderr=subprocess.STDOUT, timeout=timeout_s)
+                             stderr=open(errf, "w"), timeout=timeout_s)
     except subprocess.TimeoutExpired:
         fail(f"ngspice {name} ran past {timeout_s} s")
     text = open(logf, errors="replace").read()
-    bad = [l for l in text.splitlines()
+    errs = open(errf, errors="replace").read()
+    bad = [l for l in (text + "\n" + errs).splitlines()
            if re.search(r"\berror\b|doAnalyses|op failed|aborted|"
                         r"timestep too small|no such vector|not found", l, re.I)
            and "is not found, not saving" not in l]
@@ -481,13 +484,17 @@ def step_slicer(ctx):
     # sampling instant
     ev = edges[(edges > t_sin + TCK) & (edges + 3 * UI < t_end)]
     dec = np.interp(ev + 3 * UI, t, d["v(xt.qp)"]) > vdd / 2
-    taus = np.arange(0, 500e-12, 0.25e-12)
-    agree = np.array([np.mean((amp * np.sin(2 * np.pi * (ev + tau - t_sin) / tv) > ctx.thr_p) == dec)
-                      for tau in taus])
+    # tau within one period of the sine (the fit repeats every period); for each tau the decisions
+    # are split by the best threshold on the sampled sine, so the slicer's threshold at this speed
+    # need not equal the ramp's
+    taus = np.arange(0, tv, 0.25e-12)
+    agree = np.array([best_split(amp * np.sin(2 * np.pi * (ev + tau - t_sin) / tv), dec) for tau in taus])
     i = int(np.argmax(agree))
     if agree[i] < 0.95:
         fail(f"no sampling instant explains the vernier decisions (best agreement {agree[i]:.2f})")
-    ctx.tau0 = float(np.mean(taus[agree >= agree[i] - 1e-9]))
+    # the centre of the best plateau, taken on the circle of one period
+    ang = 2 * np.pi * taus[agree >= agree[i] - 1e-9] / tv
+    ctx.tau0 = float((np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * tv / (2 * np.pi))
     # the clock's 50 % crossing at the slicers' ck pin, after the bench edge
     ck = d["v(ck)"] > vdd / 2
     rises = t[1:][~ck[:-1] & ck[1:]]
@@ -496,6 +503,17 @@ def step_slicer(ctx):
     log(f"sampling instant {ctx.tau0*1e12:.1f} ps after the bench edge (agreement {agree[i]:.3f}); "
         f"clock at the ck pin {ctx.ck_delay0*1e12:.1f} ps; aperture centre {ctx.aperture*1e12:.1f} ps "
         f"after it")
+
+
+def best_split(s, dec):
+    """Largest share of decisions explained by "one where s lies above some threshold"."""
+    order = np.argsort(s)
+    d = dec[order].astype(int)
+    n = len(d)
+    # threshold below sample i: zeros before it count, ones from it on count
+    zeros_before = np.concatenate(([0], np.cumsum(1 - d)))
+    ones_after = np.concatenate((np.cumsum(d[::-1])[::-1], [0]))
+    return float(np.max(zeros_before + ones_after)) / n
 
 
 def threshold_from_ramp(vin, dec):

@@ -1,0 +1,71 @@
+# anirx
+
+anirx is a 2.4 Gb/s NRZ receiver slice in IHP SG13G2 1.2 V CMOS, from pad to a 32-bit parallel word,
+for the host link of an accelerator SoC over a long board route (16 dB at the 1.2 GHz Nyquist
+frequency). It is a lane that terminates the line, equalises it with a two-stage CTLE, slices it with a
+quarter-rate loop-unrolled one-tap DFE from four 600 MHz clock phases and demultiplexes the decisions
+to eight bits at 300 MHz. An RTL stage (not built yet) takes them to 32 bits, trains the lane and checks
+PRBS7.
+
+```
+ bench TX        channel (RLGC ladder, 1 connector)      anirx lane (IHP SG13G2, 1.2 V)
+ 0.9 Vppd  200fF ======================================= 200fF
+ 50R/side  |                                             |  rx_term -> ctle_stage -> ctle_stage -> bus_couple --+-- sbus (9 slicers)
+                                                         |  100R rppd   Gm(N+P)+TIA  Gm(N+P)+TIA   (AC, 0.7 vdd) |
+  ck0..ck3 (600 MHz, bench) -> clk_buf x4 (equal loads)  cal_short                                               |
+                                  |            +-----------------------------------------------------------------+
+                                  v            v                 v                 v
+                            slicer_pair[0]  slicer_pair[1]  slicer_pair[2]  slicer_pair[3]   err_slicer (phase 0)
+                            (+h1,-h1 StrongARMs with DACs, SR latches, mux into a latch; sel of phase k = d(k-1))
+                                  \______ retime on ck(k+2), align on ck1, 1:2 demux (clk300 = ck3/2) ______/
+                                                       | q[7:0], qe[1:0], clk300
+                                                       v
+                                        rx_logic (RTL, not built yet): 8:32, PRBS7, trim and SS-LMS
+```
+
+The product's specification and its plan are the project's own documents (*anirx specification*,
+*anirx architecture*, *anirx design review of the plan*); the limits signoff holds the design to are in
+`signoff/anirx.limits.toml` (an equal copy of the locked limits).
+
+## Results
+
+Each figure names the run that made it and whether it comes from the schematic (transistors of the
+kit, no layout), an extracted layout or the model. No block is drawn yet, so no figure is from an
+extracted layout; no model figure exists yet.
+
+RESULTS_TABLE
+
+Open items, every one with its reason, are in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command (installed on this machine, `signoff help`). It is the
+project's sign-off: `signoff run signoff/anirx.toml` runs every bench at its rows' corners and judges
+each figure against the specification's limits. Its last line is the verdict, and only **SIGNOFF PASS**
+is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is not a
+sign-off.
+
+## Two commands
+
+On a fresh machine with this machine's tools (ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`)
+and Python 3.11:
+
+    make lane      # sets up .venv from requirements.txt, then runs the lane at the typical corner
+    make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
+
+`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`.
+Other targets: `make sweep` (the lane at every corner, one at a time, results recorded in `runs/`),
+`make channel` (regenerate the channel ladders), `make plots`, `make lane-behavioural` (the lane's front
+end on ideal stand-ins, not a sign-off run).
+
+## Layout of the project
+
+| folder | what |
+|---|---|
+| `circuits/` | one block a file, hand-written SPICE on the kit's devices: `rx_term`, `ctle_stage`, `bus_couple`, `lane_bias`, `clk_buf`, `strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `demux`; levels `ctle`, `slicer_pair`, `err_slicer`, `lane_front`, `lane_core`, `lane` |
+| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`), the lane bench `lane.py`, the generated channel ladders in `gen/`, behavioural stand-ins in `behavioural/` (not product circuits) |
+| `model/` | the channel model and ladder generator (`channel.py`); the rest of the model comes next |
+| `signoff/` | the configuration `anirx.toml`, the locked limits, the pending list |
+| `tests/` | pytest, `faults/` (deliberate test bugs that signoff plants), `cases/`, `fixtures/` |
+| `doc/` | `datasheet.md`, `review.md` (the design review's findings and what closes them), `design_review.rst` (the second review's cases), `failures.md`, `plots/` |
+| `rtl/` | the logic (not built yet; its rules so far in `rtl/README.md`) |

@@ -1,0 +1,116 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. Figures name the run that showed them;
+"scratch" runs are plain ngspice decks outside the committed benches.
+
+## Channel (`model/channel.py`, generated ladders)
+
+1. **A loss model with frequency-independent L and C could not be fitted.** R = Rdc + Rs sqrt(f) and
+   G = w C tan(d) with constant L and C are not causal; the branch fits missed the reactance by 4 to
+   20 %. Fix: the skin effect's internal inductance Rs sqrt(f) / w and a capacitance falling as
+   (f / 1.2 GHz)^(-2 d / pi), which a constant tan(d) requires; at 1.2 GHz the model equals the stated
+   equations.
+2. **A plain L-C ladder needed about 1,000 sections a leg.** The pulse error grows with the square of the
+   section delay (2.6 % at 20 ps sections). Fix: adjacent section inductors coupled with k = 0.1 and
+   L / 1.2 a section, which cancels the second-order phase error.
+3. **Fixed, evenly spaced branch corners left ripple** of +-2 % in attenuation and up to 0.3 dB at
+   1.2 GHz. Fix: the corner frequencies are fitted too (variable-projection least squares); ripple
+   +-0.5 % in band.
+4. **Equally spaced loss blocks reflected in step**, a Bragg notch of about 4 dB at 2.1 GHz. Fix: each
+   block's reactance at that frequency is spread over its cell's sections; notch 0.3 dB, pulse error
+   0.72 % to 0.26 %.
+5. **The 19 dB ladder's transient doubled the bench time** (75 s). Fix: the 19 dB ladder runs as an AC
+   circuit of its own inside the deck; bench 20 s.
+6. **ngspice's inductor check flooded the log** (380 kB listing each coupled set). Fix:
+   `.options indverbosity=1` in the generated ladders.
+7. **The FFT window wrapped**: a 33 ns window let the pulse tail wrap round as a 0.26 % offset. Fix: a
+   262 ns window in the bench's post script.
+
+## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
+
+1. **Switched-capacitor branch midpoints floated to a rail.** At the operating point the midpoints of
+   the cap-switch-cap branches sat at 1.10 V (NMOS bank) and 0.06 V (PMOS bank), so the switches never
+   turned on (code 6 gave 0.9 dB a stage); two MIMs in series for the fixed cap made a singular matrix.
+   Fix: 100 kohm rhigh bleeds from each midpoint to its source node; a single MIM for the fixed cap.
+2. **Replica source resistor about 5 x too small** (1 kohm for 5 kohm): the pair sources sat at 0.10 V
+   and the tails lost headroom. Fix: 5 kohm rppd.
+3. **Gain far too high in the first cut**: plateau +7.4 dB at code 0 and an estimated main cursor of
+   720 mV, beyond the +-300 mV linear range. Fix: narrower input pairs with twice the degeneration;
+   plateau -8.6 dB at code 7.
+4. **Weak TIA at ss_cold**: the 24/48 um inverter lost 4.3 dB of plateau gain from tt to ss_cold. Fix:
+   40/80 um (1.8 dB lost), at 3.0 mA a stage at tt against 2.2 mA.
+5. **Coupling corner too near 1 MHz**: 600 fF with 400 kohm gave an estimated 0.98 MHz at bcs. Fix:
+   1 pF with 600 kohm; the two-stage CTLE's corner is 0.21 to 0.63 MHz (ctle_ac, five corners).
+6. **Bench slips**: a measure reused the name of the code-3 gain vector; the operating-point current
+   was gone by the time the AC run printed it. Fix: renamed; the current is printed after the op.
+
+## Clocking and demux (`clk_buf`, `demux`)
+
+1. **clk_buf first cut too slow**: 1/2 um then 3/6 um gave 101 to 143 ps edges at 120 fF (limit 60 ps);
+   the kit's lv devices drive about a third of what was assumed. Fix: 6/14 then 16/36 um, edges at most
+   36 ps at ss (scratch).
+2. **The divider's start phase changed with the corner**: with full static keepers and all clocks low,
+   the operating point put clk300 high at tt, ss_cold and ff_cold but low at ss_hot and ff_hot (a
+   bistable latch whose point leakage and Newton's path chose), so word pairing would differ by corner.
+   Fix: pull-up-only keepers in the divider; one operating point, the same at every corner, no `.ic`.
+3. **Slow demux clock input buffer**: 111 ps from pin to internal clock and 53 ps between the true and
+   inverted clocks left both transmission gates partly open (setup 145 ps). Fix: 1.2/2.4 and 2.4/4.8 um;
+   80 ps and 35 ps, setup 128 ps at tt.
+4. **Bench**: the first demux bench saved every node (620 MB, over 10 minutes). Fix: save the probed
+   nodes only, a 5 ps step, 136 bits; `method=gear` for the flop characterisation, which stopped with
+   "timestep too small" under the default method.
+
+## Lane bench (`benches/lane.py`, levels)
+
+1. **Behavioural stand-ins stalled the transient.** Closing the lane on ideal blocks first
+   (`benches/behavioural`), the front-end decks ran (AC, pulse), but the first DAC deck with ideal
+   switches and ternary B-sources did not finish in 25 minutes: the step collapsed at each switching
+   instant. The transistor blocks were ready by then, so the stand-ins closed only the front end; their
+   sampler and latch were given a bleed resistor (their hold nodes were floating at DC, a singular
+   matrix). `make lane-behavioural` still runs into the same stall (recorded, not mended).
+2. **The pulse and AC decks carried the whole lane and took 230 s for the AC alone** at tt: every
+   boost code re-solved the operating point of about 1,300 transistors, mostly static DACs and demux
+   flops that put no load on the bus. Fix: a level `lane_front` (pads to bus) and a bus load of the
+   twelve StrongARMs in reset; AC 24 s and pulse 59 s at tt.
+3. **The threshold ramp took 324 s** for one slicer pair over 240 clock cycles at a 5 ps step limit.
+   Fix: a ramp slow only near each threshold and quick between them, and a 20 ps step limit where only
+   decisions are read.
+4. **The first transistor lane at tt made 26 errors with a 19 mV inner eye**, while the plain opening
+   of each conditional eye was 218 mV (`signoff sim signoff/anirx.toml lane --corner tt`, first run).
+   The bus carried an +85 mV differential offset: the transmitter rested at its first bit's level at
+   the operating point, so the coupling capacitors charged to that level, and its step into the
+   balanced PRBS decays only with their microsecond constants, long after the 125 ns run. Fix: the
+   bench transmitter rests at its mid level before the first bit, as a link that has run for a while
+   would (`start_mid` in `benches/lane.py`).
+5. **The front-end pulse deck overstates the cursors.** The same run's bus gave h0 about 145 mV and
+   h1 about -35 mV against 172 mV and -47 mV from the pulse deck, whose twelve StrongARMs sit in reset:
+   in the lane they evaluate and kick the bus. The +-h1 codes set from the pulse deck are then about
+   12 mV off. Open: the logic's adaptation on the model (next issue) finds h1 from decisions, and the
+   model must take the bus with its slicers clocked.
+6. **The lane deck takes about half an hour of one core at tt** (about 1,700 transistors for 125 ns; the
+   twelve static DACs and the demux's 24 flops are two thirds of them). The three dummy error slicers
+   now share one DAC (a DAC puts no load on the clock), which saves about 110 transistors.
+
+## Slicer path (`strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `lane_bias`)
+
+1. **DAC step +7.7 % at tt**: switches gated at vdd put the unit sinks' drains 0.35 V above the bias
+   diode's, and weak-inversion sinks move about 3 % per 100 mV. Fix: the switches are the sinks'
+   cascodes, gated from a local rail.
+2. **+-3 % step drift over corners**: that rail was first fed from an rhigh resistor, whose current
+   moved 3.5 x against the unit current. Fix: the stack's current is itself 4 units, through a PMOS
+   mirror.
+3. **The reference 2 to 5 % off at ff (step +13.6 % at ff_hot)**: the one-stage OTA in `lane_bias` had a
+   loop gain of about 15, its output pushing the input pair into triode. Fix: a two-stage OTA with
+   Miller compensation.
+4. **Hysteresis over 20 mV**: a NAND latch straight on the StrongARM outputs loads the two sides
+   differently by its stored state; the slicer repeated a one for a -20 mV input. Fix: input
+   inverters, then a NOR latch.
+5. **dfe_mux stuck at mid-rail**: the AOI22's PMOS network was miswired. Fix: a transmission-gate mux.
+6. **ck to d 810 ps at ss_cold** against 833 ps (AOI22 and a two-inverter latch output). Fix:
+   transmission-gate mux, clocked inverter, one output inverter: 677 ps at ss_cold (scratch), still
+   above the 500 ps aim.
+7. **Raw offset sigma 13.5 mV** (6 samples a device group: PMOS latch and precharge about 10 mV, NMOS
+   latch about 7, inputs about 5). Fix: inputs 12u, latch pairs 4u: 11.3 mV from 12 samples at tt
+   (scratch), at the same speed. Open against the aim of a few mV; the 7-bit trim covers it.
+8. **Step +9.8 % at ff_hot**, at the edge of +-10 %, from kickback gain with the larger pairs. Fix:
+   R_ref 15.6 to 16.1 kohm, centring the spread at -6.3 % / +6.8 % (scratch ramps, five corners).
