@@ -85,6 +85,9 @@ def run_spice(ctx, name, body, timeout_s=3600):
     deck = os.path.join(ctx.dir, name + ".sp")
     with open(deck, "w") as f:
         f.write(f"* anirx lane bench: {name} at {ctx.corner}\n")
+        # 10 Gohm from every node to ground (0.1 nA a volt, against the lane's smallest bias current,
+        # the DACs' 0.29 uA unit): without it the whole lane's operating point failed at ss_cold
+        f.write(".option rshunt=1e10\n")
         f.write(f".include {ctx.header}\n")
         f.write(f".include {ctx.netlist}\n")
         for lvl in LEVELS:
