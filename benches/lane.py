@@ -785,7 +785,7 @@ def plot_eye(ctx, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     t, v = ctx.eye_t, ctx.eye_v
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
     taus = np.arange(-UI, UI, 2e-12)
     for n in range(PREAMBLE, PREAMBLE + COMPARED):
         ts = ctx.t_tx0 + n * UI + ctx.D + taus
@@ -793,7 +793,7 @@ def plot_eye(ctx, path):
         ax.plot(taus * 1e12, (np.interp(ts, t, v) - thr) * 1e3,
                 color="tab:blue" if ctx.bits[n - 1] else "tab:orange", lw=0.4, alpha=0.5)
     ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("time from phase-0 sampling instant (ps)")
+    ax.set_xlabel("time from the best instant D of the pulse response, where phase 0 is placed (ps)")
     ax.set_ylabel("bus voltage less the applied threshold (mV)")
     ax.set_title(f"anirx lane, {ctx.corner}: inner eye {ctx.eye_h*1e3:.0f} mV, "
                  f"{ctx.eye_w:.2f} UI (blue: after a one)", fontsize=9)
