@@ -55,6 +55,7 @@ Bd dec vss V = 0.5*(1+tanh(((v(in_p)-v(in_n))-(v(thr_p)-v(thr_n)))/1m))
 Bckb ckb vss V = 1 - v(ck,vss)/v(vdd,vss)
 S1 dec h ckb vss bh_sw
 Ch h vss 10f
+Rh h vss 1e9
 Bp xp vss V = v(vdd,vss)*(1 - v(h,vss)*0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/0.03)))
 Bn xn vss V = v(vdd,vss)*(1 - (1-v(h,vss))*0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/0.03)))
 Rp xp out_p 100
@@ -67,6 +68,7 @@ Cn out_n vss 20f
 .subckt sr_latch s_n r_n q q_n vdd vss
 Bh vss h I = 1m*((v(s_n,vss)<0.5*v(vdd,vss)) ? (v(vdd,vss)-v(h,vss)) : ((v(r_n,vss)<0.5*v(vdd,vss)) ? (0-v(h,vss)) : 0))
 Ch h vss 10f
+Rh h vss 1e9
 Eq q vss h vss 1
 Bqn q_n vss V = v(vdd,vss) - v(h,vss)
 .ends sr_latch
@@ -83,6 +85,7 @@ Bn thr_n vss V = 0.7*v(vdd,vss) - 0.5*{step}*v(k,vss)
 Bm m vss V = (((v(frc_en,vss)>0.5*v(vdd,vss)) ? v(frc_sel,vss) : v(sel,vss)) > 0.5*v(vdd,vss)) ? v(a,vss) : v(b,vss)
 Bh vss h I = 1m*(v(m,vss)-v(h,vss))*0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/0.03))
 Ch h vss 10f
+Rh h vss 1e9
 Ed d vss h vss 1
 .ends dfe_mux
 

@@ -33,7 +33,30 @@ Each figure names the run that made it and whether it comes from the schematic (
 kit, no layout), an extracted layout or the model. No block is drawn yet, so no figure is from an
 extracted layout; no model figure exists yet.
 
-RESULTS_TABLE
+| figure | limit (specification) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source, run |
+|---|---|---|---|---|---|---|---|
+| Bit errors, PRBS7 through the 16 dB channel | 0 | 0 | 0 | CI_SS_COLD_ERR | 0 | 0 | schematic; `runs/lane_*.txt` |
+| Bits compared | >= 254 | 254 | 254 | CI_SS_COLD_BITS | 254 | 254 | schematic; `runs/lane_*.txt` |
+| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 265 | 247 | CI_SS_COLD_EH | 276 | 215 | schematic slicers (not extracted); `runs/lane_*.txt` |
+| Inner conditional eye width (UI) | >= 0.35 at ss | 0.78 | 0.84 | CI_SS_COLD_EW | 0.80 | 0.82 | schematic; `runs/lane_*.txt` |
+| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.71 | 3.52 | CI_SS_COLD_EN | 6.95 | 9.17 | schematic; `runs/lane_*.txt` |
+| CTLE boost, top code (dB) | >= 12 | 17.7 | 14.9 | 18.4 | 17.9 | 15.7 | schematic; `runs/benches_quick.txt` |
+| CTLE boost, lowest code (dB) | <= 3 | 0.19 | 0.33 | 0.34 | 0.07 | 0.09 | schematic; `runs/benches_quick.txt` |
+| 20 mV resolved to rail (ps) | <= 700 at ss | 154 | 212 | 250 | - | - | schematic slicer (not extracted); `runs/benches_quick.txt` |
+| Channel loss at 1.2 GHz (dB), 16 dB / 19 dB versions | 16.0-16.5 / 19.0-19.5 | 16.29 / 19.30 | | | | | ideal network in ngspice; `runs/benches_quick.txt` |
+| Channel pulse, ladder against the model's S21 (%) | <= 5 | 0.26 | | | | | ngspice and the channel model; `runs/benches_quick.txt` |
+| Bit errors through the 19 dB channel (stretch) | 0 | 0 | | | | | schematic; `runs/lane19_tt.txt` |
+
+The lane rows come from `signoff sim signoff/anirx.toml lane --corner C`, one run a corner, each
+record in `runs/` naming its commit; the whole of `signoff run` in CI gives them again at the final
+commit (CI_RUN_NOTE). Residual slicer offset after trim, the model's rows (margins, h1 error, hold
+margin, model against transistors), the logic's and the flow's rows are not built yet (next issues) and
+stand in `signoff/pending`. No figure here is from an extracted layout: `slicer_pair` is drawn in a
+later step, and until then every row that the specification states on extracted slicers is judged on
+the schematic (`signoff/pending`, `extracted-slicers`).
+
+Plots: `doc/plots/channel_loss.png` (channel model, both versions), `doc/plots/eye_tt.png` (the tt
+lane run of `runs/lane_tt.txt`: the bus less the applied threshold, after a one and after a zero).
 
 Open items, every one with its reason, are in `signoff/pending`, which CI prints.
 
