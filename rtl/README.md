@@ -21,3 +21,12 @@ noise into random bits, both adapted levels settle near 0 mV and the level check
 - The cocotb bench has a case with a late transmitter: the plant sends data only some time after
   `line_idle` is cleared, and the link must still end in DONE; and a case where data never comes, which
   must end in FAIL `no data`.
+
+## rx_seq: h1 may be negative (found on the transistor front end)
+
+At the boost codes with the widest one-tap eye the CTLE over-equalises and the first post-cursor is
+negative: the lane bench's pulse response gives h1 = -47 mV at tt with code 7 and -22 mV at ss_cold
+with code 6 (`runs/lane_*.txt`, `h1_mv`). The plan's level check `0 <= h1 < L11` (architecture,
+section 5) would then report FAIL on a good link. The check must accept |h1| < L11 of either sign,
+or the sequencer must bound the boost code so that h1 stays positive; the loop-unrolled DFE itself
+works with either sign (`cp = trim + h1`, `cm = trim - h1`).
