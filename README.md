@@ -35,11 +35,11 @@ extracted layout; no model figure exists yet.
 
 | figure | limit (specification) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source, run |
 |---|---|---|---|---|---|---|---|
-| Bit errors, PRBS7 through the 16 dB channel | 0 | 0 | 0 | CI_SS_COLD_ERR | 0 | 0 | schematic; `runs/lane_*.txt` |
-| Bits compared | >= 254 | 254 | 254 | CI_SS_COLD_BITS | 254 | 254 | schematic; `runs/lane_*.txt` |
-| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 265 | 247 | CI_SS_COLD_EH | 276 | 215 | schematic slicers (not extracted); `runs/lane_*.txt` |
-| Inner conditional eye width (UI) | >= 0.35 at ss | 0.78 | 0.84 | CI_SS_COLD_EW | 0.80 | 0.82 | schematic; `runs/lane_*.txt` |
-| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.71 | 3.52 | CI_SS_COLD_EN | 6.95 | 9.17 | schematic; `runs/lane_*.txt` |
+| Bit errors, PRBS7 through the 16 dB channel | 0 | 0 | 0 | 0 | 0 | 0 | schematic; `runs/lane_*.txt` |
+| Bits compared | >= 254 | 254 | 254 | 254 | 254 | 254 | schematic; `runs/lane_*.txt` |
+| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 265 | 247 | 230 | 276 | 215 | schematic slicers (not extracted); `runs/lane_*.txt` |
+| Inner conditional eye width (UI) | >= 0.35 at ss | 0.78 | 0.84 | 0.81 | 0.80 | 0.82 | schematic; `runs/lane_*.txt` |
+| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.71 | 3.52 | 2.60 | 6.95 | 9.17 | schematic; `runs/lane_*.txt` |
 | CTLE boost, top code (dB) | >= 12 | 17.7 | 14.9 | 18.4 | 17.9 | 15.7 | schematic; `runs/benches_quick.txt` |
 | CTLE boost, lowest code (dB) | <= 3 | 0.19 | 0.33 | 0.34 | 0.07 | 0.09 | schematic; `runs/benches_quick.txt` |
 | 20 mV resolved to rail (ps) | <= 700 at ss | 154 | 212 | 250 | - | - | schematic slicer (not extracted); `runs/benches_quick.txt` |
@@ -49,7 +49,7 @@ extracted layout; no model figure exists yet.
 
 The lane rows come from `signoff sim signoff/anirx.toml lane --corner C`, one run a corner, each
 record in `runs/` naming its commit; the whole of `signoff run` in CI gives them again at the final
-commit (CI_RUN_NOTE). Residual slicer offset after trim, the model's rows (margins, h1 error, hold
+commit: `bash .ci/run` on a clean clone, SIGNOFF OPEN with every failure on the pending list, the same figures within rounding (`runs/ci_signoff_run.txt`; the whole of CI took about 27 minutes on 8 cores, the five lanes and the 19 dB lane running side by side for 22 to 25 minutes each). Residual slicer offset after trim, the model's rows (margins, h1 error, hold
 margin, model against transistors), the logic's and the flow's rows are not built yet (next issues) and
 stand in `signoff/pending`. No figure here is from an extracted layout: `slicer_pair` is drawn in a
 later step, and until then every row that the specification states on extracted slicers is judged on

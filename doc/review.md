@@ -2,7 +2,8 @@
 
 Each finding of the design review of the plan (F1 to F10, lesser findings L1 to L4), the test or run in
 this project that shows it closed, and its state. "Open" names the part that will close it. Runs are
-named by their command; figures are in the README's table of results and in `runs/`.
+named by their command; figures are in the README's table of results and in `runs/`. "The CI run" is
+`bash .ci/run` on a clean clone (`runs/ci_signoff_run.txt`): SIGNOFF OPEN, every failure on the pending list.
 
 | # | finding (short) | what shows it closed | state |
 |---|---|---|---|
