@@ -5,20 +5,25 @@ signoff runs this once per corner as a command bench (architecture, section 7). 
 measured here, in this run, at $SIGNOFF_CORNER through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing
 is read from another bench or a cache. The steps:
 
-  1. pulse   the transistor front end (pads, rx_term, CTLE, bus_couple, the slicers' bus load) with the
-             channel: one UI pulse at every boost code; peak-distortion analysis with one DFE tap picks
-             the code, the sampling instant D after the transmitted edge, and h1.
-  2. dac     each DFE slicer's code-to-threshold table near +h1 and -h1, measured at the slicer input
-             with a slow ramp on the bus under running clocks (lane_core, DFE mux forced).
-  3. vernier each phase's effective sampling instant after its bench clock edge (clk_buf, spine,
-             StrongARM aperture), from a bus sine whose period slips 1 ps a UI against the clocks.
+  1. ac      the transistor front end (lane_front: pads, rx_term, bias, CTLE, bus_couple, and the
+             bus load of twelve StrongARMs in reset) behind the channel, small-signal at every boost
+             code; the symbol response by inverse FFT and peak-distortion analysis with one DFE tap
+             pick the boost code.
+  2. pulse   the same front end in a transient at that code: one UI pulse gives h0, h1 and the best
+             sampling instant D after the transmitted edge.
+  3. dac     every code's DC output of a slicer_dac (the code-to-threshold table that picks the
+             codes); then one slicer pair, clocked through clk_buf with a phase's load, measures the
+             input-referred thresholds of the chosen codes (a slow ramp) and its sampling instant after
+             the bench edge (a sine whose period slips 2 ps a UI against the clock).
   4. lane    the whole deck: PRBS7 (x^7 + x^6 + 1, fixed seed) from the bench transmitter through pads,
              channel, board coupling and the lane, with the codes as DC levels and the four bench
              clocks placed so that phase 0 samples at D; the demux words are aligned once to the bits
-             sent and every bit is compared.
+             sent and every bit is compared; the inner conditional eye at the bus against the applied
+             thresholds; energy from the supply; where each phase sampled, from the lane's own clock
+             edges at its slicers.
 
 Until the logic exists, the codes come from this plain procedure (written in signoff/pending too):
-trim codes 0 (schematic slicers have no mismatch); the +h1 and -h1 codes whose measured thresholds lie
+trim codes 0 (schematic slicers have no mismatch); the +h1 and -h1 codes whose DAC values lie
 nearest to +h1 and -h1 of the measured pulse response; the error slicer's code nearest to the level of
 a one after a one (h0 + h1); the boost code with the largest one-tap-DFE eye.
 
@@ -232,15 +237,6 @@ def lane_instance(name="Xlane"):
              "cal_short", "frc_en", "frc_sel"] + lane_codes_nodes() + \
             [f"q{i}" for i in range(8)] + ["qe0", "qe1", "clk300", "vdd", "0"]
     return fold(f"{name} " + " ".join(ports) + " lane")
-
-
-def core_instance(name, sp, sn, ck, suffix):
-    """A lane_core with its own bus, clocks, force pins and codes (nodes suffixed)."""
-    ports = [sp, sn] + ck + [f"frc_en{suffix}", f"frc_sel{suffix}"] + \
-            [n + suffix for n in lane_codes_nodes()] + \
-            [f"q{i}{suffix}" for i in range(8)] + [f"qe0{suffix}", f"qe1{suffix}", f"clk300{suffix}",
-                                                   "iunit", "vdd", "0"]
-    return fold(f"{name} " + " ".join(ports) + " lane_core")
 
 
 def fold(line, width=100):
