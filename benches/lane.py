@@ -391,7 +391,7 @@ def pda_one_tap(tg, hg, t_p, pre=2, post=60):
 def step_dac_table(ctx):
     """Every code's DC output (thr_p - thr_n) of a slicer_dac fed by lane_bias: the code-to-threshold
     table that picks the codes (the StrongARM's second input pair makes the threshold equal to it;
-    step_thresholds measures that at the slicer input for the codes used)."""
+    step_slicer measures that at the slicer input for the codes used)."""
     vdd = ctx.vdd
     body = [supply_block(vdd), "XbiasT iref ib1 ib2 iunit vdd 0 lane_bias", "Rib1 ib1 0 1k\nRib2 ib2 0 1k"]
     body.append(code_sources([f"c{i}" for i in range(7)], 0, vdd))

@@ -73,11 +73,11 @@ Eq q vss h vss 1
 Bqn q_n vss V = v(vdd,vss) - v(h,vss)
 .ends sr_latch
 
-* 7-bit two's complement threshold, 3 mV a step (param step), centred on 0.7 x vdd
-.subckt slicer_dac c0 c1 c2 c3 c4 c5 c6 thr_p thr_n iunit vdd vss step=3m
-Bk k vss V = (v(c0,vss)>0.5*v(vdd,vss)) + 2*(v(c1,vss)>0.5*v(vdd,vss)) + 4*(v(c2,vss)>0.5*v(vdd,vss)) + 8*(v(c3,vss)>0.5*v(vdd,vss)) + 16*(v(c4,vss)>0.5*v(vdd,vss)) + 32*(v(c5,vss)>0.5*v(vdd,vss)) - 64*(v(c6,vss)>0.5*v(vdd,vss))
-Bp thr_p vss V = 0.7*v(vdd,vss) + 0.5*{step}*v(k,vss)
-Bn thr_n vss V = 0.7*v(vdd,vss) - 0.5*{step}*v(k,vss)
+* 7-bit two's complement threshold, k x 3 mV a step (k as in circuits/slicer_dac.sp), centred on 0.7 x vdd
+.subckt slicer_dac c0 c1 c2 c3 c4 c5 c6 thr_p thr_n iunit vdd vss k=1
+Bk kc vss V = (v(c0,vss)>0.5*v(vdd,vss)) + 2*(v(c1,vss)>0.5*v(vdd,vss)) + 4*(v(c2,vss)>0.5*v(vdd,vss)) + 8*(v(c3,vss)>0.5*v(vdd,vss)) + 16*(v(c4,vss)>0.5*v(vdd,vss)) + 32*(v(c5,vss)>0.5*v(vdd,vss)) - 64*(v(c6,vss)>0.5*v(vdd,vss))
+Bp thr_p vss V = 0.7*v(vdd,vss) + 0.5*{k*3m}*v(kc,vss)
+Bn thr_n vss V = 0.7*v(vdd,vss) - 0.5*{k*3m}*v(kc,vss)
 .ends slicer_dac
 
 * mux into a latch transparent while ck is high
