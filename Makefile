@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools lane lane-behavioural channel plots test check sweep clean
+.PHONY: setup tools lane sim lane-behavioural channel plots test check sweep clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -32,6 +32,12 @@ channel: setup
 # The lane at the typical corner, transistors (the main job)
 lane: setup tools
 	signoff sim signoff/anirx.toml lane --corner tt
+
+# One bench at one corner, inside the venv: make sim BENCH=ctle_ac CORNER=ss_cold
+BENCH  ?= lane
+CORNER ?= tt
+sim: setup tools
+	signoff sim signoff/anirx.toml $(BENCH) --corner $(CORNER)
 
 # The lane closed on behavioural stand-ins (benches/behavioural): not a sign-off run
 lane-behavioural: setup tools

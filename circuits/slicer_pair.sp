@@ -1,8 +1,9 @@
 * slicer_pair (level): one phase of the loop-unrolled one-tap DFE.
 * Ports: in_p in_n ck sel frc_en frc_sel cp0..cp6 cm0..cm6 d iunit vdd vss
 *   Two StrongARMs on the slicer bus: the +h1 slicer (threshold code cp, used after a one) and the
-*   -h1 slicer (code cm, used after a zero), each with its NAND SR latch and its threshold DAC;
-*   dfe_mux selects a = +h1 decision when sel (the previous phase's d) is 1, and latches it on ck.
+*   -h1 slicer (code cm, used after a zero), each with its SR latch (input inverters into a NOR
+*   latch) and its threshold DAC; dfe_mux selects a = +h1 decision when sel (the previous phase's d)
+*   is 1, and latches it on ck.
 * Supply budget 0.45 mA at tt: two DACs 2 x ~125 uA (static) plus the StrongARMs, latches and mux at
 *   600 MHz; 416 uA measured (scratch deck, tt, +-25 mV input toggling, before R_ref went 15.6 -> 16.1 k).
 .subckt slicer_pair in_p in_n ck sel frc_en frc_sel cp0 cp1 cp2 cp3 cp4 cp5 cp6

@@ -77,6 +77,9 @@ and Python 3.11:
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
 `bash .ci/run` is what CI runs: it installs what it needs and calls `make check`.
+One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
+only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
+benches' scripts import numpy and scipy.
 Other targets: `make sweep` (the lane at every corner, one at a time, results recorded in `runs/`),
 `make channel` (regenerate the channel ladders), `make plots`, `make lane-behavioural` (the lane's front
 end on ideal stand-ins, not a sign-off run).
