@@ -25,6 +25,11 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    `.options indverbosity=1` in the generated ladders.
 7. **The FFT window wrapped**: a 33 ns window let the pulse tail wrap round as a 0.26 % offset. Fix: a
    262 ns window in the bench's post script.
+8. **The committed ladders no longer matched their generator on another machine.** The ladder fit
+   (scipy's least squares) is repeatable on one machine, but its sixth digit follows the CPU's
+   floating-point paths, so the test that compares the committed ladders with a fresh generation
+   failed on the machine that now runs CI. Fix: the ladders were regenerated there (`make channel`);
+   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %).
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 
