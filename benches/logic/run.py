@@ -131,25 +131,25 @@ def plot_trace(trace_path, png):
     rows = list(zip(*trace["rows"]))
     words, cp0, cm0, ce, level11, level01, state = rows
     figure, (codes, levels) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    codes.plot(words, cp0, label="cp0", lw=0.8)
-    codes.plot(words, cm0, label="cm0", lw=0.8)
-    codes.plot(words, ce, label="ce", lw=0.8)
+    codes.plot(words, ce, label="ce", lw=0.8, color="tab:green")
+    codes.plot(words, cp0, label="cp0", lw=0.8, color="tab:blue")
+    codes.plot(words, cm0, label="cm0", lw=0.8, color="tab:orange")
     codes.set_ylabel("code")
-    codes.legend(loc="upper left", fontsize=7, ncol=3)
+    codes.legend(loc="lower right", fontsize=7, ncol=3)
     levels.plot(words, level11, label="L11", lw=0.8)
     levels.plot(words, level01, label="L01", lw=0.8)
     levels.set_ylabel("level (error codes)")
-    levels.set_xlabel("words (clk_word cycles)")
+    levels.set_xlabel("words (clk_word cycles from reset)")
     levels.legend(loc="upper left", fontsize=7, ncol=2)
-    names = ["RESET", "WAIT_IDLE", "TRIM", "WAIT_DATA", "ADAPT", "CHECK", "DONE", "FAIL"]
+    labelled = {2: "TRIM", 3: "WAIT_DATA", 4: "ADAPT", 6: "DONE", 7: "FAIL"}
     for index in range(1, len(state)):
-        if state[index] != state[index - 1] and names[state[index]] != "CHECK":
+        if state[index] != state[index - 1] and state[index] in labelled:
             for axis in (codes, levels):
                 axis.axvline(words[index], color="0.7", lw=0.6)
-            codes.text(words[index], codes.get_ylim()[1], names[state[index]], fontsize=6,
+            codes.text(words[index], codes.get_ylim()[1], labelled[state[index]], fontsize=6,
                        va="bottom", ha="left")
-    codes.set_title("Training on the plant, nominal case (RTL in Icarus, model plant)",
-                    fontsize=8, pad=12)
+    codes.set_title("benches/logic/run.py --plot: RTL in Icarus on the plant of tests/cases/plant_tt.json",
+                    fontsize=7, pad=12)
     figure.tight_layout()
     figure.savefig(png)
 
