@@ -41,12 +41,11 @@ module rx_prbs7 #(
   logic [24:0] error_sum;
 
   // Self-synchronising check
-  always_comb begin
-    logic [38:0] history;
-    history = {word, previous};
+  logic [38:0] history;
+  assign history = {word, previous};
+  always_comb
     for (int i = 0; i < 32; i++)
       self_mismatch[i] = word[i] ^ history[i] ^ history[i + 1];
-  end
 
   assign reference   = generate_word(generator);
   assign word_errors = popcount(word ^ reference);

@@ -96,6 +96,7 @@ module rx_regs
   state_t      state_shown;
   cause_t      cause_shown;
 
+  // clk_word side
   logic        start_req_sync;
   logic        start_ack;
   logic        snap_req_sync;
@@ -297,6 +298,19 @@ module rx_regs
   assign irq         = state_shown == ST_DONE || state_shown == ST_FAIL;
 
   // Read data
+  logic [31:0] override_cp_word;
+  logic [31:0] override_cm_word;
+  logic [31:0] trim_cp_word;
+  logic [31:0] trim_cm_word;
+  logic [31:0] codes_cp_word;
+  logic [31:0] codes_cm_word;
+  assign override_cp_word = pack_codes(override_cp);
+  assign override_cm_word = pack_codes(override_cm);
+  assign trim_cp_word     = pack_codes(shown.trim[3:0]);
+  assign trim_cm_word     = pack_codes(shown.trim[7:4]);
+  assign codes_cp_word    = pack_codes(shown.cp);
+  assign codes_cm_word    = pack_codes(shown.cm);
+
   always_comb begin
     prdata = '0;
     if (read)
@@ -305,8 +319,8 @@ module rx_regs
         A_BOOST:       prdata = {29'd0, boost};
         A_OVERRIDE:    prdata = {17'd0, override_ce, 4'd0, override_frc_sel, override_frc_en,
                                  override_cal_short, override};
-        A_OVERRIDE_CP: prdata = pack_codes(override_cp);
-        A_OVERRIDE_CM: prdata = pack_codes(override_cm);
+        A_OVERRIDE_CP: prdata = override_cp_word;
+        A_OVERRIDE_CM: prdata = override_cm_word;
         A_TRIM:        prdata = {4'd0, params.code_wait, 2'd0, params.trim_limit, 12'd0,
                                  params.count_log2};
         A_SCURVE:      prdata = {8'd0, params.scurve_high, params.scurve_low, 4'd0, params.scurve_k};
@@ -321,10 +335,10 @@ module rx_regs
         A_ALIVE:       prdata = {16'd0, alive_limit};
         A_STATUS:      prdata = {17'd0, start_pending, shown.prbs_lock, shown.trim_done,
                                  shown.slicer, cause_shown, state_shown};
-        A_TRIM_CP:     prdata = pack_codes(shown.trim[3:0]);
-        A_TRIM_CM:     prdata = pack_codes(shown.trim[7:4]);
-        A_CODES_CP:    prdata = pack_codes(shown.cp);
-        A_CODES_CM:    prdata = pack_codes(shown.cm);
+        A_TRIM_CP:     prdata = trim_cp_word;
+        A_TRIM_CM:     prdata = trim_cm_word;
+        A_CODES_CP:    prdata = codes_cp_word;
+        A_CODES_CM:    prdata = codes_cm_word;
         A_CODES_E:     prdata = {8'd0, shown.h1_code, 1'b0, shown.trim[8], 1'b0, shown.ce};
         A_H1:          prdata = {{16{shown.h1_estimate[15]}}, shown.h1_estimate};
         A_LEVELS:      prdata = {shown.level01, shown.level11};

@@ -112,18 +112,22 @@ module rx_seq
   assign high_count  = 14'((22'(p.scurve_high) << window_log2) >> 5);
 
   // Ones of this word, per phase and for the error slicer
+  function automatic logic [3:0] ones_of_phase(input logic [31:0] value, input int phase);
+    logic [3:0] sum;
+    sum = '0;
+    for (int r = 0; r < 8; r++)
+      sum = sum + 4'(value[4 * r + phase]);
+    return sum;
+  endfunction
+
   logic [3:0][3:0] phase_ones;
   logic [3:0]      error_ones;
-  always_comb begin
-    for (int k = 0; k < 4; k++) begin
-      phase_ones[k] = '0;
-      for (int r = 0; r < 8; r++)
-        phase_ones[k] = phase_ones[k] + 4'(word[4 * r + k]);
-    end
-    error_ones = '0;
-    for (int r = 0; r < 8; r++)
-      error_ones = error_ones + 4'(err[r]);
-  end
+  assign phase_ones[0] = ones_of_phase(word, 0);
+  assign phase_ones[1] = ones_of_phase(word, 1);
+  assign phase_ones[2] = ones_of_phase(word, 2);
+  assign phase_ones[3] = ones_of_phase(word, 3);
+  assign error_ones    = ones_of_phase({24'd0, err}, 0) + ones_of_phase({24'd0, err}, 1) +
+                         ones_of_phase({24'd0, err}, 2) + ones_of_phase({24'd0, err}, 3);
 
   logic [4:0] active;
   assign active = group ? 5'b01111 : 5'b11111;
@@ -136,14 +140,10 @@ module rx_seq
   // Codes under trim, moved by k for the S-curve
   logic signed [7:0] trim_offset;
   logic [4:0][6:0]   trim_applied;
-  always_comb begin
-    case (trim_step)
-      TRIM_HIGH: trim_offset = 8'(p.scurve_k);
-      TRIM_LOW:  trim_offset = -8'(p.scurve_k);
-      default:   trim_offset = '0;
-    endcase
-    for (int j = 0; j < 5; j++)
-      trim_applied[j] = saturate(10'(signed'(code[j])) + 10'(trim_offset));
+  assign trim_offset = trim_step == TRIM_HIGH ? 8'(p.scurve_k) :
+                       trim_step == TRIM_LOW  ? -8'(p.scurve_k) : 8'sd0;
+  for (genvar j = 0; j < 5; j++) begin : trim_codes
+    assign trim_applied[j] = saturate(10'(signed'(code[j])) + 10'(trim_offset));
   end
 
   // Trim checks
@@ -187,44 +187,47 @@ module rx_seq
   // between which sign-sign LMS has no gradient. Bit n-4 is the error slicer's own previous sample,
   // whose decision a late (small) error decision repeats; after a zero that is always 0, so both
   // levels carry the same offset from the slicer's sensitivity and h1 keeps none of it.
+  function automatic logic [7:0] votes(input logic [35:0] bits, input logic [7:0] above,
+                                       input logic one_before);
+    logic [3:0] up;
+    logic [3:0] down;
+    up   = '0;
+    down = '0;
+    for (int r = 0; r < 8; r++)
+      if (bits[4 * r + 4] && bits[4 * r + 3] == one_before && !bits[4 * r + 2] && !bits[4 * r]) begin
+        if (above[r]) up = up + 4'd1;
+        else          down = down + 4'd1;
+      end
+    return {up, down};
+  endfunction
+
   logic [3:0] ups;
   logic [3:0] downs;
-  always_comb begin
-    logic [35:0] bits;
-    ups   = '0;
-    downs = '0;
-    bits  = {word, previous_bits};
-    for (int r = 0; r < 8; r++)
-      if (bits[4 * r + 4] && (bits[4 * r + 3] != pattern) && !bits[4 * r + 2] && !bits[4 * r]) begin
-        if (err[r]) ups = ups + 4'd1;
-        else        downs = downs + 4'd1;
-      end
-  end
+  assign {ups, downs} = votes({word, previous_bits}, err, !pattern);
 
   // LMS step of this word
+  function automatic logic [3:0] step_shift(input logic [3:0] shift);
+    return shift > 4'd8 ? 4'd8 : shift;
+  endfunction
+
+  function automatic logic signed [15:0] clamp_level(input logic signed [17:0] value);
+    if (value > 18'sd32767)
+      return 16'sh7fff;
+    else if (value < -18'sd32768)
+      return 16'sh8000;
+    else
+      return value[15:0];
+  endfunction
+
   logic signed [15:0] level;
   logic [3:0]         shift;
   logic signed [17:0] level_step;
-  logic signed [17:0] level_sum;
   logic signed [15:0] level_next;
-  always_comb begin
-    level = pattern ? a01 : a11;
-    case (gear)
-      GEAR_COARSE: shift = p.coarse_shift;
-      GEAR_FINE:   shift = p.fine_shift;
-      default:     shift = p.track_shift;
-    endcase
-    if (shift > 4'd8)
-      shift = 4'd8;
-    level_step = (18'(signed'({1'b0, ups})) - 18'(signed'({1'b0, downs}))) <<< (4'd8 - shift);
-    level_sum  = 18'(level) + level_step;
-    if (level_sum > 18'sd32767)
-      level_next = 16'sh7fff;
-    else if (level_sum < -18'sd32768)
-      level_next = 16'sh8000;
-    else
-      level_next = level_sum[15:0];
-  end
+  assign level      = pattern ? a01 : a11;
+  assign shift      = step_shift(gear == GEAR_COARSE ? p.coarse_shift :
+                                 gear == GEAR_FINE   ? p.fine_shift : p.track_shift);
+  assign level_step = (18'(signed'({1'b0, ups})) - 18'(signed'({1'b0, downs}))) <<< (4'd8 - shift);
+  assign level_next = clamp_level(18'(level) + level_step);
 
   // The error code dithers between neighbours so that its mean is the fractional level
   logic [8:0]        dither_sum;
@@ -254,21 +257,19 @@ module rx_seq
   assign no_signal    = 17'(a11) < level_floor || 17'(a01) < level_floor ||
                         h1_magnitude >= 17'(a11) <<< 1 || h1_magnitude >= 17'(a01) <<< 1;
 
-  always_comb begin
-    if (h1_fraction > h1_applied + 17'sd128 + hysteresis && h1 != 8'sd127)
-      h1_new = h1 + 8'sd1;
-    else if (h1_fraction < h1_applied - 17'sd128 - hysteresis && h1 != -8'sd128)
-      h1_new = h1 - 8'sd1;
-    else
-      h1_new = h1;
-    for (int k = 0; k < 4; k++) begin
-      cp_from_h1[k]         = saturate(10'(signed'(trim[k])) + 10'(h1));
-      cm_from_h1[k]         = saturate(10'(signed'(trim[4 + k])) - 10'(h1));
-      code_saturated[k]     = saturates(10'(signed'(trim[k])) + 10'(h1));
-      code_saturated[4 + k] = saturates(10'(signed'(trim[4 + k])) - 10'(h1));
-    end
-    code_saturated[8] = level_saturates(a11, trim[8]) || level_saturates(a01, trim[8]);
+  assign h1_new = h1_fraction > h1_applied + 17'sd128 + hysteresis && h1 != 8'sd127  ? h1 + 8'sd1 :
+                  h1_fraction < h1_applied - 17'sd128 - hysteresis && h1 != -8'sd128 ? h1 - 8'sd1 :
+                  h1;
+
+  // Functions stay out of always_comb: Icarus 12 makes such a block sensitive to the function's
+  // arguments, and two blocks calling one function then wake each other without end.
+  for (genvar k = 0; k < 4; k++) begin : dfe_codes
+    assign cp_from_h1[k]         = saturate(10'(signed'(trim[k])) + 10'(h1));
+    assign cm_from_h1[k]         = saturate(10'(signed'(trim[4 + k])) - 10'(h1));
+    assign code_saturated[k]     = saturates(10'(signed'(trim[k])) + 10'(h1));
+    assign code_saturated[4 + k] = saturates(10'(signed'(trim[4 + k])) - 10'(h1));
   end
+  assign code_saturated[8] = level_saturates(a11, trim[8]) || level_saturates(a01, trim[8]);
 
   // Sequence
   always_ff @(posedge clk or negedge rst_n)
