@@ -1,5 +1,4 @@
-"""Bit-level lane for the logic bench: transmitter, bus by superposition, nine slicers, the
-loop-unrolled DFE and the demux's word order, one 32-bit word at a time."""
+"""Bit-level lane for the logic bench, one 32-bit word at a time."""
 import json
 import math
 from dataclasses import dataclass, field

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: rx_logic in Icarus under cocotb, closed around the plant, and the reset test.
-
-    python3 benches/logic/run.py [--dir RUN_FOLDER] [--plot PNG]
-    python3 benches/logic/run.py --train PLANT_JSON --out CODES_JSON --dir RUN_FOLDER
-"""
+"""Logic bench: rx_logic in Icarus under cocotb, closed around the plant, and the reset test."""
 import argparse
 import contextlib
 import json
@@ -62,12 +58,15 @@ def reset_test(folder):
     image = folder / "reset.vvp"
     log = folder / "reset.log"
     with open(log, "w") as handle:
-        built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset"]
-                               + [str(f) for f in RTL] + [str(HERE / "tb_reset.sv")],
-                               stdout=handle, stderr=subprocess.STDOUT)
-        if built.returncode:
-            raise BenchError(f"the reset testbench did not build (see {log})")
-        ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+        try:
+            built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset"]
+                                   + [str(f) for f in RTL] + [str(HERE / "tb_reset.sv")],
+                                   stdout=handle, stderr=subprocess.STDOUT)
+            if built.returncode:
+                raise BenchError(f"the reset testbench did not build (see {log})")
+            ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+        except FileNotFoundError as error:
+            raise BenchError(f"no simulator: {error}") from error
         handle.write(ran.stdout + ran.stderr)
     found = re.search(r"^reset_unknown_outputs = (\d+)$", ran.stdout, re.M)
     if ran.returncode or not found:
@@ -78,7 +77,10 @@ def reset_test(folder):
 def simulate(folder, cases, environment):
     """Build the cocotb top and run the named cases; results by case name, None for a case that
     has no result."""
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"no cocotb: {error}") from error
 
     results = folder / "results.xml"
     with contextlib.suppress(FileNotFoundError):
@@ -90,7 +92,7 @@ def simulate(folder, cases, environment):
             runner.build(sources=[str(f) for f in RTL] + [str(HERE / "tb_logic.sv")],
                          hdl_toplevel="tb_logic", build_dir=str(folder / "sim_build"),
                          timescale=("1ps", "1ps"), always=True)
-        except subprocess.CalledProcessError as error:
+        except (subprocess.CalledProcessError, SystemExit) as error:
             raise BenchError(f"the cocotb top did not build (see {log})") from error
         # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
         for folder_needed in (str(ROOT), str(HERE)):
@@ -100,7 +102,7 @@ def simulate(folder, cases, environment):
             runner.test(test_module="logic_cases", hdl_toplevel="tb_logic", testcase=cases,
                         build_dir=str(folder / "sim_build"), test_dir=str(folder),
                         results_xml=str(results), seed=1,
-                        extra_env=environment)
+                        extra_env={"PYTHONDONTWRITEBYTECODE": "1", **environment})
         except SystemExit as error:
             raise BenchError(f"the simulation stopped with {error.code} (see {log})") from error
     if not results.exists():
@@ -209,8 +211,7 @@ def train(folder, plant_json, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/logic)")
     parser.add_argument("--train", metavar="PLANT_JSON", help="train on this plant and stop")
     parser.add_argument("--out", metavar="CODES_JSON", help="codes found by --train")
