@@ -1,0 +1,263 @@
+"""The front end's symbol response, its pole-zero fit and the AC couplings' long tail."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+from scipy.optimize import least_squares
+
+from model.response import UI, SymbolResponse, finite_array
+
+SYMBOL_EMF = 0.9  # V, differential EMF of a +1 symbol: 1.8 Vppd behind 50 ohm a side
+TX_EDGE = 100e-12  # s, 0-100 % linear edge of the bench transmitter (60 ps 20-80 %)
+
+
+def symbol_response_from_transient(t, v_pulse, v_reference, t_edge, dt=1e-12, ui=UI):
+    """The symbol response from a full-swing transient, resampled every dt from the edge at t_edge:
+
+        h(t - t_edge) = (v_pulse(t) - v_reference(t)) / 2
+
+    v_pulse is the bus with one symbol sent at t_edge, v_reference the same run with that symbol
+    flipped. Either a one-UI pulse of +1 and one of -1 from an idle line, or a lone one in a run of
+    zeros and the all-zeros level (a scalar is taken as constant). Flipping one symbol moves the
+    bus by two symbol responses, hence the half.
+    """
+    t = finite_array("transient t", t, minimum=2)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("transient t: not strictly increasing")
+    v_pulse = finite_array("transient v_pulse", v_pulse, length=t.size)
+    if np.ndim(v_reference) == 0:
+        v_reference = np.full(t.size, float(v_reference))
+    v_reference = finite_array("transient v_reference", v_reference, length=t.size)
+    if not (np.isfinite(t_edge) and t[0] <= t_edge < t[-1]):
+        raise ValueError(f"transient: edge at {t_edge} s outside the run")
+    if not dt > 0:
+        raise ValueError(f"transient: step {dt} s")
+
+    first = int(np.ceil((t[0] - t_edge) / dt - 1e-9))
+    last = int(np.floor((t[-1] - t_edge) / dt + 1e-9))
+    grid = np.arange(first, last + 1) * dt
+    h = 0.5 * (v_pulse - v_reference)
+    return SymbolResponse(grid, np.interp(grid + t_edge, t, h), ui=ui)
+
+
+def transmitted_symbol(t, t_edge, symbol_emf=SYMBOL_EMF, edge=TX_EDGE, ui=UI):
+    """One UI of a +1 symbol with linear edges of `edge` (0-100 %), centred on t_edge and t_edge + UI."""
+    rise = (t - (t_edge - edge / 2)) / edge
+    fall = ((t_edge + ui + edge / 2) - t) / edge
+    return symbol_emf * np.clip(np.minimum(rise, fall), 0, 1)
+
+
+def symbol_response_from_ac(f, gain, symbol_emf=SYMBOL_EMF, edge=TX_EDGE, ui=UI, dt=1e-12, lead=1e-9):
+    """The symbol response from a small-signal sweep, by inverse FFT:
+
+        h = IFFT( H(f) X(f) ),   X = FFT of one UI of the transmitted symbol
+
+    f must be the linear grid k df (k = 1, 2, ...), which sets the window 1 / df; H(0) is taken as 0
+    (the link is AC-coupled) and H = 0 above the sweep. gain is the complex transfer from the
+    transmitter's differential EMF to the bus. The symbol's edge is placed `lead` after the window's
+    start. Note that this response misses the CTLE's compression at full swing, so the eye is taken
+    from the transient and this one serves the pole-zero fit only.
+    """
+    f = finite_array("ac f", f, minimum=4)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != f.shape or not np.all(np.isfinite(gain)):
+        raise ValueError("ac gain: must be finite and match f")
+    df = f[1] - f[0]
+    if df <= 0 or not np.allclose(np.diff(f), df, rtol=1e-6, atol=0) or abs(f[0] / df - round(f[0] / df)) > 1e-6 \
+            or f[0] > df * (1 + 1e-6):
+        raise ValueError("ac f: not the linear grid df, 2 df, 3 df, ...")
+
+    n = int(round(1 / (df * dt)))
+    grid_f = np.fft.rfftfreq(n, dt)
+    h_f = np.interp(grid_f, f, gain.real, left=0, right=0) + 1j * np.interp(grid_f, f, gain.imag, left=0, right=0)
+    t = np.arange(n) * dt
+    x = transmitted_symbol(t, lead, symbol_emf, edge, ui)
+    h = np.fft.irfft(h_f * np.fft.rfft(x), n)
+    return SymbolResponse(t - lead, h, ui=ui)
+
+
+@dataclass(frozen=True)
+class PoleZeroFit:
+    """H(f) = gain prod_z (1 + j f / f_z) / prod_p (1 + j f / f_p), fitted to |H| in dB."""
+
+    plateau_gain: float
+    zeros_hz: tuple
+    poles_hz: tuple
+    rms_error_db: float
+
+    def __call__(self, f):
+        jf = 1j * np.asarray(f, dtype=float)
+        out = self.plateau_gain * np.ones(jf.shape, dtype=complex)
+        for fz in self.zeros_hz:
+            out = out * (1 + jf / fz)
+        for fp in self.poles_hz:
+            out = out / (1 + jf / fp)
+        return out
+
+    def boost_db(self, f=1.2e9):
+        """20 log10 |H(f)| / gain: the boost over the plateau."""
+        return float(20 * np.log10(abs(self(f)) / self.plateau_gain))
+
+    def figures(self, prefix="ctle"):
+        out = {f"{prefix}_plateau_gain_db": 20 * np.log10(self.plateau_gain)}
+        out.update({f"{prefix}_zero{i}_mhz": fz / 1e6 for i, fz in enumerate(self.zeros_hz)})
+        out.update({f"{prefix}_pole{i}_mhz": fp / 1e6 for i, fp in enumerate(self.poles_hz)})
+        out[f"{prefix}_fit_rms_db"] = self.rms_error_db
+        return out
+
+
+def pole_zero_fit(f, gain, zeros=1, poles=2, band=(10e6, 5e9)):
+    """Plateau gain, zeros and poles of the CTLE's boost, least squares on |H| in dB over `band`
+    (above the coupling corners, where the plateau stands for the DC gain)."""
+    f = finite_array("pole-zero f", f, minimum=2)
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if magnitude.shape != f.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise ValueError("pole-zero gain: must be finite, non-zero and match f")
+    keep = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(keep) < 3 * (1 + zeros + poles):
+        raise ValueError(f"pole-zero fit: {np.count_nonzero(keep)} points in the band, too few")
+    f, target = f[keep], 20 * np.log10(magnitude[keep])
+
+    def model_db(p):
+        fit = PoleZeroFit(np.exp(p[0]), tuple(np.exp(p[1:1 + zeros])), tuple(np.exp(p[1 + zeros:])), 0.0)
+        return 20 * np.log10(np.abs(fit(f)))
+
+    lo, hi = f[0], f[-1]
+    best = None
+    for spread in (0.3, 1.0, 3.0):
+        z0 = np.geomspace(lo * 3, hi / 30, zeros) * spread if zeros else np.zeros(0)
+        p0 = np.geomspace(hi / 10, hi, poles) * spread
+        start = np.concatenate(([np.log(magnitude[keep][0])], np.log(np.maximum(z0, lo)), np.log(p0)))
+        res = least_squares(lambda p: model_db(p) - target, start)
+        if best is None or res.cost < best.cost:
+            best = res
+    p = best.x
+    zeros_hz = tuple(sorted(np.exp(p[1:1 + zeros])))
+    poles_hz = tuple(sorted(np.exp(p[1 + zeros:])))
+    rms = float(np.sqrt(np.mean((model_db(p) - target) ** 2)))
+    return PoleZeroFit(float(np.exp(p[0])), zeros_hz, poles_hz, rms)
+
+
+def highpass_response(f, corners_hz):
+    """prod_k (j f / f_k) / (1 + j f / f_k): the AC couplings, first order each."""
+    jf = 1j * np.asarray(f, dtype=float)
+    out = np.ones(jf.shape, dtype=complex)
+    for fc in corners_hz:
+        out = out * (jf / fc) / (1 + jf / fc)
+    return out
+
+
+def highpass_corners(f, gain, count=3, f_max=20e6, tolerance=0.02):
+    """The corners f_k of the sweep's low end, fitted as
+
+        H(f) = C prod_k (j f / f_k) / (1 + j f / f_k),   f <= f_max,
+
+    with C complex (the plateau and any delay), least squares on the relative complex error. The
+    sweep must reach below the corners (its lowest point at least 3 dB under the plateau), and the
+    fit must hold within `tolerance` rms, or ValueError.
+    """
+    f = finite_array("high-pass f", f, minimum=2)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != f.shape or not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise ValueError("high-pass gain: must be finite, non-zero and match f")
+    keep = (f > 0) & (f <= f_max)
+    f, gain = f[keep], gain[keep]
+    if f.size < 3 * count + 2:
+        raise ValueError(f"high-pass fit: {f.size} points below {f_max:g} Hz, too few")
+    order = np.argsort(f)
+    f, gain = f[order], gain[order]
+    plateau = abs(gain[-1])
+    if abs(gain[0]) > plateau / np.sqrt(2):
+        raise ValueError("high-pass fit: the sweep does not reach below the coupling corners")
+
+    def residual(log_corners):
+        shape = highpass_response(f, np.exp(log_corners))
+        weight = 1 / np.abs(gain)
+        c = np.sum(np.conj(shape) * gain * weight ** 2) / np.sum(np.abs(shape) ** 2 * weight ** 2)
+        error = (c * shape - gain) * weight
+        return np.concatenate((error.real, error.imag))
+
+    f3 = np.interp(plateau / np.sqrt(2), np.abs(gain), f)
+    best = None
+    for spread in (1.5, 2.5, 4.0):
+        start = np.log(f3 / np.sqrt(count) * spread ** np.linspace(-1, 1, count))
+        res = least_squares(residual, start)
+        if best is None or res.cost < best.cost:
+            best = res
+    rms = float(np.sqrt(2 * best.cost / f.size))
+    if rms > tolerance:
+        raise ValueError(f"high-pass fit: {count} corners leave {rms:.1%} rms error")
+    return tuple(sorted(float(x) for x in np.exp(best.x)))
+
+
+def with_tail(response, corners_hz, t_end=20e-6):
+    """The response carried on past its window, out to t_end, by the couplings' own decay (the
+    baseline wander).
+
+    The couplings are a cascade of sections s / (s + w_k), w_k = 2 pi f_k, whose inverse is
+    (s + w_k) / s = 1 + w_k / s. Undoing them, last section first,
+
+        u_(k-1) = y_k + w_k integral(y_k),   state x_k = integral(y_k) at the window's end t_w,
+
+    gives u_0, the response ahead of the couplings. After t_w the cascade runs from the states x,
+    driven by what is left of u_0, taken as u_0(t_w) exp(-r (t - t_w)) with r fitted on the last
+    quarter of the window (the channel is still settling there, by a fraction of a millivolt):
+
+        z' = -r z,  x' = A x + b z,  h = c x + z   =>   h(t) = sum_j a_j exp(-w_j (t - t_w)).
+
+    The order of the sections does not matter, because the continuation depends only on u_0.
+    """
+    corners = np.sort(finite_array("tail corners", corners_hz))
+    if np.any(corners <= 0):
+        raise ValueError("tail corners: must be positive")
+    if t_end <= response.window_end:
+        raise ValueError(f"tail: t_end {t_end} s lies inside the window")
+    w = 2 * np.pi * corners
+    t, y = response.t, response.h
+
+    # undo the couplings
+    states = np.zeros(w.size)
+    for k in reversed(range(w.size)):
+        integral = cumulative_trapezoid(y, t, initial=0)
+        states[k] = integral[-1]
+        y = y + w[k] * integral
+    fast = y
+
+    # what is left of the fast response
+    end = t >= t[-1] - max(0.25 * (t[-1] - t[0]), 2 * response.ui)
+    settle = fast[end]
+    rates = list(w)
+    if np.max(np.abs(settle)) <= 1e-4 * np.max(np.abs(fast)):
+        drive = None
+    elif np.all(settle > 0) or np.all(settle < 0):
+        slope, intercept = np.polyfit(t[end] - t[-1], np.log(np.abs(settle)), 1)
+        if slope >= 0:
+            raise ValueError("tail: the response ahead of the couplings grows at the window's end")
+        drive = np.sign(settle[-1]) * np.exp(intercept)
+        rates.append(-slope)
+    else:
+        raise ValueError("tail: the response ahead of the couplings has not settled by the window's "
+                         f"end ({np.max(np.abs(settle)) / np.max(np.abs(fast)):.2%} of its peak, both "
+                         "signs); lengthen the transient")
+    ordered = np.sort(rates)
+    if ordered.size > 1 and np.min(ordered[1:] / ordered[:-1]) < 1.001:
+        raise ValueError("tail: two decay rates coincide, so the decay is not a sum of exponentials")
+
+    # free-running cascade, section k driven by section k-1, the first by z
+    n = len(rates)
+    a = np.zeros((n, n))
+    c = np.zeros(n)
+    start = states
+    if drive is not None:
+        a[-1, -1] = -rates[-1]
+        c[-1] = 1.0
+        start = np.append(states, drive)
+    for k in range(w.size):
+        a[k] = c
+        a[k, k] -= w[k]
+        c = c.copy()
+        c[k] -= w[k]
+    eigenvalues, vectors = np.linalg.eig(a)
+    amplitudes = (c @ vectors) * np.linalg.solve(vectors, start)
+    return SymbolResponse(t, response.h, tuple(amplitudes.real), tuple(-eigenvalues.real), t_end, response.ui)

@@ -1,0 +1,180 @@
+"""The slicer as the model sees it: its DAC's thresholds, its sampling instant and its sensitivity."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.response import finite_array
+
+DAC_CODES = np.arange(-64, 64)
+
+
+def dac_table(thresholds):
+    """The code-to-threshold table (V) as an array indexed by code + 64, from a mapping
+    {code: threshold} over exactly the codes -64 .. 63 or from 128 values in code order."""
+    if isinstance(thresholds, dict):
+        codes = sorted(int(code) for code in thresholds)
+        if codes != list(DAC_CODES):
+            raise ValueError(f"DAC table: codes must be exactly -64 .. 63, got {len(codes)} codes")
+        thresholds = [thresholds[code] for code in DAC_CODES]
+    return finite_array("DAC table", thresholds, length=DAC_CODES.size)
+
+
+@dataclass(frozen=True)
+class DacLinearity:
+    """threshold(code) ~ offset + step code over code_lo .. code_hi (least squares), and the largest
+    departure from that line in steps."""
+
+    step: float
+    offset: float
+    inl_lsb: float
+    code_lo: int
+    code_hi: int
+
+    def figures(self, prefix="dac"):
+        return {f"{prefix}_step_mv": self.step * 1e3, f"{prefix}_offset_mv": self.offset * 1e3,
+                f"{prefix}_inl_lsb": self.inl_lsb}
+
+
+def dac_linearity(table, code_lo=-64, code_hi=63):
+    """Step, offset and INL of a DAC table over the codes code_lo .. code_hi:
+
+        (step, offset) = argmin sum_c (T(c) - offset - step c)^2
+        INL = max_c |T(c) - offset - step c| / |step|
+    """
+    table = dac_table(table)
+    if not -64 <= code_lo < code_hi <= 63:
+        raise ValueError(f"DAC linearity: code range {code_lo} .. {code_hi}")
+    codes = np.arange(code_lo, code_hi + 1)
+    values = table[codes + 64]
+    step, offset = np.polyfit(codes, values, 1)
+    if step == 0:
+        raise ValueError("DAC linearity: the table does not move with the code")
+    inl = np.max(np.abs(values - offset - step * codes)) / abs(step)
+    return DacLinearity(float(step), float(offset), float(inl), int(code_lo), int(code_hi))
+
+
+def nearest_code(table, threshold):
+    """The code whose threshold lies nearest to the one asked for."""
+    table = dac_table(table)
+    if not np.isfinite(threshold):
+        raise ValueError("nearest code: threshold is not finite")
+    return int(DAC_CODES[int(np.argmin(np.abs(table - threshold)))])
+
+
+def check_decisions(name, decisions, length):
+    decisions = np.asarray(decisions)
+    if decisions.shape != (length,):
+        raise ValueError(f"{name}: {decisions.size} decisions against {length} inputs")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError(f"{name}: decisions must be 0 or 1")
+    return decisions.astype(bool)
+
+
+def threshold_from_ramp(vin, decisions):
+    """The input-referred threshold (V) from a ramp's decisions: the split between inputs that
+    disagrees least with "zero below, one above",
+
+        i* = argmin_i ( #ones among vin < vin_i + #zeros among vin >= vin_i ),
+        threshold = (vin_(i*-1) + vin_i*) / 2,
+
+    with the inputs in ascending order (the middle split where several tie). A ramp whose
+    decisions never turn from zeros to ones raises ValueError.
+    """
+    vin = finite_array("ramp vin", vin, minimum=2)
+    decisions = check_decisions("ramp decisions", decisions, vin.size)
+    order = np.argsort(vin, kind="stable")
+    vin, ones = vin[order], decisions[order].astype(int)
+
+    ones_below = np.concatenate(([0], np.cumsum(ones)))
+    zeros_above = np.concatenate((np.cumsum((1 - ones)[::-1])[::-1], [0]))
+    cost = ones_below + zeros_above
+    tied = np.flatnonzero(cost == cost.min())
+    split = int(tied[len(tied) // 2])
+    if split == 0 or split == vin.size:
+        raise ValueError("ramp: the decisions never turn from zeros to ones")
+    return float(0.5 * (vin[split - 1] + vin[split]))
+
+
+def best_split(signal, decisions):
+    """The largest share of decisions explained by "one where the signal lies above some threshold"."""
+    signal = finite_array("split signal", signal, minimum=1)
+    ones = check_decisions("split decisions", decisions, signal.size)[np.argsort(signal)].astype(int)
+    zeros_below = np.concatenate(([0], np.cumsum(1 - ones)))
+    ones_above = np.concatenate((np.cumsum(ones[::-1])[::-1], [0]))
+    return float(np.max(zeros_below + ones_above)) / ones.size
+
+
+def sampling_instant_from_vernier(edges, decisions, t_sine, period, step=0.25e-12, min_agreement=0.95):
+    """The slicer's sampling instant tau after its clock's bench edge, from a sine vernier.
+
+    The input is sin(2 pi (t - t_sine) / period) with a period slightly longer than the clock's
+    spacing, so successive edges sample it at slipping phases. For each tau in one period, the
+    decisions are split by the best threshold on the sampled sine
+
+        agreement(tau) = best_split( sin(2 pi (edges + tau - t_sine) / period), decisions ),
+
+    which leaves the slicer's threshold at speed free. tau is the centre of the plateau of best
+    agreement (on the circle of one period). Returns (tau, agreement) with 0 <= tau < period.
+    """
+    edges = finite_array("vernier edges", edges, minimum=8)
+    decisions = check_decisions("vernier decisions", decisions, edges.size)
+    if not (np.isfinite(period) and period > 0 and np.isfinite(t_sine)):
+        raise ValueError("vernier: period and t_sine must be finite, the period positive")
+    if decisions.all() or not decisions.any():
+        raise ValueError("vernier: the decisions never change")
+
+    taus = np.arange(0, period, step)
+    agreement = np.array([best_split(np.sin(2 * np.pi * (edges + tau - t_sine) / period), decisions)
+                          for tau in taus])
+    best = int(np.argmax(agreement))
+    if agreement[best] < min_agreement:
+        raise ValueError(f"vernier: no sampling instant explains the decisions "
+                         f"(best agreement {agreement[best]:.2f})")
+    top = agreement >= agreement[best] - 1e-9
+    lo, hi = best, best
+    while top[(lo - 1) % taus.size] and (best - lo) < taus.size - 1:
+        lo -= 1
+    while top[(hi + 1) % taus.size] and (hi - lo) < taus.size - 1:
+        hi += 1
+    tau = (0.5 * (lo + hi) * step) % period
+    return float(tau), float(agreement[best])
+
+
+def sensitivity(inputs, arrivals, available):
+    """The smallest input (V) whose decision reaches the retimed bit in time.
+
+    Each measurement is an input (either polarity) and the time its decision arrived (s; infinity
+    for one that never did). Per magnitude the later polarity counts. The sensitivity lies between
+    the largest magnitude that arrived late, a_late, and the next one up, a_ok, and all above it
+    must arrive in time. Between them the arrival is interpolated on a log scale of the input,
+
+        t(a) = t_late + (t_ok - t_late) ln(a / a_late) / ln(a_ok / a_late),   t(a*) = available,
+
+    never extrapolated: measurements that do not bracket it raise ValueError.
+    """
+    inputs = finite_array("sensitivity inputs", inputs, minimum=2)
+    arrivals = np.asarray(arrivals, dtype=float)
+    if arrivals.shape != inputs.shape or np.any(np.isnan(arrivals)) or np.any(arrivals == -np.inf):
+        raise ValueError("sensitivity: arrivals must match the inputs, with no NaN")
+    if not (np.isfinite(available) and available > 0):
+        raise ValueError(f"sensitivity: time available {available}")
+    magnitude = np.abs(inputs)
+    if np.any(magnitude == 0):
+        raise ValueError("sensitivity: a zero input has no log")
+
+    levels = np.unique(magnitude)
+    latest = np.array([arrivals[magnitude == a].max() for a in levels])
+    late = latest > available
+    if not late.any():
+        raise ValueError("sensitivity: every input arrived in time, so nothing brackets the sensitivity")
+    last_late = int(np.flatnonzero(late)[-1])
+    if last_late == levels.size - 1:
+        raise ValueError("sensitivity: the largest input arrived late, so nothing brackets the sensitivity")
+
+    a_late, a_ok = levels[last_late], levels[last_late + 1]
+    t_late, t_ok = latest[last_late], latest[last_late + 1]
+    if np.isinf(t_late):
+        return float(a_ok)
+    fraction = (t_late - available) / (t_late - t_ok)
+    return float(np.exp(np.log(a_late) + fraction * np.log(a_ok / a_late)))
