@@ -148,14 +148,14 @@ def highpass_response(f, corners_hz):
     return out
 
 
-def highpass_corners(f, gain, count=3, f_max=20e6, tolerance=0.02):
+def highpass_corners(f, gain, count=3, f_max=5e6, tolerance=0.02):
     """The corners f_k of the sweep's low end, fitted as
 
-        H(f) = C prod_k (j f / f_k) / (1 + j f / f_k),   f <= f_max,
+        H(f) = C exp(-j 2 pi f tau) prod_k (j f / f_k) / (1 + j f / f_k),   f <= f_max,
 
-    with C complex (the plateau and any delay), least squares on the relative complex error. The
-    sweep must reach below the corners (its lowest point at least 3 dB under the plateau), and the
-    fit must hold within `tolerance` rms, or ValueError.
+    with C complex (the plateau) and tau the channel's delay, least squares on the relative
+    complex error. The sweep must reach below the corners (its lowest point at least 3 dB under
+    the plateau), and the fit must hold within `tolerance` rms, or ValueError.
     """
     f = finite_array("high-pass f", f, minimum=2)
     gain = np.asarray(gain, dtype=complex)
@@ -163,17 +163,17 @@ def highpass_corners(f, gain, count=3, f_max=20e6, tolerance=0.02):
         raise ValueError("high-pass gain: must be finite, non-zero and match f")
     keep = (f > 0) & (f <= f_max)
     f, gain = f[keep], gain[keep]
-    if f.size < 3 * count + 2:
+    if f.size < 3 * count + 3:
         raise ValueError(f"high-pass fit: {f.size} points below {f_max:g} Hz, too few")
     order = np.argsort(f)
     f, gain = f[order], gain[order]
     plateau = abs(gain[-1])
     if abs(gain[0]) > plateau / np.sqrt(2):
         raise ValueError("high-pass fit: the sweep does not reach below the coupling corners")
+    weight = 1 / np.abs(gain)
 
-    def residual(log_corners):
-        shape = highpass_response(f, np.exp(log_corners))
-        weight = 1 / np.abs(gain)
+    def residual(p):
+        shape = highpass_response(f, np.exp(p[:count])) * np.exp(-2j * np.pi * f * p[count] * 1e-9)
         c = np.sum(np.conj(shape) * gain * weight ** 2) / np.sum(np.abs(shape) ** 2 * weight ** 2)
         error = (c * shape - gain) * weight
         return np.concatenate((error.real, error.imag))
@@ -181,14 +181,14 @@ def highpass_corners(f, gain, count=3, f_max=20e6, tolerance=0.02):
     f3 = np.interp(plateau / np.sqrt(2), np.abs(gain), f)
     best = None
     for spread in (1.5, 2.5, 4.0):
-        start = np.log(f3 / np.sqrt(count) * spread ** np.linspace(-1, 1, count))
+        start = np.append(np.log(f3 / np.sqrt(count) * spread ** np.linspace(-1, 1, count)), 0.0)
         res = least_squares(residual, start)
         if best is None or res.cost < best.cost:
             best = res
     rms = float(np.sqrt(2 * best.cost / f.size))
     if rms > tolerance:
         raise ValueError(f"high-pass fit: {count} corners leave {rms:.1%} rms error")
-    return tuple(sorted(float(x) for x in np.exp(best.x)))
+    return tuple(sorted(float(x) for x in np.exp(best.x[:count])))
 
 
 def with_tail(response, corners_hz, t_end=20e-6):

@@ -7,6 +7,16 @@ import numpy as np
 from model.response import UI, finite_array
 
 
+def best_index(curve, tolerance=1e-12):
+    """The index of the largest value, at the middle of its run where the curve is flat on top."""
+    first = int(np.argmax(curve))
+    top = curve >= curve[first] - tolerance
+    last = first
+    while last + 1 < len(curve) and top[last + 1]:
+        last += 1
+    return (first + last) // 2
+
+
 def open_span(x, margin, best):
     """Width of the run of positive margin around index best, the two ends interpolated linearly
     to where the margin crosses zero. ValueError if the run reaches either end of x, since the
@@ -100,7 +110,7 @@ def conditional_eye(t, v, bits, t_sample0, thresholds, first=1, count=None, offs
     threshold = np.where(previous == 1, thr_plus, thr_minus)[:, None]
     distance = sign * (np.interp(times, t, v) - threshold)
     worst = distance.min(axis=0)
-    best = int(np.argmax(worst))
+    best = best_index(worst)
     after_one = distance[previous == 1].min(axis=0)
     after_zero = distance[previous == 0].min(axis=0)
     return ConditionalEye(

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.eye import check_thresholds, open_span
+from model.eye import best_index, check_thresholds, open_span
 from model.prbs import PRBS7_PERIOD, prbs7
 from model.response import finite_array
 
@@ -112,14 +112,14 @@ def pda_eye(response, thresholds=None, data="prbs7", instants=None, step=1e-12):
             k, h = response.cursors(instant)
             h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
             adapted.append(min(worst_distances(response, instant, h1, -h1, data)[:2]))
-        k, h = response.cursors(instants[int(np.argmax(adapted))])
+        k, h = response.cursors(instants[best_index(np.array(adapted))])
         h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
         thresholds = (h1, -h1)
     thr_plus, thr_minus = check_thresholds(thresholds)
 
     rows = np.array([worst_distances(response, instant, thr_plus, thr_minus, data) for instant in instants])
     worst = np.minimum(rows[:, 0], rows[:, 1])
-    best = int(np.argmax(worst))
+    best = best_index(worst)
     return PdaEye(
         data=data,
         height=2 * float(worst[best]),

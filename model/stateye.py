@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.eye import check_thresholds, open_span
+from model.eye import best_index, check_thresholds, open_span
 from model.pda import case_distances
 from model.response import finite_array
 
@@ -172,7 +172,7 @@ def statistical_eye(response, thresholds, instant, noise_rms=NOISE_RMS, rj_rms=R
         hi = np.where(above, q, hi)
         lo = np.where(above, lo, q)
     margins = (0.5 * (lo + hi)).min(axis=1)
-    best = int(np.argmax(margins))
+    best = best_index(margins)
 
     offsets = index * step
     width = 0.0
