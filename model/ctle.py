@@ -56,16 +56,18 @@ def symbol_response_from_ac(f, gain, symbol_emf=SYMBOL_EMF, edge=TX_EDGE, ui=UI,
     f must be the linear grid k df (k = 1, 2, ...), which sets the window 1 / df; H(0) is taken as 0
     (the link is AC-coupled) and H = 0 above the sweep. gain is the complex transfer from the
     transmitter's differential EMF to the bus. The symbol's edge is placed `lead` after the window's
-    start. Note that this response misses the CTLE's compression at full swing, so the eye is taken
-    from the transient and this one serves the pole-zero fit only.
+    start. With H(0) = 0 the couplings' wander is spread evenly over the window, so the far cursors
+    are not the lane's. Note also that this response misses the CTLE's compression at full swing (it reads h0 7 to 13 %
+    high), so the eye is taken from the transient and this one is kept for the datasheet only.
     """
     f = finite_array("ac f", f, minimum=4)
     gain = np.asarray(gain, dtype=complex)
     if gain.shape != f.shape or not np.all(np.isfinite(gain)):
         raise ValueError("ac gain: must be finite and match f")
     df = f[1] - f[0]
-    if df <= 0 or not np.allclose(np.diff(f), df, rtol=1e-6, atol=0) or abs(f[0] / df - round(f[0] / df)) > 1e-6 \
-            or f[0] > df * (1 + 1e-6):
+    steps = f / df if df > 0 else f
+    if df <= 0 or not np.allclose(steps, np.arange(steps.size) + round(steps[0]), rtol=0, atol=1e-6) \
+            or round(steps[0]) > 1:
         raise ValueError("ac f: not the linear grid df, 2 df, 3 df, ...")
 
     n = int(round(1 / (df * dt)))
@@ -107,9 +109,10 @@ class PoleZeroFit:
         return out
 
 
-def pole_zero_fit(f, gain, zeros=1, poles=2, band=(10e6, 5e9)):
+def pole_zero_fit(f, gain, zeros=1, poles=2, band=(10e6, 5e9), tolerance_db=1.0):
     """Plateau gain, zeros and poles of the CTLE's boost, least squares on |H| in dB over `band`
-    (above the coupling corners, where the plateau stands for the DC gain)."""
+    (above the coupling corners, where the plateau stands for the DC gain). A fit that misses by
+    more than `tolerance_db` rms raises ValueError, as a channel left in the sweep would."""
     f = finite_array("pole-zero f", f, minimum=2)
     magnitude = np.abs(np.asarray(gain, dtype=complex))
     if magnitude.shape != f.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
@@ -123,19 +126,25 @@ def pole_zero_fit(f, gain, zeros=1, poles=2, band=(10e6, 5e9)):
         fit = PoleZeroFit(np.exp(p[0]), tuple(np.exp(p[1:1 + zeros])), tuple(np.exp(p[1 + zeros:])), 0.0)
         return 20 * np.log10(np.abs(fit(f)))
 
+    # corners are held within a decade of the band, where the data can say anything about them
     lo, hi = f[0], f[-1]
+    lower = np.concatenate(([-np.inf], np.full(zeros + poles, np.log(lo / 10))))
+    upper = np.concatenate(([np.inf], np.full(zeros + poles, np.log(hi * 10))))
     best = None
     for spread in (0.3, 1.0, 3.0):
-        z0 = np.geomspace(lo * 3, hi / 30, zeros) * spread if zeros else np.zeros(0)
+        z0 = np.geomspace(lo * 3, hi / 30, zeros) * spread
         p0 = np.geomspace(hi / 10, hi, poles) * spread
-        start = np.concatenate(([np.log(magnitude[keep][0])], np.log(np.maximum(z0, lo)), np.log(p0)))
-        res = least_squares(lambda p: model_db(p) - target, start)
+        start = np.concatenate(([np.log(magnitude[keep][0])], np.log(z0), np.log(p0)))
+        start = np.clip(start, lower + 1e-9, upper - 1e-9)
+        res = least_squares(lambda p: model_db(p) - target, start, bounds=(lower, upper))
         if best is None or res.cost < best.cost:
             best = res
     p = best.x
     zeros_hz = tuple(sorted(np.exp(p[1:1 + zeros])))
     poles_hz = tuple(sorted(np.exp(p[1 + zeros:])))
     rms = float(np.sqrt(np.mean((model_db(p) - target) ** 2)))
+    if rms > tolerance_db:
+        raise ValueError(f"pole-zero fit: {zeros} zeros and {poles} poles leave {rms:.2f} dB rms")
     return PoleZeroFit(float(np.exp(p[0])), zeros_hz, poles_hz, rms)
 
 

@@ -56,8 +56,31 @@ def circulant(pattern):
     return symbols[index]
 
 
-def worst_distances(response, instant, thr_plus, thr_minus, data):
-    """Worst distance from the applied threshold after a one and after a zero, at one instant.
+PATTERN = prbs7(PRBS7_PERIOD)
+PATTERN_MATRIX = circulant(PATTERN)
+
+
+def fold(k, h, period=PRBS7_PERIOD):
+    """H_m = sum over k = m (mod period) of h_k, for cursors on consecutive k."""
+    start = k[0] % period
+    padded = np.zeros(int(np.ceil((h.size + start) / period)) * period)
+    padded[start:start + h.size] = h
+    return padded.reshape(-1, period).sum(axis=0)
+
+
+def cursor_summary(response, instant, data):
+    """What the worst case needs of the cursors at one instant: h0, h1, and the sum of |h_k| over
+    the other cursors (random) or all cursors folded modulo 127 (prbs7)."""
+    k, h = response.cursors(instant)
+    h0 = float(h[k == 0][0])
+    h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
+    if data == "random":
+        return h0, h1, float(np.sum(np.abs(h[(k != 0) & (k != 1)])))
+    return h0, h1, fold(k, h)
+
+
+def worst_distances(summaries, thr_plus, thr_minus, data):
+    """Worst distance from the applied threshold after a one and after a zero, at each instant.
 
     random: every cursor but h0 and h1 sets its bit against the eye,
 
@@ -71,20 +94,19 @@ def worst_distances(response, instant, thr_plus, thr_minus, data):
 
     and the worst d_n after a one and after a zero.
     """
-    k, h = response.cursors(instant)
-    h0 = float(h[k == 0][0])
-    h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
+    thr_plus = np.broadcast_to(thr_plus, len(summaries))
+    thr_minus = np.broadcast_to(thr_minus, len(summaries))
+    h0 = np.array([summary[0] for summary in summaries])
+    h1 = np.array([summary[1] for summary in summaries])
     if data == "random":
-        isi = np.sum(np.abs(h[(k != 0) & (k != 1)]))
+        isi = np.array([summary[2] for summary in summaries])
         d = case_distances(h0, h1, thr_plus, thr_minus)
-        return min(d[0], d[1]) - isi, min(d[2], d[3]) - isi, h0, h1
-    pattern = prbs7(PRBS7_PERIOD)
-    folded = np.bincount(k % PRBS7_PERIOD, weights=h, minlength=PRBS7_PERIOD)
-    symbols = 2 * pattern - 1
-    previous = np.roll(pattern, 1)
-    v = circulant(pattern) @ folded
-    d = symbols * (v - np.where(previous == 1, thr_plus, thr_minus))
-    return d[previous == 1].min(), d[previous == 0].min(), h0, h1
+        return np.minimum(d[0], d[1]) - isi, np.minimum(d[2], d[3]) - isi
+    v = np.array([summary[2] for summary in summaries]) @ PATTERN_MATRIX.T
+    previous = np.roll(PATTERN, 1)
+    threshold = np.where(previous[None, :] == 1, thr_plus[:, None], thr_minus[:, None])
+    d = (2 * PATTERN - 1)[None, :] * (v - threshold)
+    return d[:, previous == 1].min(axis=1), d[:, previous == 0].min(axis=1)
 
 
 def pda_eye(response, thresholds=None, data="prbs7", instants=None, step=1e-12):
@@ -105,32 +127,30 @@ def pda_eye(response, thresholds=None, data="prbs7", instants=None, step=1e-12):
         peak = response.peak_instant()
         instants = peak + np.arange(-round(response.ui / step), round(response.ui / step) + 1) * step
     instants = finite_array("pda instants", instants, minimum=3)
+    summaries = [cursor_summary(response, instant, data) for instant in instants]
+    h0 = np.array([summary[0] for summary in summaries])
+    h1 = np.array([summary[1] for summary in summaries])
 
     if thresholds is None:
-        adapted = []
-        for instant in instants:
-            k, h = response.cursors(instant)
-            h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
-            adapted.append(min(worst_distances(response, instant, h1, -h1, data)[:2]))
-        k, h = response.cursors(instants[best_index(np.array(adapted))])
-        h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
-        thresholds = (h1, -h1)
+        adapted = np.minimum(*worst_distances(summaries, h1, -h1, data))
+        chosen = h1[best_index(adapted)]
+        thresholds = (chosen, -chosen)
     thr_plus, thr_minus = check_thresholds(thresholds)
 
-    rows = np.array([worst_distances(response, instant, thr_plus, thr_minus, data) for instant in instants])
-    worst = np.minimum(rows[:, 0], rows[:, 1])
+    after_one, after_zero = worst_distances(summaries, thr_plus, thr_minus, data)
+    worst = np.minimum(after_one, after_zero)
     best = best_index(worst)
     return PdaEye(
         data=data,
         height=2 * float(worst[best]),
         width_ui=open_span(instants, worst, best) / response.ui,
         best_instant=float(instants[best]),
-        h0=float(rows[best, 2]),
-        h1=float(rows[best, 3]),
+        h0=float(h0[best]),
+        h1=float(h1[best]),
         thr_plus=thr_plus,
         thr_minus=thr_minus,
-        height_after_one=2 * float(rows[best, 0]),
-        height_after_zero=2 * float(rows[best, 1]),
+        height_after_one=2 * float(after_one[best]),
+        height_after_zero=2 * float(after_zero[best]),
         instants=instants,
         worst=worst,
     )

@@ -71,6 +71,9 @@ def test_pole_zero_fit():
     assert fit.poles_hz[1] == pytest.approx(4e9, rel=0.02)
     expected = 20 * np.log10(abs(gain[np.argmin(abs(f - 1.2e9))]) / 0.3)
     assert fit.boost_db(f[np.argmin(abs(f - 1.2e9))]) == pytest.approx(expected, abs=0.05)
+    channel = np.exp(-np.sqrt(f / 1.2e9) * 1.5 - f / 1.2e9 * 0.35)
+    with pytest.raises(ValueError):
+        pole_zero_fit(f, gain * channel)
     with pytest.raises(ValueError):
         pole_zero_fit(f[:5], gain[:5])
     with pytest.raises(ValueError):
