@@ -1,9 +1,9 @@
 # anirx model (in part not built yet)
 
-Architecture, section 6. Built so far: `channel.py` (the channel, its generated ladders and S21).
-Still to build: `ctle.py`, `slicer.py`, `pda.py`, `stateye.py`, `plant.py`, `budget.py`, and the `model`
-command bench. Rules they must follow, found after the plan was written (second review of the plan),
-each with a row in `signoff/pending` until built:
+Architecture, section 6. Built so far: `channel.py` (the channel, its generated ladders and S21) and
+the library of the next section. Still to build: `plant.py` and the `model` command bench, which
+fits the library to the block simulations of its corner. Rules they must follow, found after the plan
+was written (second review of the plan), each with a row in `signoff/pending` until built:
 
 ## The voltage budget subtracts a mismatched slicer's trimmed offset (case 2)
 
@@ -21,3 +21,39 @@ on its correct side, from the applied threshold (the +h1 slicer's threshold afte
 slicer's after a zero) at the best sampling instant; width is the continuous span of sampling instants
 around it over which that distance stays positive. `benches/lane.py` measures the transistor lane's eye
 this way now; `pda.py` and `stateye.py` must use the same definitions.
+
+## The library
+
+Every function computes in V and s. Results are small dataclasses whose `figures()` gives the
+printed figures in mV, ps and UI. A symbol is +1 for a one and -1 for a zero, and a
+`SymbolResponse` is the bus's response to one +1 symbol whose edge leaves the transmitter at t = 0.
+Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE tap removes.
+
+| file | computes |
+|---|---|
+| `prbs.py` | `prbs7`, the transmitter's and the checker's x^7 + x^6 + 1 |
+| `response.py` | `SymbolResponse`: the response at any time, its cursors at any instant |
+| `ctle.py` | the symbol response from a full-swing transient or from an AC sweep, the CTLE's pole-zero fit, the couplings' corners and the long tail |
+| `slicer.py` | a DAC table's step, offset and INL, the threshold from a ramp, the sampling instant from a sine vernier, the sensitivity |
+| `pda.py` | the one-tap eye by peak distortion, for PRBS7 and for random data |
+| `eye.py` | the conditional eye of a waveform, and the model's bus for a bit sequence |
+| `stateye.py` | error rate and vertical margin with noise and random jitter, and the bathtub plot |
+| `budget.py` | the voltage, timing and hold budgets and the h1 error |
+
+The full-swing transient covers some tens of nanoseconds, while the three AC couplings (two in the CTLE, one
+onto the bus) decay over microseconds. `with_tail` undoes the couplings on the transient, using the
+corners that `highpass_corners` fits to an AC sweep, and lets them run free out to 20 us. That sweep
+must reach well below the corners (from 10 kHz, say), because a sweep in 12.5 MHz steps holds
+nothing of them. The channel is still settling at the end of the window, by a fraction of a
+millivolt, and we carry that on as one more exponential fitted to the window's last quarter. A
+response that still rings there, with both signs, raises an error rather than being cut off.
+
+`pda_eye` gives two figures. For PRBS7 the cursors are folded modulo 127 and the worst bit of the
+periodic pattern is found exactly. For random data every cursor out to 20 us may set its bit against
+the eye, so the couplings' wander can close that eye while PRBS7 shows it wide open.
+
+`statistical_eye` convolves the cursors' two-point distributions and the noise as a product of
+characteristic functions, with cursors equal to within 1 uV taken together. Jitter mixes the error
+rates of neighbouring instants with Gaussian weights. The vertical margin is the distance from the
+applied threshold to the 1e-12 contour, for the worst of the four pairs of previous and current bit
+at the best offset.
