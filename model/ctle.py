@@ -215,7 +215,8 @@ def with_tail(response, corners_hz, t_end=20e-6):
 
         z' = -r z,  x' = A x + b z,  h = c x + z   =>   h(t) = sum_j a_j exp(-w_j (t - t_w)).
 
-    The order of the sections does not matter, because the continuation depends only on u_0.
+    The order of the sections does not matter, because the continuation depends only on u_0. The
+    window must open before the response starts, with the couplings at rest.
     """
     corners = np.sort(finite_array("tail corners", corners_hz))
     if np.any(corners <= 0):
@@ -224,6 +225,9 @@ def with_tail(response, corners_hz, t_end=20e-6):
         raise ValueError(f"tail: t_end {t_end} s lies inside the window")
     w = 2 * np.pi * corners
     t, y = response.t, response.h
+    lead = t < t[0] + response.ui
+    if np.max(np.abs(y[lead])) > 1e-3 * np.max(np.abs(y)):
+        raise ValueError("tail: the response does not start from rest, so the couplings' state is unknown")
 
     # undo the couplings
     states = np.zeros(w.size)

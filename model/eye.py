@@ -94,7 +94,10 @@ def conditional_eye(t, v, bits, t_sample0, thresholds, first=1, count=None, offs
     if first < 1 or count < 1 or first + count > bits.size:
         raise ValueError(f"eye: bits {first} .. {first + count - 1} not within the {bits.size} given "
                          "(each needs the bit before it)")
-    offsets = np.arange(-ui, ui + 0.5e-12, 1e-12) if offsets is None else finite_array("eye offsets", offsets, minimum=3)
+    if offsets is None:
+        reach = int(np.floor(ui / 1e-12))
+        offsets = np.arange(-reach, reach + 1) * 1e-12
+    offsets = finite_array("eye offsets", offsets, minimum=3)
 
     n = np.arange(first, first + count)
     current, previous = bits[n], bits[n - 1]

@@ -134,10 +134,12 @@ def test_tail_garbled():
     t = np.arange(-1 * NS, 40 * NS, 1e-12)
     h = exact(t, (1.0, -1.0), (1 / NS, 1 / (0.3 * NS)), corners)
     ringing = h + 0.01 * np.sin(2 * np.pi * t / (5 * NS)) * (t > 0)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="settled"):
         with_tail(SymbolResponse(t, ringing), corners)
     with pytest.raises(ValueError):
         with_tail(SymbolResponse(t, h), corners, t_end=30 * NS)
+    with pytest.raises(ValueError, match="rest"):
+        with_tail(SymbolResponse(t, h - 0.01 * (t < 1 * NS)), corners)
     with pytest.raises(ValueError):
         with_tail(SymbolResponse(t, h), (0.2e6, 0.2e6))
     with pytest.raises(ValueError):
