@@ -11,6 +11,7 @@ from model.response import finite_array
 NOISE_RMS = 1e-3  # V, input-referred
 RJ_RMS = 3e-12  # s
 TARGET = 1e-12
+FLOOR = 1e-15  # smallest rate the double-precision FFT resolves
 
 
 def isi_cdf(cursors, noise_rms, half_span=None, dx=None, resolution=1e-6):
@@ -20,12 +21,13 @@ def isi_cdf(cursors, noise_rms, half_span=None, dx=None, resolution=1e-6):
     The convolution of every cursor's two-point distribution with the noise is taken as the
     product of their characteristic functions,
 
-        phi(w) = exp(-sigma^2 w^2 / 2) prod_k cos(w h_k),   p = IFFT(phi),   F = integral of p,
+        phi(w) = exp(-sigma^2 w^2 / 2) prod_k cos(w h_k),   F(x) = integral to x of IFFT(phi),
 
-    on a grid of dx (sigma / 20 unless given) over +-half_span (sum |h_k| + 10 sigma unless given).
-    Cursors equal after rounding to `resolution` are taken together, cos^n, which keeps the
-    thousands of tail cursors quick; phi is cut where the noise term is below exp(-50).
-    Returns (x, F).
+    on a grid of dx (about sigma / 20 unless given, a whole number of `resolution`) over
+    +-half_span (sum |h_k| + 10 sigma unless given). Cursors equal after rounding to `resolution`
+    are taken together, cos^n, which keeps the thousands of tail cursors quick; phi is cut where
+    the noise term is below exp(-50). Round-off leaves F accurate to about 1e-16 absolute, so
+    rates under FLOOR are not resolved. Returns (x, F).
     """
     cursors = np.abs(np.asarray(cursors, dtype=float).ravel())
     if not np.all(np.isfinite(cursors)):
@@ -33,27 +35,38 @@ def isi_cdf(cursors, noise_rms, half_span=None, dx=None, resolution=1e-6):
     if not (np.isfinite(noise_rms) and noise_rms > 0):
         raise ValueError(f"ISI: noise rms {noise_rms} must be positive")
     quanta, counts = np.unique(np.round(cursors / resolution).astype(np.int64), return_counts=True)
-    values, counts = quanta[quanta > 0] * resolution, counts[quanta > 0]
+    quanta, counts = quanta[quanta > 0], counts[quanta > 0]
     if half_span is None:
-        half_span = float(values @ counts) + 10 * noise_rms
-    dx = noise_rms / 20 if dx is None else dx
+        half_span = float(quanta @ counts) * resolution + 10 * noise_rms
+    unit = max(1, int(round((noise_rms / 20 if dx is None else dx) / resolution)))
+    dx = unit * resolution
     half = int(np.ceil(half_span / dx))
     n = 2 * half
     length = n * dx
 
-    w = 2 * np.pi * np.arange(n // 2 + 1) / length
+    # w h_k reduced in integers to its distance a from the nearest multiple of pi, and
+    # log |cos| = log1p(-2 sin^2(a / 2)), since the thousands of tail cursors sit where cos is
+    # within 1e-7 of 1 and log(cos) there would set a floor of about 1e-14 on F
+    m = np.arange(n // 2 + 1)
+    w = 2 * np.pi * m / length
     used = w <= 10 / noise_rms
-    phase = np.cos(np.outer(w[used], values))
+    period = n * unit
+    turns = np.outer(m[used], quanta) % period
+    half_turns = turns % (period // 2)
+    nearest = np.minimum(half_turns, period // 2 - half_turns) / period
     with np.errstate(divide="ignore"):
-        log_magnitude = np.log(np.abs(phase)) @ counts
-    negative = ((phase < 0).astype(np.int64) @ counts) % 2
+        log_magnitude = np.log1p(-2 * np.sin(np.pi * nearest) ** 2) @ counts
+    negative = (((4 * turns > period) & (4 * turns < 3 * period)).astype(np.int64) @ counts) % 2
     phi = np.zeros(w.size)
     phi[used] = np.where(negative == 1, -1.0, 1.0) * np.exp(log_magnitude - 0.5 * (noise_rms * w[used]) ** 2)
 
-    alternate = np.where(np.arange(w.size) % 2 == 0, 1.0, -1.0)
-    pdf = (n / length) * np.fft.irfft(phi * alternate, n)
+    # F itself from phi, with no numerical integration: on x_n = -L/2 + n dx,
+    # F_n = n / N + (2 / L) sum_m phi_m (-1)^m sin(2 pi m n / N) / w_m
+    alternate = np.where(m % 2 == 0, 1.0, -1.0)
+    sine = np.zeros(w.size)
+    sine[1:] = phi[1:] * alternate[1:] / w[1:]
+    cdf = np.arange(n) / n + (n / length) * np.fft.irfft(-1j * sine, n)
     x = -length / 2 + np.arange(n) * dx
-    cdf = np.concatenate(([0.0], np.cumsum(0.5 * (pdf[1:] + pdf[:-1]) * dx)))
     return x[:half + 1], np.clip(cdf[:half + 1], 0.0, 0.5)
 
 
@@ -194,9 +207,11 @@ def plot_bathtub(path, eye, title=None):
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    ax.semilogy(eye.offsets * 1e12, np.maximum(eye.error_rate, 1e-30), color="tab:blue")
+    ax.axhspan(1e-18, FLOOR, color="0.9", lw=0)
+    ax.text(0.02, 0.03, "not resolved", transform=ax.transAxes, fontsize=8, color="0.4")
+    ax.semilogy(eye.offsets * 1e12, np.maximum(eye.error_rate, 1e-18), color="tab:blue")
     ax.axhline(eye.target, color="tab:red", lw=0.8, ls="--")
-    ax.set_ylim(1e-30, 1)
+    ax.set_ylim(1e-18, 1)
     ax.set_xlabel("sampling offset (ps)")
     ax.set_ylabel("bit error rate")
     ax.set_title(title or f"vertical margin {eye.vmargin * 1e3:.1f} mV at {eye.target:g}, "

@@ -19,9 +19,9 @@ def test_isi_cdf_against_closed_form():
     x, cdf = isi_cdf([5 * MV, -3 * MV], SIGMA)
     for point in (-15 * MV, -12 * MV, -9 * MV, -4 * MV, 0.0):
         expected = np.mean([norm.cdf((point - a - b) / SIGMA) for a in (-5 * MV, 5 * MV) for b in (-3 * MV, 3 * MV)])
-        assert np.interp(point, x, cdf) == pytest.approx(expected, rel=0.02, abs=1e-16)
+        assert np.interp(point, x, cdf) == pytest.approx(expected, rel=1e-3, abs=1e-15)
     x, cdf = isi_cdf([], SIGMA)
-    assert np.interp(-7 * MV, x, cdf) == pytest.approx(norm.cdf(-7), rel=0.02)
+    assert np.interp(-7 * MV, x, cdf) == pytest.approx(norm.cdf(-7), rel=1e-3)
 
 
 def test_isi_cdf_garbled():
@@ -47,7 +47,7 @@ def test_margin_of_a_flat_eye(rj):
     assert eye.margin_at(0.0) == pytest.approx(eye.vmargin, abs=0.02 * MV)
     assert eye.margin_at(0.45 * UI) < eye.vmargin - 10 * MV
     flat = np.abs(eye.offsets) < 0.2 * UI
-    assert eye.error_rate[flat].max() < 1e-30
+    assert eye.error_rate[flat].max() < 1e-15
 
 
 @pytest.mark.parametrize("thresholds", [(5 * MV, 0.0), (0.0, -5 * MV)])
