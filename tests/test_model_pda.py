@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from model_signals import UI, triangles
+from model_signals import UI, SymbolResponse, triangles
 from model.pda import pda_eye
+from model.prbs import prbs7
 
 MV = 1e-3
 
@@ -45,6 +46,30 @@ def test_prbs7_folds_the_tail_modulo_127():
     response = triangles({0: 100 * MV, 127: 30 * MV})
     assert pda_eye(response, data="prbs7").height == pytest.approx(2 * 130 * MV, abs=0.5 * MV)
     assert pda_eye(response, data="random").height == pytest.approx(2 * 70 * MV, abs=0.5 * MV)
+
+
+def test_the_tail_out_to_20_us():
+    # a main cursor of 100 mV and a baseline wander of -0.25 mV decaying at 0.4 MHz, checked against
+    # sums written out cursor by cursor: every one of them against the eye for random data, and the
+    # periodic PRBS7 bus (thresholds 0, since h1 = 0)
+    base = triangles({0: 100 * MV}, peak=2e-9, after=1e-9)
+    rate = 2 * np.pi * 0.4e6
+    response = SymbolResponse(base.t, base.h, (-0.25 * MV,), (rate,), 20e-6)
+    k = np.arange(1, int((20e-6 - 2e-9) / UI) + 1)
+    t_k = 2e-9 + k * UI
+    tail = np.where(t_k > base.t[-1], -0.25 * MV * np.exp(-rate * (t_k - base.t[-1])), 0.0)
+    random = pda_eye(response, data="random", instants=2e-9 + np.arange(-300, 301) * 1e-12)
+    assert random.height == pytest.approx(2 * (100 * MV - np.sum(np.abs(tail))), abs=0.5 * MV)
+    assert random.height < 0
+
+    symbols = 2 * prbs7(127) - 1
+    cursors = np.concatenate(([100 * MV], tail))
+    lags = np.arange(cursors.size)
+    bus = np.array([cursors @ symbols[(n - lags) % 127] for n in range(127)])
+    expected = 2 * np.min(symbols * bus)
+    prbs = pda_eye(response, data="prbs7", thresholds=(0.0, 0.0), instants=2e-9 + np.arange(-300, 301) * 1e-12)
+    assert prbs.height == pytest.approx(expected, abs=0.5 * MV)
+    assert prbs.height > 0
 
 
 def test_early_and_late_sides_of_the_eye():
