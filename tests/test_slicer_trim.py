@@ -1,0 +1,199 @@
+"""Unit tests of the slicer_trim bench's own arithmetic: the trim search, its replay, the ramp
+threshold, the raw offset, the worst residual and the log parsers; and the bench's control
+language run in ngspice on ideal stand-in slicers (tests/cases/slicer_trim_stub.sp)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import slicer_trim as st  # noqa: E402
+
+STEP = 3e-3
+
+
+def ones_for(offset, step=STEP, count=1):
+    """A slicer of this offset: ones when the shorted input lies above its threshold."""
+    return lambda code: count if offset + code * step < 0 else 0
+
+
+# trim search
+
+@pytest.mark.parametrize("offset, code", [(10.2e-3, -3), (-10.2e-3, 4), (0.5e-3, 0), (-0.5e-3, 1),
+                                          (-187.0e-3, 63), (185.7e-3, -61)])
+def test_search_lands_on_the_first_code_above_zero(offset, code):
+    assert st.trim_search(ones_for(offset), 1) == code
+    assert offset + code * STEP >= 0 > offset + (code - 1) * STEP
+
+
+def test_search_with_counts_and_a_graded_s_curve():
+    # 16 samples a step, ones falling linearly over +-2 mV of threshold
+    def ones(code):
+        thr = 7.0e-3 + code * STEP
+        return int(np.clip(round(16 * (0.5 - thr / 4e-3)), 0, 16))
+    code = st.trim_search(ones, 16)
+    assert code == -2
+    assert ones(code) <= 8 < ones(code - 1)
+
+
+def test_search_at_the_range_ends():
+    low = st.trim_search(ones_for(0.4), 1)
+    high = st.trim_search(ones_for(-0.4), 1)
+    assert (low, high) == (-63, 64)
+    assert not st.in_range(low) and not st.in_range(high)
+    assert st.in_range(-62) and st.in_range(63)
+
+
+def test_search_rejects_a_garbled_count():
+    with pytest.raises(st.BenchError):
+        st.trim_search(lambda code: 2, 1)
+    with pytest.raises(st.BenchError):
+        st.trim_search(lambda code: None, 1)
+    with pytest.raises(st.BenchError):
+        st.trim_search(lambda code: True, 1)
+
+
+def test_replay_checks_the_deck_asked_the_same_codes():
+    asked = []
+    code = st.trim_search(lambda c: asked.append(c) or ones_for(-7.7e-3)(c), 1)
+    records = [(c, ones_for(-7.7e-3)(c)) for c in asked]
+    assert st.replay_search(records, 1) == code == 3
+    with pytest.raises(st.BenchError):
+        st.replay_search(records[:-1], 1)
+    with pytest.raises(st.BenchError):
+        st.replay_search(records + [(3, 0)], 1)
+    swapped = list(records)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(st.BenchError):
+        st.replay_search(swapped, 1)
+
+
+# ramp, raw offset, worst
+
+def test_ramp_threshold_known_answer():
+    vin = np.arange(-3, 10) * 1e-3
+    assert st.ramp_threshold(vin, vin > 2.3e-3) == pytest.approx(2.5e-3, abs=1e-9)
+    assert st.ramp_threshold(vin, vin > -1.7e-3) == pytest.approx(-1.5e-3, abs=1e-9)
+
+
+def test_ramp_threshold_fails_without_a_crossing_or_on_bad_input():
+    vin = np.arange(-3, 10) * 1e-3
+    for dec in (vin > 20e-3, vin > -20e-3, vin < 2.3e-3):
+        with pytest.raises(st.BenchError):
+            st.ramp_threshold(vin, dec)
+    with pytest.raises(st.BenchError):
+        st.ramp_threshold(vin[:-1], vin > 2.3e-3)
+    with pytest.raises(st.BenchError):
+        st.ramp_threshold(vin[::-1], vin[::-1] > 2.3e-3)
+    with pytest.raises(st.BenchError):
+        st.ramp_threshold(vin, (vin > 2.3e-3).astype(float))
+    with pytest.raises(st.BenchError):
+        st.ramp_threshold(np.where(vin > 5e-3, np.nan, vin), vin > 2.3e-3)
+
+
+def test_raw_offset_takes_the_dac_out():
+    assert st.raw_offset(1.5e-3, 7.46e-3) == pytest.approx(-5.96e-3)
+    assert st.raw_offset(1.5e-3, -11.83e-3) == pytest.approx(13.33e-3)
+    with pytest.raises(st.BenchError):
+        st.raw_offset(float("nan"), 1e-3)
+
+
+def test_worst_magnitude_in_either_order():
+    assert st.worst_magnitude([1.5e-3, -3.5e-3, 2.0e-3]) == pytest.approx(3.5e-3)
+    assert st.worst_magnitude([2.0e-3, -3.5e-3, 1.5e-3][::-1]) == pytest.approx(3.5e-3)
+    assert st.worst_magnitude([-1.0e-3, 4.0e-3]) == pytest.approx(4.0e-3)
+    with pytest.raises(st.BenchError):
+        st.worst_magnitude([])
+    with pytest.raises(st.BenchError):
+        st.worst_magnitude([1e-3, float("nan")])
+
+
+# log parsers
+
+def search_log(final_plus=-3, latch_plus=None):
+    lines = []
+    for name, offset, step in (("plus", 10.2e-3, STEP), ("minus", -7.7e-3, STEP), ("error", 20.3e-3, 2 * STEP)):
+        asked = []
+        final = st.trim_search(lambda c: asked.append(c) or ones_for(offset, step)(c), 1)
+        for c in asked:
+            n = ones_for(offset, step)(c)
+            if name == "plus":
+                lines.append(f"trim_latch plus {n if latch_plus is None else latch_plus}")
+            lines.append(f"trim_step {name} {c} {n}")
+        lines.append(f"trim_final {name} {final if name != 'plus' else final_plus}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_search_reads_every_slicer():
+    records, final = st.parse_search(search_log())
+    assert final == {"plus": -3, "minus": 3, "error": -3}
+    assert st.replay_search(records["plus"], 1) == -3
+    assert len(records["error"]) == len(st.STEPS) + 1
+
+
+def test_parse_search_fails_on_missing_or_garbled_lines():
+    text = search_log()
+    with pytest.raises(st.BenchError):
+        st.parse_search(text.replace("trim_final minus 3\n", ""))
+    with pytest.raises(st.BenchError):
+        st.parse_search(text.replace("trim_step error 0 0", "trim_step error x 0"))
+    with pytest.raises(st.BenchError):
+        st.parse_search(search_log(latch_plus=0))
+    with pytest.raises(st.BenchError):
+        st.parse_search("")
+
+
+def test_parse_dac():
+    dac = st.parse_dac("dac_dc plus -1.1826E-02\ndac_dc minus 1.08151E-02\ndac_dc error 2.03288e-2\n")
+    assert dac == {"plus": pytest.approx(-11.826e-3), "minus": pytest.approx(10.8151e-3),
+                   "error": pytest.approx(20.3288e-3)}
+    with pytest.raises(st.BenchError):
+        st.parse_dac("dac_dc plus -1.1826E-02\ndac_dc minus 1.08151E-02\n")
+
+
+def test_ramp_decisions_fail_on_a_truncated_file(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("time v(xt.qp) v(xt.qm) v(e)\n0 0 0 0\n")
+    with pytest.raises(st.BenchError):
+        st.ramp_decisions(str(path), 1.2)
+    path.write_text("time v(xt.qp) v(e)\n0 0 0\n1e-9 0 0\n")
+    with pytest.raises(st.BenchError):
+        st.ramp_decisions(str(path), 1.2)
+
+
+# the control language itself, in ngspice, on ideal slicers
+
+def run_stub(tmp_path, offsets):
+    stub = open(os.path.join(HERE, "cases", "slicer_trim_stub.sp")).read()
+    params = " ".join(f"offset_{name}={value:.6e}" for name, value in offsets.items())
+    t_sample = st.FIRST_EDGE + st.APERTURE - 10e-12
+    pulse = f"Vsample smp 0 PULSE(0 1 {t_sample:.6e} 1p 1p 20p {st.TCK:.6e})"
+    deck = "\n".join(["* slicer_trim control on ideal slicers", f".param {params}", stub, pulse,
+                      "\n".join(st.code_sources()), st.control(1.2), ".end", ""])
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    text = st.run_spice(str(tmp_path), "stub", deck)
+    return st.parse_search(text), text
+
+
+def test_control_trims_and_ramps_ideal_slicers(tmp_path):
+    offsets = {"plus": 10.2e-3, "minus": -7.7e-3, "error": 20.3e-3}
+    (records, final), text = run_stub(tmp_path, offsets)
+    assert final == {"plus": -3, "minus": 3, "error": -3}
+    for name in final:
+        assert st.replay_search(records[name], 1) == final[name]
+    dac = st.parse_dac(text)
+    vin, decisions = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2)
+    steps = {"plus": STEP, "minus": STEP, "error": 2 * STEP}
+    for name, offset in offsets.items():
+        assert dac[name] == pytest.approx(final[name] * steps[name], abs=1e-6)
+        threshold = st.ramp_threshold(vin, decisions[name])
+        assert threshold == pytest.approx(offset + final[name] * steps[name], abs=0.5e-3)
+        assert st.raw_offset(threshold, dac[name]) == pytest.approx(offset, abs=0.5e-3)
+
+
+def test_control_reaches_the_range_ends(tmp_path):
+    (records, final), _ = run_stub(tmp_path, {"plus": 0.3, "minus": -0.3, "error": 0.0021})
+    assert (final["plus"], final["minus"], final["error"]) == (-63, 64, 0)
+    assert not st.in_range(final["plus"]) and not st.in_range(final["minus"])
