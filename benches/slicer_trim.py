@@ -192,7 +192,7 @@ def run_spice(workdir, name, deck):
     errs = open(errf, errors="replace").read()
     bad = [line for line in (text + "\n" + errs).splitlines()
            if re.search(r"\berror\b|doAnalyses|op failed|aborted|"
-                        r"timestep too small|no such vector|not found|not available", line, re.I)
+                        r"timestep too small|no such vector|not found|not available|failed!", line, re.I)
            and "is not found, not saving" not in line
            and not re.match(r"(trim_\w+|dac_dc|(dec|own)_\w+\s*=) ", line)]
     if res.returncode != 0 or bad:
