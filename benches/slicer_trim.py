@@ -29,8 +29,9 @@ BOOST = 7                     # the code the tt lane picks
 STEPS = (32, 16, 8, 4, 2, 1)
 COUNT = 1                     # decisions a slicer a step
 RAMP_LOW = -3e-3
-RAMP_HIGH = 9e-3
 RAMP_STEP = 1e-3              # a cycle
+RAMP_MARGIN = 3e-3            # above the largest DAC step under a code found
+RAMP_CYCLES = 40              # at most
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp"]
 STDCELL = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
@@ -306,29 +307,48 @@ def control(vdd):
     for name, *_ in SLICERS:
         c.append(f'echo "trim_final {name} $code_{name}"')
 
-    # ramp at the codes found
+    # DAC outputs one code under the codes found, then at them
+    for name, prefix, _, _ in SLICERS:
+        c += apply_code(name, prefix, vdd, "", shift=-1)
+    c.append("op")
+    for name, _, _, (tp, tn) in SLICERS:
+        c += [f"let dac = v({tp}) - v({tn})",
+              f'set below_{name} = "$&dac"']
     for name, prefix, _, _ in SLICERS:
         c += apply_code(name, prefix, vdd, "")
-    t0, t1, n = ramp_times()
-    for src, sign in (("vrp", 0.5), ("vrn", -0.5)):
-        c.append(f"alter @{src}[pwl] = [ 0 {sign * RAMP_LOW:.6e} {t0:.6e} {sign * RAMP_LOW:.6e} "
-                 f"{t1:.6e} {sign * RAMP_HIGH:.6e} ]")
-    c.append(f"tran 10p {read_time(n - 1) + 50e-12:.4e} 0 {TMAX:.1e}")
-    c.append("rusage totiter")
+    c.append("op")
 
-    # the transient's first point is the operating point at these codes: each DAC's DC output
+    # The search leaves each threshold between zero and its DAC's step from the code under it,
+    # which is far more than one LSB at a code where the DAC's mismatch bunches up (the major carry),
+    # so the ramp runs from RAMP_LOW to the largest such step and a margin.
+    c.append(f"let high = {RAMP_LOW}")
     for name, _, _, (tp, tn) in SLICERS:
-        c += [f"let dac = v({tp})[0] - v({tn})[0]",
-              f'echo "dac_dc {name} $&dac"']
+        c += [f"let dac = v({tp}) - v({tn})",
+              f'echo "dac_dc {name} $&dac"',
+              f"let top = dac - $below_{name} + {RAMP_MARGIN}",
+              "let high = high + (top gt high) * (top - high)"]
+    t0 = FIRST_EDGE + APERTURE
+    c += [f"let cycles = ceil((high - {RAMP_LOW}) / {RAMP_STEP}) + 1",
+          f"let cycles = cycles - (cycles gt {RAMP_CYCLES}) * (cycles - {RAMP_CYCLES})",
+          f"let high = {RAMP_LOW} + (cycles - 1) * {RAMP_STEP}",
+          f'echo "ramp_window {RAMP_LOW} $&high $&cycles"',
+          f"let t_end = {t0} + (cycles - 1) * {TCK}",
+          f"let t_stop = {read_time(0) + 50e-12} + (cycles - 1) * {TCK}"]
+    for src, sign in (("vrp", 0.5), ("vrn", -0.5)):
+        c += [f"let v_end = {sign} * high",
+              f"alter @{src}[pwl] = [ 0 {sign * RAMP_LOW:.6e} {t0:.6e} {sign * RAMP_LOW:.6e} $&t_end $&v_end ]"]
+    c.append(f"tran 10p $&t_stop 0 {TMAX:.1e}")
+    c.append("rusage totiter")
     c.append("wrdata ramp.txt " + " ".join(node for _, _, node, _ in SLICERS))
     c.append(".endc")
     return "\n".join(c)
 
 
-def apply_code(name, prefix, vdd, indent):
-    """Control lines that set a slicer's seven code sources to its code variable, two's complement.
-    Code 64, where a search can end out of range, is applied as 63; the bench fails it later."""
-    lines = [f"let code = $code_{name}",
+def apply_code(name, prefix, vdd, indent, shift=0):
+    """Control lines that set a slicer's seven code sources to its code variable (plus shift), two's
+    complement. Code 64, where a search can end out of range, is applied as 63; the bench fails it
+    later."""
+    lines = [f"let code = $code_{name} + {shift}",
              "let code = code - (code gt 63)",
              "let u = code + 128 * (code lt 0)"]
     for i in range(7):
@@ -341,23 +361,30 @@ def read_time(cycle):
     return FIRST_EDGE + cycle * TCK + READ_DELAY
 
 
-def ramp_times():
-    n = int(round((RAMP_HIGH - RAMP_LOW) / RAMP_STEP)) + 1
-    t0 = FIRST_EDGE + APERTURE
-    return t0, t0 + (n - 1) * TCK, n
+def parse_window(text):
+    m = re.findall(r"^ramp_window ([-+0-9.eE]+) ([-+0-9.eE]+) (\d+)\s*$", text, re.M)
+    if len(m) != 1:
+        raise BenchError("ramp window missing from the log")
+    low, high, cycles = float(m[0][0]), float(m[0][1]), int(m[0][2])
+    if cycles < 3 or not high > low:
+        raise BenchError(f"ramp window {low} to {high} V in {cycles} cycles")
+    return low, high, cycles
 
 
-def ramp_decisions(path, vdd):
+def ramp_decisions(path, vdd, window):
+    """The ramp's input at each cycle's sampling instant and every slicer's decision of that cycle."""
+    low, high, cycles = window
     with open(path) as f:
         names = f.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
+    if data.shape[0] < 2 or data.shape[1] != len(names) or "time" not in names:
         raise BenchError(f"{path} holds no usable samples")
     cols = {n: data[:, i] for i, n in enumerate(names)}
-    t0, t1, n = ramp_times()
-    cycles = np.arange(n)
-    vin = RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * cycles / (n - 1)
-    t_read = read_time(cycles)
+    k = np.arange(cycles)
+    t_read = read_time(k)
+    if cols["time"][-1] < t_read[-1]:
+        raise BenchError(f"{path} ends before the ramp's last decision")
+    vin = low + (high - low) * k / (cycles - 1)
     out = {}
     for name, _, node, _ in SLICERS:
         if node not in cols:
@@ -419,7 +446,7 @@ def main():
             raise BenchError("trim out of range: " + ", ".join(bad))
 
         dac = parse_dac(text)
-        vin, decisions = ramp_decisions(os.path.join(ctx.dir, "ramp.txt"), ctx.vdd)
+        vin, decisions = ramp_decisions(os.path.join(ctx.dir, "ramp.txt"), ctx.vdd, parse_window(text))
         residual, raw = {}, {}
         for name, *_ in SLICERS:
             residual[name] = ramp_threshold(vin, decisions[name])

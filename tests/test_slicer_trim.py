@@ -153,21 +153,34 @@ def test_parse_dac():
         st.parse_dac("dac_dc plus -1.1826E-02\ndac_dc minus 1.08151E-02\n")
 
 
+def test_parse_window():
+    assert st.parse_window("ramp_window -0.003 0.009 13\n") == (-3e-3, 9e-3, 13)
+    for text in ("", "ramp_window -0.003 0.009\n", "ramp_window 0.009 -0.003 13\n",
+                 "ramp_window -0.003 0.009 13\nramp_window -0.003 0.009 13\n"):
+        with pytest.raises(st.BenchError):
+            st.parse_window(text)
+
+
 def test_ramp_decisions_fail_on_a_truncated_file(tmp_path):
     path = tmp_path / "ramp.txt"
+    window = (-3e-3, 9e-3, 13)
     path.write_text("time v(xt.qp) v(xt.qm) v(e)\n0 0 0 0\n")
     with pytest.raises(st.BenchError):
-        st.ramp_decisions(str(path), 1.2)
+        st.ramp_decisions(str(path), 1.2, window)
     path.write_text("time v(xt.qp) v(e)\n0 0 0\n1e-9 0 0\n")
     with pytest.raises(st.BenchError):
-        st.ramp_decisions(str(path), 1.2)
+        st.ramp_decisions(str(path), 1.2, window)
+    path.write_text("time v(xt.qp) v(xt.qm) v(e)\n0 0 0 0\n1e-9 0 0 0\n")
+    with pytest.raises(st.BenchError):
+        st.ramp_decisions(str(path), 1.2, window)
 
 
 # the control language itself, in ngspice, on ideal slicers
 
-def run_stub(tmp_path, offsets):
+def run_stub(tmp_path, offsets, jump_minus=0.0):
     stub = open(os.path.join(HERE, "cases", "slicer_trim_stub.sp")).read()
     params = " ".join(f"offset_{name}={value:.6e}" for name, value in offsets.items())
+    params += f" jump_minus={jump_minus:.6e}"
     t_sample = st.FIRST_EDGE + st.APERTURE - 10e-12
     pulse = f"Vsample smp 0 PULSE(0 1 {t_sample:.6e} 1p 1p 20p {st.TCK:.6e})"
     deck = "\n".join(["* slicer_trim control on ideal slicers", f".param {params}", stub, pulse,
@@ -184,13 +197,27 @@ def test_control_trims_and_ramps_ideal_slicers(tmp_path):
     for name in final:
         assert st.replay_search(records[name], 1) == final[name]
     dac = st.parse_dac(text)
-    vin, decisions = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2)
+    window = st.parse_window(text)
+    assert window == (pytest.approx(-3e-3), pytest.approx(9e-3), 13)
+    vin, decisions = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, window)
     steps = {"plus": STEP, "minus": STEP, "error": 2 * STEP}
     for name, offset in offsets.items():
         assert dac[name] == pytest.approx(final[name] * steps[name], abs=1e-6)
         threshold = st.ramp_threshold(vin, decisions[name])
         assert threshold == pytest.approx(offset + final[name] * steps[name], abs=0.5e-3)
         assert st.raw_offset(threshold, dac[name]) == pytest.approx(offset, abs=0.5e-3)
+
+
+def test_control_ramps_past_a_large_step_at_the_major_carry(tmp_path):
+    # the -h1 DAC steps 13 mV from code -1 to 0: its threshold at code 0 is 8.7 mV
+    offsets = {"plus": 10.2e-3, "minus": -1.3e-3, "error": 20.3e-3}
+    (records, final), text = run_stub(tmp_path, offsets, jump_minus=10e-3)
+    assert final["minus"] == 0
+    low, high, cycles = st.parse_window(text)
+    assert high == pytest.approx(16e-3) and cycles == 20
+    vin, decisions = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, (low, high, cycles))
+    assert st.ramp_threshold(vin, decisions["minus"]) == pytest.approx(8.5e-3, abs=1e-9)
+    assert st.parse_dac(text)["minus"] == pytest.approx(10e-3, abs=1e-6)
 
 
 def test_control_reaches_the_range_ends(tmp_path):

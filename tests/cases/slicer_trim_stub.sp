@@ -1,7 +1,8 @@
 * Ideal slicers for the unit test of the slicer_trim bench's search and ramp (not product circuits).
 * The input is sampled once a cycle by the pulse on node smp (the test places it at the bench's
-* sampling instant); each slicer then decides whether the held input lies above offset + code x
-* step, and its DAC pins carry +-code x step / 2. Node and instance names are the bench's, so that
+* sampling instant); each slicer then decides whether the held input lies above offset + its DAC
+* output, which is code x step, plus jump at codes from 0 up (a step of step + jump at the major
+* carry). Its DAC pins carry +-half the output. Node and instance names are the bench's, so that
 * its control runs as is.
 
 .model sample_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -9,17 +10,19 @@ Bdiff dv 0 V = v(in_p) - v(in_n)
 Ssample dv held smp 0 sample_switch
 Chold held 0 1p
 
-.subckt stub_slicer held c0 c1 c2 c3 c4 c5 c6 q t_p t_n vdd offset=0 step=3m
+.subckt stub_slicer held c0 c1 c2 c3 c4 c5 c6 q t_p t_n vdd offset=0 step=3m jump=0
 Bcode code 0 V = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) - 64*v(c6)) / v(vdd)
-Btp t_p 0 V = 0.5 * step * v(code)
-Btn t_n 0 V = -0.5 * step * v(code)
-Bq q 0 V = v(vdd) * (1 + tanh((v(held) - offset - step * v(code)) / 1u)) / 2
+Bdac dac 0 V = step * v(code) + jump * u(v(code) + 0.5)
+Btp t_p 0 V = 0.5 * v(dac)
+Btn t_n 0 V = -0.5 * v(dac)
+Bq q 0 V = v(vdd) * (1 + tanh((v(held) - offset - v(dac)) / 1u)) / 2
 .ends stub_slicer
 
 .subckt stub_pair held cp0 cp1 cp2 cp3 cp4 cp5 cp6 cm0 cm1 cm2 cm3 cm4 cm5 cm6 d vdd
-+ offset_plus=0 offset_minus=0
++ offset_plus=0 offset_minus=0 jump_minus=0
 Xp held cp0 cp1 cp2 cp3 cp4 cp5 cp6 qp tp_p tp_n vdd stub_slicer offset={offset_plus} step=3m
 Xm held cm0 cm1 cm2 cm3 cm4 cm5 cm6 qm tm_p tm_n vdd stub_slicer offset={offset_minus} step=3m
++ jump={jump_minus}
 Bd d 0 V = v(qp)
 .ends stub_pair
 
@@ -31,5 +34,5 @@ Vdd vdd 0 DC 1.2
 Vrp in_p 0 PWL(0 0 1 0)
 Vrn in_n 0 PWL(0 0 1 0)
 Xt held cp0 cp1 cp2 cp3 cp4 cp5 cp6 cm0 cm1 cm2 cm3 cm4 cm5 cm6 d vdd stub_pair
-+ offset_plus={offset_plus} offset_minus={offset_minus}
++ offset_plus={offset_plus} offset_minus={offset_minus} jump_minus={jump_minus}
 Xe held ce0 ce1 ce2 ce3 ce4 ce5 ce6 e vdd stub_error offset={offset_error}
