@@ -10,10 +10,11 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lane import fold, threshold_from_ramp  # noqa: E402
-
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lane import fold  # noqa: E402
+from model.slicer import threshold_from_ramp  # noqa: E402
 UI = 1.0 / 2.4e9
 TCK = 4 * UI
 BENCH_EDGE = 30e-12
@@ -113,10 +114,10 @@ def ramp_threshold(vin, dec):
         raise BenchError("ramp and decisions differ in length, or hold too few samples")
     if dec.dtype != bool or not np.all(np.isfinite(vin)) or not np.all(np.diff(vin) > 0):
         raise BenchError("the ramp must rise at every sample and the decisions be booleans")
-    thr = threshold_from_ramp(vin, dec)
-    if thr is None:
-        raise BenchError(f"the decisions never turned over the ramp ({vin[0]*1e3:+.1f} to {vin[-1]*1e3:+.1f} mV)")
-    return float(thr)
+    try:
+        return threshold_from_ramp(vin, dec)
+    except ValueError as e:
+        raise BenchError(f"{e} ({vin[0]*1e3:+.1f} to {vin[-1]*1e3:+.1f} mV)")
 
 
 def raw_offset(threshold, dac_dc):

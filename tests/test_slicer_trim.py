@@ -78,6 +78,12 @@ def test_ramp_threshold_known_answer():
     assert st.ramp_threshold(vin, vin > -1.7e-3) == pytest.approx(-1.5e-3, abs=1e-9)
 
 
+def test_ramp_threshold_inside_a_glitch():
+    vin = np.arange(-3, 10) * 1e-3
+    dec = np.array([0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1], dtype=bool)
+    assert 0.5e-3 <= st.ramp_threshold(vin, dec) <= 2.5e-3
+
+
 def test_ramp_threshold_fails_without_a_crossing_or_on_bad_input():
     vin = np.arange(-3, 10) * 1e-3
     for dec in (vin > 20e-3, vin > -20e-3, vin < 2.3e-3):
