@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lane import fold  # noqa: E402
 from model.slicer import threshold_from_ramp  # noqa: E402
+
 UI = 1.0 / 2.4e9
 TCK = 4 * UI
 BENCH_EDGE = 30e-12
@@ -398,7 +399,7 @@ def deck(ctx):
     inc = [ctx.header, ctx.netlist] + [os.path.join(ROOT, "circuits", lvl) for lvl in LEVELS] + [ctx.stdcell]
     return "\n".join([f"* anirx slicer_trim at {ctx.corner}: slicer_pair and err_slicer on lane_front",
                       # reltol 5e-4: at the default 1e-3 a threshold moved by up to 1.7 mV between
-                      # 50 and 20 ps steps; here it stays within 0.4 mV of a run at 1e-4. xmu 0.45
+                      # 50 and 20 ps steps; at 5e-4 it stayed within 0.4 mV of a run at 1e-4. xmu 0.45
                       # damps the trapezoidal rule, which stalled (timestep too small) in a slow
                       # regeneration; Gear integration was 1.3 mV off. The direct Newton attempt
                       # never converges on this deck, so noopiter goes straight to gmin stepping.
@@ -454,13 +455,14 @@ def main():
             raw[name] = raw_offset(residual[name], dac[name])
             log(f"slicer {name}: threshold {residual[name]*1e3:+.2f} mV at code {codes[name]:+d}, "
                 f"DAC {dac[name]*1e3:+.2f} mV, raw offset {raw[name]*1e3:+.2f} mV")
+        worst = worst_magnitude(residual.values())
     except BenchError as e:
         log("FAILED: " + str(e))
         sys.exit(1)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     out = [
-        ("residual_mv", worst_magnitude(residual.values()) * 1e3),
+        ("residual_mv", worst * 1e3),
         ("raw_offset_mv", raw["plus"] * 1e3),
         ("raw_offset_minus_mv", raw["minus"] * 1e3),
         ("raw_offset_error_mv", raw["error"] * 1e3),
