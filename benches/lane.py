@@ -100,7 +100,8 @@ def run_spice(ctx, name, body, channel=False, options="", timeout_s=3600):
         f.write(f"* anirx bench {name} at {ctx.corner}\n")
         # 10 Gohm from every node to ground: without it the whole lane's operating point failed at
         # ss_cold (0.1 nA a volt against the DACs' 0.29 uA unit)
-        f.write(f".option rshunt=1e10 {options}\n")
+        # KLU: 14 % off the lane deck, 27 % off the front end's
+        f.write(f".option rshunt=1e10 klu {options}\n")
         f.write(f".include {ctx.header}\n")
         f.write(f".include {ctx.netlist}\n")
         for level in LEVELS:
@@ -396,11 +397,12 @@ def step_ac(ctx):
            "let buscm = (v(sbus_p) + v(sbus_n)) / 2", 'echo "acop bus_cm $&buscm"']
     saved = ["let br = real(v(sbus_p) - v(sbus_n))", "let bi = imag(v(sbus_p) - v(sbus_n))",
              "let padr = real(v(pad_p) - v(pad_n))", "let padi = imag(v(pad_p) - v(pad_n))"]
+    # the couplings' corners do not move with the boost code: one low sweep, at the top code
+    ctl += alter_boost(ctx, 7) + ["ac dec 10 1k 5meg"] + saved + ["wrdata aclf.txt br bi padr padi", "destroy all"]
     for code in range(8):
         ctl += alter_boost(ctx, code)
-        for name, sweep in ((f"ac_c{code}", f"lin {AC_N} {AC_DF:.6e} {AC_N * AC_DF:.6e}"),
-                            (f"aclf_c{code}", "dec 10 1k 5meg")):
-            ctl += [f"ac {sweep}"] + saved + [f"wrdata {name}.txt br bi padr padi", "destroy all"]
+        ctl += [f"ac lin {AC_N} {AC_DF:.6e} {AC_N * AC_DF:.6e}"] + saved
+        ctl += [f"wrdata ac_c{code}.txt br bi padr padi", "destroy all"]
         ctl += [f"alter Vcal = {ctx.vdd}", f"ac lin {AC_CAL_N} {AC_CAL_DF:.6e} {AC_CAL_N * AC_CAL_DF:.6e}"] + saved
         ctl += [f"wrdata accal_c{code}.txt br bi padr padi", "destroy all", "alter Vcal = 0"]
     ctl.append(".endc")
@@ -409,27 +411,28 @@ def step_ac(ctx):
     if ctx.bus_cm_rest is None:
         fail("the AC deck printed no bus common mode")
 
+    d = read_wrdata(os.path.join(ctx.dir, "aclf.txt"))
+    corners = coupling_corners(d["frequency"], d["br"] + 1j * d["bi"])
     ctx.ac = {}
     for code in range(8):
         res = {}
-        for kind in ("ac", "aclf", "accal"):
+        for kind in ("ac", "accal"):
             d = read_wrdata(os.path.join(ctx.dir, f"{kind}_c{code}.txt"))
             res[kind] = (d["frequency"], d["br"] + 1j * d["bi"], d["padr"] + 1j * d["padi"])
         f, H, Hpad = res["ac"]
-        corners = coupling_corners(res["aclf"][0], res["aclf"][1])
         t, h = mid_band_response(f, H, corners)
         screen = screen_eye(t, h)
         fc, Hc, _ = res["accal"]
         cal_gain = cal_short_gain(f, H, fc, Hc)
         ctx.ac[code] = dict(t=t, h=h, f=f, H=H, Hpad=Hpad, corners=corners, cal_gain=cal_gain, **screen)
         log(f"boost {code} (AC): h0 {screen['h0'] * 1e3:.1f} mV, h1 {screen['h1'] * 1e3:+.1f} mV, one-tap eye "
-            f"{screen['eye'] * 1e3:.1f} mV at {screen['instant'] * 1e12:.0f} ps; cal_short gain {cal_gain:.3f}; "
-            f"coupling corners " + ", ".join(f"{x / 1e3:.0f}" for x in corners) + " kHz")
+            f"{screen['eye'] * 1e3:.1f} mV at {screen['instant'] * 1e12:.0f} ps; cal_short gain {cal_gain:.3f}")
     best = max(ctx.ac[c]["eye"] for c in range(8))
     # a code more than 5 % below the best AC eye cannot win: the AC sweep overstates the eye by
     # 15 to 20 % at full swing, so by no more than 5 points more for one code than for another
     ctx.candidates = [c for c in range(8) if ctx.ac[c]["eye"] >= 0.95 * best]
-    log(f"bus common mode at rest {ctx.bus_cm_rest:.3f} V; codes that can win: {ctx.candidates}")
+    log(f"bus common mode at rest {ctx.bus_cm_rest:.3f} V; coupling corners " +
+        ", ".join(f"{x / 1e3:.0f}" for x in corners) + f" kHz; codes that can win: {ctx.candidates}")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -660,7 +663,8 @@ def full_swing_response(ctx, code):
     # 20 ns, so that the couplings alone carry the response on
     taper = np.clip((t_ac - delay - 20e-9) / 20e-9, 0, 1)
     mid = ac["h"] * 0.5 * (1 + np.cos(np.pi * taper))
-    t_full = np.arange(lo * UI, delay + 45e-9, TAU_STEP)
+    # the window opens two UI before the first fitted cursor, at rest, as with_tail needs
+    t_full = np.arange((lo - 2) * UI, delay + 45e-9, TAU_STEP)
     h_full = apply_couplings(t_full, np.interp(t_full, t_ac, mid), corners)
     taus = np.arange(0, UI, TAU_STEP)
     n = first + np.arange(FIT_BITS)
@@ -678,7 +682,7 @@ def full_swing_response(ctx, code):
         t_fit = (np.arange(lo, hi + 1)[:, None] * UI + taus[None, :]).ravel()
         order = np.argsort(t_fit)
         fitted = t_full < t_w
-        h_fit = np.interp(t_full[fitted], t_fit[order], h.ravel()[order])
+        h_fit = np.interp(t_full[fitted], t_fit[order], h.ravel()[order], left=0.0)
         # the fitted window with its couplings taken out, the AC response's after it, and the
         # couplings put back over the whole
         u = np.concatenate((remove_couplings(t_full[fitted], h_fit, corners), np.interp(t_full[~fitted], t_ac, mid)))
@@ -688,7 +692,7 @@ def full_swing_response(ctx, code):
     response = ctle.with_tail(SymbolResponse(t_full, h_full), corners, TAIL_END)
     window = (tw > t_tx0 + first * UI) & (tw < t_stop)
     bus_cm = float(np.mean(0.5 * (vp + vn)[window]))
-    ideal = pda.pda_eye(response, None, "prbs7", instants=delay + np.arange(-UI / 2, UI / 2, TAU_STEP))
+    ideal = pda.pda_eye(response, None, "prbs7", instants=delay + np.arange(-UI, UI, TAU_STEP))
     area = np.trapezoid(u, t_full) / np.trapezoid(mid, t_ac)
     log(f"boost {code} (full swing): h0 {ideal.h0 * 1e3:.1f} mV, h1 {ideal.h1 * 1e3:+.1f} mV at "
         f"{ideal.best_instant * 1e12:.0f} ps, PDA eye {ideal.height * 1e3:.1f} mV for PRBS7 "
@@ -1416,16 +1420,20 @@ def step_budget(ctx, bathtub=None):
             f"anirx model, {ctx.corner}: vertical margin {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
             f"(1 mV rms noise, 3 ps rms RJ)"))
 
-    ctx.vbudget = budget.voltage_budget(ctx.pda_random.height * 1e3, TRIMMED_OFFSET * 1e3, ctx.h1_error * 1e3,
+    # The budgets take the PRBS7 eye, the pattern every lane row is held to. For random data the
+    # worst case over every cursor is set by the couplings' tail, whose |h_k| add up to about
+    # 200 mV; it is printed, and the statistical eye gives random data's margin at 1e-12.
+    eye_pda = ctx.pda_prbs7
+    ctx.vbudget = budget.voltage_budget(eye_pda.height * 1e3, TRIMMED_OFFSET * 1e3, ctx.h1_error * 1e3,
                                         DRIFT * 1e3, ctx.sensitivity * 1e3)
     # the loop's timing at the smallest input the voltage budget leaves (architecture, section 3)
-    smallest = ctx.pda_random.height / 2 - TRIMMED_OFFSET - ctx.h1_error - DRIFT
+    smallest = eye_pda.height / 2 - TRIMMED_OFFSET - ctx.h1_error - DRIFT
     at_d = arrival_at(ctx.arrival_curve, smallest, 1)
     at_latch = arrival_at(ctx.arrival_curve, smallest, 3)
     # measured from the bench edge: the capture clock's own delay comes off the resolve time, and a
     # retimer later than ck(k+2) gives the loop its extra UI
     resolve = at_latch - ctx.capture_delay - (ctx.phase_c - 2) * UI
-    ctx.tbudget = budget.timing_budget(ctx.pda_random.width_ui, ctx.aperture * 1e12, resolve * 1e12,
+    ctx.tbudget = budget.timing_budget(eye_pda.width_ui, ctx.aperture * 1e12, resolve * 1e12,
                                        (at_d - at_latch) * 1e12, ctx.flop_setup * 1e12,
                                        PHASE_SKEW * 1e12, RJ_RMS * 1e12)
     # the dfe_mux latch of phase k closes at its clock's fall, 2 UI after its bench edge; its select,
@@ -1514,14 +1522,12 @@ def step_lane(ctx):
            f"meas tran ivdd_avg avg i(Vdd) from={t_meas0:.4e} to={t_meas1:.4e}",
            fold(f"wrdata lane.txt {vecs}"), ".endc"]
     text = run_spice(ctx, "lane", "\n".join(body) + "\n" + "\n".join(ctl), channel=True,
-                     options=LANE_OPTIONS, timeout_s=3 * 3600)
+                     timeout_s=3 * 3600)
     ctx.i_avg = -meas_value(text, "ivdd_avg")
     ctx.wave = read_wrdata(os.path.join(ctx.dir, "lane.txt"))
     ctx.t_meas = (t_meas0, t_meas1)
     ctx.t_first = t_first
 
-
-LANE_OPTIONS = ""
 
 
 def demux_stream(t, q, clk300, level):
@@ -1701,6 +1707,10 @@ def main(argv=None):
             + f"; total {cpu_seconds() - start:.0f} s")
     except BenchError as e:
         log(f"FAILED: {e}")
+        return 1
+    except ValueError as e:
+        # the model library refuses what it cannot compute
+        log(f"FAILED: model: {e}")
         return 1
     return 0
 
