@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools lane lane-behavioural channel plots test check sweep clean
+.PHONY: setup tools lane model channel plots test check sweep clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -33,9 +33,9 @@ channel: setup
 lane: setup tools
 	signoff sim signoff/anirx.toml lane --corner tt
 
-# The lane closed on behavioural stand-ins (benches/behavioural): not a sign-off run
-lane-behavioural: setup tools
-	$(VPY) benches/lane.py --behavioural --dir build/lane_behavioural
+# The model bench at the typical corner: every block measured, the logic trained on the model
+model: setup tools
+	signoff sim signoff/anirx.toml model --corner tt
 
 plots: setup
 	$(VPY) model/channel.py --plot doc/plots/channel_loss.png

@@ -1034,9 +1034,9 @@ def step_sensitivity(ctx):
     d = read_wrdata(os.path.join(ctx.dir, "sensitivity.txt"))
     t = d["time"]
 
-    flop = flop_timing(t, d, edges[:n], sweeps, vdd)
+    flop = flop_timing(t, d, edges[:n], vdd)
     ctx.flop_setup, ctx.flop_hold = flop["setup"], flop["hold"]
-    ctx.mux_hold = mux_hold_time(t, d, edges[:n], sweeps["dsel"], vdd)
+    ctx.mux_hold = mux_hold_time(t, d, edges[:n], vdd)
 
     # arrival of every decision at d, and whether the retimer caught it
     bits = np.array(levels) > 0
@@ -1087,7 +1087,7 @@ def crossing_times_after(t, v, level, starts, window):
     return np.array(out)
 
 
-def flop_timing(t, d, edges, sweeps, vdd):
+def flop_timing(t, d, edges, vdd):
     """Setup and hold time of the demux flop from the two probes. Each cycle's data edge lies x
     before (setup probe) or y after (hold probe) the clock's rise at the flop; the flop must take the
     value after the edge (setup) or before it (hold), with clock-to-q no more than 10 % above its
@@ -1099,7 +1099,7 @@ def flop_timing(t, d, edges, sweeps, vdd):
                                        crossings(t, d[f"v({name})"], vdd / 2, False))))
         qt = np.sort(np.concatenate((crossings(t, d[q], vdd / 2, True), crossings(t, d[q], vdd / 2, False))))
         rows = []
-        for m, e in enumerate(edges[1:], start=1):
+        for e in edges[1:]:
             c = clock[(clock > e) & (clock < e + TCK / 2)]
             de = data[(data > e - TCK / 2) & (data < e + TCK / 2)]
             if len(c) != 1 or len(de) != 1:
@@ -1132,7 +1132,7 @@ def flop_timing(t, d, edges, sweeps, vdd):
     return out
 
 
-def mux_hold_time(t, d, edges, sweep, vdd):
+def mux_hold_time(t, d, edges, vdd):
     """The dfe_mux latch's hold: the smallest delay, from the clock's fall at the mux's ck pin to its
     select's change, at which d still keeps the select's value from before the change."""
     fall = crossings(t, d["v(ckbp)"], vdd / 2, False)
@@ -1417,8 +1417,8 @@ def step_budget(ctx, bathtub=None):
     ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
     if bathtub:
         stateye.plot_bathtub(bathtub, ctx.stat, title=(
-            f"anirx model, {ctx.corner}: vertical margin {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
-            f"(1 mV rms noise, 3 ps rms RJ)"))
+            f"anirx model, {ctx.corner}, random data: vertical margin {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
+            f"(1 mV rms noise, 3 ps rms RJ)\n{run_source(ctx)}"))
 
     # The budgets take the PRBS7 eye, the pattern every lane row is held to. For random data the
     # worst case over every cursor is set by the couplings' tail, whose |h_k| add up to about
@@ -1634,8 +1634,8 @@ def plot_eye(ctx, path):
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("time from the model's sampling instant, where phase 0 is placed (ps)")
     ax.set_ylabel("bus voltage less the applied threshold (mV)")
-    ax.set_title(f"anirx lane, {ctx.corner}, transistors: inner eye {ctx.eye.height * 1e3:.0f} mV, "
-                 f"{ctx.eye.width_ui:.2f} UI (blue: after a one)", fontsize=9)
+    ax.set_title(f"anirx lane, {ctx.corner}, schematic transistors: inner eye {ctx.eye.height * 1e3:.0f} mV, "
+                 f"{ctx.eye.width_ui:.2f} UI (blue: after a one)\n{run_source(ctx)}", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -319,3 +319,119 @@ def test_read_codes(tmp_path):
     path.write_text("{not json")
     with pytest.raises(lane.BenchError):
         lane.read_codes(str(path))
+
+
+# probes of the flop and the mux latch
+
+def square(t, times, start):
+    """0 / 1.2 V, starting at START and toggling at each of TIMES."""
+    v = np.full(len(t), float(start))
+    for x in sorted(times):
+        v[t >= x] = 1.2 - v[t >= x][0]
+    return v
+
+
+def flop_waveforms(setup_at=130e-12, hold_at=-50e-12, clock_delay=300e-12):
+    """A flop whose capture is clean with data x >= setup_at before its clock, 25 % late up to 20 ps
+    short of it, and missed below; likewise for the data's next change y >= hold_at after the clock."""
+    t = np.arange(0, 34 * TCK, 1e-12)
+    edges = np.arange(30) * TCK
+    clock_rises = edges + clock_delay
+    pp = np.zeros(len(t))
+    for c in clock_rises:
+        pp[(t >= c) & (t < c + TCK / 2)] = 1.2
+    out = {"time": t, "v(pp)": pp}
+    for name, q, offsets, kind in (("ds", "qs", np.linspace(300e-12, -60e-12, 30), "setup"),
+                                   ("dh", "qh", np.linspace(150e-12, -150e-12, 30), "hold")):
+        changes = clock_rises - offsets if kind == "setup" else clock_rises + offsets
+        data = square(t, changes, 0)
+        q_toggles, level, held = [], 0, 0
+        for c, x in zip(clock_rises, offsets):
+            limit = setup_at if kind == "setup" else hold_at
+            if x >= limit:
+                delay = 80e-12
+            elif x >= limit - 20e-12:
+                delay = 100e-12
+            else:
+                delay = None
+            if kind == "setup":
+                value = np.interp(c + TCK / 2 - 1e-12, t, data) > 0.6 if delay else held
+            else:
+                before = np.interp(c + x - 1e-12, t, data) > 0.6
+                value = before if delay else not before
+            if value != held:
+                q_toggles.append(c + (delay or 80e-12))
+                held = value
+        out[f"v({name})"], out[f"v({q})"] = data, square(t, q_toggles, 0)
+    return t, out, edges
+
+
+def test_flop_timing_finds_setup_and_hold():
+    t, d, edges = flop_waveforms()
+    timing = lane.flop_timing(t, d, edges, 1.2)
+    step = 360e-12 / 29
+    assert 130e-12 <= timing["setup"] < 130e-12 + step
+    assert -50e-12 <= timing["hold"] < -50e-12 + 300e-12 / 29
+    t, d, edges = flop_waveforms(setup_at=60e-12, hold_at=20e-12)
+    timing = lane.flop_timing(t, d, edges, 1.2)
+    assert 60e-12 <= timing["setup"] < 60e-12 + step
+    assert 20e-12 <= timing["hold"] < 20e-12 + 300e-12 / 29
+
+
+def test_flop_timing_without_a_window_fails():
+    t, d, edges = flop_waveforms(setup_at=-1.0, hold_at=-1.0)
+    with pytest.raises(lane.BenchError):
+        lane.flop_timing(t, d, edges, 1.2)
+
+
+def test_mux_hold_time():
+    t = np.arange(0, 32 * TCK, 1e-12)
+    edges = np.arange(30) * TCK
+    falls = edges + 2 * UI + 250e-12
+    clock = np.zeros(len(t))
+    for f in falls:
+        clock[(t >= f - TCK / 2) & (t < f)] = 1.2
+    offsets = np.linspace(100e-12, -400e-12, 30)
+    sel = square(t, falls + offsets, 0)
+    # the latch keeps the select from before its change when the change comes after fall - 160 ps
+    d = np.zeros(len(t))
+    for e, f, y in zip(edges, falls, offsets):
+        before = np.interp(f + y - 1e-12, t, sel) > 0.6
+        kept = before if y >= -160e-12 else not before
+        d[(t >= f) & (t < f + TCK)] = 1.2 * kept
+    hold = lane.mux_hold_time(t, {"time": t, "v(ckbp)": clock, "v(dsel)": sel, "v(dmx)": d}, edges, 1.2)
+    assert -160e-12 <= hold < -160e-12 + 500e-12 / 29
+    with pytest.raises(lane.BenchError):
+        lane.mux_hold_time(t, {"time": t, "v(ckbp)": clock, "v(dsel)": sel, "v(dmx)": 1.2 - d}, edges, 1.2)
+
+
+# the AC sweep's figures
+
+def test_cal_short_gain_is_the_ratio_of_the_transfers():
+    f = np.arange(1, 241) * 12.5e6
+    H = 0.2 * np.exp(-2j * np.pi * f * 9.8e-9) / (1 + 1j * f / 2e9)
+    fc = np.arange(1, 61) * 50e6
+    Hc = 0.9 * 0.2 * np.exp(-2j * np.pi * fc * 9.8e-9) / (1 + 1j * fc / 2e9)
+    assert lane.cal_short_gain(f, H, fc, Hc) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_screen_eye_on_known_cursors():
+    t = np.arange(0, 60e-9, 1e-12)
+    peak = 10e-9 + 200e-12
+    h = np.zeros(len(t))
+    for k, value in ((0, 0.17), (1, -0.04), (2, -0.02), (3, 0.01)):
+        h += value * np.exp(-((t - peak - k * UI) / 60e-12) ** 2)
+    screen = lane.screen_eye(t, h)
+    assert screen["eye"] == pytest.approx(2 * (0.17 - 0.02 - 0.01), abs=2e-3)
+    assert screen["h1"] == pytest.approx(-0.04, abs=1e-3)
+
+
+def test_threshold_codes_span_both_sides():
+    class Eye:
+        h0, h1 = 0.17, -0.035
+    ctx = ctx_with_dac(2.918e-3, 5.826e-3)
+    ctx.boost = 6
+    ctx.full = {6: {"pda": Eye()}}
+    plus, minus, err = lane.threshold_codes(ctx)
+    assert plus == [-18, -6] and minus == [6, 18]
+    assert err == [23, 35]
