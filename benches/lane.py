@@ -18,13 +18,12 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
 from model import budget, ctle, eye, pda, slicer, stateye  # noqa: E402
-from model.prbs import PRBS7_PERIOD, prbs7  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 from model.response import SymbolResponse  # noqa: E402
 
 UI = 1.0 / 2.4e9
 TCK = 4 * UI
 TX_SWING = 0.45            # V of EMF per side: 0.9 Vppd into a matched 100 ohm load
-BENCH_EDGE = 30e-12        # bench clock sources, before their driver inverter
 THR_CM = 0.7               # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
 TMAX = 20e-12
@@ -40,7 +39,7 @@ TAIL_END = 20e-6
 NOISE_RMS = 1e-3
 RJ_RMS = 3e-12
 PHASE_SKEW = 20e-12
-DRIFT = 3e-3               # after a 27 C calibration (architecture, section 4): not simulated here
+DRIFT = 3e-3               # after a 27 C calibration; the drift target measures it, this bench does not
 TRIMMED_OFFSET = 12e-3     # the specification's limit, held by slicer_trim for every mismatch sample
 
 LOG = None
@@ -93,7 +92,7 @@ def spiceinit(workdir):
         f.write("\n".join(lines) + "\n")
 
 
-def run_spice(ctx, name, body, channel=False, options="", timeout_s=3600):
+def run_spice(ctx, name, body, channel=False, options=""):
     """Write deck NAME.sp in the run folder, run ngspice on it, fail on any error."""
     deck = os.path.join(ctx.dir, name + ".sp")
     with open(deck, "w") as f:
@@ -114,13 +113,9 @@ def run_spice(ctx, name, body, channel=False, options="", timeout_s=3600):
     logf = os.path.join(ctx.dir, name + ".log")
     errf = os.path.join(ctx.dir, name + ".err")
     start = time.time()
-    try:
-        # standard error apart, so that its notes cannot split a printed line of standard output
-        with open(logf, "w") as out, open(errf, "w") as err:
-            res = subprocess.run(["ngspice", "-b", deck], cwd=ctx.dir, stdout=out, stderr=err,
-                                 timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice {name} ran past {timeout_s} s")
+    # standard error apart, so that its notes cannot split a printed line of standard output
+    with open(logf, "w") as out, open(errf, "w") as err:
+        res = subprocess.run(["ngspice", "-b", deck], cwd=ctx.dir, stdout=out, stderr=err)
     text = open(logf, errors="replace").read()
     errs = open(errf, errors="replace").read()
     bad = [line for line in (text + "\n" + errs).splitlines()
@@ -796,12 +791,14 @@ def threshold_codes(ctx):
 def step_thresholds(ctx):
     """In-lane thresholds: lane_front at the boost code with the line idle, the bus loaded by twelve
     StrongARMs clocked through four clk_buf. Phases 0 and 2 hold the slicers measured, each
-    StrongARM's thresholds set by the DAC at its code; phases 1 and 3 hold the dummies that set the
-    previous bit for phases 2 and 0. Each measured phase's input is the bus plus an offset from the
-    bench's servo (an integrator of the decision, outside the lane, whose step shrinks by 0.75 a
-    cycle), which walks onto one slicer's threshold per segment: a +h1 slicer after a one, a -h1
-    slicer after a zero, the error slicer after a one (phase 0, L11) and after a zero (phase 2,
-    L01). The threshold is the input at the sampling instant that splits its last decisions."""
+    StrongARM's threshold pair at its DAC's DC output for its code (bench_thr); phases 1 and 3 hold
+    the dummies that set the previous bit for phases 2 and 0. Each measured phase's three
+    StrongARMs share one input, the bus plus an offset from the bench's servo (an integrator of the
+    decision, outside the lane, whose step shrinks by 0.75 a cycle), which walks onto one slicer's
+    threshold per segment while the other two decide as they would at that input in the lane: a
+    +h1 slicer after a one, a -h1 slicer after a zero, the error slicer after a one (phase 0, L11)
+    and after a zero (phase 2, L01). The threshold is the input at the sampling instant that splits
+    the last eight decisions."""
     vdd = ctx.vdd
     plus, minus, err = threshold_codes(ctx)
     # phase -> (kind, k, code, context of the previous bit) for segments 0, 1, 2
@@ -814,8 +811,9 @@ def step_thresholds(ctx):
     t_end = edges[-1] + TCK
 
     def switch(phase, s):
-        """Half a clock period before PHASE's first edge of segment S, while it is in reset."""
-        return edges[1 + s * cycles] + phase * UI - TCK / 2
+        """Before PHASE's first sample of segment S, while it is in reset, and midway between the
+        samples of the two phases before it, which an input step kicks through the bus."""
+        return edges[1 + s * cycles] + phase * UI + ctx.tau0 - 1.5 * UI
 
     body = [supply_block(vdd), idle_line_block(), front_end_block(ctx, ctx.boost)]
     for k in range(4):
@@ -840,7 +838,7 @@ def step_thresholds(ctx):
             body.append(thr_for_code(f"Xthr{i}", f"t{i}_p t{i}_n", ctx, code, dk))
             body.append(f"Xsa{i} in{k}_p in{k}_n ckb{k} o{i}_p o{i}_n t{i}_p t{i}_n vdd 0 strongarm")
             dc = ctx.dac_dc[dk][code]
-            first_step = max(8e-3, 0.2 * abs(dc))
+            first_step = max(8e-3, 0.3 * abs(dc))
             # selector and gain of this target's servo, on in its own segment only
             sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
             # the servo integrates the decision only after the StrongARM has latched it (1.2 to 1.9 UI
@@ -1276,7 +1274,7 @@ def run_source(ctx):
 
 
 def plant_parameters(ctx):
-    """The plant's parameters (interfaces, section 3), in mV at the slicer bus."""
+    """The plant's parameters, in mV at the slicer bus, for benches/logic/run.py --train."""
     k, h = ctx.response.cursors(ctx.instant)
     g, ge = ctx.inlane["gain"], ctx.inlane["gain_err"]
     codes = range(-64, 64)
@@ -1323,7 +1321,7 @@ def write_plant(path, plant):
 
 
 def read_codes(path):
-    """codes.json from the logic's training (interfaces, section 4)."""
+    """codes.json from the logic's training: the state, and when DONE every code in range."""
     try:
         with open(path) as f:
             codes = json.load(f)
@@ -1360,7 +1358,7 @@ def step_train(ctx):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ctx.dir, "train.log"), "w") as logf:
         res = subprocess.run([sys.executable, runner, "--train", path, "--out", out, "--dir", folder],
-                             cwd=ROOT, stdout=logf, stderr=subprocess.STDOUT, timeout=1800)
+                             cwd=ROOT, stdout=logf, stderr=subprocess.STDOUT)
     if res.returncode != 0:
         fail(f"the logic's training did not run (exit {res.returncode}); see train.log")
     codes = read_codes(out)
@@ -1426,7 +1424,7 @@ def step_budget(ctx, bathtub=None):
     eye_pda = ctx.pda_prbs7
     ctx.vbudget = budget.voltage_budget(eye_pda.height * 1e3, TRIMMED_OFFSET * 1e3, ctx.h1_error * 1e3,
                                         DRIFT * 1e3, ctx.sensitivity * 1e3)
-    # the loop's timing at the smallest input the voltage budget leaves (architecture, section 3)
+    # the loop's timing at the smallest input that the voltage budget leaves
     smallest = eye_pda.height / 2 - TRIMMED_OFFSET - ctx.h1_error - DRIFT
     at_d = arrival_at(ctx.arrival_curve, smallest, 1)
     at_latch = arrival_at(ctx.arrival_curve, smallest, 3)
@@ -1521,8 +1519,7 @@ def step_lane(ctx):
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
            f"meas tran ivdd_avg avg i(Vdd) from={t_meas0:.4e} to={t_meas1:.4e}",
            fold(f"wrdata lane.txt {vecs}"), ".endc"]
-    text = run_spice(ctx, "lane", "\n".join(body) + "\n" + "\n".join(ctl), channel=True,
-                     timeout_s=3 * 3600)
+    text = run_spice(ctx, "lane", "\n".join(body) + "\n" + "\n".join(ctl), channel=True)
     ctx.i_avg = -meas_value(text, "ivdd_avg")
     ctx.wave = read_wrdata(os.path.join(ctx.dir, "lane.txt"))
     ctx.t_meas = (t_meas0, t_meas1)
@@ -1580,6 +1577,12 @@ def step_lane_analysis(ctx):
         ctx.errors, ctx.compared = errors, COMPARED
         log(f"demux stream: {len(stream)} bits, aligned at lag {lag}, {errors} errors in {COMPARED}")
 
+    # the DFE latches' own decisions, a diagnostic: d_k of bit n read 3 UI after its phase's bench edge
+    latched = np.array([np.interp(ctx.t_bit0 + n * UI + 3 * UI, t, d[f"v(xlane.xcore.d{n % 4})"]) > vdd / 2
+                        for n in range(PREAMBLE, PREAMBLE + COMPARED)], dtype=int)
+    ctx.latch_errors = int(np.sum(latched != ctx.bits[PREAMBLE:PREAMBLE + COMPARED]))
+    log(f"DFE latch decisions: {ctx.latch_errors} errors in {COMPARED}")
+
     thresholds = applied_thresholds(ctx)
     thr = tuple(np.mean(thresholds, axis=0))
     if max(abs(a - b) for pair in thresholds for a, b in zip(pair, thr)) > 0.1e-3:
@@ -1606,7 +1609,8 @@ def step_lane_analysis(ctx):
 
 def lane_figures(ctx):
     energy = ctx.vdd * ctx.i_avg * UI * 1e12
-    out = [("errors", ctx.errors), ("bits_compared", ctx.compared), ("eye_height_mv", ctx.eye.height * 1e3),
+    out = [("errors", ctx.errors), ("bits_compared", ctx.compared), ("latch_errors", ctx.latch_errors),
+           ("eye_height_mv", ctx.eye.height * 1e3),
            ("eye_width_ui", ctx.eye.width_ui), ("energy_pj_per_bit", energy),
            ("eye_model_error_pct", ctx.eye_model_error_pct), ("model_eye_height_mv", 2 * ctx.model_eye.worst[
                int(np.argmin(np.abs(ctx.model_eye.offsets - ctx.eye.best_offset)))] * 1e3),
