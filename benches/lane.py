@@ -798,7 +798,7 @@ def step_thresholds(ctx):
     threshold per segment while the other two decide as they would at that input in the lane: a
     +h1 slicer after a one, a -h1 slicer after a zero, the error slicer after a one (phase 0, L11)
     and after a zero (phase 2, L01). The threshold is the input at the sampling instant that splits
-    the last eight decisions."""
+    eight of the last decisions."""
     vdd = ctx.vdd
     plus, minus, err = threshold_codes(ctx)
     # phase -> (kind, k, code, context of the previous bit) for segments 0, 1, 2
@@ -870,7 +870,9 @@ def step_thresholds(ctx):
         vin = d[f"v(in{k}_p)"] - d[f"v(in{k}_n)"]
         for s, (kind, dk, code, prev) in enumerate(targets):
             i = 3 * k + s
-            last = edges[1 + s * cycles + SETTLE_CYCLES + SERVO_CYCLES - 8:1 + (s + 1) * cycles] + k * UI
+            # the segment's last decision is left out: the next segment's switch on phase 0 kicks
+            # phase 2 while a marginal decision is still regenerating
+            last = edges[(s + 1) * cycles - 8:(s + 1) * cycles] + k * UI
             x = np.interp(last + ctx.tau0, t, vin)
             dec = np.interp(last + 1.5 * UI, t, d[f"v(o{i}_n)"] - d[f"v(o{i}_p)"]) > 0
             try:
