@@ -1417,7 +1417,7 @@ def step_budget(ctx, bathtub=None):
     ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
     if bathtub:
         stateye.plot_bathtub(bathtub, ctx.stat, title=(
-            f"anirx model, {ctx.corner}, random data: vertical margin {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
+            f"anirx model, {ctx.corner}, random data: {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
             f"(1 mV rms noise, 3 ps rms RJ)\n{run_source(ctx)}"))
 
     # The budgets take the PRBS7 eye, the pattern every lane row is held to. For random data the
