@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools lane model sim channel plots test check sweep clean
+.PHONY: setup tools lane model sim channel plots test check sweep crossed clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -61,6 +61,13 @@ sweep: setup tools
 	  echo "== lane at $$c"; \
 	  signoff sim signoff/anirx.toml lane --corner $$c 2>&1 | tee runs/lane_$$c.txt || true; \
 	done
+
+# Each block's shortest bench once at the crossed corners (signoff/crossed), outside CI; recorded
+CROSSED := x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ss_hot_high
+crossed: setup tools
+	@mkdir -p runs
+	signoff sim -j 4 --out build/crossed --corner $(CROSSED) signoff/crossed/anirx_crossed.toml \
+	  ctle_ac slicer_regen model 2>&1 | tee runs/crossed.txt || true
 
 clean:
 	rm -rf build
