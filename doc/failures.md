@@ -120,3 +120,53 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    (scratch), at the same speed. Open against the aim of a few mV; the 7-bit trim covers it.
 8. **Step +9.8 % at ff_hot**, at the edge of +-10 %, from kickback gain with the larger pairs. Fix:
    R_ref 15.6 to 16.1 kohm, centring the spread at -6.3 % / +6.8 % (scratch ramps, five corners).
+
+## Slicer trim bench (`benches/slicer_trim.py`)
+
+1. **The first decision of every transient was off by more than 0.6 mV.** Started in reset, the
+   StrongARM's tail node settled higher during the long operating-point reset than in any later
+   reset half-period. Fix: every transient starts at an operating point with ck high, so its first
+   decision follows a normal reset half-period.
+2. **Thresholds moved with the time step.** At ngspice's default reltol of 1e-3 a threshold moved by up
+   to 1.7 mV between 50 and 20 ps steps. Fix: reltol 5e-4 (within 0.4 mV of a run at 1e-4).
+3. **The transient stalled in slow regenerations** (timestep too small) under the trapezoidal rule,
+   and Gear integration put the threshold 1.3 mV off. Fix: trapezoidal with xmu = 0.45, and
+   `noopiter`, because the direct Newton attempt never converged on this deck.
+4. **Mismatch sample 28 failed on the bench's own window.** The ramp that measures a trimmed threshold
+   started too close to the code found, so a DAC's major-carry step (13.2 mV for the error slicer)
+   left the threshold outside it. Fix: the ramp reaches 3 mV past the largest DAC step under the codes
+   found; the sample was run again and met (`runs/slicer_trim_tt.txt`).
+
+## Model library (`model/`)
+
+1. **The long tail took a step at the window's end.** A response that did not start from rest carried
+   its initial offset into the tail. Fix: the tail is built only from a response that starts from rest,
+   and that is checked.
+2. **The statistical eye had a false error-rate floor near 1e-14.** Fix: the distribution is taken
+   straight from the characteristic function, with the phases reduced in integers and log|cos| by
+   log1p; the floor is now below 1e-17, and the bathtub marks rates under 1e-15 as not resolved.
+3. **The best sampling instant jumped along a flat top.** Fix: the middle of a flat top is taken.
+4. **The CTLE's pole-zero fit wandered** to poles far outside the band on some codes. Fix: a bounded
+   fit that fails on a poor fit rather than printing it.
+5. **The coupling's high-pass fit was off by the channel's delay.** Fix: the fit takes that delay.
+
+## Logic (`rtl/`, `benches/logic/`)
+
+1. **The level search split into two clusters.** With an h2 of -31 mV at tt, a one after a one lands on
+   two levels, and sign-sign LMS has no gradient between them. Fix: the pattern filter also needs a zero
+   two bits back; a zero four bits back keeps the error slicer's own late decision from biasing one
+   level only.
+2. **DONE could hold with no input**, because the DFE's own feedback then holds the decisions at all
+   ones or all zeros and the levels stop moving. Fix: a tracking period with fewer than
+   `track_min_hits` pattern samples is a loss of signal.
+3. **Icarus 12 re-ran function calls inside `always_comb` without end.** Fix: the calls moved out of
+   the `always_comb` blocks (the sequencer fault's patch follows the moved lines).
+4. **The cocotb simulator's Python did not find the plant model.** Fix: the run script hands its own
+   module path to the simulator as PYTHONPATH; a missing simulator or cocotb is a bench error.
+
+## Model and lane bench (`benches/lane.py`)
+
+1. **The lane deck took about 20 minutes of one core at tt.** Piecewise-linear stimuli put a
+   breakpoint at every bit, and the sparse solver was ngspice's default. Fix: stimuli written as
+   smooth functions without breakpoints (39 % less time) and KLU on every deck (14 % less); 636 to
+   711 s at tt.

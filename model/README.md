@@ -1,19 +1,18 @@
-# anirx model (in part not built yet)
+# anirx model
 
-Architecture, section 6. Built so far: `channel.py` (the channel, its generated ladders and S21) and
-the library of the next section. Still to build: `plant.py` and the `model` command bench, which
-fits the library to the block simulations of its corner. Rules they must follow, found after the plan
-was written (second review of the plan), each with a row in `signoff/pending` until built:
+The model stands for the lane wherever a transistor run would be too long: training, the budgets and
+the statistical eye. It takes every parameter from block simulations that the `model` bench
+(`benches/lane.py --mode model`) runs at the same corner, and `plant.py` closes the logic's loops
+around it in the logic bench. Two rules were added after the plan was written.
 
-## The voltage budget subtracts a mismatched slicer's trimmed offset (case 2)
+## The voltage budget's offset term
 
-The model takes its parameters only from block simulations in its own run, and only the trim bench draws
-mismatch samples; a nominal slicer's trimmed offset is about 0 mV, so a budget built from it would
-report a positive margin for parts whose real margin is negative. `budget.py` therefore runs the 30
-fixed-seed trim samples itself (the same procedure as `slicer_trim`) and subtracts the worst residual
-offset; until it does, it subtracts the specification's limit of 12 mV.
+The model's own run has no mismatch, so a nominal slicer's trimmed offset is about 0 mV, and a budget
+built from it would report a margin that a mismatched part does not have. The budget therefore
+subtracts the specification's 12 mV, which the `slicer_trim` bench holds for every one of its 30
+fixed-seed mismatch samples at tt.
 
-## Eye height and width against the applied threshold (case 3)
+## Eye height and width against the applied threshold
 
 The eye is judged against the threshold the slicer actually applies, which is fixed while the previous
 bit's residue moves with the sampling instant. Height is twice the smallest distance of any one or zero,
@@ -31,6 +30,8 @@ Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE
 
 | file | computes |
 |---|---|
+| `channel.py` | the board route's RLGC model, its generated ladders (`benches/gen/`) and S21 |
+| `plant.py` | the bit-level lane for the logic bench: each slicer's decision from the sampled bus, its in-lane threshold, offset and seeded noise, late decisions below the sensitivity |
 | `prbs.py` | `prbs7`, the transmitter's and the checker's x^7 + x^6 + 1 |
 | `response.py` | `SymbolResponse`: the response at any time, its cursors at any instant |
 | `ctle.py` | the symbol response from a full-swing transient or from an AC sweep, the CTLE's pole-zero fit, the couplings' corners and the long tail |
