@@ -29,7 +29,10 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    (scipy's least squares) is repeatable on one machine, but its sixth digit follows the CPU's
    floating-point paths, so the test that compares the committed ladders with a fresh generation
    failed on the machine that now runs CI. Fix: the ladders were regenerated there (`make channel`);
-   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %).
+   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %). The next
+   machine differed again in the same digit, so the test now compares the committed ladders with a
+   fresh generation token by token, numbers within 1 % (two machines' fits differed by up to
+   0.25 % an element); the channel bench holds the ladder's loss and pulse to the model.
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 
@@ -120,6 +123,36 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    (scratch), at the same speed. Open against the aim of a few mV; the 7-bit trim covers it.
 8. **Step +9.8 % at ff_hot**, at the edge of +-10 %, from kickback gain with the larger pairs. Fix:
    R_ref 15.6 to 16.1 kohm, centring the spread at -6.3 % / +6.8 % (scratch ramps, five corners).
+
+9. **Inputs under about 7 mV reached the retimer wrong at ss_cold.** For a small input both StrongARM
+   outputs first fall together to about vdd/2 before the winner goes on to the rail, and the SR
+   latch's input inverters tripped near vdd/2, so both sides set and the latch kept whichever came
+   first; `d` settled 844 ps after the bench edge at 5 mV. Fix: the inverters trip low (NMOS 1.6 um
+   against PMOS 1.2 um), and the dfe_mux takes the latch's q_n into a tristate inverter that drives
+   `d` itself. At +-3 mV, both polarities and both slicers, `d` settles 45 ps before the retimer's
+   setup at ss_cold and 164 ps at ss_hot (`slicer_path`).
+10. **The in-lane threshold lay 41 to 49 % above the DAC's value at tt.** Three attempts:
+    - Kickback dummies on the StrongARM inputs (source and drain on ck), 12, 20 and then 17 um, put
+      the threshold within 0.96 to 1.06 x of the DAC over the corners, but only in decks that started
+      the bus away from its steady state (next note): with the bus settled the gain was 1.10 at tt
+      with or without them, and they took 13 % of h0 through the bus's load and four times the clock
+      pin. They went.
+    - Threshold MIMs four times larger (30 x 30 um a side), to hold the threshold nodes still: worst
+      threshold 8.2 % from its DAC at tt against 12.3 %.
+    - The threshold DACs' common mode 15 mV lower (0.6875 vdd), where the bus sits while the
+      StrongARMs evaluate: 2.8 % at tt, kept.
+11. **Decks started the slicer bus away from its steady state.** Clocked, the twelve StrongARMs draw a
+    different mean gate charge than at the operating point, and bus_couple's 300 kohm recharges the
+    difference over about a microsecond. Every deck on the real bus ran 38 to 54 mV from where a
+    running lane holds the bus, which inflated the threshold error and flattered the dummies. Fix:
+    each such deck starts the bus where short runs of the deck itself show its clocked mean at rest,
+    with bus_couple's bias node held at rest, and fails when its mean lies more than 5 mV off.
+    Holding the bus alone moved the bias node by about 17 mV, which drifted back within the deck.
+12. **A phase's load grew fourfold with the dummies** (StrongARM clock pin 20 to 80 fF at tt), and the
+    first clk_buf gave 66 ps edges at ss_hot; it was resized, then returned to its first sizing when
+    the dummies went.
+13. **bus_couple lost 1.4 dB**, not the 0.6 dB planned: the bus carries twelve StrongARMs, not nine,
+    about 350 fF a side with its wire. Fix: 4 pF coupling capacitors (0.7 dB).
 
 ## Slicer trim bench (`benches/slicer_trim.py`)
 
