@@ -129,8 +129,12 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    latch's input inverters tripped near vdd/2, so both sides set and the latch kept whichever came
    first; `d` settled 844 ps after the bench edge at 5 mV. Fix: the inverters trip low (NMOS 1.6 um
    against PMOS 1.2 um), and the dfe_mux takes the latch's q_n into a tristate inverter that drives
-   `d` itself. At +-3 mV, both polarities and both slicers, `d` settles 45 ps before the retimer's
-   setup at ss_cold and 164 ps at ss_hot (`slicer_path`).
+   `d` itself. At +-3 mV, both polarities and both slicers, `d` settles 67 ps before the retimer's
+   setup at ss_cold and 142 ps at ss_hot (`slicer_path`).
+   On the way, lowering the trip with a 0.4 um PMOS made `s` rise so slowly that `d` came a cycle
+   late; direct PMOS pull-ups from the StrongARM outputs into the latch loaded them by the stored
+   state (hysteresis again); and a stronger StrongARM PMOS latch pair (8 um) cost 47 ps. The SR
+   inputs cannot trip much below 0.5 V at ss_cold, where the NMOS threshold is high.
 10. **The in-lane threshold lay 41 to 49 % above the DAC's value at tt.** Three attempts:
     - Kickback dummies on the StrongARM inputs (source and drain on ck), 12, 20 and then 17 um, put
       the threshold within 0.96 to 1.06 x of the DAC over the corners, but only in decks that started
@@ -164,7 +168,8 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    to 1.7 mV between 50 and 20 ps steps. Fix: reltol 5e-4 (within 0.4 mV of a run at 1e-4).
 3. **The transient stalled in slow regenerations** (timestep too small) under the trapezoidal rule,
    and Gear integration put the threshold 1.3 mV off. Fix: trapezoidal with xmu = 0.45, and
-   `noopiter`, because the direct Newton attempt never converged on this deck.
+   `noopiter`, because the direct Newton attempt never converged on this deck. With the mended
+   slicer path one mismatch sample stalled again at 0.45; xmu = 0.40 ran all 30.
 4. **Mismatch sample 28 failed on the bench's own window.** The ramp that measures a trimmed threshold
    started too close to the code found, so a DAC's major-carry step (13.2 mV for the error slicer)
    left the threshold outside it. Fix: the ramp reaches 3 mV past the largest DAC step under the codes
@@ -203,3 +208,18 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    breakpoint at every bit, and the sparse solver was ngspice's default. Fix: stimuli written as
    smooth functions without breakpoints (39 % less time) and KLU on every deck (14 % less); 636 to
    711 s at tt.
+2. **The in-lane threshold servo missed its threshold at ff_hot and ss_cold.** At ff_hot the context
+   slicers, held on one side, shifted the bus's differential by 38 mV through bus_couple's 300 kohm,
+   beyond the servo's first step; at ss_cold its window opened 140 ps after the slicer's clock,
+   before a decision near the threshold had formed. Fix: a wider first step, 15 cycles, and the
+   window and the decision read timed from clk_buf's edge.
+
+## Slicer path bench (`benches/slicer_path.sp`)
+
+1. **The +-3 mV input came out as 0 and -5.5 mV.** The operating point charged bus_couple to the
+   first bit's level. Fix: the sources sit at the data's mean at the operating point.
+2. **The setup probe never crossed the flop's window**: it was placed for about 100 ps of clock
+   delay, but the bench clock reaches the flop about 420 ps after its edge at ss_cold. Fix: the
+   sweep covers 540 ps, with two interleaved probes for 15 ps resolution.
+3. **The first post script passed a `d` that was right only because it lagged by one cycle.** Fix:
+   the selected slicer's own latch must hold the bit too.
