@@ -4,8 +4,8 @@ anirx is a 2.4 Gb/s NRZ receiver slice in IHP SG13G2 1.2 V CMOS, from pad to a 3
 for the host link of an accelerator SoC over a long board route (16 dB at the 1.2 GHz Nyquist
 frequency). It is a lane that terminates the line, equalises it with a two-stage CTLE, slices it with a
 quarter-rate loop-unrolled one-tap DFE from four 600 MHz clock phases and demultiplexes the decisions
-to eight bits at 300 MHz. An RTL stage (not built yet) takes them to 32 bits, trains the lane and checks
-PRBS7.
+to eight bits at 300 MHz. The logic (`rtl/`) takes them to 32-bit words, trains the lane (slicer offset
+trim, then the DFE tap by sign-sign LMS on the error slicer) and checks PRBS7.
 
 ```
  bench TX        channel (RLGC ladder, 1 connector)      anirx lane (IHP SG13G2, 1.2 V)
@@ -20,7 +20,7 @@ PRBS7.
                                   \______ retime on ck(k+2), align on ck1, 1:2 demux (clk300 = ck3/2) ______/
                                                        | q[7:0], qe[1:0], clk300
                                                        v
-                                        rx_logic (RTL, not built yet): 8:32, PRBS7, trim and SS-LMS
+                                        rx_logic (RTL): 8:32, PRBS7, trim and SS-LMS, APB registers
 ```
 
 The product's specification and its plan are the project's own documents (*anirx specification*,
@@ -80,18 +80,20 @@ and Python 3.11:
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.
-Other targets: `make sweep` (the lane at every corner, one at a time, results recorded in `runs/`),
-`make channel` (regenerate the channel ladders), `make plots`, `make model` (the model bench at the
-typical corner).
+Other targets: `make model` (the model bench at the typical corner), `make sweep` (the lane at every
+corner, one at a time, results recorded in `runs/`), `make crossed` (each block's shortest bench and the
+model at the four crossed corners, recorded in `runs/crossed.txt`), `make channel` (regenerate the
+channel ladders) and `make plots`.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices: `rx_term`, `ctle_stage`, `bus_couple`, `lane_bias`, `clk_buf`, `strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `demux`; levels `ctle`, `slicer_pair`, `err_slicer`, `lane_front`, `lane_core`, `lane` |
-| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`), the model and lane benches `lane.py` (`--mode model`, `--mode lane`), the logic's bench in `logic/`, the generated channel ladders in `gen/`, behavioural stand-ins in `behavioural/` (not product circuits) |
-| `model/` | the channel model and ladder generator (`channel.py`); the rest of the model comes next |
-| `signoff/` | the configuration `anirx.toml`, the locked limits, the pending list |
-| `tests/` | pytest, `faults/` (deliberate test bugs that signoff plants), `cases/`, `fixtures/` |
-| `doc/` | `datasheet.md`, `review.md` (the design review's findings and what closes them), `design_review.rst` (the second review's cases), `failures.md`, `plots/` |
-| `rtl/` | the logic (not built yet; its rules so far in `rtl/README.md`) |
+| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`, `slicer_path`), the slicer trim bench `slicer_trim.py`, the model and lane benches `lane.py` (`--mode model`, `--mode lane`), the logic's bench in `logic/`, the generated channel ladders in `gen/`, behavioural stand-ins in `behavioural/` (not product circuits) |
+| `model/` | the channel model and ladder generator, and the lane's model: pulse response and tail, CTLE fit, slicer tables, PDA, statistical eye, budgets, the bit-level plant (`model/README.md`) |
+| `rtl/` | the logic in SystemVerilog: deserialiser, PRBS7, sequencer, APB registers, top (`rtl/README.md`) |
+| `signoff/` | the configuration `anirx.toml`, the locked limits, the pending list; `crossed/` the crossed corners (outside CI) |
+| `tests/` | pytest, `faults/` (deliberate test bugs that signoff plants), `cases/` (inputs the project writes, with their generators) |
+| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and what covers it), `failures.md`, `plots/` |
+| `runs/` | records of runs, each naming its command and commit |
