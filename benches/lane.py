@@ -757,7 +757,7 @@ def step_aperture(ctx):
 # in-lane thresholds
 # ---------------------------------------------------------------------------------------------
 
-SERVO_CYCLES = 13
+SERVO_CYCLES = 15
 SETTLE_CYCLES = 1
 SERVO_RATIO = 0.75
 
@@ -838,14 +838,18 @@ def step_thresholds(ctx):
             body.append(thr_for_code(f"Xthr{i}", f"t{i}_p t{i}_n", ctx, code, dk))
             body.append(f"Xsa{i} in{k}_p in{k}_n ckb{k} o{i}_p o{i}_n t{i}_p t{i}_n vdd 0 strongarm")
             dc = ctx.dac_dc[dk][code]
-            first_step = max(8e-3, 0.3 * abs(dc))
+            # wide first step: with the context slicers held on one side, their gate currents shift
+            # the bus's differential through bus_couple's 300 kohm by up to 40 mV (ff_hot)
+            first_step = max(16e-3, 0.5 * abs(dc))
             # selector and gain of this target's servo, on in its own segment only
             sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
             # the servo integrates the decision only after the StrongARM has latched it (1.2 to 1.9 UI
-            # after its bench edge), so that it never closes a loop round a regenerating slicer
+            # after its clk_buf's edge), so that it never closes a loop round a regenerating slicer.
+            # Timed from the bench edge, the window opened 140 ps after the slicer's clock at ss_cold,
+            # before a decision near the threshold had formed, and the servo fell short of it.
             gain = []
             for m in range(SERVO_CYCLES):
-                tm = edges[1 + s * cycles + SETTLE_CYCLES + m] + k * UI
+                tm = edges[1 + s * cycles + SETTLE_CYCLES + m] + k * UI + ctx.ck_delay_est
                 gain += [(tm + 1.2 * UI, first_step * SERVO_RATIO ** m / (0.7 * UI)), (tm + 1.9 * UI, 0.0)]
             body.append(smooth_steps(f"sel{i}", f"sel{i} 0", 1.0 if s == 0 else 0.0, sel, 10e-12))
             body.append(smooth_steps(f"g{i}", f"g{i} 0", 0.0, gain, 5e-12))
@@ -874,7 +878,7 @@ def step_thresholds(ctx):
             # phase 2 while a marginal decision is still regenerating
             last = edges[(s + 1) * cycles - 8:(s + 1) * cycles] + k * UI
             x = np.interp(last + ctx.tau0, t, vin)
-            dec = np.interp(last + 1.5 * UI, t, d[f"v(o{i}_n)"] - d[f"v(o{i}_p)"]) > 0
+            dec = np.interp(last + ctx.ck_delay_est + 1.7 * UI, t, d[f"v(o{i}_n)"] - d[f"v(o{i}_p)"]) > 0
             try:
                 thr = slicer.threshold_from_ramp(x, dec)
             except ValueError as e:
@@ -1005,7 +1009,7 @@ def step_sensitivity(ctx):
         body.append(f"Xsa{name} in_p in_n ckba o{name}_p o{name}_n t{name}_p t{name}_n vdd 0 strongarm")
         body.append(f"Xsr{name} o{name}_p o{name}_n q{name} qb{name} vdd 0 sr_latch")
     body.append(f"Vfe fe 0 DC {vdd}\nVfs fs 0 DC {vdd}")
-    body.append("Xmx qp qm 0 fe fs ckba d vdd 0 dfe_mux\nCwd d 0 20f")
+    body.append("Xmx qbp qbm 0 fe fs ckba d vdd 0 dfe_mux\nCwd d 0 20f")
     # the retimer on the capture phase, as the demux clocks it
     body += [clock_driver("ckc", t0 + phase_c * UI, vdd), "Xcbc ckc ckbc vdd 0 clk_buf",
              phase_load(ctx, "ckbc", demux=True), "Xckin ckbc cp cn vdd 0 demux_ckin"]
@@ -1026,7 +1030,7 @@ def step_sensitivity(ctx):
         body.append(f"Xprp{name} {name} src_{name} vddb vddb sg13_lv_pmos w=3u l=0.13u\nCw{name} {name} 0 20f")
     body.append("Xps ds qs pp pn vdd 0 demux_dff\nXph dh qh pp pn vdd 0 demux_dff\nCqs qs 0 5f\nCqh qh 0 5f")
     body.append(f"Vmxa mxa 0 DC {vdd}")
-    body.append("Xmxp mxa 0 dsel 0 0 ckbp dmx vdd 0 dfe_mux\nCwdmx dmx 0 20f")
+    body.append("Xmxp 0 mxa dsel 0 0 ckbp dmx vdd 0 dfe_mux\nCwdmx dmx 0 20f")
     vecs = f"v(ckba) v(ckbc) v({cp_net}) v(qp) v(d) v(rq) v(ckbp) v(pp) v(ds) v(qs) v(dh) v(qh) v(dsel) v(dmx)"
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX / 2:.1e}",
            f"wrdata sensitivity.txt {vecs}", ".endc"]

@@ -1,6 +1,6 @@
 * slicer_regen: StrongARM regeneration time for a 20 mV input at the slicer bus's common mode.
 *
-* Circuit: one strongarm with its sr_latch (the lane's: q drives a dfe_mux's a input, whose d carries
+* Circuit: one strongarm with its sr_latch (the lane's: q_n drives a dfe_mux's a input, whose d carries
 * the 20 fF wire estimate to the next phase), its threshold pair fed by a slicer_dac at code 0, the
 * DAC's unit from lane_bias with an ideal 50 uA iref. Input: +-20 mV differential (alternating every
 * clock, changed in the middle of reset) at 0.7 x vdd, the common mode bus_couple sets, with the
@@ -35,7 +35,7 @@ xdac vss vss vss vss vss vss vss thr_p thr_n iunit vdd vss slicer_dac
 * device under test and its lane load
 xsa in_p in_n ck out_p out_n thr_p thr_n vdd vss strongarm
 xsr out_p out_n q qb vdd vss sr_latch
-xmx q vss vss vss vss ck d vdd vss dfe_mux
+xmx qb vss vss vss vss ck d vdd vss dfe_mux
 * wire estimate: d to the next phase, 20 fF
 cwd d 0 20f
 .tran 1p 6.5n

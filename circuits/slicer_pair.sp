@@ -2,10 +2,11 @@
 * Ports: in_p in_n ck sel frc_en frc_sel cp0..cp6 cm0..cm6 d iunit vdd vss
 *   Two StrongARMs on the slicer bus: the +h1 slicer (threshold code cp, used after a one) and the
 *   -h1 slicer (code cm, used after a zero), each with its SR latch (input inverters into a NOR
-*   latch) and its threshold DAC; dfe_mux selects a = +h1 decision when sel (the previous phase's d)
-*   is 1, and latches it on ck.
+*   latch) and its threshold DAC; dfe_mux selects the +h1 decision (its latch's q_n, active low)
+*   when sel (the previous phase's d) is 1, and latches it on ck.
 * Supply budget 0.45 mA at tt: two DACs 2 x ~125 uA (static) plus the StrongARMs, latches and mux at
-*   600 MHz; 416 uA measured (scratch deck, tt, +-25 mV input toggling, before R_ref went 15.6 -> 16.1 k).
+*   600 MHz; 416 uA measured (scratch deck, tt, +-25 mV input toggling, before R_ref went 15.6 -> 16.1 k,
+*   and before the slicer path was reworked for speed).
 .subckt slicer_pair in_p in_n ck sel frc_en frc_sel cp0 cp1 cp2 cp3 cp4 cp5 cp6
 + cm0 cm1 cm2 cm3 cm4 cm5 cm6 d iunit vdd vss
 * +h1 slicer
@@ -17,5 +18,5 @@ xsam in_p in_n ck om_p om_n tm_p tm_n vdd vss strongarm
 xlm  om_p om_n qm qmb vdd vss sr_latch
 xdm  cm0 cm1 cm2 cm3 cm4 cm5 cm6 tm_p tm_n iunit vdd vss slicer_dac k=1
 * select and output latch
-xmx  qp qm sel frc_en frc_sel ck d vdd vss dfe_mux
+xmx  qpb qmb sel frc_en frc_sel ck d vdd vss dfe_mux
 .ends slicer_pair

@@ -8,6 +8,12 @@
 *   set of gate voltages when (in_p - in_n) = (thr_p - thr_n), so the decision flips there whatever
 *   the devices' transconductance, corner or threshold size (F1). Only the DAC sets linearity.
 * Input common mode 0.7 x vdd (0.80 V at ss, 1.14 V): NMOS inputs with ~0.3 V overdrive (F7).
+* Kickback: each evaluation pulls charge from in_p/in_n into the input pair's channels, and the bus
+*   (behind the CTLE's output impedance) dips in common mode while thr_p/thr_n sit on their DAC's MIMs.
+*   The input pair then has less overdrive than the threshold pair, and the threshold came out about
+*   1.45 x the DAC's value at tt and 1.5 x at ss_cold. A dummy on each input, its source and drain on
+*   ck, gives that charge back at the same edge: its channel is on while ck is low and empties as ck
+*   rises. Same device and length as the input pair, so the two track over corners.
 .subckt strongarm in_p in_n ck out_p out_n thr_p thr_n vdd vss
 * tail: wide so the common source node falls fast and the pairs start integrating within ~20 ps
 xmt   cs   ck    vss  vss  sg13_lv_nmos w=8u   l=0.13u ng=4
@@ -31,4 +37,8 @@ xmpo_p out_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpo_n out_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_p di_p  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_n di_n  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
+* kickback dummies: 20u (the input pair's 12u left 1.18 x at tt; 20u gives 1.0 x at tt, 0.97 x at
+* ff_hot); about 60 fC more from ck each rising edge, which clk_buf is sized for
+xmd_p ck in_p ck vss sg13_lv_nmos w=20u l=0.2u ng=10
+xmd_n ck in_n ck vss sg13_lv_nmos w=20u l=0.2u ng=10
 .ends strongarm
