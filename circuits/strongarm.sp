@@ -37,8 +37,10 @@ xmpo_p out_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpo_n out_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_p di_p  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_n di_n  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-* kickback dummies: 20u (the input pair's 12u left 1.18 x at tt; 20u gives 1.0 x at tt, 0.97 x at
-* ff_hot); about 60 fC more from ck each rising edge, which clk_buf is sized for
-xmd_p ck in_p ck vss sg13_lv_nmos w=20u l=0.2u ng=10
-xmd_n ck in_n ck vss sg13_lv_nmos w=20u l=0.2u ng=10
+* kickback dummies: 17u. The input pair's own 12u left the threshold at 1.18 x the DAC's value at tt
+* (their charge is not all of the kick), 20u gave 0.89 x at ff_cold and 18u 0.94 x; 17u sits between
+* 0.96 x (ff_cold) and 1.06 x (ss_hot). They take the clock pin from about 20 fF to about 85 fF,
+* which clk_buf is sized for.
+xmd_p ck in_p ck vss sg13_lv_nmos w=17u l=0.2u ng=9
+xmd_n ck in_n ck vss sg13_lv_nmos w=17u l=0.2u ng=9
 .ends strongarm
