@@ -7,10 +7,10 @@
 *   selection during trim.
 * Path a/b -> d: one tristate inverter, enabled by ck and the selection, drives d and its wire.
 *   (The first cut went through a transmission gate, a clocked inverter and an output inverter from
-*   the SR latch's q, three gates after a NOR: at ss_cold a one after a zero at +-3 mV reached the
-*   retimer 115 ps late.) The enables come from sel and ck; sel settles before a/b in the loop, and
-*   ck rises some 400 ps before a decision, so neither is on the timed path. sel -> d while ck is
-*   high: 300 ps at ss_cold, under the 1 UI the loop allows.
+*   the SR latch's q, three gates after a NOR: at ss_cold a one after a zero at +-3 mV settled on d
+*   115 ps into the retimer's setup time.) The enables come from sel and ck. ck rises some 400 ps
+*   before a decision, so its enable is off the timed path; sel -> d while ck is high takes about
+*   300 ps at ss_cold, under the 1 UI that the loop allows.
 * Static CMOS throughout: no precharge, no floating node; minimum-length devices.
 .subckt dfe_mux a b sel frc_en frc_sel ck d vdd vss
 * clock complement for the keeper

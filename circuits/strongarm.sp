@@ -39,8 +39,8 @@ xmpd_p di_p  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_n di_n  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 * kickback dummies: 17u. The input pair's own 12u left the threshold at 1.18 x the DAC's value at tt
 * (their charge is not all of the kick), 20u gave 0.89 x at ff_cold and 18u 0.94 x; 17u sits between
-* 0.96 x (ff_cold) and 1.06 x (ss_hot). They take the clock pin from about 20 fF to about 85 fF,
-* which clk_buf is sized for.
+* 0.96 x (ff_cold) and 1.06 x (ss_hot). They take the clock pin from about 20 fF to 70-87 fF
+* (model bench, clocks step), which clk_buf is sized for.
 xmd_p ck in_p ck vss sg13_lv_nmos w=17u l=0.2u ng=9
 xmd_n ck in_n ck vss sg13_lv_nmos w=17u l=0.2u ng=9
 .ends strongarm

@@ -89,7 +89,7 @@ typical corner).
 | folder | what |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices: `rx_term`, `ctle_stage`, `bus_couple`, `lane_bias`, `clk_buf`, `strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `demux`; levels `ctle`, `slicer_pair`, `err_slicer`, `lane_front`, `lane_core`, `lane` |
-| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`), the model and lane benches `lane.py` (`--mode model`, `--mode lane`), the logic's bench in `logic/`, the generated channel ladders in `gen/`, behavioural stand-ins in `behavioural/` (not product circuits) |
+| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`, `slicer_path` with its post script), the model and lane benches `lane.py` (`--mode model`, `--mode lane`), the logic's bench in `logic/`, the generated channel ladders in `gen/`, behavioural stand-ins in `behavioural/` (not product circuits) |
 | `model/` | the channel model and ladder generator (`channel.py`); the rest of the model comes next |
 | `signoff/` | the configuration `anirx.toml`, the locked limits, the pending list |
 | `tests/` | pytest, `faults/` (deliberate test bugs that signoff plants), `cases/`, `fixtures/` |
