@@ -154,14 +154,25 @@ Review of the first lane
      - At ss_cold a one after a zero reached the retimer right at 10 mV and wrong at 5 mV; the losing
        StrongARM output dipped below vdd/2 at 1 mV and set both SR inputs.
      - high
-     - (being mended)
-     - (being mended)
+     - The SR latch's input inverters trip lower (NMOS 1.6 um against PMOS 1.2 um: 0.55 V at ss_cold),
+       below the losing output's dip. The dfe_mux takes the latch's q_n into one tristate inverter a
+       slicer, enabled by ck and the selection, which drives d itself: a one reaches d through an
+       inverter, a NOR and the tristate, a zero through one NOR more. At +-3 mV, both polarities and
+       both slicers, d settles 45 ps before the retimer's setup at ss_cold and 164 ps at ss_hot.
+     - ``slicer_path`` at ss_hot and ss_cold (rows ``slicer_path_slack``, ``slicer_path_wrong_bits``);
+       the model's sensitivity step.
    * - R2
      - The slicer's threshold follows the bus's source impedance: codes +-16 gave +-48.5 mV from an
        ideal source, +-57 mV at 30 ohm a side and +-72 mV at 100 ohm.
      - high
-     - (being mended)
-     - (being mended)
+     - The kickback is neutralised at its cause: a dummy NMOS (17 x 0.2 um) on each StrongARM input,
+       its source and drain on ck, gives back at each rising edge the charge that the input pair takes
+       from the bus. The in-lane threshold's gain against the DAC went from 1.45 (tt) and 1.5
+       (ss_cold) to between 0.96 and 1.06 over the five corners, worst threshold within 7.9 %
+       (ff_cold). The clock pin grew from about 20 fF to 70-87 fF, and clk_buf was resized for 43 ps
+       edges at ss_hot.
+     - Row ``threshold_in_lane`` from ``model`` at five corners; ``slicer_path`` prints the clock
+       edge.
    * - R3
      - A model built on the small-signal pulse or on 60 cursors misreads the eye: the AC pulse reads h0
        7 to 13 % high, and the coupling's tail closes the random-data eye while PRBS7 never shows it.
