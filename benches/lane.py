@@ -607,6 +607,48 @@ def lstsq_cursors(samples, bits, first, lo, hi):
     return coef[1:], coef[0], float(np.sqrt(np.mean(resid ** 2)))
 
 
+SETTLE_WINDOW = 10             # clock cycles averaged for the bus's common mode
+SETTLE_TOL = 5e-3              # largest common-mode shift a deck on the real bus may show
+SETTLE_ROUNDS = 4
+SETTLE_SLOPE = 0.9            # bus mean against its starting value, about 0.93 at tt
+
+
+def settle_bus(ctx, name, body, t_from, t_to, channel=False):
+    """The bus's starting value for a deck. Clocked, the StrongARMs draw a different gate charge on
+    average than at the operating point, and bus_couple's 300 kohm recharges the difference over
+    about a microsecond, far longer than any deck. Short runs of the deck's own BODY to T_TO measure
+    the bus's mean common mode after T_FROM, and the starting value is moved until that mean sits at
+    rest, as in a lane that has run for a while."""
+    rest = ctx.bus_cm_rest
+    start, previous = rest, None
+    for _ in range(SETTLE_ROUNDS):
+        ic = f".ic v(sbus_p)={start:.5f} v(sbus_n)={start:.5f}"
+        ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_to:.4e} 0 {2 * TMAX:.1e}",
+               f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
+        run_spice(ctx, name, "\n".join(body + [ic] + ctl), channel=channel)
+        d = read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
+        mean = float(np.mean(0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"])[d["time"] > t_from]))
+        log(f"{name}: bus started at {start:.4f} V, clocked mean {mean:.4f} V, {rest:.4f} V at rest")
+        if abs(mean - rest) < SETTLE_TOL / 5:
+            return start
+        slope = SETTLE_SLOPE if previous is None else (mean - previous[1]) / (start - previous[0])
+        previous = (start, mean)
+        start += (rest - mean) / slope
+    fail(f"{name}: the bus's clocked mean stays {(mean - rest) * 1e3:+.1f} mV from rest after {SETTLE_ROUNDS} rounds")
+
+
+def bus_ic(value, prefix=""):
+    return f".ic v({prefix}sbus_p)={value:.5f} v({prefix}sbus_n)={value:.5f}"
+
+
+def check_settled(ctx, name, bus_cm):
+    shift = bus_cm - ctx.bus_cm_rest
+    ctx.bus_shift = max(getattr(ctx, "bus_shift", 0.0), abs(shift))
+    if abs(shift) > SETTLE_TOL:
+        fail(f"{name}: the bus's mean common mode {bus_cm:.4f} V lies {shift * 1e3:+.1f} mV from rest "
+             f"({ctx.bus_cm_rest:.4f} V); the deck does not start at the bus's steady state")
+
+
 def step_full_swing(ctx):
     """The full-swing symbol response of the transistor front end at each code that can win, with the
     bus loaded and kicked as in the lane. The boost code is the one with the widest model PDA eye, as
@@ -642,6 +684,10 @@ def full_swing_response(ctx, code):
     body = [supply_block(ctx.vdd), tx_block((bits > 0).astype(int), t_tx0, start_mid=True),
             board_block(ctx.chan), front_end_block(ctx, code), clocked_bus_load(ctx, placement)]
     t_stop = t_tx0 + (first + FIT_BITS) * UI + 0.1e-9
+    if getattr(ctx, "bus_ic_data", None) is None:
+        t_data = t_tx0 + delay + 2 * TCK
+        ctx.bus_ic_data = settle_bus(ctx, f"settle_c{code}", body, t_data, t_data + SETTLE_WINDOW * TCK, channel=True)
+    body.append(bus_ic(ctx.bus_ic_data))
     name = f"full_c{code}"
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
            f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
@@ -687,6 +733,7 @@ def full_swing_response(ctx, code):
     response = ctle.with_tail(SymbolResponse(t_full, h_full), corners, TAIL_END)
     window = (tw > t_tx0 + first * UI) & (tw < t_stop)
     bus_cm = float(np.mean(0.5 * (vp + vn)[window]))
+    check_settled(ctx, name, bus_cm)
     ideal = pda.pda_eye(response, None, "prbs7", instants=delay + np.arange(-UI, UI, TAU_STEP))
     area = np.trapezoid(u, t_full) / np.trapezoid(mid, t_ac)
     log(f"boost {code} (full swing): h0 {ideal.h0 * 1e3:.1f} mV, h1 {ideal.h1 * 1e3:+.1f} mV at "
@@ -859,8 +906,10 @@ def step_thresholds(ctx):
             terms.append(f"v(sel{i})*v(sv{i})")
         offset = " + ".join(terms)
         body.append(f"Bofp{k} in{k}_p sbus_p V = 0.5*({offset})\nBofn{k} in{k}_n sbus_n V = -0.5*({offset})")
-    vecs = " ".join(f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3))
-                    for k in (0, 2))
+    ic = settle_bus(ctx, "settle_thresholds", body, edges[1], edges[1 + SETTLE_WINDOW])
+    body.append(bus_ic(ic))
+    vecs = "v(sbus_p) v(sbus_n) " + " ".join(
+        f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3)) for k in (0, 2))
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX:.1e}",
            f"wrdata thresholds.txt {vecs}", ".endc"]
     # Gear integration: a StrongARM that the servo holds at its threshold regenerates from balance,
@@ -868,6 +917,7 @@ def step_thresholds(ctx):
     run_spice(ctx, "thresholds", "\n".join(body) + "\n" + "\n".join(ctl))
     d = read_wrdata(os.path.join(ctx.dir, "thresholds.txt"))
     t = d["time"]
+    check_settled(ctx, "thresholds", float(np.mean(0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"])[t > edges[1]])))
 
     ctx.thresholds = []
     for k, targets in plan.items():
@@ -1475,7 +1525,8 @@ def model_figures(ctx):
             ("sample_delay_ps", ctx.tau0 * 1e12), ("h0_mv", ctx.full[ctx.boost]["pda"].h0 * 1e3),
             ("h1_mv", ctx.h1_pulse * 1e3), ("sampling_instant_ps", ctx.instant * 1e12),
             ("fit_residual_mv", ctx.full[ctx.boost]["resid"] * 1e3),
-            ("cal_short_gain", ctx.ac[ctx.boost]["cal_gain"]), ("bus_cm_v", ctx.bus_cm)]
+            ("cal_short_gain", ctx.ac[ctx.boost]["cal_gain"]), ("bus_cm_v", ctx.bus_cm),
+            ("bus_cm_shift_mv", ctx.bus_shift * 1e3)]
     for code in ctx.candidates:
         out.append((f"pda_ideal_eye_c{code}_mv", ctx.full[code]["pda"].height * 1e3))
     fit = ctle.pole_zero_fit(ctx.ac[ctx.boost]["f"], ctx.ac[ctx.boost]["H"] / ctx.ac[ctx.boost]["Hpad"])
@@ -1518,6 +1569,7 @@ def step_lane(ctx):
     ports = (["pad_p", "pad_n", "ck0", "ck1", "ck2", "ck3", "iref", "boost0", "boost1", "boost2", "cal_short",
               "frc_en", "frc_sel"] + lane_code_nodes() + [f"q{i}" for i in range(8)] + ["qe0", "qe1", "clk300", "vdd", "0"])
     body.append(fold("Xlane " + " ".join(ports) + " lane"))
+    body.append(bus_ic(ctx.bus_ic_data, "xlane."))
     t_meas0 = ctx.t_bit0 + PREAMBLE * UI
     t_meas1 = t_meas0 + (COMPARED // 4) * TCK
     vecs = ("v(xlane.sbus_p) v(xlane.sbus_n) v(clk300) " + " ".join(f"v(q{i})" for i in range(8)) + " " +
@@ -1594,6 +1646,8 @@ def step_lane_analysis(ctx):
     if max(abs(a - b) for pair in thresholds for a, b in zip(pair, thr)) > 0.1e-3:
         log("phases apply different thresholds; the eyes use their mean")
     v = d["v(xlane.sbus_p)"] - d["v(xlane.sbus_n)"]
+    compared = (t > ctx.t_bit0 + PREAMBLE * UI) & (t < ctx.t_bit0 + (PREAMBLE + COMPARED) * UI)
+    check_settled(ctx, "lane", float(np.mean(0.5 * (d["v(xlane.sbus_p)"] + d["v(xlane.sbus_n)"])[compared])))
     offsets = np.arange(-UI, UI + 0.5e-12, 1e-12)
     sample0 = ctx.t_tx0 + ctx.instant
     try:
