@@ -622,7 +622,7 @@ def settle_bus(ctx, name, body, t_from, t_to, channel=False):
     rest = ctx.bus_cm_rest
     start, previous = rest, None
     for _ in range(SETTLE_ROUNDS):
-        ic = f".ic v(sbus_p)={start:.5f} v(sbus_n)={start:.5f}"
+        ic = bus_ic(ctx, start)
         ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_to:.4e} 0 {2 * TMAX:.1e}",
                f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
         run_spice(ctx, name, "\n".join(body + [ic] + ctl), channel=channel)
@@ -637,8 +637,11 @@ def settle_bus(ctx, name, body, t_from, t_to, channel=False):
     fail(f"{name}: the bus's clocked mean stays {(mean - rest) * 1e3:+.1f} mV from rest after {SETTLE_ROUNDS} rounds")
 
 
-def bus_ic(value, prefix=""):
-    return f".ic v({prefix}sbus_p)={value:.5f} v({prefix}sbus_n)={value:.5f}"
+def bus_ic(ctx, value, prefix=""):
+    """The bus held at VALUE for the operating point, and bus_couple's bias node at rest: held with
+    the bus, the node would take about 17 mV of the bus's offset and bring it back over some 100 ns."""
+    return (f".ic v({prefix}sbus_p)={value:.5f} v({prefix}sbus_n)={value:.5f} "
+            f"v({prefix}xfront.xbus.vb)={ctx.bus_cm_rest:.5f}")
 
 
 def check_settled(ctx, name, bus_cm):
@@ -687,7 +690,7 @@ def full_swing_response(ctx, code):
     if getattr(ctx, "bus_ic_data", None) is None:
         t_data = t_tx0 + delay + 2 * TCK
         ctx.bus_ic_data = settle_bus(ctx, f"settle_c{code}", body, t_data, t_data + SETTLE_WINDOW * TCK, channel=True)
-    body.append(bus_ic(ctx.bus_ic_data))
+    body.append(bus_ic(ctx, ctx.bus_ic_data))
     name = f"full_c{code}"
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
            f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
@@ -731,7 +734,8 @@ def full_swing_response(ctx, code):
         h_full = apply_couplings(t_full, u, corners)
 
     response = ctle.with_tail(SymbolResponse(t_full, h_full), corners, TAIL_END)
-    window = (tw > t_tx0 + first * UI) & (tw < t_stop)
+    # the bus's mean once the clocks run (before them it sits where the deck started it)
+    window = (tw > max(t_tx0 + first * UI, placement + 2 * TCK)) & (tw < t_stop)
     bus_cm = float(np.mean(0.5 * (vp + vn)[window]))
     check_settled(ctx, name, bus_cm)
     ideal = pda.pda_eye(response, None, "prbs7", instants=delay + np.arange(-UI, UI, TAU_STEP))
@@ -907,7 +911,7 @@ def step_thresholds(ctx):
         offset = " + ".join(terms)
         body.append(f"Bofp{k} in{k}_p sbus_p V = 0.5*({offset})\nBofn{k} in{k}_n sbus_n V = -0.5*({offset})")
     ic = settle_bus(ctx, "settle_thresholds", body, edges[1], edges[1 + SETTLE_WINDOW])
-    body.append(bus_ic(ic))
+    body.append(bus_ic(ctx, ic))
     vecs = "v(sbus_p) v(sbus_n) " + " ".join(
         f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3)) for k in (0, 2))
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX:.1e}",
@@ -1569,7 +1573,7 @@ def step_lane(ctx):
     ports = (["pad_p", "pad_n", "ck0", "ck1", "ck2", "ck3", "iref", "boost0", "boost1", "boost2", "cal_short",
               "frc_en", "frc_sel"] + lane_code_nodes() + [f"q{i}" for i in range(8)] + ["qe0", "qe1", "clk300", "vdd", "0"])
     body.append(fold("Xlane " + " ".join(ports) + " lane"))
-    body.append(bus_ic(ctx.bus_ic_data, "xlane."))
+    body.append(bus_ic(ctx, ctx.bus_ic_data, "xlane."))
     t_meas0 = ctx.t_bit0 + PREAMBLE * UI
     t_meas1 = t_meas0 + (COMPARED // 4) * TCK
     vecs = ("v(xlane.sbus_p) v(xlane.sbus_n) v(clk300) " + " ".join(f"v(q{i})" for i in range(8)) + " " +
