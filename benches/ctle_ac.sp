@@ -1,7 +1,7 @@
 * ctle_ac: boost of the two-stage CTLE at every code, loaded as in the lane
 * Eight copies of the ctle level, one per boost code (codes tied to vdd or 0), each driven by
-* the same ideal differential source and loaded by bus_couple and the bus's 530 fF a side
-* (nine StrongARMs, each input device with its kickback dummy, about 50 fF, + 80 fF wire). Ideal 50 uA into ib1 and ib2 of each copy.
+* the same ideal differential source and loaded by bus_couple and the bus's 350 fF a side
+* (twelve StrongARMs clocked + 80 fF wire). Ideal 50 uA into ib1 and ib2 of each copy.
 * boost = gain at 1.2 GHz over gain at the 10 MHz plateau (stands for DC: the stages are
 * AC-coupled, coupling corners well under 1 MHz), measured differentially at the ctle output.
 * Prints: boost_c0_db .. boost_c7_db, boost_top_db (code 7), boost_low_db (code 0),
@@ -23,64 +23,64 @@ IB1_0 vdd ib1_0 50u
 IB2_0 vdd ib2_0 50u
 XCTLE0 in_p in_n o0_p o0_n 0 0 0 ib1_0 ib2_0 vdd 0 ctle
 XBUS0 o0_p o0_n s0_p s0_n vdd 0 bus_couple
-CL0_P s0_p 0 530f
-CL0_N s0_n 0 530f
+CL0_P s0_p 0 350f
+CL0_N s0_n 0 350f
 
 * code 1
 IB1_1 vdd ib1_1 50u
 IB2_1 vdd ib2_1 50u
 XCTLE1 in_p in_n o1_p o1_n vdd 0 0 ib1_1 ib2_1 vdd 0 ctle
 XBUS1 o1_p o1_n s1_p s1_n vdd 0 bus_couple
-CL1_P s1_p 0 530f
-CL1_N s1_n 0 530f
+CL1_P s1_p 0 350f
+CL1_N s1_n 0 350f
 
 * code 2
 IB1_2 vdd ib1_2 50u
 IB2_2 vdd ib2_2 50u
 XCTLE2 in_p in_n o2_p o2_n 0 vdd 0 ib1_2 ib2_2 vdd 0 ctle
 XBUS2 o2_p o2_n s2_p s2_n vdd 0 bus_couple
-CL2_P s2_p 0 530f
-CL2_N s2_n 0 530f
+CL2_P s2_p 0 350f
+CL2_N s2_n 0 350f
 
 * code 3
 IB1_3 vdd ib1_3 50u
 IB2_3 vdd ib2_3 50u
 XCTLE3 in_p in_n o3_p o3_n vdd vdd 0 ib1_3 ib2_3 vdd 0 ctle
 XBUS3 o3_p o3_n s3_p s3_n vdd 0 bus_couple
-CL3_P s3_p 0 530f
-CL3_N s3_n 0 530f
+CL3_P s3_p 0 350f
+CL3_N s3_n 0 350f
 
 * code 4
 IB1_4 vdd ib1_4 50u
 IB2_4 vdd ib2_4 50u
 XCTLE4 in_p in_n o4_p o4_n 0 0 vdd ib1_4 ib2_4 vdd 0 ctle
 XBUS4 o4_p o4_n s4_p s4_n vdd 0 bus_couple
-CL4_P s4_p 0 530f
-CL4_N s4_n 0 530f
+CL4_P s4_p 0 350f
+CL4_N s4_n 0 350f
 
 * code 5
 IB1_5 vdd ib1_5 50u
 IB2_5 vdd ib2_5 50u
 XCTLE5 in_p in_n o5_p o5_n vdd 0 vdd ib1_5 ib2_5 vdd 0 ctle
 XBUS5 o5_p o5_n s5_p s5_n vdd 0 bus_couple
-CL5_P s5_p 0 530f
-CL5_N s5_n 0 530f
+CL5_P s5_p 0 350f
+CL5_N s5_n 0 350f
 
 * code 6
 IB1_6 vdd ib1_6 50u
 IB2_6 vdd ib2_6 50u
 XCTLE6 in_p in_n o6_p o6_n 0 vdd vdd ib1_6 ib2_6 vdd 0 ctle
 XBUS6 o6_p o6_n s6_p s6_n vdd 0 bus_couple
-CL6_P s6_p 0 530f
-CL6_N s6_n 0 530f
+CL6_P s6_p 0 350f
+CL6_N s6_n 0 350f
 
 * code 7
 IB1_7 vdd7 ib1_7 50u
 IB2_7 vdd7 ib2_7 50u
 XCTLE7 in_p in_n o7_p o7_n vdd7 vdd7 vdd7 ib1_7 ib2_7 vdd7 0 ctle
 XBUS7 o7_p o7_n s7_p s7_n vdd 0 bus_couple
-CL7_P s7_p 0 530f
-CL7_N s7_n 0 530f
+CL7_P s7_p 0 350f
+CL7_N s7_n 0 350f
 
 .control
 op

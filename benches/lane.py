@@ -24,7 +24,7 @@ from model.response import SymbolResponse  # noqa: E402
 UI = 1.0 / 2.4e9
 TCK = 4 * UI
 TX_SWING = 0.45            # V of EMF per side: 0.9 Vppd into a matched 100 ohm load
-THR_CM = 0.7               # slicer_dac output common mode, in vdd
+THR_CM = 0.6875            # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
 TMAX = 20e-12
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp", "lane_core.sp", "lane.sp"]
@@ -191,7 +191,7 @@ def smooth_steps(name, nodes, start, steps, rise):
 # are static, so the StrongARM sees the same source; the 56 transistors of a DAC would double the
 # slicer decks' time.
 BENCH_SUBCKTS = """
-.subckt bench_thr thr_p thr_n vdd vss ap=0.7 an=0.7 rth=5000
+.subckt bench_thr thr_p thr_n vdd vss ap=0.6875 an=0.6875 rth=5000
 xr1p vdd thr_p vss rppd w=1u l={(rth/ap-70.2)/256.9*1e-6}
 xr2p thr_p vss vss rppd w=1u l={(rth/(1-ap)-70.2)/256.9*1e-6}
 xr1n vdd thr_n vss rppd w=1u l={(rth/an-70.2)/256.9*1e-6}

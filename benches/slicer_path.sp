@@ -17,12 +17,12 @@
 .param tck = '4*ui'
 .param t0 = 2n
 
-* code 0 threshold: slicer_dac's dividers (Thevenin 5 kohm at 0.7 x vdd) and decoupling MIMs
+* code 0 threshold: slicer_dac's dividers (Thevenin 5 kohm at 0.6875 x vdd) and decoupling MIMs
 .subckt code0_thr thr_p thr_n vdd vss
-xr1p vdd thr_p vss rppd w=1u l=27.53u
-xr2p thr_p vss vss rppd w=1u l=64.61u
-xr1n vdd thr_n vss rppd w=1u l=27.53u
-xr2n thr_n vss vss rppd w=1u l=64.61u
+xr1p vdd thr_p vss rppd w=1u l=28.04u
+xr2p thr_p vss vss rppd w=1u l=62.01u
+xr1n vdd thr_n vss rppd w=1u l=28.04u
+xr2n thr_n vss vss rppd w=1u l=62.01u
 xcp thr_p vss cap_cmim w=15u l=15u
 xcn thr_n vss cap_cmim w=15u l=15u
 xcd thr_p thr_n cap_cmim w=15u l=15u

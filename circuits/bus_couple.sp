@@ -1,16 +1,15 @@
 * bus_couple: AC-couples the CTLE output onto the slicer bus (sbus) and biases the bus at
 * 0.7 x vdd (0.84 V at 1.2 V), the common mode the NMOS-input StrongARMs want (F7).
 * Ports: in_p in_n out_p out_n vdd vss   (in = ctle output, out = sbus)
-* Loss into the bus load: Cc / (Cc + Cload). Nine StrongARMs, each with its input device and its
-*   kickback dummy (one of the two has a channel whichever the clock's state), about 50 fF a side
-*   each, plus 80 fF of wire: some 530 fF. With 2.0 pF the loss was 2.0 dB (the model bench's
-*   full-swing h0 at ss_cold fell 13 % when the dummies came in); 5.0 pF gives 0.9 dB (<= 1 dB).
-* Coupling corner: 1 / (2 pi (Rb + Rdiv) (Cc + Cload)) = 1 / (2 pi x 364k x 5.5p) = 80 kHz at tt,
+* Loss into the bus load, twelve StrongARMs clocked plus 80 fF of wire, about 350 fF a side at tt:
+*   Cc / (Cc + Cload) = 4.0 / 4.35 -> -0.7 dB (<= 1 dB). The first cut's 2 pF was sized for nine gates
+*   taken as 150 fF and lost 1.4 dB.
+* Coupling corner: 1 / (2 pi (Rb + Rdiv) (Cc + Cload)) = 1 / (2 pi x 364k x 4.35p) = 0.1 MHz at tt,
 * well under 1 MHz. Static current: the divider, 2.2 uA.
 .subckt bus_couple in_p in_n out_p out_n vdd vss
-* coupling caps: 5.0 pF MIM, 57.7 x 57.7 um
-XCC_P in_p out_p cap_cmim w=57.7u l=57.7u
-XCC_N in_n out_n cap_cmim w=57.7u l=57.7u
+* coupling caps: 4.0 pF MIM, 51.6 x 51.6 um
+XCC_P in_p out_p cap_cmim w=51.6u l=51.6u
+XCC_N in_n out_n cap_cmim w=51.6u l=51.6u
 * bias resistors: rhigh 0.5 x 92 um, 300 kohm at tt, from the bias node to each bus side
 XRB_P vb out_p vss rhigh w=0.5u l=92u
 XRB_N vb out_n vss rhigh w=0.5u l=92u

@@ -6,10 +6,10 @@
 *   StrongARM's kickback on the thr nodes supplying the rest.)
 *   The StrongARM's threshold pair makes the slicer threshold equal to thr_p - thr_n (strongarm.sp).
 * How (F1): each thr node sits on a divider R1 (to vdd) / R2 (to vss), Thevenin Rth = k x 5 kohm at
-*   a = R2/(R1+R2) = 0.70 + 0.0776 k of vdd. 128 unit sinks of Iu = vdd/4 / (64 x R_ref) (0.291 uA at tt,
+*   a = R2/(R1+R2) = 0.6875 + 0.0776 k of vdd. 128 unit sinks of Iu = vdd/4 / (64 x R_ref) (0.291 uA at tt,
 *   from lane_bias) are steered: u = K + 64 units from thr_n, 128 - u from thr_p (one of them a fixed
-*   unit), so thr_p - thr_n = 2 K Iu Rth and the common mode is a vdd - 64 Iu Rth k = 0.70 vdd for every
-*   code, the bus's (bus_couple). Step = 2 Rth Iu = (vdd/4) x 2 Rth/(64 R_ref): a ratio of rppd
+*   unit), so thr_p - thr_n = 2 K Iu Rth and the common mode is a vdd - 64 Iu Rth k = 0.6875 vdd for every
+*   code, the bus's mean level while the StrongARMs evaluate (below). Step = 2 Rth Iu = (vdd/4) x 2 Rth/(64 R_ref): a ratio of rppd
 *   resistors times a fraction of vdd; it does not follow the devices' gm, rsh or temperature.
 * iunit: the gate voltage of the unit NMOS sinks (0.5u/4u), set in lane_bias by a plain diode of 64
 *   such units; no current is drawn from it.
@@ -25,7 +25,13 @@
 * rppd w = 1u: R = 256.9 ohm/um x l + 70.2 ohm (two heads), fitted at tt; lane_bias builds R_ref the
 * same way, so Rth / R_ref is a ratio of lengths of one material
 .param rth = 'k*5000'
-.param acm = '0.70 + 0.0776*k'
+* Common mode 0.6875 vdd, 15 mV under the bus's rest at 1.2 V. Each evaluation pulls the bus down by
+* the StrongARMs' gate charge while the threshold nodes hold on their MIMs, and the threshold pair
+* then has more overdrive than the input pair on the shared tail: the in-lane threshold came out 10 %
+* above the DAC's value at tt with both at 0.70 vdd (model bench, bus at its clocked steady state).
+* The lower common mode meets the bus where it sits during the evaluation: 1.8 to 4.4 % over the
+* five corners.
+.param acm = '0.6875 + 0.0776*k'
 .param lr1 = '(rth/acm - 70.2)/256.9*1e-6'
 .param lr2 = '(rth/(1-acm) - 70.2)/256.9*1e-6'
 * load dividers (k = 1: R1 6.41 k, R2 22.7 k; k = 2: R1 11.6 k, R2 71.4 k)

@@ -8,12 +8,6 @@
 *   set of gate voltages when (in_p - in_n) = (thr_p - thr_n), so the decision flips there whatever
 *   the devices' transconductance, corner or threshold size (F1). Only the DAC sets linearity.
 * Input common mode 0.7 x vdd (0.80 V at ss, 1.14 V): NMOS inputs with ~0.3 V overdrive (F7).
-* Kickback: each evaluation pulls charge from in_p/in_n into the input pair's channels, and the bus
-*   (behind the CTLE's output impedance) dips in common mode while thr_p/thr_n sit on their DAC's MIMs.
-*   The input pair then has less overdrive than the threshold pair, and the threshold came out about
-*   1.45 x the DAC's value at tt and 1.5 x at ss_cold. A dummy on each input, its source and drain on
-*   ck, gives that charge back at the same edge: its channel is on while ck is low and empties as ck
-*   rises. Same device and length as the input pair, so the two track over corners.
 .subckt strongarm in_p in_n ck out_p out_n thr_p thr_n vdd vss
 * tail: wide so the common source node falls fast and the pairs start integrating within ~20 ps
 xmt   cs   ck    vss  vss  sg13_lv_nmos w=8u   l=0.13u ng=4
@@ -37,10 +31,4 @@ xmpo_p out_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpo_n out_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_p di_p  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpd_n di_n  ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-* kickback dummies: 17u. The input pair's own 12u left the threshold at 1.18 x the DAC's value at tt
-* (their charge is not all of the kick), 20u gave 0.89 x at ff_cold and 18u 0.94 x; 17u sits between
-* 0.96 x (ff_cold) and 1.06 x (ss_hot). They take the clock pin from about 20 fF to 70-87 fF
-* (model bench, clocks step), which clk_buf is sized for.
-xmd_p ck in_p ck vss sg13_lv_nmos w=17u l=0.2u ng=9
-xmd_n ck in_n ck vss sg13_lv_nmos w=17u l=0.2u ng=9
 .ends strongarm
