@@ -607,20 +607,21 @@ def lstsq_cursors(samples, bits, first, lo, hi):
     return coef[1:], coef[0], float(np.sqrt(np.mean(resid ** 2)))
 
 
-SETTLE_WINDOW = 10             # clock cycles averaged for the bus's common mode
+SETTLE_WINDOW = 8              # clock cycles averaged for the bus's common mode
 SETTLE_TOL = 5e-3              # largest common-mode shift a deck on the real bus may show
 SETTLE_ROUNDS = 4
 SETTLE_SLOPE = 0.9            # bus mean against its starting value, about 0.93 at tt
 
 
-def settle_bus(ctx, name, body, t_from, t_to, channel=False):
+def settle_bus(ctx, name, body, t_from, t_to, channel=False, start=None):
     """The bus's starting value for a deck. Clocked, the StrongARMs draw a different gate charge on
     average than at the operating point, and bus_couple's 300 kohm recharges the difference over
     about a microsecond, far longer than any deck. Short runs of the deck's own BODY to T_TO measure
     the bus's mean common mode after T_FROM, and the starting value is moved until that mean sits at
     rest, as in a lane that has run for a while."""
     rest = ctx.bus_cm_rest
-    start, previous = rest, None
+    start = rest if start is None else start
+    previous = None
     for _ in range(SETTLE_ROUNDS):
         ic = bus_ic(ctx, start)
         ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_to:.4e} 0 {2 * TMAX:.1e}",
@@ -629,7 +630,7 @@ def settle_bus(ctx, name, body, t_from, t_to, channel=False):
         d = read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
         mean = float(np.mean(0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"])[d["time"] > t_from]))
         log(f"{name}: bus started at {start:.4f} V, clocked mean {mean:.4f} V, {rest:.4f} V at rest")
-        if abs(mean - rest) < SETTLE_TOL / 5:
+        if abs(mean - rest) < SETTLE_TOL / 2.5:
             return start
         slope = SETTLE_SLOPE if previous is None else (mean - previous[1]) / (start - previous[0])
         previous = (start, mean)
@@ -910,7 +911,8 @@ def step_thresholds(ctx):
             terms.append(f"v(sel{i})*v(sv{i})")
         offset = " + ".join(terms)
         body.append(f"Bofp{k} in{k}_p sbus_p V = 0.5*({offset})\nBofn{k} in{k}_n sbus_n V = -0.5*({offset})")
-    ic = settle_bus(ctx, "settle_thresholds", body, edges[1], edges[1 + SETTLE_WINDOW])
+    # the data decks' starting value is within a few mV of this deck's
+    ic = settle_bus(ctx, "settle_thresholds", body, edges[1], edges[1 + SETTLE_WINDOW], start=ctx.bus_ic_data)
     body.append(bus_ic(ctx, ic))
     vecs = "v(sbus_p) v(sbus_n) " + " ".join(
         f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3)) for k in (0, 2))

@@ -16,8 +16,8 @@
 *   ff_cold    47 / 48          19 / 19          -1.6 / +1.6 ps     0.209 mA
 *   ff_hot     51 / 51          22 / 22          -1.9 / +1.8 ps     0.211 mA
 * Edges at 140 fF: 40 ps worst (ss_hot).  A phase's pins (the model bench's clocks step at tt):
-* three StrongARMs at 19.6 fF, a dfe_mux at 5.1 fF and the demux at 7.2 fF, with the 50 fF spine
-* about 121 fF, the 120 fF sized for.
+* three StrongARMs at 19.6 fF, a dfe_mux at 10.7 fF and the demux at 7.2 fF, with the 50 fF spine
+* about 127 fF, near the 120 fF sized for.
 * Load sensitivity about 0.15 ps/fF: a 10 ps skew budget allows ~65 fF of phase-to-phase load
 * mismatch; the phases are still loaded equally (F10, dummies at the lane level).
 *

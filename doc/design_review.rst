@@ -163,16 +163,16 @@ Review of the first lane
        the model's sensitivity step.
    * - R2
      - The slicer's threshold follows the bus's source impedance: codes +-16 gave +-48.5 mV from an
-       ideal source, +-57 mV at 30 ohm a side and +-72 mV at 100 ohm.
+       ideal source, +-57 mV at 30 ohm a side and +-72 mV at 100 ohm. In the model bench the
+       in-lane threshold came out 1.45 x the DAC's value at tt and 1.5 x at ss_cold.
      - high
-     - The kickback is neutralised at its cause: a dummy NMOS (17 x 0.2 um) on each StrongARM input,
-       its source and drain on ck, gives back at each rising edge the charge that the input pair takes
-       from the bus. The in-lane threshold's gain against the DAC went from 1.45 (tt) and 1.5
-       (ss_cold) to between 0.96 and 1.06 over the five corners, worst threshold within 7.9 %
-       (ff_cold). The clock pin grew from about 20 fF to 70-87 fF, and clk_buf was resized for 43 ps
-       edges at ss_hot.
-     - Row ``threshold_in_lane`` from ``model`` at five corners; ``slicer_path`` prints the clock
-       edge.
+     - Most of that figure was the bench's (C2 below): every deck started the AC-coupled bus at its
+       operating point, 38 to 54 mV from where the clocked StrongARMs hold it. With the bus at its
+       steady state the gain was 1.10 at tt, because each evaluation pulls the bus below the threshold
+       nodes, which hold on their MIMs. The threshold DACs' common mode went from 0.70 to 0.6875 vdd,
+       the bus's level during the evaluation: worst threshold 2.8 % from its DAC at tt, 1.8 to 4.4 %
+       over the other corners. Kickback dummies on the inputs were tried first and dropped (C1).
+     - Row ``threshold_in_lane`` from ``model`` at five corners.
    * - R3
      - A model built on the small-signal pulse or on 60 cursors misreads the eye: the AC pulse reads h0
        7 to 13 % high, and the coupling's tail closes the random-data eye while PRBS7 never shows it.
@@ -185,3 +185,74 @@ Review of the first lane
      - medium
      - Each bench clock comes through a kit inverter.
      - ``lane``, ``model`` and ``slicer_trim`` decks.
+
+Review of the changed slicer path
+---------------------------------
+
+The mends of R1 and R2 changed the slicer, so the changed plan was reviewed again, by a reviewer who
+read only the specification and the changed plan (then: SR latch inputs tripping low with a one-gate
+set, and clocked dummy devices on the StrongARM inputs to neutralise the kickback). The reviewer ran
+scratch ngspice decks of a reduced slicer bus (four ``clk_buf``, twelve StrongARMs, ``bus_couple``,
+a 300 ohm source in place of the CTLE).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The input dummies do not bring the threshold within 10 %: on the reduced bus with its common
+       mode held at steady state, gain 1.40 (tt) with none, 1.31 with 9 um (equal charge), 1.22 with
+       18 um. In four phases, phase k's dummies switch off as phase k-2's switch on, and their charges
+       cancel on the shared bus.
+     - high
+     - Confirmed in the model bench once the bus was settled: gain 1.10 at tt with and without 17 um
+       dummies, while the dummies took 13 % of h0 (172 to 150 mV) through the bus's load. The dummies
+       went; the threshold DACs' common mode moved to the bus's evaluation level (R2).
+     - Row ``threshold_in_lane`` from ``model`` at five corners.
+   * - C2
+     - Short transistor decks start the AC-coupled bus at its operating point, about 45 mV away from
+       where the clocked StrongARMs hold it, and bus_couple's 1.1 us constant keeps it there for the
+       whole deck (47.6 mV low at 0 to 10 ns, 42.7 mV at 120 to 130 ns, tt).
+     - high
+     - Every deck on the real bus (full-swing response, in-lane thresholds, the lane) starts the bus
+       where its clocked mean sits at rest, found by short runs of the deck itself, with
+       bus_couple's bias node held at rest; a deck whose mean lies more than 5 mV from rest fails.
+       ``slicer_trim`` is not settled this way: its thresholds sit within a few mV of zero, where the
+       gain error moves them little.
+     - ``model`` and ``lane`` (``bus_cm_shift_mv``) at five corners.
+   * - C3
+     - Only 340 fF a side holds the threshold nodes' common mode (the third MIM is across the pair),
+       so the threshold pair's own kick swings it 818.6 to 861.0 mV a cycle at tt.
+     - medium
+     - Larger MIMs (30 x 30 um a side) were tried: worst threshold 8.2 % at tt against 12.3 %,
+       against 2.8 % for the common-mode move of R2, which was kept instead. The swing stays, and the
+       in-lane table measures it.
+     - Row ``threshold_in_lane``.
+   * - C4
+     - ``bus_couple``'s loss was over its 1 dB: twelve StrongARMs (eight DFE, the error slicer and
+       three dummies) load the bus, about 354 fF a side with the wire, so 2 pF lost 1.41 dB, and the
+       input dummies made it 2.09 dB.
+     - medium
+     - Coupling capacitors 4 pF (0.7 dB); ``ctle_ac`` loads the bus with 350 fF a side.
+     - ``ctle_ac`` at five corners; the model bench's full-swing h0.
+   * - C5
+     - The input dummies added about 100 fF to each phase's clock: edges 46.8 / 50.2 ps at ss_hot.
+     - low
+     - The dummies went, and ``clk_buf`` keeps its first sizing for about 121 fF a phase.
+     - ``model``'s clocks step (clock pins, ``clk_buf`` delay).
+   * - C6
+     - The dummies would have cost about 0.15 pJ/bit.
+     - low
+     - The dummies went.
+     - Row ``energy`` from ``lane``.
+   * - C7
+     - No fault in the low-trip SR latch, but a trap: cutting only the set path to one gate makes the
+       two polarities unequal (q 488 ps against 552 ps at ss_cold, 3 mV).
+     - low
+     - ``slicer_path`` runs both polarities on both slicers.
+     - Rows ``slicer_path_slack`` and ``slicer_path_wrong_bits`` at ss_hot and ss_cold.
