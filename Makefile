@@ -67,7 +67,7 @@ CROSSED := x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ss_hot_high
 crossed: setup tools
 	@mkdir -p runs
 	signoff sim -j 4 --out build/crossed --corner $(CROSSED) signoff/crossed/anirx_crossed.toml \
-	  ctle_ac slicer_regen model 2>&1 | tee runs/crossed.txt || true
+	  ctle_ac slicer_regen slicer_path model 2>&1 | tee runs/crossed.txt || true
 
 clean:
 	rm -rf build

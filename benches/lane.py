@@ -624,7 +624,7 @@ def settle_bus(ctx, name, body, t_from, t_to, channel=False, start=None):
     previous = None
     for _ in range(SETTLE_ROUNDS):
         ic = bus_ic(ctx, start)
-        ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_to:.4e} 0 {2 * TMAX:.1e}",
+        ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_to:.4e} 0 {TMAX:.1e}",
                f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
         run_spice(ctx, name, "\n".join(body + [ic] + ctl), channel=channel)
         d = read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
@@ -1441,8 +1441,19 @@ def applied_thresholds(ctx):
             for k in range(4)]
 
 
+def pda_scan(ctx, thr, data, instants):
+    """The PDA eye at threshold pair THR over INSTANTS. Thresholds far from +-h1 can leave an eye open
+    a whole UI either side of the instant; the scan is then widened once, to 2 UI."""
+    try:
+        return pda.pda_eye(ctx.response, thr, data, instants=instants)
+    except ValueError as e:
+        if "scan wider" not in str(e):
+            raise
+        return pda.pda_eye(ctx.response, thr, data, instants=ctx.instant + np.arange(-2 * UI, 2 * UI + 1e-13, TAU_STEP))
+
+
 def worst_pda(ctx, data, instants):
-    eyes = [pda.pda_eye(ctx.response, thr, data, instants=instants) for thr in sorted(set(applied_thresholds(ctx)))]
+    eyes = [pda_scan(ctx, thr, data, instants) for thr in sorted(set(applied_thresholds(ctx)))]
     return min(eyes, key=lambda e: e.height)
 
 
@@ -1471,9 +1482,7 @@ def step_budget(ctx, bathtub=None):
     h1 = float(ctx.response(np.array([ctx.instant + UI]))[0])
     ctx.h1_pulse = h1
     ctx.h1_error = max(budget.h1_error_mv(tp * 1e3, tm * 1e3, h1 * 1e3) for tp, tm in thresholds) * 1e-3
-    worst_thr = min(set(thresholds), key=lambda thr: pda.pda_eye(ctx.response, thr, "random",
-                                                                instants=[ctx.instant - UI / 4, ctx.instant,
-                                                                          ctx.instant + UI / 4]).height)
+    worst_thr = min(set(thresholds), key=lambda thr: pda_scan(ctx, thr, "random", instants).height)
     ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
     if bathtub:
         stateye.plot_bathtub(bathtub, ctx.stat, title=(
