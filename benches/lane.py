@@ -688,14 +688,17 @@ def full_swing_response(ctx, code):
     body = [supply_block(ctx.vdd), tx_block((bits > 0).astype(int), t_tx0, start_mid=True),
             board_block(ctx.chan), front_end_block(ctx, code), clocked_bus_load(ctx, placement)]
     t_stop = t_tx0 + (first + FIT_BITS) * UI + 0.1e-9
-    if getattr(ctx, "bus_ic_data", None) is None:
-        t_data = t_tx0 + delay + 2 * TCK
-        ctx.bus_ic_data = settle_bus(ctx, f"settle_c{code}", body, t_data, t_data + SETTLE_WINDOW * TCK, channel=True)
-    body.append(bus_ic(ctx, ctx.bus_ic_data))
+    # the bus's mean once the clocks run (before them it sits where the deck started it)
+    t_clocked = max(t_tx0 + first * UI, placement + 2 * TCK)
     name = f"full_c{code}"
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
-           f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
-    run_spice(ctx, name, "\n".join(body) + "\n" + "\n".join(ctl), channel=True)
+    if getattr(ctx, "bus_ic_data", None) is None:
+        # the first code's deck settles itself, and its last round is its run
+        ctx.bus_ic_data = settle_bus(ctx, name, body, t_clocked, t_stop, channel=True)
+    else:
+        ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
+               f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
+        run_spice(ctx, name, "\n".join(body + [bus_ic(ctx, ctx.bus_ic_data)]) + "\n" + "\n".join(ctl),
+                  channel=True)
     d = read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
     tw, vp, vn = d["time"], d["v(sbus_p)"], d["v(sbus_n)"]
 
@@ -735,8 +738,7 @@ def full_swing_response(ctx, code):
         h_full = apply_couplings(t_full, u, corners)
 
     response = ctle.with_tail(SymbolResponse(t_full, h_full), corners, TAIL_END)
-    # the bus's mean once the clocks run (before them it sits where the deck started it)
-    window = (tw > max(t_tx0 + first * UI, placement + 2 * TCK)) & (tw < t_stop)
+    window = (tw > t_clocked) & (tw < t_stop)
     bus_cm = float(np.mean(0.5 * (vp + vn)[window]))
     check_settled(ctx, name, bus_cm)
     ideal = pda.pda_eye(response, None, "prbs7", instants=delay + np.arange(-UI, UI, TAU_STEP))
@@ -1483,7 +1485,14 @@ def step_budget(ctx, bathtub=None):
     ctx.h1_pulse = h1
     ctx.h1_error = max(budget.h1_error_mv(tp * 1e3, tm * 1e3, h1 * 1e3) for tp, tm in thresholds) * 1e-3
     worst_thr = min(set(thresholds), key=lambda thr: pda_scan(ctx, thr, "random", instants).height)
-    ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
+    try:
+        ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
+    except ValueError as e:
+        # an eye under the error rate across the default +-UI/2: the scan is widened once
+        if "scan wider" not in str(e):
+            raise
+        ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant,
+                                           offsets=np.arange(-1000, 1001) * 1e-12)
     if bathtub:
         stateye.plot_bathtub(bathtub, ctx.stat, title=(
             f"anirx model, {ctx.corner}, random data: {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
