@@ -29,7 +29,10 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    (scipy's least squares) is repeatable on one machine, but its sixth digit follows the CPU's
    floating-point paths, so the test that compares the committed ladders with a fresh generation
    failed on the machine that now runs CI. Fix: the ladders were regenerated there (`make channel`);
-   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %).
+   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %). The next
+   machine differed again in the same digit, so the test now compares the committed ladders with a
+   fresh generation token by token, numbers within 1 % (two machines' fits differed by up to
+   0.25 % an element); the channel bench holds the ladder's loss and pulse to the model.
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 
@@ -120,3 +123,103 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    (scratch), at the same speed. Open against the aim of a few mV; the 7-bit trim covers it.
 8. **Step +9.8 % at ff_hot**, at the edge of +-10 %, from kickback gain with the larger pairs. Fix:
    R_ref 15.6 to 16.1 kohm, centring the spread at -6.3 % / +6.8 % (scratch ramps, five corners).
+
+9. **Inputs under about 7 mV reached the retimer wrong at ss_cold.** For a small input both StrongARM
+   outputs first fall together to about vdd/2 before the winner goes on to the rail, and the SR
+   latch's input inverters tripped near vdd/2, so both sides set and the latch kept whichever came
+   first; `d` settled 844 ps after the bench edge at 5 mV. Fix: the inverters trip low (NMOS 1.6 um
+   against PMOS 1.2 um), and the dfe_mux takes the latch's q_n into a tristate inverter that drives
+   `d` itself. At +-3 mV, both polarities and both slicers, `d` settles 67 ps before the retimer's
+   setup at ss_cold and 142 ps at ss_hot (`slicer_path`).
+   On the way, lowering the trip with a 0.4 um PMOS made `s` rise so slowly that `d` came a cycle
+   late; direct PMOS pull-ups from the StrongARM outputs into the latch loaded them by the stored
+   state (hysteresis again); and a stronger StrongARM PMOS latch pair (8 um) cost 47 ps. The SR
+   inputs cannot trip much below 0.5 V at ss_cold, where the NMOS threshold is high.
+10. **The in-lane threshold lay 41 to 49 % above the DAC's value at tt.** Three attempts:
+    - Kickback dummies on the StrongARM inputs (source and drain on ck), 12, 20 and then 17 um, put
+      the threshold within 0.96 to 1.06 x of the DAC over the corners, but only in decks that started
+      the bus away from its steady state (next note): with the bus settled the gain was 1.10 at tt
+      with or without them, and they took 13 % of h0 through the bus's load and four times the clock
+      pin. They went.
+    - Threshold MIMs four times larger (30 x 30 um a side), to hold the threshold nodes still: worst
+      threshold 8.2 % from its DAC at tt against 12.3 %.
+    - The threshold DACs' common mode 15 mV lower (0.6875 vdd), where the bus sits while the
+      StrongARMs evaluate: 2.8 % at tt, kept.
+11. **Decks started the slicer bus away from its steady state.** Clocked, the twelve StrongARMs draw a
+    different mean gate charge than at the operating point, and bus_couple's 300 kohm recharges the
+    difference over about a microsecond. Every deck on the real bus ran 38 to 54 mV from where a
+    running lane holds the bus, which inflated the threshold error and flattered the dummies. Fix:
+    each such deck starts the bus where short runs of the deck itself show its clocked mean at rest,
+    with bus_couple's bias node held at rest, and fails when its mean lies more than 5 mV off.
+    Holding the bus alone moved the bias node by about 17 mV, which drifted back within the deck.
+12. **A phase's load grew fourfold with the dummies** (StrongARM clock pin 20 to 80 fF at tt), and the
+    first clk_buf gave 66 ps edges at ss_hot; it was resized, then returned to its first sizing when
+    the dummies went.
+13. **bus_couple lost 1.4 dB**, not the 0.6 dB planned: the bus carries twelve StrongARMs, not nine,
+    about 350 fF a side with its wire. Fix: 4 pF coupling capacitors (0.7 dB).
+
+## Slicer trim bench (`benches/slicer_trim.py`)
+
+1. **The first decision of every transient was off by more than 0.6 mV.** Started in reset, the
+   StrongARM's tail node settled higher during the long operating-point reset than in any later
+   reset half-period. Fix: every transient starts at an operating point with ck high, so its first
+   decision follows a normal reset half-period.
+2. **Thresholds moved with the time step.** At ngspice's default reltol of 1e-3 a threshold moved by up
+   to 1.7 mV between 50 and 20 ps steps. Fix: reltol 5e-4 (within 0.4 mV of a run at 1e-4).
+3. **The transient stalled in slow regenerations** (timestep too small) under the trapezoidal rule,
+   and Gear integration put the threshold 1.3 mV off. Fix: trapezoidal with xmu = 0.45, and
+   `noopiter`, because the direct Newton attempt never converged on this deck. With the mended
+   slicer path one mismatch sample stalled again at 0.45; xmu = 0.40 ran all 30.
+4. **Mismatch sample 28 failed on the bench's own window.** The ramp that measures a trimmed threshold
+   started too close to the code found, so a DAC's major-carry step (13.2 mV for the error slicer)
+   left the threshold outside it. Fix: the ramp reaches 3 mV past the largest DAC step under the codes
+   found; the sample was run again and met (`runs/slicer_trim_tt.txt`).
+
+## Model library (`model/`)
+
+1. **The long tail took a step at the window's end.** A response that did not start from rest carried
+   its initial offset into the tail. Fix: the tail is built only from a response that starts from rest,
+   and that is checked.
+2. **The statistical eye had a false error-rate floor near 1e-14.** Fix: the distribution is taken
+   straight from the characteristic function, with the phases reduced in integers and log|cos| by
+   log1p; the floor is now below 1e-17, and the bathtub marks rates under 1e-15 as not resolved.
+3. **The best sampling instant jumped along a flat top.** Fix: the middle of a flat top is taken.
+4. **The CTLE's pole-zero fit wandered** to poles far outside the band on some codes. Fix: a bounded
+   fit that fails on a poor fit rather than printing it.
+5. **The coupling's high-pass fit was off by the channel's delay.** Fix: the fit takes that delay.
+
+## Logic (`rtl/`, `benches/logic/`)
+
+1. **The level search split into two clusters.** With an h2 of -31 mV at tt, a one after a one lands on
+   two levels, and sign-sign LMS has no gradient between them. Fix: the pattern filter also needs a zero
+   two bits back; a zero four bits back keeps the error slicer's own late decision from biasing one
+   level only.
+2. **DONE could hold with no input**, because the DFE's own feedback then holds the decisions at all
+   ones or all zeros and the levels stop moving. Fix: a tracking period with fewer than
+   `track_min_hits` pattern samples is a loss of signal.
+3. **Icarus 12 re-ran function calls inside `always_comb` without end.** Fix: the calls moved out of
+   the `always_comb` blocks (the sequencer fault's patch follows the moved lines).
+4. **The cocotb simulator's Python did not find the plant model.** Fix: the run script hands its own
+   module path to the simulator as PYTHONPATH; a missing simulator or cocotb is a bench error.
+
+## Model and lane bench (`benches/lane.py`)
+
+1. **The lane deck took about 20 minutes of one core at tt.** Piecewise-linear stimuli put a
+   breakpoint at every bit, and the sparse solver was ngspice's default. Fix: stimuli written as
+   smooth functions without breakpoints (39 % less time) and KLU on every deck (14 % less); 636 to
+   711 s at tt.
+2. **The in-lane threshold servo missed its threshold at ff_hot and ss_cold.** At ff_hot the context
+   slicers, held on one side, shifted the bus's differential by 38 mV through bus_couple's 300 kohm,
+   beyond the servo's first step; at ss_cold its window opened 140 ps after the slicer's clock,
+   before a decision near the threshold had formed. Fix: a wider first step, 15 cycles, and the
+   window and the decision read timed from clk_buf's edge.
+
+## Slicer path bench (`benches/slicer_path.sp`)
+
+1. **The +-3 mV input came out as 0 and -5.5 mV.** The operating point charged bus_couple to the
+   first bit's level. Fix: the sources sit at the data's mean at the operating point.
+2. **The setup probe never crossed the flop's window**: it was placed for about 100 ps of clock
+   delay, but the bench clock reaches the flop about 420 ps after its edge at ss_cold. Fix: the
+   sweep covers 540 ps, with two interleaved probes for 15 ps resolution.
+3. **The first post script passed a `d` that was right only because it lagged by one cycle.** Fix:
+   the selected slicer's own latch must hold the bit too.
