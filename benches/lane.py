@@ -633,6 +633,8 @@ def settle_bus(ctx, name, body, t_from, t_to, channel=False, start=None):
         if abs(mean - rest) < SETTLE_TOL / 2.5:
             return start
         slope = SETTLE_SLOPE if previous is None else (mean - previous[1]) / (start - previous[0])
+        if slope < 0.2:
+            fail(f"{name}: the bus's clocked mean does not follow its starting value (slope {slope:.2f})")
         previous = (start, mean)
         start += (rest - mean) / slope
     fail(f"{name}: the bus's clocked mean stays {(mean - rest) * 1e3:+.1f} mV from rest after {SETTLE_ROUNDS} rounds")

@@ -435,3 +435,42 @@ def test_threshold_codes_span_both_sides():
     plus, minus, err = lane.threshold_codes(ctx)
     assert plus == [-18, -6] and minus == [6, 18]
     assert err == [23, 35]
+
+
+# the bus's steady state
+
+class _Ctx:
+    pass
+
+
+def test_check_settled_within_and_beyond_either_side():
+    ctx = _Ctx()
+    ctx.bus_cm_rest = 0.8392
+    lane.check_settled(ctx, "deck", 0.8392 + 4e-3)
+    lane.check_settled(ctx, "deck", 0.8392 - 4e-3)
+    assert ctx.bus_shift == pytest.approx(4e-3)
+    for bad in (0.8392 + 6e-3, 0.8392 - 6e-3):
+        with pytest.raises(lane.BenchError):
+            lane.check_settled(ctx, "deck", bad)
+
+
+def test_settle_bus_steps_to_rest_on_a_linear_bus(monkeypatch, tmp_path):
+    """A bus whose clocked mean is 0.93 x (start - rest) - 50 mV from rest: the secant settles it
+    within the tolerance, and a deck that never moves fails."""
+    ctx = _Ctx()
+    ctx.bus_cm_rest, ctx.dir = 0.84, str(tmp_path)
+
+    def fake_run(response):
+        def run(ctx_, name, text, channel=False):
+            start = float(text.split("v(sbus_p)=")[1].split()[0])
+            mean = response(start)
+            (tmp_path / f"{name}.txt").write_text(f" time v(sbus_p) v(sbus_n)\n0 {mean} {mean}\n1e-9 {mean} {mean}\n")
+        return run
+
+    monkeypatch.setattr(lane, "run_spice", fake_run(lambda s: 0.84 + 0.93 * (s - 0.84) - 0.05))
+    start = lane.settle_bus(ctx, "deck", ["* body"], -1.0, 1e-9)
+    assert 0.84 + 0.93 * (start - 0.84) - 0.05 == pytest.approx(0.84, abs=2e-3)
+    assert start > 0.84
+    monkeypatch.setattr(lane, "run_spice", fake_run(lambda s: 0.79))
+    with pytest.raises(lane.BenchError):
+        lane.settle_bus(ctx, "deck", ["* body"], -1.0, 1e-9)
