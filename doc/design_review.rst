@@ -158,7 +158,7 @@ Review of the first lane
        below the losing output's dip. The dfe_mux takes the latch's q_n into one tristate inverter a
        slicer, enabled by ck and the selection, which drives d itself: a one reaches d through an
        inverter, a NOR and the tristate, a zero through one NOR more. At +-3 mV, both polarities and
-       both slicers, d settles 45 ps before the retimer's setup at ss_cold and 164 ps at ss_hot.
+       both slicers, d settles 67 ps before the retimer's setup at ss_cold and 142 ps at ss_hot.
      - ``slicer_path`` at ss_hot and ss_cold (rows ``slicer_path_slack``, ``slicer_path_wrong_bits``);
        the model's sensitivity step.
    * - R2
@@ -170,8 +170,9 @@ Review of the first lane
        operating point, 38 to 54 mV from where the clocked StrongARMs hold it. With the bus at its
        steady state the gain was 1.10 at tt, because each evaluation pulls the bus below the threshold
        nodes, which hold on their MIMs. The threshold DACs' common mode went from 0.70 to 0.6875 vdd,
-       the bus's level during the evaluation: worst threshold 2.8 % from its DAC at tt, 1.8 to 4.4 %
-       over the other corners. Kickback dummies on the inputs were tried first and dropped (C1).
+       the bus's level during the evaluation: worst threshold 2.1 to 6.1 % from its DAC over the five
+       corners (``model``, with bus_couple at 4 pF). Kickback dummies on the inputs were tried first
+       and dropped (C1).
      - Row ``threshold_in_lane`` from ``model`` at five corners.
    * - R3
      - A model built on the small-signal pulse or on 60 cursors misreads the eye: the AC pulse reads h0
