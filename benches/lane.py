@@ -24,7 +24,7 @@ from model.response import SymbolResponse  # noqa: E402
 UI = 1.0 / 2.4e9
 TCK = 4 * UI
 TX_SWING = 0.45            # V of EMF per side: 0.9 Vppd into a matched 100 ohm load
-THR_CM = 0.7               # slicer_dac output common mode, in vdd
+THR_CM = 0.6875            # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
 TMAX = 20e-12
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp", "lane_core.sp", "lane.sp"]
@@ -191,7 +191,7 @@ def smooth_steps(name, nodes, start, steps, rise):
 # are static, so the StrongARM sees the same source; the 56 transistors of a DAC would double the
 # slicer decks' time.
 BENCH_SUBCKTS = """
-.subckt bench_thr thr_p thr_n vdd vss ap=0.7 an=0.7 rth=5000
+.subckt bench_thr thr_p thr_n vdd vss ap=0.6875 an=0.6875 rth=5000
 xr1p vdd thr_p vss rppd w=1u l={(rth/ap-70.2)/256.9*1e-6}
 xr2p thr_p vss vss rppd w=1u l={(rth/(1-ap)-70.2)/256.9*1e-6}
 xr1n vdd thr_n vss rppd w=1u l={(rth/an-70.2)/256.9*1e-6}
@@ -607,6 +607,54 @@ def lstsq_cursors(samples, bits, first, lo, hi):
     return coef[1:], coef[0], float(np.sqrt(np.mean(resid ** 2)))
 
 
+SETTLE_WINDOW = 8              # clock cycles averaged for the bus's common mode
+SETTLE_TOL = 5e-3              # largest common-mode shift a deck on the real bus may show
+SETTLE_ROUNDS = 4
+SETTLE_SLOPE = 0.9            # bus mean against its starting value, about 0.93 at tt
+
+
+def settle_bus(ctx, name, body, t_from, t_to, channel=False, start=None):
+    """The bus's starting value for a deck. Clocked, the StrongARMs draw a different gate charge on
+    average than at the operating point, and bus_couple's 300 kohm recharges the difference over
+    about a microsecond, far longer than any deck. Short runs of the deck's own BODY to T_TO measure
+    the bus's mean common mode after T_FROM, and the starting value is moved until that mean sits at
+    rest, as in a lane that has run for a while."""
+    rest = ctx.bus_cm_rest
+    start = rest if start is None else start
+    previous = None
+    for _ in range(SETTLE_ROUNDS):
+        ic = bus_ic(ctx, start)
+        ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_to:.4e} 0 {TMAX:.1e}",
+               f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
+        run_spice(ctx, name, "\n".join(body + [ic] + ctl), channel=channel)
+        d = read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
+        mean = float(np.mean(0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"])[d["time"] > t_from]))
+        log(f"{name}: bus started at {start:.4f} V, clocked mean {mean:.4f} V, {rest:.4f} V at rest")
+        if abs(mean - rest) < SETTLE_TOL / 2.5:
+            return start
+        slope = SETTLE_SLOPE if previous is None else (mean - previous[1]) / (start - previous[0])
+        if slope < 0.2:
+            fail(f"{name}: the bus's clocked mean does not follow its starting value (slope {slope:.2f})")
+        previous = (start, mean)
+        start += (rest - mean) / slope
+    fail(f"{name}: the bus's clocked mean stays {(mean - rest) * 1e3:+.1f} mV from rest after {SETTLE_ROUNDS} rounds")
+
+
+def bus_ic(ctx, value, prefix=""):
+    """The bus held at VALUE for the operating point, and bus_couple's bias node at rest: held with
+    the bus, the node would take about 17 mV of the bus's offset and bring it back over some 100 ns."""
+    return (f".ic v({prefix}sbus_p)={value:.5f} v({prefix}sbus_n)={value:.5f} "
+            f"v({prefix}xfront.xbus.vb)={ctx.bus_cm_rest:.5f}")
+
+
+def check_settled(ctx, name, bus_cm):
+    shift = bus_cm - ctx.bus_cm_rest
+    ctx.bus_shift = max(getattr(ctx, "bus_shift", 0.0), abs(shift))
+    if abs(shift) > SETTLE_TOL:
+        fail(f"{name}: the bus's mean common mode {bus_cm:.4f} V lies {shift * 1e3:+.1f} mV from rest "
+             f"({ctx.bus_cm_rest:.4f} V); the deck does not start at the bus's steady state")
+
+
 def step_full_swing(ctx):
     """The full-swing symbol response of the transistor front end at each code that can win, with the
     bus loaded and kicked as in the lane. The boost code is the one with the widest model PDA eye, as
@@ -642,10 +690,17 @@ def full_swing_response(ctx, code):
     body = [supply_block(ctx.vdd), tx_block((bits > 0).astype(int), t_tx0, start_mid=True),
             board_block(ctx.chan), front_end_block(ctx, code), clocked_bus_load(ctx, placement)]
     t_stop = t_tx0 + (first + FIT_BITS) * UI + 0.1e-9
+    # the bus's mean once the clocks run (before them it sits where the deck started it)
+    t_clocked = max(t_tx0 + first * UI, placement + 2 * TCK)
     name = f"full_c{code}"
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
-           f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
-    run_spice(ctx, name, "\n".join(body) + "\n" + "\n".join(ctl), channel=True)
+    if getattr(ctx, "bus_ic_data", None) is None:
+        # the first code's deck settles itself, and its last round is its run
+        ctx.bus_ic_data = settle_bus(ctx, name, body, t_clocked, t_stop, channel=True)
+    else:
+        ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}",
+               f"wrdata {name}.txt v(sbus_p) v(sbus_n)", ".endc"]
+        run_spice(ctx, name, "\n".join(body + [bus_ic(ctx, ctx.bus_ic_data)]) + "\n" + "\n".join(ctl),
+                  channel=True)
     d = read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
     tw, vp, vn = d["time"], d["v(sbus_p)"], d["v(sbus_n)"]
 
@@ -685,8 +740,9 @@ def full_swing_response(ctx, code):
         h_full = apply_couplings(t_full, u, corners)
 
     response = ctle.with_tail(SymbolResponse(t_full, h_full), corners, TAIL_END)
-    window = (tw > t_tx0 + first * UI) & (tw < t_stop)
+    window = (tw > t_clocked) & (tw < t_stop)
     bus_cm = float(np.mean(0.5 * (vp + vn)[window]))
+    check_settled(ctx, name, bus_cm)
     ideal = pda.pda_eye(response, None, "prbs7", instants=delay + np.arange(-UI, UI, TAU_STEP))
     area = np.trapezoid(u, t_full) / np.trapezoid(mid, t_ac)
     log(f"boost {code} (full swing): h0 {ideal.h0 * 1e3:.1f} mV, h1 {ideal.h1 * 1e3:+.1f} mV at "
@@ -757,7 +813,7 @@ def step_aperture(ctx):
 # in-lane thresholds
 # ---------------------------------------------------------------------------------------------
 
-SERVO_CYCLES = 13
+SERVO_CYCLES = 15
 SETTLE_CYCLES = 1
 SERVO_RATIO = 0.75
 
@@ -838,14 +894,18 @@ def step_thresholds(ctx):
             body.append(thr_for_code(f"Xthr{i}", f"t{i}_p t{i}_n", ctx, code, dk))
             body.append(f"Xsa{i} in{k}_p in{k}_n ckb{k} o{i}_p o{i}_n t{i}_p t{i}_n vdd 0 strongarm")
             dc = ctx.dac_dc[dk][code]
-            first_step = max(8e-3, 0.3 * abs(dc))
+            # wide first step: with the context slicers held on one side, their gate currents shift
+            # the bus's differential through bus_couple's 300 kohm by up to 40 mV (ff_hot)
+            first_step = max(16e-3, 0.5 * abs(dc))
             # selector and gain of this target's servo, on in its own segment only
             sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
             # the servo integrates the decision only after the StrongARM has latched it (1.2 to 1.9 UI
-            # after its bench edge), so that it never closes a loop round a regenerating slicer
+            # after its clk_buf's edge), so that it never closes a loop round a regenerating slicer.
+            # Timed from the bench edge, the window opened 140 ps after the slicer's clock at ss_cold,
+            # before a decision near the threshold had formed, and the servo fell short of it.
             gain = []
             for m in range(SERVO_CYCLES):
-                tm = edges[1 + s * cycles + SETTLE_CYCLES + m] + k * UI
+                tm = edges[1 + s * cycles + SETTLE_CYCLES + m] + k * UI + ctx.ck_delay_est
                 gain += [(tm + 1.2 * UI, first_step * SERVO_RATIO ** m / (0.7 * UI)), (tm + 1.9 * UI, 0.0)]
             body.append(smooth_steps(f"sel{i}", f"sel{i} 0", 1.0 if s == 0 else 0.0, sel, 10e-12))
             body.append(smooth_steps(f"g{i}", f"g{i} 0", 0.0, gain, 5e-12))
@@ -855,8 +915,11 @@ def step_thresholds(ctx):
             terms.append(f"v(sel{i})*v(sv{i})")
         offset = " + ".join(terms)
         body.append(f"Bofp{k} in{k}_p sbus_p V = 0.5*({offset})\nBofn{k} in{k}_n sbus_n V = -0.5*({offset})")
-    vecs = " ".join(f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3))
-                    for k in (0, 2))
+    # the data decks' starting value is within a few mV of this deck's
+    ic = settle_bus(ctx, "settle_thresholds", body, edges[1], edges[1 + SETTLE_WINDOW], start=ctx.bus_ic_data)
+    body.append(bus_ic(ctx, ic))
+    vecs = "v(sbus_p) v(sbus_n) " + " ".join(
+        f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3)) for k in (0, 2))
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX:.1e}",
            f"wrdata thresholds.txt {vecs}", ".endc"]
     # Gear integration: a StrongARM that the servo holds at its threshold regenerates from balance,
@@ -864,6 +927,7 @@ def step_thresholds(ctx):
     run_spice(ctx, "thresholds", "\n".join(body) + "\n" + "\n".join(ctl))
     d = read_wrdata(os.path.join(ctx.dir, "thresholds.txt"))
     t = d["time"]
+    check_settled(ctx, "thresholds", float(np.mean(0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"])[t > edges[1]])))
 
     ctx.thresholds = []
     for k, targets in plan.items():
@@ -874,7 +938,7 @@ def step_thresholds(ctx):
             # phase 2 while a marginal decision is still regenerating
             last = edges[(s + 1) * cycles - 8:(s + 1) * cycles] + k * UI
             x = np.interp(last + ctx.tau0, t, vin)
-            dec = np.interp(last + 1.5 * UI, t, d[f"v(o{i}_n)"] - d[f"v(o{i}_p)"]) > 0
+            dec = np.interp(last + ctx.ck_delay_est + 1.7 * UI, t, d[f"v(o{i}_n)"] - d[f"v(o{i}_p)"]) > 0
             try:
                 thr = slicer.threshold_from_ramp(x, dec)
             except ValueError as e:
@@ -1005,7 +1069,7 @@ def step_sensitivity(ctx):
         body.append(f"Xsa{name} in_p in_n ckba o{name}_p o{name}_n t{name}_p t{name}_n vdd 0 strongarm")
         body.append(f"Xsr{name} o{name}_p o{name}_n q{name} qb{name} vdd 0 sr_latch")
     body.append(f"Vfe fe 0 DC {vdd}\nVfs fs 0 DC {vdd}")
-    body.append("Xmx qp qm 0 fe fs ckba d vdd 0 dfe_mux\nCwd d 0 20f")
+    body.append("Xmx qbp qbm 0 fe fs ckba d vdd 0 dfe_mux\nCwd d 0 20f")
     # the retimer on the capture phase, as the demux clocks it
     body += [clock_driver("ckc", t0 + phase_c * UI, vdd), "Xcbc ckc ckbc vdd 0 clk_buf",
              phase_load(ctx, "ckbc", demux=True), "Xckin ckbc cp cn vdd 0 demux_ckin"]
@@ -1026,7 +1090,7 @@ def step_sensitivity(ctx):
         body.append(f"Xprp{name} {name} src_{name} vddb vddb sg13_lv_pmos w=3u l=0.13u\nCw{name} {name} 0 20f")
     body.append("Xps ds qs pp pn vdd 0 demux_dff\nXph dh qh pp pn vdd 0 demux_dff\nCqs qs 0 5f\nCqh qh 0 5f")
     body.append(f"Vmxa mxa 0 DC {vdd}")
-    body.append("Xmxp mxa 0 dsel 0 0 ckbp dmx vdd 0 dfe_mux\nCwdmx dmx 0 20f")
+    body.append("Xmxp 0 mxa dsel 0 0 ckbp dmx vdd 0 dfe_mux\nCwdmx dmx 0 20f")
     vecs = f"v(ckba) v(ckbc) v({cp_net}) v(qp) v(d) v(rq) v(ckbp) v(pp) v(ds) v(qs) v(dh) v(qh) v(dsel) v(dmx)"
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX / 2:.1e}",
            f"wrdata sensitivity.txt {vecs}", ".endc"]
@@ -1381,8 +1445,19 @@ def applied_thresholds(ctx):
             for k in range(4)]
 
 
+def pda_scan(ctx, thr, data, instants):
+    """The PDA eye at threshold pair THR over INSTANTS. Thresholds far from +-h1 can leave an eye open
+    a whole UI either side of the instant; the scan is then widened once, to 2 UI."""
+    try:
+        return pda.pda_eye(ctx.response, thr, data, instants=instants)
+    except ValueError as e:
+        if "scan wider" not in str(e):
+            raise
+        return pda.pda_eye(ctx.response, thr, data, instants=ctx.instant + np.arange(-2 * UI, 2 * UI + 1e-13, TAU_STEP))
+
+
 def worst_pda(ctx, data, instants):
-    eyes = [pda.pda_eye(ctx.response, thr, data, instants=instants) for thr in sorted(set(applied_thresholds(ctx)))]
+    eyes = [pda_scan(ctx, thr, data, instants) for thr in sorted(set(applied_thresholds(ctx)))]
     return min(eyes, key=lambda e: e.height)
 
 
@@ -1411,10 +1486,15 @@ def step_budget(ctx, bathtub=None):
     h1 = float(ctx.response(np.array([ctx.instant + UI]))[0])
     ctx.h1_pulse = h1
     ctx.h1_error = max(budget.h1_error_mv(tp * 1e3, tm * 1e3, h1 * 1e3) for tp, tm in thresholds) * 1e-3
-    worst_thr = min(set(thresholds), key=lambda thr: pda.pda_eye(ctx.response, thr, "random",
-                                                                instants=[ctx.instant - UI / 4, ctx.instant,
-                                                                          ctx.instant + UI / 4]).height)
-    ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
+    worst_thr = min(set(thresholds), key=lambda thr: pda_scan(ctx, thr, "random", instants).height)
+    try:
+        ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
+    except ValueError as e:
+        # an eye under the error rate across the default +-UI/2: the scan is widened once
+        if "scan wider" not in str(e):
+            raise
+        ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant,
+                                           offsets=np.arange(-1000, 1001) * 1e-12)
     if bathtub:
         stateye.plot_bathtub(bathtub, ctx.stat, title=(
             f"anirx model, {ctx.corner}, random data: {ctx.stat.vmargin * 1e3:.1f} mV at 1e-12 "
@@ -1471,7 +1551,8 @@ def model_figures(ctx):
             ("sample_delay_ps", ctx.tau0 * 1e12), ("h0_mv", ctx.full[ctx.boost]["pda"].h0 * 1e3),
             ("h1_mv", ctx.h1_pulse * 1e3), ("sampling_instant_ps", ctx.instant * 1e12),
             ("fit_residual_mv", ctx.full[ctx.boost]["resid"] * 1e3),
-            ("cal_short_gain", ctx.ac[ctx.boost]["cal_gain"]), ("bus_cm_v", ctx.bus_cm)]
+            ("cal_short_gain", ctx.ac[ctx.boost]["cal_gain"]), ("bus_cm_v", ctx.bus_cm),
+            ("bus_cm_shift_mv", ctx.bus_shift * 1e3)]
     for code in ctx.candidates:
         out.append((f"pda_ideal_eye_c{code}_mv", ctx.full[code]["pda"].height * 1e3))
     fit = ctle.pole_zero_fit(ctx.ac[ctx.boost]["f"], ctx.ac[ctx.boost]["H"] / ctx.ac[ctx.boost]["Hpad"])
@@ -1514,6 +1595,7 @@ def step_lane(ctx):
     ports = (["pad_p", "pad_n", "ck0", "ck1", "ck2", "ck3", "iref", "boost0", "boost1", "boost2", "cal_short",
               "frc_en", "frc_sel"] + lane_code_nodes() + [f"q{i}" for i in range(8)] + ["qe0", "qe1", "clk300", "vdd", "0"])
     body.append(fold("Xlane " + " ".join(ports) + " lane"))
+    body.append(bus_ic(ctx, ctx.bus_ic_data, "xlane."))
     t_meas0 = ctx.t_bit0 + PREAMBLE * UI
     t_meas1 = t_meas0 + (COMPARED // 4) * TCK
     vecs = ("v(xlane.sbus_p) v(xlane.sbus_n) v(clk300) " + " ".join(f"v(q{i})" for i in range(8)) + " " +
@@ -1590,6 +1672,8 @@ def step_lane_analysis(ctx):
     if max(abs(a - b) for pair in thresholds for a, b in zip(pair, thr)) > 0.1e-3:
         log("phases apply different thresholds; the eyes use their mean")
     v = d["v(xlane.sbus_p)"] - d["v(xlane.sbus_n)"]
+    compared = (t > ctx.t_bit0 + PREAMBLE * UI) & (t < ctx.t_bit0 + (PREAMBLE + COMPARED) * UI)
+    check_settled(ctx, "lane", float(np.mean(0.5 * (d["v(xlane.sbus_p)"] + d["v(xlane.sbus_n)"])[compared])))
     offsets = np.arange(-UI, UI + 0.5e-12, 1e-12)
     sample0 = ctx.t_tx0 + ctx.instant
     try:
