@@ -29,34 +29,59 @@ The product's specification and its plan are the project's own documents (*anirx
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors of the
-kit, no layout), an extracted layout or the model. No block is drawn yet, so no figure is from an
-extracted layout; no model figure exists yet.
+Every figure below comes from the schematic (the kit's transistors, resistors and capacitors, no
+layout) or from the model, as marked, and names the run that made it. No block is drawn yet, so no
+figure is from an extracted layout; every row that the specification states on extracted slicers is
+judged on the schematic until the slicer pair is drawn (`signoff/pending`, `extracted-slicers`). The
+lane and model figures come from `signoff sim signoff/anirx.toml lane --corner C`, one run a corner,
+whose records in `runs/lane_C.txt` name their commits; CI's `signoff run` gives them again at the
+final commit (`runs/ci_signoff_run.txt`).
 
-| figure | limit (specification) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source, run |
+| figure | limit (specification) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| Bit errors, PRBS7 through the 16 dB channel | 0 | 0 | 0 | 0 | 0 | 0 | schematic; `runs/lane_*.txt` |
-| Bits compared | >= 254 | 254 | 254 | 254 | 254 | 254 | schematic; `runs/lane_*.txt` |
-| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 265 | 247 | 230 | 276 | 215 | schematic slicers (not extracted); `runs/lane_*.txt` |
-| Inner conditional eye width (UI) | >= 0.35 at ss | 0.78 | 0.84 | 0.81 | 0.80 | 0.82 | schematic; `runs/lane_*.txt` |
-| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.71 | 3.52 | 2.60 | 6.95 | 9.17 | schematic; `runs/lane_*.txt` |
-| CTLE boost, top code (dB) | >= 12 | 17.7 | 14.9 | 18.4 | 17.9 | 15.7 | schematic; `runs/benches_quick.txt` |
-| CTLE boost, lowest code (dB) | <= 3 | 0.19 | 0.33 | 0.34 | 0.07 | 0.09 | schematic; `runs/benches_quick.txt` |
-| 20 mV resolved to rail (ps) | <= 700 at ss | 154 | 212 | 250 | - | - | schematic slicer (not extracted); `runs/benches_quick.txt` |
-| Channel loss at 1.2 GHz (dB), 16 dB / 19 dB versions | 16.0-16.5 / 19.0-19.5 | 16.29 / 19.30 | | | | | ideal network in ngspice; `runs/benches_quick.txt` |
-| Channel pulse, ladder against the model's S21 (%) | <= 5 | 0.26 | | | | | ngspice and the channel model; `runs/benches_quick.txt` |
-| Bit errors through the 19 dB channel (stretch) | 0 | 0 | | | | | schematic; `runs/lane19_tt.txt` |
+| Bit errors, PRBS7 through the 16 dB channel, on the logic's codes | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| Bits compared | >= 254 | 254 | 254 | 254 | 254 | 254 | schematic |
+| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 284 | 246 | 223 | 297 | 225 | schematic |
+| Inner conditional eye width (UI) | >= 0.35 at ss | 0.84 | 0.84 | 0.80 | 0.80 | 0.86 | schematic |
+| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.81 | 3.63 | 2.71 | 7.07 | 9.32 | schematic |
+| Model against transistors, inner eye height (%) | <= 20 | 7.6 | 5.7 | 5.1 | 10.3 | 6.6 | model and schematic |
+| Voltage margin (mV) | >= 0 | 132 | 111 | 107 | 133 | 96 | model |
+| Timing margin (UI) | >= 0 | 0.62 | 0.62 | 0.59 | 0.62 | 0.65 | model |
+| h1 applied by the logic against the pulse's (mV) | <= 4 | 1.3 | 1.7 | 1.0 | 0.2 | 2.7 | model |
+| Hold margin, DFE latches and demux (ps) | >= 0 | 200 | 290 | 265 | 156 | 169 | model and schematic |
+| Vertical margin at 1e-12, 1 mV rms noise, 3 ps rms RJ (mV, stretch) | >= 15 | 112 | 93 | 97 | 110 | 75 | model (an estimate) |
+| In-lane threshold against its DAC, worst slicer (%) | <= 10 (project) | 3.6 | 6.8 | 9.6 | 3.2 | 6.2 | schematic |
+| Boost code chosen by the model's PDA | | 6 | 6 | 6 | 6 | 6 | model |
 
-The lane rows come from `signoff sim signoff/anirx.toml lane --corner C`, one run a corner, each
-record in `runs/` naming its commit; the whole of `signoff run` in CI gives them again at the final
-commit: `bash .ci/run` on a clean clone, SIGNOFF OPEN with every failure on the pending list, the same figures within rounding (`runs/ci_signoff_run.txt`; the whole of CI took about 27 minutes on 8 cores, the five lanes and the 19 dB lane running side by side for 22 to 25 minutes each). Residual slicer offset after trim, the model's rows (margins, h1 error, hold
-margin, model against transistors), the logic's and the flow's rows are not built yet (next issues) and
-stand in `signoff/pending`. No figure here is from an extracted layout: `slicer_pair` is drawn in a
-later step, and until then every row that the specification states on extracted slicers is judged on
-the schematic (`signoff/pending`, `extracted-slicers`).
+| figure | limit | value | source, run |
+|---|---|---|---|
+| CTLE boost, top code / lowest code (dB) | >= 12 / <= 3 | 14.9 to 18.2 / 0.18 to 0.43 over five corners | schematic; `ctle_ac`, `runs/benches_quick.txt` |
+| 20 mV resolved to rail (ps) | <= 700 at ss | 220 (ss_hot), 244 (ss_cold) | schematic slicer; `slicer_regen`, `runs/benches_quick.txt` |
+| Slicer to retimed bit at +-3 mV, slack (ps) / wrong bits | >= 0 / 0 at ss (project) | 142 / 0 (ss_hot), 67 / 0 (ss_cold) | schematic; `slicer_path`, `runs/benches_quick.txt` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | see `runs/ci_signoff_run.txt` | schematic; `slicer_trim` |
+| Logic bench: failures / cases / unknown outputs after reset / calibration failure flagged | 0 / >= 1 / 0 / >= 1 | 0 / 12 / 0 / 1 | RTL in Icarus on the model's plant; `logic` |
+| Bit errors through the 19 dB channel (stretch) | 0 | see `runs/lane19_tt.txt` | schematic |
+
+The in-lane threshold row is the project's own: the plan holds every slicer's threshold, measured in
+the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. At
+ss_cold it sits near its limit (6.1 % in `runs/model_five_corners.txt`, 9.6 % in `runs/lane_ss_cold.txt`):
+the worst slicer there is at code +5, where 1 mV is 7 %.
+
+The voltage budget subtracts the specification's 12 mV for the trimmed offset, which `slicer_trim`
+holds for every one of its 30 mismatch samples. The random-data PDA eye is negative at every corner
+(about -60 to -260 mV): the worst case over every cursor out to 20 us adds up the couplings' long tail.
+The model prints it beside the PRBS7 figure, and the statistical eye gives random data's margin at
+1e-12.
+
+The crossed corners (slow devices cold and fast devices hot at their supply ends, each against the
+other passives corner) run outside CI with `make crossed` (`runs/crossed.txt`). Every block's row
+holds there, and the model's rows hold at three of the four. At fast devices, -40 C and 1.26 V with
+high-R, high-C passives the lane does not train (`signoff/pending`, `crossed-ff_cold_wcs`).
 
 Plots: `doc/plots/channel_loss.png` (channel model, both versions), `doc/plots/eye_tt.png` (the tt
-lane run of `runs/lane_tt.txt`: the bus less the applied threshold, after a one and after a zero).
+lane run of `runs/lane_tt.txt`: the bus less the applied threshold, after a one and after a zero),
+`doc/plots/bathtub_ss_cold.png` (the model's statistical eye at ss_cold, `runs/lane_ss_cold.txt`) and
+`doc/plots/training_trace.png` (the logic's codes and levels on the plant of `tests/cases/plant_tt.json`).
 
 Open items, every one with its reason, are in `signoff/pending`, which CI prints.
 

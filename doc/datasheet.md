@@ -1,9 +1,10 @@
-# anirx datasheet (first cut)
+# anirx datasheet
 
-2.4 Gb/s NRZ receiver slice, IHP SG13G2 1.2 V CMOS, pad to eight bits at 300 MHz (the 8:32 logic
-comes next). Every figure says where it comes from: **schematic** (transistors of the kit, no
-layout), **extracted** (a drawn block's extraction; none yet) or **model** (none yet); and which run
-made it (`runs/` holds each record with its commit).
+2.4 Gb/s NRZ receiver slice, IHP SG13G2 1.2 V CMOS, pad to eight bits at 300 MHz, with the logic
+that takes them to 32-bit words, trains the lane and checks PRBS7. Every figure says where it comes
+from: **schematic** (transistors of the kit, no layout), **extracted** (a drawn block's extraction;
+none yet) or **model** (the lane's model, fitted to block simulations at the same corner), and which
+run made it (`runs/` holds each record with its commit).
 
 ## Operating conditions
 
@@ -33,22 +34,43 @@ made it (`runs/` holds each record with its commit).
 | `qe0`, `qe1` | out | the error slicer's decisions for q0's and q4's bits |
 | `clk300` | out | 300 MHz (ck3 / 2); q and qe change on its falling edge |
 
+The logic (`rx_logic`) takes q, qe and clk300 and drives the codes, `cal_short` and the forced
+selection; its ports, clocks and APB registers are in `rtl/README.md`.
+
 ## Electrical figures
 
-| figure | tt | slow | fast | limit | source, run |
-|---|---|---|---|---|---|
-| Lane supply current (mA), clock buffers included | 9.41 | 7.41 (ss_hot) | 17.5 (ff_hot) | | schematic; `runs/lane_*.txt` |
-| Energy (pJ/bit) | 4.71 | 3.52 (ss_hot) | 9.17 (ff_hot) | <= 12 at tt | schematic; `runs/lane_*.txt` |
-| Bit errors, 254 bits of PRBS7, 16 dB channel | 0 | 0 (ss_hot) | 0 (ff_cold, ff_hot) | 0 | schematic; `runs/lane_*.txt` |
-| Inner conditional eye at the slicer bus (mV / UI) | 265 / 0.78 | 247 / 0.84 (ss_hot) | 215 / 0.82 (ff_hot) | >= 40 / 0.35 at ss | schematic; `runs/lane_*.txt` |
-| Bit errors, 19 dB channel (stretch) | 0 | | | 0 | schematic; `runs/lane19_tt.txt` |
-| CTLE boost at 1.2 GHz over the 10 MHz plateau, code 7 / code 0 (dB) | 17.7 / 0.19 | 14.9 / 0.33 (ss_hot) | 15.7 / 0.09 (ff_hot) | >= 12 / <= 3 | schematic; `ctle_ac`, `runs/benches_quick.txt` |
-| CTLE current a stage (mA) | 2.99 | 1.24 (ss_cold) | 6.74 (ff_hot) | budget 6 at tt | schematic; `ctle_ac` |
-| Slicer: 20 mV to rail (ps) | 154 | 250 (ss_cold) | | <= 700 at ss | schematic; `slicer_regen` |
-| DFE DAC step at the slicer input (mV) | 2.92 | 2.76 (ss_hot) | 3.10 (ff_hot) | 3 +-10 % | schematic; `lane` (`dac_step_mv`) |
-| Sampling instant after the bench edge (ps) | 90 | 122 (ss_hot) | 70 (ff_hot) | | schematic; `lane` (`sample_delay_ps`) |
-| Boost code chosen (one-tap PDA) | 7 | 6 (ss_hot) | 7 (ff) | | schematic; `lane` |
+Five corners, each a run of `signoff sim signoff/anirx.toml lane --corner C` (`runs/lane_C.txt`).
 
-Not measured yet: residual offset after trim and its raw sigma (a helper's scratch run found 11.3 mV
-sigma before trim from 12 mismatch samples at tt; not a bench figure), noise, the model's margins,
-anything on an extracted layout.
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|---|---|
+| Lane supply current, clock buffers included (mA) | 9.62 | 7.63 | 5.70 | 13.5 | 17.8 | | schematic |
+| Energy (pJ/bit) | 4.81 | 3.63 | 2.71 | 7.07 | 9.32 | <= 12 at tt | schematic |
+| Bit errors, 254 bits of PRBS7, 16 dB channel | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| Inner conditional eye at the slicer bus (mV / UI) | 284 / 0.84 | 246 / 0.84 | 223 / 0.80 | 297 / 0.80 | 225 / 0.86 | >= 40 / 0.35 at ss | schematic |
+| Full-swing pulse at the bus, h0 / h1 (mV) | 185 / -36 | 169 / -10 | 166 / -27 | 181 / -44 | 141 / -20 | | schematic |
+| Boost code (the model's widest PRBS7 eye) | 6 | 6 | 6 | 6 | 6 | | model |
+| PDA eye, PRBS7 / random data (mV) | 298 / -197 | 256 / -258 | 247 / -181 | 297 / -194 | 228 / -195 | | model |
+| Voltage margin (mV) | 132 | 111 | 107 | 133 | 96 | >= 0 | model |
+| Timing margin (UI) | 0.62 | 0.62 | 0.59 | 0.62 | 0.65 | >= 0 | model |
+| Vertical margin at 1e-12 (mV, estimate with 1 mV rms noise and 3 ps rms RJ) | 112 | 93 | 97 | 110 | 75 | >= 15 (stretch) | model |
+| h1 error of the trained codes (mV) | 1.3 | 1.7 | 1.0 | 0.2 | 2.7 | <= 4 | model |
+| Hold margin (ps) | 200 | 290 | 265 | 156 | 169 | >= 0 | model and schematic |
+| Model against transistors, inner eye (%) | 7.6 | 5.7 | 5.1 | 10.3 | 6.6 | <= 20 | model and schematic |
+| DFE DAC step at the slicer input (mV) | 2.96 | 2.92 | 2.93 | 3.07 | 3.11 | 3 +-10 % | schematic |
+| In-lane threshold against its DAC, worst slicer (%) | 3.6 | 6.8 | 9.6 | 3.2 | 6.2 | <= 10 | schematic |
+| Slicer sensitivity, smallest input retimed in time (mV) | < 0.5 | < 0.5 | 0.69 | < 0.5 | < 0.5 | | schematic |
+| Sampling instant after the bench edge (ps) | 282 | 360 | 382 | 216 | 215 | | schematic |
+
+Block figures, from the block benches (`runs/benches_quick.txt`, five corners where not stated):
+
+| figure | value | limit | source |
+|---|---|---|---|
+| CTLE boost at 1.2 GHz over the 10 MHz plateau, code 7 / code 0 (dB) | 14.9 to 18.2 / 0.18 to 0.43 | >= 12 / <= 3 | schematic; `ctle_ac` |
+| Slicer: 20 mV to rail (ps) | 220 (ss_hot), 244 (ss_cold) | <= 700 at ss | schematic; `slicer_regen` |
+| Slicer pair to retimed bit, +-3 mV: slack (ps) | 142 (ss_hot), 67 (ss_cold), no wrong bit | >= 0 | schematic; `slicer_path` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | in `runs/ci_signoff_run.txt` | <= 12 | schematic; `slicer_trim` |
+
+Not measured: noise in transient (ngspice's devices are silent there; the model's 1 mV rms is an
+assumption), any low error rate on transistors (254 bits a corner prove none; the model's rates are
+estimates), and anything on an extracted layout. At the crossed corner of fast devices, -40 C and
+1.26 V with high-R, high-C passives the lane does not train (`runs/crossed.txt`).
