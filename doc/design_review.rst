@@ -167,7 +167,7 @@ Review of the first lane
        in-lane threshold came out 1.45 x the DAC's value at tt and 1.5 x at ss_cold.
      - high
      - Most of that figure was the bench's (C2 below): every deck started the AC-coupled bus at its
-       operating point, 38 to 54 mV from where the clocked StrongARMs hold it. With the bus at its
+       operating point, about 50 mV from where the clocked StrongARMs hold it (2 pF coupling). With the bus at its
        steady state the gain was 1.10 at tt, because each evaluation pulls the bus below the threshold
        nodes, which hold on their MIMs. The threshold DACs' common mode went from 0.70 to 0.6875 vdd,
        the bus's level during the evaluation: worst threshold 2.1 to 6.1 % from its DAC over the five

@@ -147,7 +147,7 @@ Each failure met while designing, with its cause and fix. Figures name the run t
       StrongARMs evaluate: 2.8 % at tt, kept.
 11. **Decks started the slicer bus away from its steady state.** Clocked, the twelve StrongARMs draw a
     different mean gate charge than at the operating point, and bus_couple's 300 kohm recharges the
-    difference over about a microsecond. Every deck on the real bus ran 38 to 54 mV from where a
+    difference over about a microsecond. Every deck on the real bus ran about 50 mV (2 pF coupling) from where a
     running lane holds the bus, which inflated the threshold error and flattered the dummies. Fix:
     each such deck starts the bus where short runs of the deck itself show its clocked mean at rest,
     with bus_couple's bias node held at rest, and fails when its mean lies more than 5 mV off.
