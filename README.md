@@ -60,7 +60,7 @@ final commit (`runs/ci_signoff_run.txt`).
 | Slicer to retimed bit at +-3 mV, slack (ps) / wrong bits | >= 0 / 0 at ss (project) | 142 / 0 (ss_hot), 67 / 0 (ss_cold) | schematic; `slicer_path`, `runs/benches_quick.txt` |
 | Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | see `runs/ci_signoff_run.txt` | schematic; `slicer_trim` |
 | Logic bench: failures / cases / unknown outputs after reset / calibration failure flagged | 0 / >= 1 / 0 / >= 1 | 0 / 12 / 0 / 1 | RTL in Icarus on the model's plant; `logic` |
-| Bit errors through the 19 dB channel (stretch) | 0 | see `runs/lane19_tt.txt` | schematic |
+| Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | 0 (eye 211 mV / 0.83 UI) | schematic; `runs/lane19_tt.txt` |
 
 The in-lane threshold row is the project's own: the plan holds every slicer's threshold, measured in
 the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. At
