@@ -170,9 +170,9 @@ Review of the first lane
        operating point, about 50 mV from where the clocked StrongARMs hold it (2 pF coupling). With the bus at its
        steady state the gain was 1.10 at tt, because each evaluation pulls the bus below the threshold
        nodes, which hold on their MIMs. The threshold DACs' common mode went from 0.70 to 0.6875 vdd,
-       the bus's level during the evaluation: worst threshold 2.1 to 6.1 % from its DAC over the five
-       corners (``model``, with bus_couple at 4 pF). Kickback dummies on the inputs were tried first
-       and dropped (C1).
+       the bus's level during the evaluation: worst threshold 1.9 to 6.8 % from its DAC at four
+       corners, and 6.1 to 10.2 % at ss_cold over three runs, where the row is not met and stands on
+       the pending list. Kickback dummies on the inputs were tried first and dropped (C1).
      - Row ``threshold_in_lane`` from ``model`` at five corners.
    * - R3
      - A model built on the small-signal pulse or on 60 cursors misreads the eye: the AC pulse reads h0

@@ -50,7 +50,7 @@ final commit (`runs/ci_signoff_run.txt`).
 | h1 applied by the logic against the pulse's (mV) | <= 4 | 1.3 | 1.7 | 1.0 | 0.2 | 2.7 | model |
 | Hold margin, DFE latches and demux (ps) | >= 0 | 200 | 290 | 265 | 156 | 169 | model and schematic |
 | Vertical margin at 1e-12, 1 mV rms noise, 3 ps rms RJ (mV, stretch) | >= 15 | 112 | 93 | 97 | 110 | 75 | model (an estimate) |
-| In-lane threshold against its DAC, worst slicer (%) | <= 10 (project) | 3.6 | 6.8 | 9.6 | 3.2 | 6.2 | schematic |
+| In-lane threshold against its DAC, worst slicer (%) | <= 10 (project) | 3.6 | 6.8 | 9.6 (10.2 in CI, unmet) | 3.2 | 6.2 | schematic |
 | Boost code chosen by the model's PDA | | 6 | 6 | 6 | 6 | 6 | model |
 
 | figure | limit | value | source, run |
@@ -63,9 +63,11 @@ final commit (`runs/ci_signoff_run.txt`).
 | Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | 0 (eye 211 mV / 0.83 UI) | schematic; `runs/lane19_tt.txt` |
 
 The in-lane threshold row is the project's own: the plan holds every slicer's threshold, measured in
-the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. At
-ss_cold it sits near its limit (6.1 % in `runs/model_five_corners.txt`, 9.6 % in `runs/lane_ss_cold.txt`):
-the worst slicer there is at code +5, where 1 mV is 7 %.
+the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. It is
+met at four corners and not at ss_cold, where it came out at 6.1 % (`runs/model_five_corners.txt`),
+9.6 % (`runs/lane_ss_cold.txt`) and 10.2 % (CI). The worst slicer there is at code +5, where 1 mV is
+7 %, and the DFE table's gain is 1.05 to 1.07. The row stands on the pending list with its three
+attempts (`doc/failures.md`).
 
 The voltage budget subtracts the specification's 12 mV for the trimmed offset, which `slicer_trim`
 holds for every one of its 30 mismatch samples. The random-data PDA eye is negative at every corner

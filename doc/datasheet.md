@@ -57,7 +57,7 @@ Five corners, each a run of `signoff sim signoff/anirx.toml lane --corner C` (`r
 | Hold margin (ps) | 200 | 290 | 265 | 156 | 169 | >= 0 | model and schematic |
 | Model against transistors, inner eye (%) | 7.6 | 5.7 | 5.1 | 10.3 | 6.6 | <= 20 | model and schematic |
 | DFE DAC step at the slicer input (mV) | 2.96 | 2.92 | 2.93 | 3.07 | 3.11 | 3 +-10 % | schematic |
-| In-lane threshold against its DAC, worst slicer (%) | 3.6 | 6.8 | 9.6 | 3.2 | 6.2 | <= 10 | schematic |
+| In-lane threshold against its DAC, worst slicer (%) | 3.6 | 6.8 | 9.6 (10.2 in CI) | 3.2 | 6.2 | <= 10 (unmet at ss_cold) | schematic |
 | Slicer sensitivity, smallest input retimed in time (mV) | < 0.5 | < 0.5 | 0.69 | < 0.5 | < 0.5 | | schematic |
 | Sampling instant after the bench edge (ps) | 282 | 360 | 382 | 216 | 215 | | schematic |
 

@@ -144,7 +144,10 @@ Each failure met while designing, with its cause and fix. Figures name the run t
     - Threshold MIMs four times larger (30 x 30 um a side), to hold the threshold nodes still: worst
       threshold 8.2 % from its DAC at tt against 12.3 %.
     - The threshold DACs' common mode 15 mV lower (0.6875 vdd), where the bus sits while the
-      StrongARMs evaluate: 2.8 % at tt, kept.
+      StrongARMs evaluate: 2.8 % at tt, kept. With bus_couple at 4 pF the worst slicer lies 1.9 to
+      6.8 % from its DAC at four corners, but 6.1 to 10.2 % at ss_cold over three runs, where the DFE
+      table's gain is 1.05 to 1.07: a fixed shift does not follow the bus's dip over corners. The row
+      stays open at ss_cold.
 11. **Decks started the slicer bus away from its steady state.** Clocked, the twelve StrongARMs draw a
     different mean gate charge than at the operating point, and bus_couple's 300 kohm recharges the
     difference over about a microsecond. Every deck on the real bus ran about 50 mV (2 pF coupling) from where a
