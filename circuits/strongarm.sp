@@ -3,7 +3,7 @@
 *   ck high: evaluate; ck low: out_p, out_n and both integrating nodes precharged to vdd.
 *   Decision one ((in_p - in_n) > (thr_p - thr_n)) pulls out_p low (outputs active-low, L3).
 * Threshold: a second input pair (mth_*), the same size as the main pair and on the same tail node,
-*   driven by thr_p/thr_n at the bus common mode (0.7 x vdd) and crossed onto the opposite side.
+*   driven by thr_p/thr_n near the bus common mode (0.6875 x vdd, slicer_dac) and crossed over.
 *   Side p integrates I(in_p) + I(thr_n), side n I(in_n) + I(thr_p): the two sides see the same
 *   set of gate voltages when (in_p - in_n) = (thr_p - thr_n), so the decision flips there whatever
 *   the devices' transconductance, corner or threshold size (F1). Only the DAC sets linearity.
