@@ -58,7 +58,7 @@ final commit (`runs/ci_signoff_run.txt`).
 | CTLE boost, top code / lowest code (dB) | >= 12 / <= 3 | 14.9 to 18.2 / 0.18 to 0.43 over five corners | schematic; `ctle_ac`, `runs/benches_quick.txt` |
 | 20 mV resolved to rail (ps) | <= 700 at ss | 220 (ss_hot), 244 (ss_cold) | schematic slicer; `slicer_regen`, `runs/benches_quick.txt` |
 | Slicer to retimed bit at +-3 mV, slack (ps) / wrong bits | >= 0 / 0 at ss (project) | 142 / 0 (ss_hot), 67 / 0 (ss_cold) | schematic; `slicer_path`, `runs/benches_quick.txt` |
-| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | see `runs/ci_signoff_run.txt` | schematic; `slicer_trim` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | 0.5 to 6.5 (raw offset sigma 10.3) | schematic; `slicer_trim`, `runs/ci_signoff_run.txt` |
 | Logic bench: failures / cases / unknown outputs after reset / calibration failure flagged | 0 / >= 1 / 0 / >= 1 | 0 / 12 / 0 / 1 | RTL in Icarus on the model's plant; `logic` |
 | Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | 0 (eye 211 mV / 0.83 UI) | schematic; `runs/lane19_tt.txt` |
 
@@ -103,7 +103,10 @@ and Python 3.11:
     make lane      # sets up .venv from requirements.txt, then runs the lane at the typical corner
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
-`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`.
+`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`. On this machine
+(8 cores) the whole of it took 52 minutes of wall time and 187 CPU-minutes, half of that time beside a
+second CI run (`runs/ci_signoff_run.txt`). The five lanes, the 19 dB lane and the slicer DAC fault's
+five model runs are its longest parts, at 11 to 16 CPU-minutes a lane.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.

@@ -68,7 +68,7 @@ Block figures, from the block benches (`runs/benches_quick.txt`, five corners wh
 | CTLE boost at 1.2 GHz over the 10 MHz plateau, code 7 / code 0 (dB) | 14.9 to 18.2 / 0.18 to 0.43 | >= 12 / <= 3 | schematic; `ctle_ac` |
 | Slicer: 20 mV to rail (ps) | 220 (ss_hot), 244 (ss_cold) | <= 700 at ss | schematic; `slicer_regen` |
 | Slicer pair to retimed bit, +-3 mV: slack (ps) | 142 (ss_hot), 67 (ss_cold), no wrong bit | >= 0 | schematic; `slicer_path` |
-| Residual offset after trim, 30 mismatch samples at tt (mV) | in `runs/ci_signoff_run.txt` | <= 12 | schematic; `slicer_trim` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | 0.5 to 6.5 (raw offset sigma 10.3) | <= 12 | schematic; `slicer_trim`, `runs/ci_signoff_run.txt` |
 | Bit errors, 254 bits of PRBS7 through the 19 dB channel at tt | 0 (eye 211 mV / 0.83 UI) | 0 (stretch) | schematic; `lane19`, `runs/lane19_tt.txt` |
 
 Not measured: noise in transient (ngspice's devices are silent there; the model's 1 mV rms is an
