@@ -106,7 +106,7 @@ and Python 3.11:
 `bash .ci/run` is what CI runs: it installs what it needs and calls `make check`. On this machine
 (8 cores) the whole of it took 52 minutes of wall time and 187 CPU-minutes, half of that time beside a
 second CI run (`runs/ci_signoff_run.txt`). The five lanes, the 19 dB lane and the slicer DAC fault's
-five model runs are its longest parts, at 11 to 16 CPU-minutes a lane.
+five model runs are its longest parts, at 11 to 14 CPU-minutes a lane.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.
