@@ -922,8 +922,6 @@ def step_thresholds(ctx):
         f"v(in{k}_p) v(in{k}_n) " + " ".join(f"v(o{3 * k + s}_p) v(o{3 * k + s}_n)" for s in range(3)) for k in (0, 2))
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX:.1e}",
            f"wrdata thresholds.txt {vecs}", ".endc"]
-    # Gear integration: a StrongARM that the servo holds at its threshold regenerates from balance,
-    # and the trapezoidal rule's step collapsed there ("timestep too small")
     run_spice(ctx, "thresholds", "\n".join(body) + "\n" + "\n".join(ctl))
     d = read_wrdata(os.path.join(ctx.dir, "thresholds.txt"))
     t = d["time"]

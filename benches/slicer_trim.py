@@ -401,8 +401,8 @@ def deck(ctx):
                       # reltol 5e-4: at the default 1e-3 a threshold moved by up to 1.7 mV between
                       # 50 and 20 ps steps; at 5e-4 it stayed within 0.4 mV of a run at 1e-4. xmu 0.40
                       # damps the trapezoidal rule, which stalled (timestep too small) in a slow
-                      # regeneration (at 0.45, mismatch sample 30 stalled once the StrongARM carried
-                      # its kickback dummies); Gear integration was 1.3 mV off. The direct Newton attempt
+                      # regeneration (at 0.45 one mismatch sample still stalled); Gear integration
+                      # was 1.3 mV off. The direct Newton attempt
                       # never converges on this deck, so noopiter goes straight to gmin stepping.
                       ".option reltol=5e-4 xmu=0.40 noopiter gminfactor=3 noinit"] +
                      [f".include {p}" for p in inc] +
