@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools lane model sim channel plots test check sweep crossed clean
+.PHONY: setup tools layout lane model sim channel plots test check sweep crossed clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -25,22 +25,33 @@ tools:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit: ihp-sg13g2 under PDK_ROOT"; exit 1; }
 
+# The drawn slicer pair: its GDS (never committed), Magic's extraction through signoff, and that
+# netlist with the parallel fingers combined, which the benches simulate
+layout: setup tools
+	@mkdir -p build/layout build/extracted
+	$(VPY) layout/slicer_pair.py --out build/layout/slicer_pair.gds
+	signoff extract -D own= signoff/slicer_pair.toml slicer_pair
+	$(VPY) layout/combine.py build/extracted/slicer_pair.spice build/extracted/slicer_pair_combined.spice
+
+layout-png: layout
+	$(VPY) layout/slicer_pair.py --out build/layout/slicer_pair.gds --png doc/plots/slicer_pair_layout.png
+
 # The generated channel ladders (committed; regenerate after changing model/channel.py)
 channel: setup
 	$(VPY) model/channel.py --write
 
 # The lane at the typical corner, transistors (the main job)
-lane: setup tools
+lane: setup tools layout
 	signoff sim signoff/anirx.toml lane --corner tt
 
 # The model bench at the typical corner: every block measured, the logic trained on the model
-model: setup tools
+model: setup tools layout
 	signoff sim signoff/anirx.toml model --corner tt
 
 # One bench at one corner, inside the venv: make sim BENCH=ctle_ac CORNER=ss_cold
 BENCH  ?= lane
 CORNER ?= tt
-sim: setup tools
+sim: setup tools layout
 	signoff sim signoff/anirx.toml $(BENCH) --corner $(CORNER)
 
 plots: setup
@@ -50,12 +61,12 @@ test: setup
 	$(VPY) -m pytest -q tests
 
 # Everything CI runs: the unit tests, then signoff on each configuration, then the open items.
-check: setup tools test
+check: setup tools layout test
 	@status=0; for c in $(RUNNABLE); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
 
 # Longer sweeps, results recorded under runs/ (failures too): the lane at every corner, one at a time.
-sweep: setup tools
+sweep: setup tools layout
 	@mkdir -p runs
 	@for c in $(CORNERS); do \
 	  echo "== lane at $$c"; \
@@ -64,7 +75,7 @@ sweep: setup tools
 
 # Each block's shortest bench once at the crossed corners (signoff/crossed), outside CI; recorded
 CROSSED := x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ss_hot_high
-crossed: setup tools
+crossed: setup tools layout
 	@mkdir -p runs
 	signoff sim -j 4 --out build/crossed --corner $(CROSSED) signoff/crossed/anirx_crossed.toml \
 	  ctle_ac slicer_regen slicer_path model 2>&1 | tee runs/crossed.txt || true

@@ -1,58 +1,88 @@
-* slicer_regen: StrongARM regeneration time for a 20 mV input at the slicer bus's common mode.
+* slicer_regen: resolve time of both StrongARMs of one slicer_pair for a 20 mV input
 *
-* Circuit: one strongarm with its sr_latch (the lane's: q_n drives a dfe_mux's a input, whose d carries
-* the 20 fF wire estimate to the next phase), its threshold pair fed by a slicer_dac at code 0, the
-* DAC's unit from lane_bias with an ideal 50 uA iref. Input: +-20 mV differential (alternating every
-* clock, changed in the middle of reset) at 0.7 x vdd, the common mode bus_couple sets, with the
-* 80 fF wire estimate per side. Clock: 600 MHz, 0 to vdd, 50 ps linear edges (40 ps 10-90 %, the
-* edge clk_buf delivers), 2 UI high.
+* The pair as the lane holds it (drawn and extracted where the configuration gives its layout), both
+* DACs at code 0, its unit from lane_bias. The phase clock is a 600 MHz sine squared by two kit
+* inverters and then clk_buf, which also carries the rest of a phase's clock load: the 50 fF spine
+* estimate and 27 fF for the error slicer's and the demux's clock pins (19.6 and 7.2 fF, measured in
+* the model bench). The bus is driven through 50 ohm a side with the 80 fF wire estimate, at the
+* level it holds while the slicers evaluate (0.6875 x vdd), +20 mV then -20 mV on alternate cycles,
+* changed in the middle of reset. d carries the 20 fF route to the next phase and the demux.
 *
-* Definition (resolved to rail): resolve_ps is the time from the clock's rising edge crossing vdd/2
-* at the strongarm's ck pin to the deciding (falling) output crossing 0.1 x vdd, i.e. within 10 % of
-* the rail, where the SR latch has long flipped (its NAND trips near vdd/2). The worse of a +20 mV
-* decision (out_p falls) and a -20 mV decision (out_n falls) after the opposite one is printed.
-* Also printed: q_ps (clock to the SR latch output crossing vdd/2, same two decisions, worse) and
-* loser_min_v (the lowest the non-deciding output dips, which must stay above the latch's trip).
-.param vcm = '0.7*vdd'
+* resolve_ps: from ck at the pair's pin crossing vdd/2 to the deciding StrongARM output falling
+* through 0.1 x vdd, the worse of both slicers and both signs. q_ps: ck to the SR latch's q_n
+* crossing vdd/2, likewise. loser_min_v: the lowest the other output dips.
+* cells that the pair's own configuration does not list
+.include ../circuits/lane_bias.sp
+.include ../circuits/clk_buf.sp
+.param vcm = '0.6875*vdd'
 .param vid = 0.02
 .param tck = 1.6667e-9
+.param t0 = 1n
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
-* clock: first rising edge at 0.5 ns
-vck ck 0 pulse(0 {vdd} 0.5n 50p 50p {tck/2-50p} {tck})
-* input: +vid/2 in the cycle starting 0.5 ns, -vid/2 in the next, ... (switches while ck is low)
-vip in_p 0 pulse({vcm+vid/2} {vcm-vid/2} {0.5n+0.75*tck} 20p 20p {tck-20p} {2*tck})
-vin in_n 0 pulse({vcm-vid/2} {vcm+vid/2} {0.5n+0.75*tck} 20p 20p {tck-20p} {2*tck})
-* wire estimate: slicer bus to nine slicers, 80 fF per side
+
+* phase clock
+vsa sina 0 sin({vdd/2} {vdd/2} 600meg {t0-100p} 0 0)
+xpna srca sina 0 0 sg13_lv_nmos w=2u l=0.13u
+xppa srca sina vddb vddb sg13_lv_pmos w=4.5u l=0.13u
+xdna cka srca 0 0 sg13_lv_nmos w=4u l=0.13u
+xdpa cka srca vddb vddb sg13_lv_pmos w=9u l=0.13u
+xcb cka ck vdd vss clk_buf
+cspine ck 0 50f
+cpins ck 0 27f
+
+* bus: +vid in the cycles whose clock rises at t0, t0 + 2 tck, ...
+vip ip 0 pulse({vcm+vid/2} {vcm-vid/2} {t0+0.75*tck} 20p 20p {tck-20p} {2*tck})
+vin inn 0 pulse({vcm-vid/2} {vcm+vid/2} {t0+0.75*tck} 20p 20p {tck-20p} {2*tck})
+rsp ip in_p 50
+rsn inn in_n 50
 cwp in_p 0 80f
 cwn in_n 0 80f
-* bias and threshold DAC (code 0)
+
+* bias and the pair
 iref vdd iref 50u
 vib1 ib1 0 0.6
 vib2 ib2 0 0.6
 xbias iref ib1 ib2 iunit vdd vss lane_bias
-xdac vss vss vss vss vss vss vss thr_p thr_n iunit vdd vss slicer_dac
-* device under test and its lane load
-xsa in_p in_n ck out_p out_n thr_p thr_n vdd vss strongarm
-xsr out_p out_n q qb vdd vss sr_latch
-xmx qb vss vss vss vss ck d vdd vss dfe_mux
-* wire estimate: d to the next phase, 20 fF
+xpair in_p in_n ck vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss d iunit vdd vss
++ slicer_pair
 cwd d 0 20f
-.tran 1p 6.5n
+
+.tran 1p '2n+5*tck'
 .control
 run
 let vh = 0.5*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
-* third and fourth evaluations (clock edges at 3.83 ns and 5.50 ns): +20 mV, then -20 mV
-meas tran r_pos trig v(ck) val=$&vh rise=3 targ v(out_p) val=$&v10 fall=1 td=3.8n
-meas tran r_neg trig v(ck) val=$&vh rise=4 targ v(out_n) val=$&v10 fall=1 td=5.45n
-meas tran q_pos trig v(ck) val=$&vh rise=3 targ v(q) val=$&vh rise=1 td=3.8n
-meas tran q_neg trig v(ck) val=$&vh rise=4 targ v(q) val=$&vh fall=1 td=5.45n
-meas tran lmin_p min v(out_n) from=3.8n to=4.6n
-meas tran lmin_n min v(out_p) from=5.45n to=6.3n
-let resolve_ps = 1e12*max(r_pos, r_neg)
-let q_ps = 1e12*max(q_pos, q_neg)
-let loser_min_v = min(lmin_p, lmin_n)
+* third and fourth evaluations: +20 mV (clock at t0 + 2 tck), then -20 mV (t0 + 3 tck)
+* a slicer that decides the wrong way, or not at all, keeps 10 ns
+let rp_pos = 10n
+let rp_neg = 10n
+let rm_pos = 10n
+let rm_neg = 10n
+let qp_pos = 10n
+let qp_neg = 10n
+let qm_pos = 10n
+let qm_neg = 10n
+let ta = 1n + 2*1.6667n - 0.2n
+let tb = 1n + 3*1.6667n - 0.2n
+meas tran rp_pos trig v(ck) val=$&vh rise=1 td=$&ta targ v(xpair.op_p) val=$&v10 fall=1 td=$&ta
+meas tran rp_neg trig v(ck) val=$&vh rise=1 td=$&tb targ v(xpair.op_n) val=$&v10 fall=1 td=$&tb
+meas tran rm_pos trig v(ck) val=$&vh rise=1 td=$&ta targ v(xpair.om_p) val=$&v10 fall=1 td=$&ta
+meas tran rm_neg trig v(ck) val=$&vh rise=1 td=$&tb targ v(xpair.om_n) val=$&v10 fall=1 td=$&tb
+meas tran qp_pos trig v(ck) val=$&vh rise=1 td=$&ta targ v(xpair.qpb) val=$&vh fall=1 td=$&ta
+meas tran qp_neg trig v(ck) val=$&vh rise=1 td=$&tb targ v(xpair.qpb) val=$&vh rise=1 td=$&tb
+meas tran qm_pos trig v(ck) val=$&vh rise=1 td=$&ta targ v(xpair.qmb) val=$&vh fall=1 td=$&ta
+meas tran qm_neg trig v(ck) val=$&vh rise=1 td=$&tb targ v(xpair.qmb) val=$&vh rise=1 td=$&tb
+let te = ta + 0.8n
+let tf = tb + 0.8n
+meas tran lp_pos min v(xpair.op_n) from=$&ta to=$&te
+meas tran lp_neg min v(xpair.op_p) from=$&tb to=$&tf
+meas tran lm_pos min v(xpair.om_n) from=$&ta to=$&te
+meas tran lm_neg min v(xpair.om_p) from=$&tb to=$&tf
+let resolve_ps = 1e12*max(max(rp_pos, rp_neg), max(rm_pos, rm_neg))
+let q_ps = 1e12*max(max(qp_pos, qp_neg), max(qm_pos, qm_neg))
+let loser_min_v = min(min(lp_pos, lp_neg), min(lm_pos, lm_neg))
 print resolve_ps q_ps loser_min_v
 .endc
 .end
