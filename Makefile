@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools layout lane model sim channel plots test check sweep crossed clean
+.PHONY: setup tools layout extracted layout-png lane model sim channel plots test check sweep crossed clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -28,10 +28,14 @@ tools:
 # The drawn slicer pair: its GDS (never committed), Magic's extraction through signoff, and that
 # netlist with the parallel fingers combined, which the benches simulate
 layout: setup tools
+	$(MAKE) extracted
+
+# The same without setting up, for a copy whose PATH already leads to the venv (the layout fault)
+extracted:
 	@mkdir -p build/layout build/extracted
-	$(VPY) layout/slicer_pair.py --out build/layout/slicer_pair.gds
+	python3 layout/slicer_pair.py --out build/layout/slicer_pair.gds
 	signoff extract -D own= signoff/slicer_pair.toml slicer_pair
-	$(VPY) layout/combine.py build/extracted/slicer_pair.spice build/extracted/slicer_pair_combined.spice
+	python3 layout/combine.py build/extracted/slicer_pair.spice build/extracted/slicer_pair_combined.spice
 
 layout-png: layout
 	$(VPY) layout/slicer_pair.py --out build/layout/slicer_pair.gds --png doc/plots/slicer_pair_layout.png
