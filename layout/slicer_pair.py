@@ -216,6 +216,17 @@ def rails(d, c, width):
         d.pin(c, M2, 0.0, y0, width, y0 + SA_RAIL_W, name)
 
 
+def crossover(d, c, xc, y_lo, y_hi, dx):
+    """Swap two tracks at the centre line x = xc. The net on y_lo left of the line continues on y_hi
+    right of it through a Metal3 jog; the net on y_hi left of it drops to y_lo by a Metal2 jog on the
+    line. The straps end at xc - dx, xc (upper left), xc (lower right) and xc + dx."""
+    d.via(c, xc - dx, y_lo, M2, M3)
+    d.via(c, xc + dx, y_hi, M2, M3)
+    d.hwire(c, M3, xc - dx, xc + dx, y_lo)
+    d.vwire(c, M3, xc + dx, y_lo, y_hi)
+    m2v(d, c, xc, y_lo, y_hi)
+
+
 def strongarm_half_roles(left):
     # halves left of the centre line start with a drain strip, those right of it with a source strip,
     # so the row is mirror-symmetric and the clock riser on the centre line sits between cs strips
@@ -234,19 +245,28 @@ def draw_strongarm(d):
     trk = {"in_n": 3.25, "in_p": 3.9, "thr_p": 4.55, "thr_n": 5.2}
     row_y = 6.1
     cs_y = row_y + 1.0
-    di_y = {"di_p": 8.45, "di_n": 9.05}
+    # the integrating-node straps and the output tracks swap heights at the centre line: on each side
+    # the own node is on the upper strap and the own output on the lower track
+    di_lo, di_hi = 8.45, 9.05
+    out_lo, out_hi = 11.4, 12.1
+
+    def di_y(net, x):
+        return di_hi if (net == "di_p") == (x < xc) else di_lo
+
     local_y = 9.65
     nlat_y = 9.9
-    out_y = {"out_p": 12.1, "out_n": 11.4}
+    gate_y = out_hi
     plat_y = 12.5
     ck_y = 13.85
     pins = {}
 
     rails(d, c, width)
 
-    # input and threshold pairs: each 12u device split into two ng=3 halves placed A C B D | D B C A,
-    # so each device's centroid lies on the centre line and a linear gradient cancels in the decision
-    order = ["mi_p", "mth_p", "mi_n", "mth_n", "mth_n", "mi_n", "mth_p", "mi_p"]
+    # input and threshold pairs: each 12u device split into two ng=3 halves placed A C B D | C A D B.
+    # The right half is the left one mirrored with p and n swapped, so every coupling into di_p has
+    # its mirror image into di_n. A linear gradient still cancels in the decision, because each
+    # side's pair of devices (mi_p with mth_n, mi_n with mth_p) has its centroid on the centre line.
+    order = ["mi_p", "mth_p", "mi_n", "mth_n", "mth_p", "mi_p", "mth_n", "mi_n"]
     gate = {"mi_p": "in_p", "mi_n": "in_n", "mth_p": "thr_p", "mth_n": "thr_n"}
     drain = {"mi_p": "di_p", "mth_n": "di_p", "mi_n": "di_n", "mth_p": "di_n"}
     halves = []
@@ -277,20 +297,30 @@ def draw_strongarm(d):
     m2h(d, c, min(cs_x), max(cs_x), cs_y, 0.39)
     d.label(c, M2, xc, cs_y, "cs")
 
-    # drains up to the two integrating-node straps; both straps span the full row for equal wiring
+    # drains up to the two integrating-node straps, which cross over on the centre line
     di_x = {"di_p": [], "di_n": []}
     for dev, m, roles, xg in halves:
         net = drain[dev]
         for k, r in enumerate(roles):
             if r == "d":
                 x = m.sx(k)
-                m1v(d, c, x, m.y1, di_y[net] + 0.1)
-                v12(d, c, x, di_y[net])
+                m1v(d, c, x, m.y1, di_y(net, x) + 0.1)
+                v12(d, c, x, di_y(net, x))
                 di_x[net].append((x, m))
     span = [min(x for x, _ in di_x["di_p"] + di_x["di_n"]), max(x for x, _ in di_x["di_p"] + di_x["di_n"])]
+    dx = 0.55
+    m2h(d, c, span[0], xc - dx, di_lo)
+    m2h(d, c, span[0], xc, di_hi)
+    m2h(d, c, xc, span[1], di_lo)
+    m2h(d, c, xc + dx, span[1], di_hi)
+    crossover(d, c, xc, di_lo, di_hi, dx)
+    # the crossover's right via and the next di_n drain via leave a notch in the strap: filled
+    for x, _ in di_x["di_n"]:
+        if 0 < x - (xc + dx) < 0.8:
+            d.box(c, M2, xc + dx, di_hi - 0.195, x, di_hi + 0.195)
     for net in di_x:
-        m2h(d, c, span[0], span[1], di_y[net])
-        d.label(c, M2, xc, di_y[net], net)
+        x = span[0] + 1.0
+        d.label(c, M2, x, di_y(net, x), net)
 
     # tail: two ng=4 halves either side of the centre line, leaving it free for the clock riser
     tail_gap = 0.4
@@ -333,7 +363,8 @@ def draw_strongarm(d):
     # latch: NMOS pair under the PMOS pair, one stack each side of the centre line; the gate fingers
     # run straight from NMOS to PMOS and a poly bar in the gap takes them to a contact on the inner end
     stack_gap = 0.9
-    contact_dx = 0.45
+    contact_dx = 0.3
+    xk_off = stack_gap - contact_dx
     prech = {}
     vdd_x = []
     for side, p, n in ((-1, "p", "n"), (1, "n", "p")):
@@ -343,15 +374,15 @@ def draw_strongarm(d):
         own, other = "out_" + p, "out_" + n
         for g in mn.gates:
             d.box(c, GATPOLY, g[0], mn.y1, g[2], mp.y0)
-        xk = xc + side * (stack_gap - contact_dx)
+        xk = xc + side * xk_off
         xf = mn.gates[0][0] if side < 0 else mn.gates[-1][2]
-        d.box(c, GATPOLY, min(xf, xk), out_y[other] - 0.15, max(xf, xk), out_y[other] + 0.15)
-        poly_contact(d, c, xk, out_y[other])
-        v12(d, c, xk, out_y[other])
+        d.box(c, GATPOLY, min(xf, xk), gate_y - 0.15, max(xf, xk), gate_y + 0.15)
+        poly_contact(d, c, xk, gate_y)
+        v12(d, c, xk, gate_y)
         # drains: NMOS to PMOS straight through the gap, on the own output track
         for k in (1, 3):
             m1v(d, c, mn.sx(k), mn.y1, mp.y0)
-            v12(d, c, mn.sx(k), out_y[own])
+            v12(d, c, mn.sx(k), out_lo)
         # sources: PMOS up to the ntap row, NMOS down to a local di strap
         for k in (0, 2, 4):
             m1v(d, c, mp.sx(k), mp.y1, SA_VDD_Y)
@@ -378,8 +409,8 @@ def draw_strongarm(d):
             v12(d, c, xd, ck_y)
             prech[(name, side)] = (m, xd)
         m_po, xd_po = prech[("po", side)]
-        m1v(d, c, xd_po, m_po.y0, out_y[own])
-        v12(d, c, xd_po, out_y[own])
+        m1v(d, c, xd_po, m_po.y0, out_lo)
+        v12(d, c, xd_po, out_lo)
         m_pd, xd_pd = prech[("pd", side)]
         m1v(d, c, xd_pd, m_pd.y0, local_y)
         v12(d, c, xd_pd, local_y)
@@ -392,22 +423,28 @@ def draw_strongarm(d):
         cands = [xx for xx, _ in di_x[net] if min(xs) - 0.1 < xx < max(xs) + 0.1]
         gap = {xx: min(abs(xx - s) for s in xs) for xx in cands}
         xe = min((xx for xx in cands if gap[xx] <= 0.1 or gap[xx] >= 0.5), key=lambda v: gap[v] > 0.1)
-        m1v(d, c, xe, di_y[net], local_y)
+        m1v(d, c, xe, di_y(net, xe), local_y)
         if gap[xe] <= 0.1:
             xs_near = min(xs, key=lambda s: abs(s - xe))
             d.box(c, M1, min(xe, xs_near) - 0.15, local_y - 0.15, max(xe, xs_near) + 0.15, local_y + 0.15)
         else:
             v12(d, c, xe, local_y)
 
-    # output tracks span the same length for both outputs, out to the pins at the right edge
-    x_left = prech[("po", -1)][1]
+    # output tracks: each output drains into the lower track on its own side and gates the other side
+    # from the upper one, so the tracks cross over on the centre line. Their far ends mirror each other:
+    # pins at the right edge, bare pads of the same size at the left edge
     x_right = width - 0.4
-    for net in ("out_p", "out_n"):
-        m2h(d, c, x_left, x_right, out_y[net])
-    d.pin(c, M2, x_right - 1.1, out_y["out_p"] - 0.3, x_right - 0.5, out_y["out_p"] + 0.3, "out_p")
-    d.pin(c, M2, x_right - 0.3, out_y["out_n"] - 0.3, x_right + 0.3, out_y["out_n"] + 0.3, "out_n")
-    pins["out_p"] = (x_right - 0.8, out_y["out_p"])
-    pins["out_n"] = (x_right, out_y["out_n"])
+    m2h(d, c, 2 * xc - x_right, xc - xk_off, out_lo)
+    m2h(d, c, 2 * xc - x_right + 0.8, xc, out_hi)
+    m2h(d, c, xc, x_right, out_lo)
+    m2h(d, c, xc + xk_off, x_right - 0.8, out_hi)
+    crossover(d, c, xc, out_lo, out_hi, xk_off)
+    d.pin(c, M2, x_right - 1.1, out_hi - 0.3, x_right - 0.5, out_hi + 0.3, "out_p")
+    d.pin(c, M2, x_right - 0.3, out_lo - 0.3, x_right + 0.3, out_lo + 0.3, "out_n")
+    for x, y in ((2 * xc - x_right + 0.8, out_hi), (2 * xc - x_right, out_lo)):
+        d.box(c, M2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    pins["out_p"] = (x_right - 0.8, out_hi)
+    pins["out_n"] = (x_right, out_lo)
 
     # vdd strap along the PMOS row: it screens the output tracks from the clock track above. Without
     # it the extracted clock coupling was 0.46 fF into the upper output track and 0.19 fF into the lower
@@ -428,9 +465,15 @@ def draw_strongarm(d):
     pins["in_n"] = (0.4, trk["in_n"])
     pins["in_p"] = (1.3, trk["in_p"])
 
-    # threshold risers up the left edge to pins under the vdd strap
-    for net, x, y in (("thr_p", 0.6, 12.9), ("thr_n", 1.25, 13.75)):
-        m2v(d, c, x, trk[net], y)
+    # threshold risers on Metal1 along the very edge, under the output pads and clear of the row's
+    # first drains (at 1.25 um the thr_n riser took 0.23 fF more from di_p than thr_p took from di_n)
+    for net, x, xr, y in (("thr_p", 0.6, 0.65, 12.9), ("thr_n", 1.25, 0.2, 13.75)):
+        m2h(d, c, xr, x, trk[net])
+        v12(d, c, xr, trk[net])
+        m1v(d, c, xr, trk[net], y)
+        xv = max(x, xr)
+        m1h(d, c, xr, xv, y, 0.3)
+        v12(d, c, xv, y)
         d.pin(c, M2, x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
         pins[net] = (x, y)
 
@@ -443,12 +486,19 @@ def draw_sr_latch(d):
     c = d.cell("sr_latch")
     width = 11.5
     n_y, p_y = 1.2, 7.6
-    trk = {"s_n": 3.4, "r_n": 4.1, "s": 4.8, "r": 5.5, "q": 6.2, "q_n": 6.9}
+    # s_n and r_n reach their gates on Metal3 below a vss track that screens them from s and r
+    trk = {"s_n": 3.3, "r_n": 3.85, "s": 4.95, "r": 5.5, "q": 6.2, "q_n": 6.9}
+    shield_y = 4.4
+    riser_x = {"s_n": 0.4, "r_n": 0.95}
     pins = {}
     rails(d, c, width)
 
     # one column a gate input: NMOS below, PMOS above, one poly finger straight through the channel,
-    # contacted over the right strip (that strip carries a rail or an inner node and stays out of it)
+    # contacted over the source strip (that strip carries a rail or an inner node and stays out of it).
+    # The two input inverters are alike, contact on the left and drain on the right, each between two
+    # vss shields, so s_n and r_n see the same neighbours. With r_n's riser next to the set
+    # inverter's drain, out_n took 0.37 fF from s against 0.03 fF from out_p to r, and the StrongARM
+    # behaved as if offset.
     cols = [
         # name, nmos w, pmos w, gate, nmos drain, pmos right strip, drain line up to the PMOS
         ("is", 1.6, 1.2, "s_n", "s", "vdd", True),      # xis_n, xis_p
@@ -458,19 +508,25 @@ def draw_sr_latch(d):
         ("b1", 1.6, 2.0, "r", "q", "nb", True),         # xb_n1, xb_p2
         ("b2", 0.8, 2.0, "q_n", "q", "vdd", False),     # xb_n2, xb_p1 (left strip nb)
     ]
-    x0, pitch = 1.8, 1.41
+    col_x = [1.8, 3.95, 6.1, 7.51, 8.92, 10.33]
+    shield_x = [1.6, 3.28, 3.75, 5.43]
     strips = {}
     track_x = {}
     for i, (name, wn, wp, g, nd, pr, full) in enumerate(cols):
-        x = x0 + i * pitch
+        x = col_x[i]
         mn = Mos(d, c, "nmos", x, n_y, wn, 0.13, 1)
         mp = Mos(d, c, "pmos", x, p_y, wp, 0.13, 1)
         xl, xr = mn.sx(0), mn.sx(1)
+        xk = xr
+        if name in ("is", "ir"):
+            # contact just inside the source strip, clear of the shield on the left
+            xl, xr = xr, xl
+            xk = xr + 0.08
         gx = mn.gates[0]
         d.box(c, GATPOLY, gx[0], mn.y1, gx[2], mp.y0)
-        d.box(c, GATPOLY, gx[0], trk[g] - 0.15, xr + 0.15, trk[g] + 0.15)
-        poly_contact(d, c, xr, trk[g])
-        v12(d, c, xr, trk[g])
+        d.box(c, GATPOLY, min(gx[0], xk - 0.15), trk[g] - 0.15, max(gx[2], xk + 0.15), trk[g] + 0.15)
+        poly_contact(d, c, xk, trk[g])
+        d.via(c, xk, trk[g], M1, M3 if name in ("is", "ir") else M2)
         # NMOS source to the ptap row
         m1v(d, c, xr, SA_VSS_Y, mn.y0)
         # drain line: NMOS drain to the PMOS drain, or just up to its track
@@ -479,11 +535,22 @@ def draw_sr_latch(d):
         else:
             m1v(d, c, xl, mn.y1, trk[nd])
         v12(d, c, xl, trk[nd])
-        if pr == "vdd":
+        if pr == "vdd" and name in ("is", "ir"):
+            # up to vdd from the drain side, leaving the strip next to the input risers short
+            m1v(d, c, xr, mp.y1, mp.y1 + 0.38)
+            m1h(d, c, xr - 0.08, xl + 0.08, mp.y1 + 0.3)
+            m1v(d, c, xl, mp.y1 + 0.22, SA_VDD_Y)
+        elif pr == "vdd":
             m1v(d, c, xr, mp.y1, SA_VDD_Y)
         strips[name] = (mp, xl, xr)
-        track_x.setdefault(g, []).append(xr)
+        track_x.setdefault(g, []).append(xk)
         track_x.setdefault(nd, []).append(xl)
+
+    for x in shield_x:
+        m1v(d, c, x, SA_VSS_Y, p_y - 0.3)
+        if x in (shield_x[1], shield_x[3]):
+            v12(d, c, x, shield_y)
+    m2h(d, c, 1.75, shield_x[-1], shield_y)
 
     # series PMOS: inner node joined over the top of the pair
     for a, b in (("a1", "a2"), ("b1", "b2")):
@@ -499,14 +566,30 @@ def draw_sr_latch(d):
     x_right = width - 0.4
     for net, y in trk.items():
         xs = track_x[net]
-        lo = {"s_n": 0.4, "r_n": 1.3}.get(net, min(xs))
+        lo = riser_x.get(net, min(xs))
         hi = x_right if net in ("q", "q_n") else max(xs)
-        m2h(d, c, lo, hi, y)
+        if net in ("s_n", "r_n"):
+            # inputs cross the set inverter on Metal3, over its drain line
+            d.via(c, lo, y, M2, M3)
+            d.hwire(c, M3, lo, hi, y)
+        else:
+            m2h(d, c, lo, hi, y)
+
+    # Load trim on s_n, 2.7 um of Metal2 below its track. The extraction still gives r_n 0.08 fF of
+    # coupling to s with no mirror image, and 0.12 fF more load than s_n. Without the trim the
+    # StrongARM resolved a zero 36 ps later than a one at ss_cold. The length was set on the resolve
+    # bench, where 2.2 um left a zero 14 ps late and 3.2 um made it 13 ps early.
+    y_trim = 1.15
+    m2v(d, c, riser_x["s_n"], y_trim, trk["s_n"])
+    m2h(d, c, riser_x["s_n"], riser_x["s_n"] + 2.7 - (trk["s_n"] - y_trim), y_trim)
 
     # input pins at the heights of the StrongARM's out_p and out_n pins, so the two cells join
-    # by a short straight jumper across the boundary
+    # by a short straight jumper across the boundary. r_n's riser runs at 0.95 um, clear of the set
+    # inverter's PMOS.
     for net, x, y in (("s_n", 0.4, 12.1), ("r_n", 1.3, 11.4)):
-        m2v(d, c, x, trk[net], y)
+        xr = riser_x[net]
+        m2h(d, c, xr, x, y)
+        m2v(d, c, xr, trk[net], y)
         d.pin(c, M2, x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
         pins[net] = (x, y)
     d.pin(c, M2, x_right - 1.1, trk["q"] - 0.3, x_right - 0.5, trk["q"] + 0.3, "q")
@@ -515,7 +598,7 @@ def draw_sr_latch(d):
                  "vss": (width / 2, SA_VSS_Y), "vdd": (width / 2, SA_TOP - SA_RAIL_W / 2)})
 
     d.box(c, NWELL, 0.0, p_y - 0.31, width, SA_TOP)
-    d.box(c, PSD, x0 - 0.18, p_y - 0.3, x0 + 5 * pitch + 0.81 + 0.18, p_y + 6.3)
+    d.box(c, PSD, col_x[0] - 0.18, p_y - 0.3, col_x[-1] + 0.81 + 0.18, p_y + 6.3)
     return c, pins
 
 
