@@ -226,3 +226,30 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    sweep covers 540 ps, with two interleaved probes for 15 ps resolution.
 3. **The first post script passed a `d` that was right only because it lagged by one cycle.** Fix:
    the selected slicer's own latch must hold the bit too.
+
+## Slicer pair layout (`layout/slicer_pair.py`, `layout/combine.py`)
+
+1. **A first probe of the PCells hung at 21 GB.** Sizes given as Python integers went to the PCell
+   unformatted and were read in metres (w = 12 became 12 m). Fix: the script formats every size but
+   ng and m as micrometres.
+2. **Magic writes every finger as its own transistor.** The pair came out with 1,062 transistors
+   against the schematic's 204, and four pairs would have tripled the lane's device count and its
+   time. Fix: `layout/combine.py` merges the parallel fingers of one device into one instance with m
+   (203 transistors and the same 1,005 capacitors), and the configurations name that netlist as the
+   one to simulate; signoff matches it against the schematic and Magic's capacitance.
+3. **`signoff extract` refused to run while the configuration named the combined netlist**, which is
+   made from its output. Fix: the path comes from a variable, which `make layout` empties for the
+   extraction.
+4. **LVS found cp0, cm0 and vss shorted.** The first supply verticals ran down the DACs' c0 pin
+   column. Fix: they sit between the code pins (x 8.5 and 12 um).
+5. **The DAC's threshold nodes came out at 64.2 and 57.4 fF.** thr_p's track ran beside the switch
+   rows' source straps and thr_n's did not. Fix: the source strap runs between the two drain tracks
+   and bit 6's drains share one mirrored track (60.8 and 61.0 fF).
+6. **pSD.j, 126 errors in the DAC**: the tie rows' pSD sat 0.04 um from the sink gates. Fix: pSD
+   enclosure 0.05 um, the tie row 0.8 um from the row centre, rows at a 2 um pitch.
+7. **The dfe_mux's d track ran beside sel** (1.4 fF between them). Fix: d sits between the static
+   frc_sel and frc_en tracks; ck moved off the vdd rail (9.1 to 6.5 fF).
+8. **The clock track coupled 0.46 fF into one StrongARM output and 0.19 fF into the other.** Fix: a
+   vdd Metal2 strap along the PMOS row screens both output tracks from it.
+9. **Neighbouring PMOS PCells left pSD notches of 0.04 to 0.24 um** (pSD.b) in the StrongARM, the
+   latch and the mux. Fix: one pSD box over each PMOS row.
