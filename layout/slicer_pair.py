@@ -1569,11 +1569,9 @@ def draw_slicer_pair(d):
     x_sa = 25.0                    # room on the left for the shielded input lines and supplies
     y_sam = hd + gap_thr
     ck_off = sa_pins["ck"][1]      # ck pin above the StrongARM's bottom edge
-    y_t_min = y_sam + hs + 1.5 + mux_pins["ck"][1]
-    branch = max(mux_pins["ck"][1] + 1.5 + (hs - ck_off) - (hs - ck_off),
-                 (hm - mux_pins["ck"][1]) + 1.5 + ck_off)
-    y_t = max(y_t_min, y_sam + hs - ck_off + branch)
-    branch = y_t - (y_sam + hs - ck_off)
+    # the shortest branch that leaves 1.5 um between the mux and either StrongARM
+    branch = max(mux_pins["ck"][1], hm - mux_pins["ck"][1]) + 1.5 + ck_off
+    y_t = y_sam + hs - ck_off + branch
     x_t = x_sa + sa_pins["ck"][0]
     y_mux = y_t - mux_pins["ck"][1]
     x_mux = x_t + branch - mux_pins["ck"][0]
@@ -1702,7 +1700,7 @@ def draw_slicer_pair(d):
     return top, {"height": height, "width": wd}
 
 
-def render_png(gds, png, width=1400):
+def render_png(gds, png, width=700):
     """The layout as the kit's layer colours show it, for the datasheet."""
     import klayout.lay as lay
     view = lay.LayoutView()

@@ -29,38 +29,41 @@ The product's specification and its plan are the project's own documents (*anirx
 
 ## Results
 
-Every figure below comes from the schematic (the kit's transistors, resistors and capacitors, no
-layout) or from the model, as marked, and names the run that made it. No block is drawn yet, so no
-figure is from an extracted layout; every row that the specification states on extracted slicers is
-judged on the schematic until the slicer pair is drawn (`signoff/pending`, `extracted-slicers`). The
-lane and model figures come from `signoff sim signoff/anirx.toml lane --corner C`, one run a corner,
-whose records in `runs/lane_C.txt` name their commits; CI's `signoff run` gives them again at the
-final commit (`runs/ci_signoff_run.txt`).
+Each figure below names its source and the run that made it. The slicer pair of every phase (both
+StrongARMs with their SR latches, both threshold DACs and the mux) is drawn and simulated from its
+extraction (Magic, capacitance only, `layout/`); the error slicer, the dummies, the front end, the
+clocks and the demux are schematic. "Extracted pair" below means a transistor run with the drawn pair
+in all four phases. The lane figures come from `signoff sim signoff/anirx.toml lane --corner C` at
+the five corners at commit b5c85d3 (`runs/lane_extracted.txt`); CI's `signoff run` gives them again at
+the final commit (`runs/ci_signoff_run.txt`). The model bench still measures the DFE slicers on the
+schematic (`signoff/pending`, `model-extracted-slicers`), so the model rows are unchanged by the
+drawing.
 
 | figure | limit (specification) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| Bit errors, PRBS7 through the 16 dB channel, on the logic's codes | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Bits compared | >= 254 | 254 | 254 | 254 | 254 | 254 | schematic |
-| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 284 | 246 | 223 | 297 | 225 | schematic |
-| Inner conditional eye width (UI) | >= 0.35 at ss | 0.84 | 0.84 | 0.80 | 0.80 | 0.86 | schematic |
-| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.81 | 3.63 | 2.71 | 7.07 | 9.32 | schematic |
-| Model against transistors, inner eye height (%) | <= 20 | 7.6 | 5.7 | 5.1 | 10.3 | 6.6 | model and schematic |
-| Voltage margin (mV) | >= 0 | 132 | 111 | 107 | 133 | 96 | model |
-| Timing margin (UI) | >= 0 | 0.62 | 0.62 | 0.59 | 0.62 | 0.65 | model |
-| h1 applied by the logic against the pulse's (mV) | <= 4 | 1.3 | 1.7 | 1.0 | 0.2 | 2.7 | model |
-| Hold margin, DFE latches and demux (ps) | >= 0 | 200 | 290 | 265 | 156 | 169 | model and schematic |
-| Vertical margin at 1e-12, 1 mV rms noise, 3 ps rms RJ (mV, stretch) | >= 15 | 112 | 93 | 97 | 110 | 75 | model (an estimate) |
-| In-lane threshold against its DAC, worst slicer (%) | <= 10 (project) | 3.6 | 6.8 | 9.6 (10.2 in CI, unmet) | 3.2 | 6.2 | schematic |
+| Bit errors, PRBS7 through the 16 dB channel, on the logic's codes | 0 | 0 | 0 | 0 | 0 | 0 | extracted pair |
+| Bits compared | >= 254 | 254 | 254 | 254 | 254 | 254 | extracted pair |
+| Inner conditional eye height at the slicer bus (mV) | >= 40 at ss | 277 | 245 | 219 | 291 | 223 | extracted pair |
+| Inner conditional eye width (UI) | >= 0.35 at ss | 0.83 | 0.84 | 0.80 | 0.80 | 0.86 | extracted pair |
+| Analog energy, clock buffers included (pJ/bit) | <= 12 at tt | 4.90 | 3.72 | 2.81 | 7.16 | 9.42 | extracted pair |
+| Model against transistors, inner eye height (%) | <= 20 | 4.4 | 5.1 | 7.2 | 6.3 | 3.6 | model and extracted pair |
+| Voltage margin (mV) | >= 0 | 129 | 109 | 106 | 132 | 98 | model |
+| Timing margin (UI) | >= 0 | 0.61 | 0.62 | 0.59 | 0.61 | 0.66 | model |
+| h1 applied by the logic against the pulse's (mV) | <= 4 | 1.3 | 3.1 | 1.7 | 0.7 | 2.1 | model |
+| Hold margin, DFE latches and demux (ps) | >= 0 | 200 | 290 | 265 | 158 | 168 | model and schematic |
+| Vertical margin at 1e-12, 1 mV rms noise, 3 ps rms RJ (mV, stretch) | >= 15 | 111 | 93 | 97 | 110 | 74 | model (an estimate) |
+| In-lane threshold against its DAC, worst slicer (%) | <= 10 (project) | 4.0 | 5.2 | 10.2 (unmet) | 2.0 | 1.9 | schematic slicers (`runs/ci_signoff_run.txt`) |
 | Boost code chosen by the model's PDA | | 6 | 6 | 6 | 6 | 6 | model |
 
 | figure | limit | value | source, run |
 |---|---|---|---|
 | CTLE boost, top code / lowest code (dB) | >= 12 / <= 3 | 14.9 to 18.2 / 0.18 to 0.43 over five corners | schematic; `ctle_ac`, `runs/benches_quick.txt` |
-| 20 mV resolved to rail (ps) | <= 700 at ss | 220 (ss_hot), 244 (ss_cold) | schematic slicer; `slicer_regen`, `runs/benches_quick.txt` |
+| 20 mV resolved to rail, worse of both StrongARMs and both signs (ps) | <= 700 at ss | 320 (ss_hot), 369 (ss_cold) | extracted pair; `slicer_regen` in both configurations, `runs/slicer_pair_signoff.txt` |
+| Slicer pair: DRC errors / LVS / area / wiring capacitance | 0 / match | 0 / match (218 devices, 24 ports) / 12,723 um^2 (84.8 x 148.2 um) / 1,498 fF | layout; `signoff run signoff/slicer_pair.toml`, `runs/slicer_pair_signoff.txt` |
 | Slicer to retimed bit at +-3 mV, slack (ps) / wrong bits | >= 0 / 0 at ss (project) | 142 / 0 (ss_hot), 67 / 0 (ss_cold) | schematic; `slicer_path`, `runs/benches_quick.txt` |
-| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | 0.5 to 6.5 (raw offset sigma 10.3) | schematic; `slicer_trim`, `runs/ci_signoff_run.txt` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | see `runs/ci_signoff_run.txt` | extracted pair, schematic error slicer; `slicer_trim` |
 | Logic bench: failures / cases / unknown outputs after reset / calibration failure flagged | 0 / >= 1 / 0 / >= 1 | 0 / 12 / 0 / 1 | RTL in Icarus on the model's plant; `logic` |
-| Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | 0 (eye 211 mV / 0.83 UI) | schematic; `runs/lane19_tt.txt` |
+| Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | see `runs/ci_signoff_run.txt` | extracted pair; `lane19` |
 
 The in-lane threshold row is the project's own: the plan holds every slicer's threshold, measured in
 the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. It is
@@ -87,6 +90,40 @@ lane run of `runs/lane_tt.txt`: the bus less the applied threshold, after a one 
 
 Open items, every one with its reason, are in `signoff/pending`, which CI prints.
 
+## Layout
+
+The slicer pair of one phase is the project's one drawn block (`layout/slicer_pair.py`, rendered in
+`doc/plots/slicer_pair_layout.png`). It is 84.8 x 148.2 um (12,723 um^2). Each device comes from the kit's
+PCells, and the script wires them with explicit shapes on Metal1 to Metal4. Rows run from the +h1
+DAC at the top, through the +h1 StrongARM and its latch, the mux, the mirrored -h1 StrongARM and latch,
+to the mirrored -h1 DAC at the bottom.
+
+- In each StrongARM the input and threshold pairs are split into halves on one tail node, placed
+  A C B D | C A D B about the centre line, so a linear gradient cancels in each side's sum. The
+  integrating nodes and the outputs cross over on the centre line, so every coupling into one side is
+  matched on the other.
+- Every DAC sink is a 0.5 x 4 um finger of the unit device, and the bits' centroids share one point
+  (bit 6 in four rows round bit 5 and bit 4), so the step's matching holds as drawn. Inside the DAC
+  the two threshold nodes carry 60.8 and 61.0 fF of wiring; thr_n's longer route to the StrongARM
+  brings them to 70.5 and 71.7 fF in the pair, beside 340 fF of MIM on each.
+- The phase clock enters on Metal4 at the right edge and reaches a tee between the two StrongARMs'
+  clock pins. The branches to both StrongARMs and to the mux's clock pin are each 10.8 um.
+- The slicer bus enters at the left edge and runs to both StrongARMs between vss shields on Metal3
+  and Metal4. It never runs beside the clock.
+- Wells and substrate are tied inside each sub-cell. Every port is labelled on Metal3 or Metal4 in
+  the top cell, and the nets that benches probe (op_p, op_n, om_p, om_n, qpb, qmb, tp_p, tp_n, tm_p,
+  tm_n) carry labels too.
+
+`make layout` writes `build/layout/slicer_pair.gds` (never committed) and extracts it through
+`signoff extract`. Magic writes each finger as its own transistor, 1,062 of them, so
+`layout/combine.py` merges the parallel fingers of each device into one instance with m (203
+transistors, every capacitor kept). The configurations simulate that netlist, and signoff checks it
+against the schematic and Magic's capacitance. `signoff/slicer_pair.toml` holds the block alone. It
+requires DRC and LVS, and its resolve row is judged on the extracted pair at ss_hot and ss_cold. Its
+fault draws the +h1 StrongARM's out_p to its latch the long way on Metal4. The fault passes DRC and
+LVS, and the resolve row catches it. There was no wire estimate inside the pair to remove. The
+estimates outside it (clock spines, the bus, the decisions' routes to the demux) stay.
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on this machine, `signoff help`). It is the
@@ -100,13 +137,15 @@ sign-off.
 On a fresh machine with this machine's tools (ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`)
 and Python 3.11:
 
-    make lane      # sets up .venv from requirements.txt, then runs the lane at the typical corner
+    make lane      # sets up .venv from requirements.txt, draws and extracts the slicer pair, runs the lane at tt
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
 `bash .ci/run` is what CI runs: it installs what it needs and calls `make check`. On this machine
 (8 cores) the whole of it took 52 minutes of wall time and 187 CPU-minutes, half of that time beside a
 second CI run (`runs/ci_signoff_run.txt`). The five lanes, the 19 dB lane and the slicer DAC fault's
-five model runs are its longest parts, at 11 to 14 CPU-minutes a lane.
+five model runs are its longest parts. With the extracted pair in all four phases the lane deck costs
+642 s of CPU at tt for 290 bits simulated (2.2 s a bit, 254 of them compared) and 552 to 700 s at the
+other corners (`runs/lane_extracted.txt`), about what the schematic pair cost.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.
@@ -120,6 +159,7 @@ channel ladders) and `make plots`.
 | folder | what |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices: `rx_term`, `ctle_stage`, `bus_couple`, `lane_bias`, `clk_buf`, `strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `demux`; levels `ctle`, `slicer_pair`, `err_slicer`, `lane_front`, `lane_core`, `lane` |
+| `layout/` | the slicer pair's layout script (`slicer_pair.py`, with `--png`) and `combine.py`, which merges the extraction's parallel fingers |
 | `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`, `slicer_path` with its post script), the slicer trim bench `slicer_trim.py`, the model and lane benches `lane.py` (`--mode model`, `--mode lane`), the logic's bench in `logic/`, the generated channel ladders in `gen/`, behavioural stand-ins in `behavioural/` (not product circuits) |
 | `model/` | the channel model and ladder generator, and the lane's model: pulse response and tail, CTLE fit, slicer tables, PDA, statistical eye, budgets, the bit-level plant (`model/README.md`) |
 | `rtl/` | the logic in SystemVerilog: deserialiser, PRBS7, sequencer, APB registers, top (`rtl/README.md`) |

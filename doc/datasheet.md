@@ -2,8 +2,8 @@
 
 2.4 Gb/s NRZ receiver slice, IHP SG13G2 1.2 V CMOS, pad to eight bits at 300 MHz, with the logic
 that takes them to 32-bit words, trains the lane and checks PRBS7. Every figure says where it comes
-from: **schematic** (transistors of the kit, no layout), **extracted** (a drawn block's extraction;
-none yet) or **model** (the lane's model, fitted to block simulations at the same corner), and which
+from: **schematic** (transistors of the kit, no layout), **extracted** (a transistor run with the
+drawn slicer pair's extraction in all four phases and the other blocks schematic) or **model** (the lane's model, fitted to block simulations at the same corner), and which
 run made it (`runs/` holds each record with its commit).
 
 ## Operating conditions
@@ -39,25 +39,27 @@ selection; its ports, clocks and APB registers are in `rtl/README.md`.
 
 ## Electrical figures
 
-Five corners, each a run of `signoff sim signoff/anirx.toml lane --corner C` (`runs/lane_C.txt`).
+Five corners. The lane rows are one run of `signoff sim signoff/anirx.toml lane --corner C` a corner
+at commit b5c85d3 (`runs/lane_extracted.txt`); the model rows, and the rows marked schematic, are from
+the same runs, and equal CI's (`runs/ci_signoff_run.txt`).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| Lane supply current, clock buffers included (mA) | 9.62 | 7.63 | 5.70 | 13.5 | 17.8 | | schematic |
-| Energy (pJ/bit) | 4.81 | 3.63 | 2.71 | 7.07 | 9.32 | <= 12 at tt | schematic |
-| Bit errors, 254 bits of PRBS7, 16 dB channel | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| Inner conditional eye at the slicer bus (mV / UI) | 284 / 0.84 | 246 / 0.84 | 223 / 0.80 | 297 / 0.80 | 225 / 0.86 | >= 40 / 0.35 at ss | schematic |
+| Lane supply current, clock buffers included (mA) | 9.80 | 7.83 | 5.92 | 13.6 | 17.9 | | extracted |
+| Energy (pJ/bit) | 4.90 | 3.72 | 2.81 | 7.16 | 9.42 | <= 12 at tt | extracted |
+| Bit errors, 254 bits of PRBS7, 16 dB channel | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| Inner conditional eye at the slicer bus (mV / UI) | 277 / 0.83 | 245 / 0.84 | 219 / 0.80 | 291 / 0.80 | 223 / 0.86 | >= 40 / 0.35 at ss | extracted |
 | Full-swing pulse at the bus, h0 / h1 (mV) | 185 / -36 | 169 / -10 | 166 / -27 | 181 / -44 | 141 / -20 | | schematic |
 | Boost code (the model's widest PRBS7 eye) | 6 | 6 | 6 | 6 | 6 | | model |
-| PDA eye, PRBS7 / random data (mV) | 298 / -197 | 256 / -258 | 247 / -181 | 297 / -194 | 228 / -195 | | model |
-| Voltage margin (mV) | 132 | 111 | 107 | 133 | 96 | >= 0 | model |
-| Timing margin (UI) | 0.62 | 0.62 | 0.59 | 0.62 | 0.65 | >= 0 | model |
-| Vertical margin at 1e-12 (mV, estimate with 1 mV rms noise and 3 ps rms RJ) | 112 | 93 | 97 | 110 | 75 | >= 15 (stretch) | model |
-| h1 error of the trained codes (mV) | 1.3 | 1.7 | 1.0 | 0.2 | 2.7 | <= 4 | model |
-| Hold margin (ps) | 200 | 290 | 265 | 156 | 169 | >= 0 | model and schematic |
-| Model against transistors, inner eye (%) | 7.6 | 5.7 | 5.1 | 10.3 | 6.6 | <= 20 | model and schematic |
+| PDA eye, PRBS7 / random data (mV) | 292 / -200 | 256 / -258 | 248 / -181 | 297 / -194 | 230 / -195 | | model |
+| Voltage margin (mV) | 129 | 109 | 106 | 132 | 98 | >= 0 | model |
+| Timing margin (UI) | 0.61 | 0.62 | 0.59 | 0.61 | 0.66 | >= 0 | model |
+| Vertical margin at 1e-12 (mV, estimate with 1 mV rms noise and 3 ps rms RJ) | 111 | 93 | 97 | 110 | 74 | >= 15 (stretch) | model |
+| h1 error of the trained codes (mV) | 1.3 | 3.1 | 1.7 | 0.7 | 2.1 | <= 4 | model |
+| Hold margin (ps) | 200 | 290 | 265 | 158 | 168 | >= 0 | model and schematic |
+| Model against transistors, inner eye (%) | 4.4 | 5.1 | 7.2 | 6.3 | 3.6 | <= 20 | model and extracted |
 | DFE DAC step at the slicer input (mV) | 2.96 | 2.92 | 2.93 | 3.07 | 3.11 | 3 +-10 % | schematic |
-| In-lane threshold against its DAC, worst slicer (%) | 3.6 | 6.8 | 9.6 (10.2 in CI) | 3.2 | 6.2 | <= 10 (unmet at ss_cold) | schematic |
+| In-lane threshold against its DAC, worst slicer (%) | 4.0 | 5.2 | 10.2 | 2.0 | 1.9 | <= 10 (unmet at ss_cold) | schematic slicers, CI |
 | Slicer sensitivity, smallest input retimed in time (mV) | < 0.5 | < 0.5 | 0.69 | < 0.5 | < 0.5 | | schematic |
 | Sampling instant after the bench edge (ps) | 282 | 360 | 382 | 216 | 215 | | schematic |
 
@@ -66,12 +68,17 @@ Block figures, from the block benches (`runs/benches_quick.txt`, five corners wh
 | figure | value | limit | source |
 |---|---|---|---|
 | CTLE boost at 1.2 GHz over the 10 MHz plateau, code 7 / code 0 (dB) | 14.9 to 18.2 / 0.18 to 0.43 | >= 12 / <= 3 | schematic; `ctle_ac` |
-| Slicer: 20 mV to rail (ps) | 220 (ss_hot), 244 (ss_cold) | <= 700 at ss | schematic; `slicer_regen` |
+| Slicer: 20 mV to rail, both StrongARMs of the pair, both signs (ps) | 320 (ss_hot), 369 (ss_cold) | <= 700 at ss | extracted; `slicer_regen`, `runs/slicer_pair_signoff.txt` |
 | Slicer pair to retimed bit, +-3 mV: slack (ps) | 142 (ss_hot), 67 (ss_cold), no wrong bit | >= 0 | schematic; `slicer_path` |
-| Residual offset after trim, 30 mismatch samples at tt (mV) | 0.5 to 6.5 (raw offset sigma 10.3) | <= 12 | schematic; `slicer_trim`, `runs/ci_signoff_run.txt` |
-| Bit errors, 254 bits of PRBS7 through the 19 dB channel at tt | 0 (eye 211 mV / 0.83 UI) | 0 (stretch) | schematic; `lane19`, `runs/lane19_tt.txt` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | see `runs/ci_signoff_run.txt` | <= 12 | extracted pair, schematic error slicer; `slicer_trim` |
+| Bit errors, 254 bits of PRBS7 through the 19 dB channel at tt | see `runs/ci_signoff_run.txt` | 0 (stretch) | extracted; `lane19` |
+
+The slicer pair's layout: 84.8 x 148.2 um (12,723 um^2), 218 devices, zero DRC errors and an LVS
+match, 1,498 fF of wiring capacitance in its extraction (`signoff run signoff/slicer_pair.toml`,
+`runs/slicer_pair_signoff.txt`). The DFE slicers' tables in the model (threshold gain and offsets,
+aperture, sensitivity, clock pins) are still measured on the schematic slicers.
 
 Not measured: noise in transient (ngspice's devices are silent there; the model's 1 mV rms is an
 assumption), any low error rate on transistors (254 bits a corner prove none; the model's rates are
-estimates), and anything on an extracted layout. At the crossed corner of fast devices, -40 C and
+estimates), and any block but the slicer pair on a layout. At the crossed corner of fast devices, -40 C and
 1.26 V with high-R, high-C passives the lane does not train (`runs/crossed.txt`).

@@ -253,3 +253,18 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    vdd Metal2 strap along the PMOS row screens both output tracks from it.
 9. **Neighbouring PMOS PCells left pSD notches of 0.04 to 0.24 um** (pSD.b) in the StrongARM, the
    latch and the mux. Fix: one pSD box over each PMOS row.
+10. **The first drawn StrongARM behaved as if it had a systematic offset**: 421 ps to resolve +20 mV
+    against 294 ps for -20 mV at ss_cold on the extracted pair (the schematic gives 252 and 254 ps),
+    and a scratch ramp deck put its code-0 threshold at +22.5 mV at tt. Deleting groups of extracted
+    capacitors located it in the couplings into the outputs: out_n took 0.75 fF from di_n against
+    0.48 fF for out_p from di_p, and 0.37 fF from the latch's inner node s against 0.03 fF for out_p
+    from r. Fix: the input halves are placed A C B D | C A D B, the integrating-node straps and the
+    output tracks cross over on the centre line (one on Metal3), the latch's input inverters are
+    mirrored between vss shields, and a 2.7 um Metal2 stub on s_n balances the last 0.1 fF that could
+    not be traced. The resolve bench gives 368.0 / 368.6 ps at ss_cold, and the scratch ramp puts both
+    slicers' code-0 threshold between -1.3 and +0.4 mV at tt, ss_cold and ff_hot.
+11. **Holding the drawn pair in the model bench's slicer decks cost six to ten times their CPU.** The
+    pair's 203 transistors are evaluated at every step, 112 of them in its two static DACs, where the
+    decks had stood a divider in for each DAC. Its thresholds deck also stopped on a time step at one
+    servo node. The conversion was not merged, and the model keeps the schematic slicers
+    (`signoff/pending`, `model-extracted-slicers`).
