@@ -619,16 +619,12 @@ DAC_GAP = 0.4           # between sink PCells
 DAC_X_THR = 0.4         # thr_p line; thr_n mirrored
 DAC_X_VSS = 1.3         # vss line; mirrored
 
-DAC_METAL34 = []        # Metal3/Metal4 rectangles of the last drawing (MIM via stacks), um
-
-
 class Dac:
     def __init__(self, d):
         self.d = d
         self.c = d.cell("slicer_dac")
         self.vsegs = []     # Metal1 verticals that tap rows must leave room for
         self.pins = {}
-        self.m3m4 = []      # via stack pads on Metal3/Metal4
 
     # primitives
 
@@ -643,7 +639,6 @@ class Dac:
     def stack(self, x, y, top):
         """Via stack from Metal2 up to Metal5 (top=M5) or TopMetal1."""
         self.d.via(self.c, x, y, M2, top)
-        self.m3m4.append((x - 0.195, y - 0.195, x + 0.195, y + 0.195))
 
     def bar(self, mos, gates, yc, contacts, ext_left=0.1, ext_right=0.1, pads_only=False):
         """Poly bar joining gate fingers `gates` at yc, contacted at fingers `contacts`.
@@ -1099,7 +1094,6 @@ def draw_slicer_dac(d):
     dx, dy = bb.left / UM, bb.bottom / UM
     c.transform(db.Trans(-bb.left, -bb.bottom))
     out = {k: (round(v[0] - dx, 3), round(v[1] - dy, 3)) for k, v in pins.items()}
-    DAC_METAL34[:] = [(a - dx, b - dy, e - dx, f - dy) for a, b, e, f in dac.m3m4]
     return c, out
 
 
