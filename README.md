@@ -61,9 +61,9 @@ drawing.
 | 20 mV resolved to rail, worse of both StrongARMs and both signs (ps) | <= 700 at ss | 320 (ss_hot), 369 (ss_cold) | extracted pair; `slicer_regen` in both configurations, `runs/slicer_pair_signoff.txt` |
 | Slicer pair: DRC errors / LVS / area / wiring capacitance | 0 / match | 0 / match (218 devices, 24 ports) / 12,723 um^2 (84.8 x 148.2 um) / 1,498 fF | layout; `signoff run signoff/slicer_pair.toml`, `runs/slicer_pair_signoff.txt` |
 | Slicer to retimed bit at +-3 mV, slack (ps) / wrong bits | >= 0 / 0 at ss (project) | 142 / 0 (ss_hot), 67 / 0 (ss_cold) | schematic; `slicer_path`, `runs/benches_quick.txt` |
-| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | see `runs/ci_signoff_run.txt` | extracted pair, schematic error slicer; `slicer_trim` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | <= 12 | 1.5 to 9.5 (raw offset sigma 11.3) | extracted pair, schematic error slicer; `slicer_trim`, `runs/ci_signoff_run.txt` |
 | Logic bench: failures / cases / unknown outputs after reset / calibration failure flagged | 0 / >= 1 / 0 / >= 1 | 0 / 12 / 0 / 1 | RTL in Icarus on the model's plant; `logic` |
-| Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | see `runs/ci_signoff_run.txt` | extracted pair; `lane19` |
+| Bit errors through the 19 dB channel, 254 bits at tt (stretch) | 0 | 0 (eye 205 mV / 0.83 UI) | extracted pair; `lane19`, `runs/ci_signoff_run.txt` |
 
 The in-lane threshold row is the project's own: the plan holds every slicer's threshold, measured in
 the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. It is

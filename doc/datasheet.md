@@ -70,8 +70,8 @@ Block figures, from the block benches (`runs/benches_quick.txt`, five corners wh
 | CTLE boost at 1.2 GHz over the 10 MHz plateau, code 7 / code 0 (dB) | 14.9 to 18.2 / 0.18 to 0.43 | >= 12 / <= 3 | schematic; `ctle_ac` |
 | Slicer: 20 mV to rail, both StrongARMs of the pair, both signs (ps) | 320 (ss_hot), 369 (ss_cold) | <= 700 at ss | extracted; `slicer_regen`, `runs/slicer_pair_signoff.txt` |
 | Slicer pair to retimed bit, +-3 mV: slack (ps) | 142 (ss_hot), 67 (ss_cold), no wrong bit | >= 0 | schematic; `slicer_path` |
-| Residual offset after trim, 30 mismatch samples at tt (mV) | see `runs/ci_signoff_run.txt` | <= 12 | extracted pair, schematic error slicer; `slicer_trim` |
-| Bit errors, 254 bits of PRBS7 through the 19 dB channel at tt | see `runs/ci_signoff_run.txt` | 0 (stretch) | extracted; `lane19` |
+| Residual offset after trim, 30 mismatch samples at tt (mV) | 1.5 to 9.5 (raw offset sigma 11.3) | <= 12 | extracted pair, schematic error slicer; `slicer_trim`, `runs/ci_signoff_run.txt` |
+| Bit errors, 254 bits of PRBS7 through the 19 dB channel at tt | 0 (eye 205 mV / 0.83 UI) | 0 (stretch) | extracted; `lane19`, `runs/ci_signoff_run.txt` |
 
 The slicer pair's layout: 84.8 x 148.2 um (12,723 um^2), 218 devices, zero DRC errors and an LVS
 match, 1,498 fF of wiring capacitance in its extraction (`signoff run signoff/slicer_pair.toml`,

@@ -268,3 +268,7 @@ Each failure met while designing, with its cause and fix. Figures name the run t
     decks had stood a divider in for each DAC. Its thresholds deck also stopped on a time step at one
     servo node. The conversion was not merged, and the model keeps the schematic slicers
     (`signoff/pending`, `model-extracted-slicers`).
+12. **The slicer DAC fault went uncaught in the first CI with the drawn pair.** The model bench listed
+    `slicer_pair` among its cells, though none of its decks holds it, and in the fault's copy signoff
+    found the pair's extraction no longer matching the patched `slicer_dac` schematic, so the five
+    model runs gave no value. Fix: the model bench lists only the cells its decks hold.
