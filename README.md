@@ -141,8 +141,9 @@ and Python 3.11:
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
 `bash .ci/run` is what CI runs: it installs what it needs and calls `make check`. On this machine
-(8 cores) the whole of it took 52 minutes of wall time and 187 CPU-minutes, half of that time beside a
-second CI run (`runs/ci_signoff_run.txt`). The five lanes, the 19 dB lane and the slicer DAC fault's
+(8 cores, alone) the whole of it took 51 minutes of wall time and 198 CPU-minutes at commit 7826ad1
+(`runs/ci_signoff_run.txt`), just under the 200 CPU-minutes that CI allows, so the next part that CI
+runs must come with time saved elsewhere. The five lanes, the 19 dB lane and the slicer DAC fault's
 five model runs are its longest parts. With the extracted pair in all four phases the lane deck costs
 642 s of CPU at tt for 290 bits simulated (2.2 s a bit, 254 of them compared) and 552 to 700 s at the
 other corners (`runs/lane_extracted.txt`), about what the schematic pair cost.
