@@ -150,7 +150,8 @@ other corners (`runs/lane_extracted.txt`), about what the schematic pair cost.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.
-Other targets: `make model` (the model bench at the typical corner), `make sweep` (the lane at every
+Other targets: `make layout` (the slicer pair's GDS and extraction, which every bench target runs
+first), `make layout-png` (its plot), `make model` (the model bench at the typical corner), `make sweep` (the lane at every
 corner, one at a time, results recorded in `runs/`), `make crossed` (each block's shortest bench and the
 model at the four crossed corners, recorded in `runs/crossed.txt`), `make channel` (regenerate the
 channel ladders) and `make plots`.
