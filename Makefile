@@ -37,7 +37,7 @@ extracted:
 	signoff extract -D own= signoff/slicer_pair.toml slicer_pair
 	python3 layout/combine.py build/extracted/slicer_pair.spice build/extracted/slicer_pair_combined.spice
 
-layout-png: layout
+layout-png: setup
 	$(VPY) layout/slicer_pair.py --out build/layout/slicer_pair.gds --png doc/plots/slicer_pair_layout.png
 
 # The generated channel ladders (committed; regenerate after changing model/channel.py)
