@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools layout extracted layout-png lane model sim channel plots test check sweep crossed clean
+.PHONY: setup tools layout extracted layout-png lane model sim channel plots test check sweep crossed drift clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -76,6 +76,24 @@ sweep: setup tools layout
 	  echo "== lane at $$c"; \
 	  signoff sim signoff/anirx.toml lane --corner $$c 2>&1 | tee runs/lane_$$c.txt || true; \
 	done
+
+# Calibration drift: the codes the logic finds at tt, kept unchanged at ss_hot and ff_cold
+# (both lanes run at once). Recorded in runs/drift.txt, failures too.
+DRIFT_CORNERS := ss_hot ff_cold
+drift: setup tools layout
+	@mkdir -p build/drift runs
+	signoff sim --out build/drift/tt signoff/anirx.toml model --corner tt > build/drift/tt.txt 2>&1 || true
+	@test -f build/drift/tt/spec/model/tt/codes.json || { echo "drift: no codes from tt"; exit 1; }
+	@for c in $(DRIFT_CORNERS); do \
+	  LANE_FROZEN_CODES=$(CURDIR)/build/drift/tt/spec/model/tt/codes.json \
+	    signoff sim --out build/drift/$$c signoff/anirx.toml lane --corner $$c > build/drift/$$c.txt 2>&1 & \
+	done; wait
+	@{ echo "# make drift at commit $$(git describe --always --dirty): the lane at $(DRIFT_CORNERS) on the codes the logic found at tt"; \
+	  grep -h "training\|codes frozen" build/drift/tt/spec/model/tt/bench.log; \
+	  for c in $(DRIFT_CORNERS); do echo; echo "## $$c"; \
+	    grep -h "training\|codes frozen\|errors\|inner eye\|FAILED" build/drift/$$c/spec/lane/$$c/bench.log; \
+	    cat build/drift/$$c.txt; done; } > runs/drift.txt
+	@cat runs/drift.txt
 
 # Each block's shortest bench once at the crossed corners (signoff/crossed), outside CI; recorded
 CROSSED := x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ss_hot_high

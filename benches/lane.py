@@ -1426,11 +1426,24 @@ def step_train(ctx):
     if res.returncode != 0:
         fail(f"the logic's training did not run (exit {res.returncode}); see train.log")
     codes = read_codes(out)
-    if codes["state"] != "DONE":
+    if codes["state"] != "DONE" and not ctx.frozen_codes:
         fail(f"training ended in {codes['state']}: {codes.get('cause', '')} (slicer {codes.get('slicer', -1)})")
+    if codes["state"] == "DONE":
+        log(f"training DONE after {codes.get('words')} words: cp {codes['cp']}, cm {codes['cm']}, ce {codes['ce']}, "
+            f"trim {codes['trim']}, h1 {codes['h1_code']} codes")
+    else:
+        log(f"training ended in {codes['state']}: {codes.get('cause', '')} (slicer {codes.get('slicer', -1)})")
     ctx.codes = codes
-    log(f"training DONE after {codes.get('words')} words: cp {codes['cp']}, cm {codes['cm']}, ce {codes['ce']}, "
-        f"trim {codes['trim']}, h1 {codes['h1_code']} codes")
+
+    # Calibration drift: the lane keeps the codes trained at another corner, as it would if the
+    # temperature or supply moved after training with tracking in DONE stopped.
+    if ctx.frozen_codes:
+        frozen = read_codes(ctx.frozen_codes)
+        if frozen["state"] != "DONE":
+            fail(f"{ctx.frozen_codes}: its training ended in {frozen['state']}, so it holds no codes")
+        ctx.codes = frozen
+        log(f"codes frozen from {ctx.frozen_codes}: cp {frozen['cp']}, cm {frozen['cm']}, ce {frozen['ce']}, "
+            f"trim {frozen['trim']}, h1 {frozen['h1_code']} codes")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1769,6 +1782,10 @@ def main(argv=None):
     ctx.chan = f"channel{args.channel}"
     ctx.channel_file = os.path.join(ROOT, "benches", "gen", f"channel{args.channel}.sp")
     ctx.cpu = {}
+    ctx.frozen_codes = os.environ.get("LANE_FROZEN_CODES", "")
+    if ctx.frozen_codes and not os.path.exists(ctx.frozen_codes):
+        print(f"lane: LANE_FROZEN_CODES names {ctx.frozen_codes}, which is missing", file=sys.stderr)
+        return 2
     LOG = open(os.path.join(ctx.dir, "bench.log"), "w")
     try:
         for f in [ctx.header, ctx.netlist, ctx.channel_file] + [os.path.join(ctx.circuits, x) for x in LEVELS]:
