@@ -1735,7 +1735,7 @@ def plot_eye(ctx, path):
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("time from the model's sampling instant, where phase 0 is placed (ps)")
     ax.set_ylabel("bus voltage less the applied threshold (mV)")
-    ax.set_title(f"anirx lane, {ctx.corner}, schematic transistors: inner eye {ctx.eye.height * 1e3:.0f} mV, "
+    ax.set_title(f"anirx lane, {ctx.corner}, transistors with the extracted slicer pair: eye {ctx.eye.height * 1e3:.0f} mV, "
                  f"{ctx.eye.width_ui:.2f} UI (blue: after a one)\n{run_source(ctx)}", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
@@ -1794,14 +1794,20 @@ def main(argv=None):
         spiceinit(ctx.dir)
         start = cpu_seconds()
         log(f"{ctx.bench} at {ctx.corner}, vdd {ctx.vdd} V, channel {ctx.chan}")
-        for name, fn in (("ac", step_ac), ("dac_clocks", step_dac_clocks), ("full_swing", step_full_swing),
-                         ("aperture", step_aperture), ("thresholds", step_thresholds),
-                         ("sensitivity", step_sensitivity), ("demux", step_demux), ("train", step_train)):
+        steps = [("ac", step_ac), ("dac_clocks", step_dac_clocks), ("full_swing", step_full_swing),
+                 ("aperture", step_aperture), ("thresholds", step_thresholds), ("sensitivity", step_sensitivity)]
+        # The lane needs only what training and the model's eye take, so the demux deck and the
+        # budgets run in the model bench alone.
+        if args.mode == "model":
+            steps.append(("demux", step_demux))
+        steps.append(("train", step_train))
+        for name, fn in steps:
             with step(ctx, name):
                 fn(ctx)
-        with step(ctx, "budget"):
-            step_budget(ctx, args.plot_bathtub or os.path.join(ctx.dir, "bathtub.png"))
-        print_figures(model_figures(ctx))
+        if args.mode == "model":
+            with step(ctx, "budget"):
+                step_budget(ctx, args.plot_bathtub or os.path.join(ctx.dir, "bathtub.png"))
+            print_figures(model_figures(ctx))
         if args.mode == "lane":
             with step(ctx, "lane"):
                 step_lane(ctx)
