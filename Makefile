@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools layout extracted layout-png lane model sim channel plots test check sweep crossed clean
+.PHONY: setup tools layout extracted layout-png lane model sim channel plots datasheet test check sweep crossed clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -60,6 +60,11 @@ sim: setup tools layout
 
 plots: setup
 	$(VPY) model/channel.py --plot doc/plots/channel_loss.png
+
+# doc/datasheet.md from doc/datasheet.in.md and the sign-off tables in runs/signoff. To take a new
+# run's tables and plots first: make datasheet TAKE=build/signoff RUN="bash .ci/run on ... of <commit>"
+datasheet:
+	$(PYTHON) doc/make_datasheet.py $(if $(TAKE),--take $(TAKE) --run "$(RUN)")
 
 test: setup
 	$(VPY) -m pytest -q tests
