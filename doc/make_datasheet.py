@@ -91,6 +91,9 @@ LANE_FIGURES = {
     "front_end_pole1_mhz": ("Front end fit, second pole (MHz)", "model", 0),
 }
 
+# printed by the lane bench; the rest of LANE_FIGURES come from the model bench at the same corner
+LANE_BENCH_FIGURES = {"eye_height_mv", "eye_width_ui", "energy_pj_per_bit"}
+
 LANE19_FIGURES = {"eye_height_mv": 0, "eye_width_ui": 2}
 
 PLOTS = {  # copied from a run folder by --take
@@ -806,13 +809,16 @@ def take(source, run, root=ROOT):
     corners, _, _ = corner_table(root)
     lane = [["figure", "corner", "value"]]
     for corner in corners:
-        path = source / "anirx/spec/lane" / corner / "command.log"
-        found = dict(re.findall(r"^(\w+) = (\S+)$", read(path), re.M))
-        for figure in LANE_FIGURES:
-            if figure not in found:
-                raise DatasheetError(f"{path}: no {figure}")
-            number(found[figure], f"{path}:{figure}")
-            lane.append([figure, corner, found[figure]])
+        for bench in ("lane", "model"):
+            path = source / "anirx/spec" / bench / corner / "command.log"
+            found = dict(re.findall(r"^(\w+) = (\S+)$", read(path), re.M))
+            for figure in LANE_FIGURES:
+                if (figure in LANE_BENCH_FIGURES) != (bench == "lane"):
+                    continue
+                if figure not in found:
+                    raise DatasheetError(f"{path}: no {figure}")
+                number(found[figure], f"{path}:{figure}")
+                lane.append([figure, corner, found[figure]])
     files[tables / "anirx/lane.csv"] = csv_text(lane)
     path = source / "anirx/spec/lane19/tt/command.log"
     found = dict(re.findall(r"^(\w+) = (\S+)$", read(path), re.M))
