@@ -1,36 +1,28 @@
-* slicer_dac: 7-bit two's-complement threshold DAC for one StrongARM's threshold pair.
-* Ports: c0 c1 c2 c3 c4 c5 c6 thr_p thr_n iunit vdd vss      parameter k (step multiplier)
-*   Code K = -64*c6 + sum(ci*2^i, i<6) sets thr_p - thr_n = K x step, step = 3 mV x k x (vdd/1.2).
-*   k = 1: DFE slicers (3 mV, -192..+189 mV); k = 2: error slicer (6 mV, -384..+378 mV).
-*   (Measured at the slicer input by a slow ramp; the DAC's own DC step is ~3 % less, the
-*   StrongARM's kickback on the thr nodes supplying the rest.)
-*   The StrongARM's threshold pair makes the slicer threshold equal to thr_p - thr_n (strongarm.sp).
-* How (F1): each thr node sits on a divider R1 (to vdd) / R2 (to vss), Thevenin Rth = k x 5 kohm at
-*   a = R2/(R1+R2) = 0.6875 + 0.0776 k of vdd. 128 unit sinks of Iu = vdd/4 / (64 x R_ref) (0.291 uA at tt,
-*   from lane_bias) are steered: u = K + 64 units from thr_n, 128 - u from thr_p (one of them a fixed
-*   unit), so thr_p - thr_n = 2 K Iu Rth and the common mode is a vdd - 64 Iu Rth k = 0.6875 vdd for every
-*   code, the bus's mean level while the StrongARMs evaluate (below). Step = 2 Rth Iu = (vdd/4) x 2 Rth/(64 R_ref): a ratio of rppd
-*   resistors times a fraction of vdd; it does not follow the devices' gm, rsh or temperature.
-* iunit: the gate voltage of the unit NMOS sinks (0.5u/4u), set in lane_bias by a plain diode of 64
-*   such units; no current is drawn from it.
-* Vds match: the diode in lane_bias has Vds = Vgs; a sink in weak inversion moves ~3 % per 100 mV of
-*   drain (a first cut with switches gated at vdd put the sinks' drains 0.35 V higher: step +8 % at
-*   tt). Here the steering switches are also the sinks' cascodes: their gate-high level is a local rail
-*   vc = Vgs(switch) + Vgs(sink) from a stack run at the unit current density (below), so every
-*   sink's drain sits at about V(iunit), as the diode's does.
-*   The code inverters run from vc (no static current).
-* Supply at tt: 2 x vdd/(R1+R2) + 128 Iu + 8 Iu (vc rail) = 2 x 42 + 38 + 2.4 = 125 uA (k = 1);
-*   70 uA (k = 2).
+* slicer_dac: 7-bit two's-complement threshold DAC for one StrongARM's threshold pair
 .subckt slicer_dac c0 c1 c2 c3 c4 c5 c6 thr_p thr_n iunit vdd vss k=1
-* rppd w = 1u: R = 256.9 ohm/um x l + 70.2 ohm (two heads), fitted at tt; lane_bias builds R_ref the
-* same way, so Rth / R_ref is a ratio of lengths of one material
+* Code K = -64 c6 + sum(ci 2^i, i < 6) sets thr_p - thr_n = K x step, and the StrongARM's
+* threshold pair makes that the slicer's threshold. The step is 3 mV x k x (vdd/1.2): k = 1 for the
+* DFE slicers (3 mV, -192..+189 mV), k = 2 for the error slicer (6 mV, -384..+378 mV). These are
+* measured at the slicer input by a slow ramp. The DAC's own DC step is ~3 % less, and the
+* StrongARM's kickback on the thr nodes supplies the rest.
+
+* dividers (F1)
+* Each thr node sits on R1 to vdd and R2 to vss, Rth = k x 5 kohm at a = R2/(R1+R2) =
+* 0.6875 + 0.0776 k of vdd.
+* 128 unit sinks of Iu = (vdd/4) / (64 R_ref), 0.291 uA at tt from lane_bias, are steered with
+* u = K + 64 units from thr_n and 128 - u from thr_p (one of them a fixed unit). Then
+* thr_p - thr_n = 2 K Iu Rth, and the common mode a vdd - 64 Iu Rth = 0.6875 vdd for every code.
+* The step 2 Rth Iu = (vdd/4) x 2 Rth / (64 R_ref) is a ratio of rppd resistors times a fraction
+* of vdd, and does not follow the devices' gm, rsh or temperature. rppd w = 1u is
+* R = 256.9 ohm/um x l + 70.2 ohm (two heads), fitted at tt, and lane_bias builds R_ref the same
+* way, so Rth / R_ref is a ratio of lengths of one material.
 .param rth = 'k*5000'
-* Common mode 0.6875 vdd, 15 mV under the bus's rest at 1.2 V. Each evaluation pulls the bus down by
-* the StrongARMs' gate charge while the threshold nodes hold on their MIMs, and the threshold pair
-* then has more overdrive than the input pair on the shared tail: the in-lane threshold came out 10 %
-* above the DAC's value at tt with both at 0.70 vdd (model bench, bus at its clocked steady state).
-* The lower common mode meets the bus where it sits during the evaluation: 1.8 to 4.4 % over the
-* five corners.
+* The common mode 0.6875 vdd lies 15 mV under the bus's rest at 1.2 V, on purpose. Each
+* evaluation pulls the bus down by the StrongARMs' gate charge while the threshold nodes hold on
+* their MIMs, so the threshold pair gets more overdrive than the input pair on the shared tail.
+* With both at 0.70 vdd the in-lane threshold came out 10 % above the DAC's value at tt (model
+* bench, bus at its clocked steady state). At the bus's level during evaluation it is 1.8 to 4.4 %
+* over the five corners.
 .param acm = '0.6875 + 0.0776*k'
 .param lr1 = '(rth/acm - 70.2)/256.9*1e-6'
 .param lr2 = '(rth/(1-acm) - 70.2)/256.9*1e-6'
@@ -39,26 +31,34 @@ xr1p vdd   thr_p vss rppd w=1u l={lr1}
 xr2p thr_p vss   vss rppd w=1u l={lr2}
 xr1n vdd   thr_n vss rppd w=1u l={lr1}
 xr2n thr_n vss   vss rppd w=1u l={lr2}
-* kickback decoupling: 15u x 15u MIM (about 340 fF) per side to vss and one across the pair for the
-* differential part of the StrongARM's kick (tau = Rth x C is longer than a period: each cycle's kick
-* is the same, so its average is a fixed offset that the trim removes)
+* kickback decoupling
+* 15u x 15u MIM (about 340 fF) per side to vss, and one across the pair for the differential part
+* of the StrongARM's kick. tau = Rth x C is longer than a period, and each cycle's kick is the
+* same, so its average is a fixed offset that the trim removes.
 xcp thr_p vss   cap_cmim w=15u l=15u
 xcn thr_n vss   cap_cmim w=15u l=15u
 xcd thr_p thr_n cap_cmim w=15u l=15u
-* cascode / switch-high rail vc = Vgs(switch) + Vgs(sink), both at the unit current density, so every
-* sink's drain (s0..s6, sf) sits at Vgs(sink at Iu) = V(iunit), as the lane_bias diode's drain does.
-* The stack's current is itself 4 Iu: sink xq (4 units, gate iunit) draws it through the PMOS diode
-* xpb, and xpc copies it into the stack xva (4 switch units, diode) over xvb (4 sink units, diode).
-* (A first cut fed the stack from an rhigh resistor: its current moved 3.5x over corners against Iu
-* and the sinks' drains moved +-0.1 V off V(iunit), +-3 % on the step.)
+
+* cascode rail vc
+* The steering switches are also the sinks' cascodes. Their gate-high level vc is
+* Vgs(switch) + Vgs(sink), both at the unit current density, so every sink's drain (s0..s6, sf)
+* sits at V(iunit) as the lane_bias diode's drain does. This matters because a sink in weak
+* inversion moves ~3 % per 100 mV of drain: a first cut with switches gated at vdd put the drains
+* 0.35 V higher and the step 8 % up at tt. The stack's current is 4 Iu: xq (4 units) draws it
+* through the PMOS diode xpb, and xpc copies it into xva (4 switch units) over xvb (4 sink units).
+* A first cut fed the stack from an rhigh resistor, whose current moved 3.5x over corners against
+* Iu and moved the sinks' drains +-0.1 V off V(iunit), +-3 % on the step.
 xq   pl  iunit vss vss sg13_lv_nmos w=0.5u l=4u m=4
 xpb  pl  pl  vdd vdd sg13_lv_pmos w=0.5u l=2u
 xpc  vc  pl  vdd vdd sg13_lv_pmos w=0.5u l=2u
 xva  vc  vc  va  vss sg13_lv_nmos w=0.3u l=0.13u m=4
 xvb  va  va  vss vss sg13_lv_nmos w=0.5u l=4u m=4
-* vc holds still under kick through the switches' gate-drain overlap: 7u x 7u MIM (about 75 fF)
+* 7u x 7u MIM (about 75 fF) holds vc still under the kick through the switches' overlap
 xcvc vc vss cap_cmim w=7u l=7u
-* code inverters on vc: cNb = not cN, cNh = cN, both at 0 / vc levels (minimum devices, static codes)
+
+* code inverters on vc
+* cNb = not cN, cNh = cN, both at 0 / vc levels and with no static current (minimum devices,
+* static codes)
 xib0 c0b c0  vc  vdd sg13_lv_pmos w=0.3u l=0.13u
 xnb0 c0b c0  vss vss sg13_lv_nmos w=0.3u l=0.13u
 xih0 c0h c0b vc  vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -87,7 +87,10 @@ xib6 c6b c6  vc  vdd sg13_lv_pmos w=0.3u l=0.13u
 xnb6 c6b c6  vss vss sg13_lv_nmos w=0.3u l=0.13u
 xih6 c6h c6b vc  vdd sg13_lv_pmos w=0.3u l=0.13u
 xnh6 c6h c6b vss vss sg13_lv_nmos w=0.3u l=0.13u
-* unit sinks: 0.5u/4u, lane_bias's diode device (m = 2^i); long L for matching (sigma(Vt) 2.8 mV)
+
+* unit sinks
+* 0.5u/4u, lane_bias's diode device, m = 2^i. iunit is their gate voltage, set in lane_bias by a
+* plain diode of 64 such units. Long L for matching (sigma(Vt) 2.8 mV).
 xs0 s0 iunit vss vss sg13_lv_nmos w=0.5u l=4u m=1
 xs1 s1 iunit vss vss sg13_lv_nmos w=0.5u l=4u m=2
 xs2 s2 iunit vss vss sg13_lv_nmos w=0.5u l=4u m=4
@@ -96,8 +99,10 @@ xs4 s4 iunit vss vss sg13_lv_nmos w=0.5u l=4u m=16
 xs5 s5 iunit vss vss sg13_lv_nmos w=0.5u l=4u m=32
 xs6 s6 iunit vss vss sg13_lv_nmos w=0.5u l=4u m=64
 xsf sf iunit vss vss sg13_lv_nmos w=0.5u l=4u m=1
-* steering switches = cascodes: 0.3u/0.13u per unit, m = 2^i (equal current density in every bit).
-* cN = 1 sinks bit N from thr_n (raises the threshold); sign bit c6 = 1 sinks 64 units from thr_p.
+
+* steering switches and cascodes
+* 0.3u/0.13u per unit, m = 2^i, for equal current density in every bit. cN = 1 sinks bit N from
+* thr_n (raising the threshold), and the sign bit c6 = 1 sinks 64 units from thr_p.
 xw0a thr_n c0h s0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
 xw0b thr_p c0b s0 vss sg13_lv_nmos w=0.3u l=0.13u m=1
 xw1a thr_n c1h s1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
@@ -112,6 +117,10 @@ xw5a thr_n c5h s5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
 xw5b thr_p c5b s5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
 xw6a thr_p c6h s6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
 xw6b thr_n c6b s6 vss sg13_lv_nmos w=0.3u l=0.13u m=64
-* fixed unit, always to thr_p (code 0 sinks 64 units from each side); same switch, gate at vc
+* fixed unit, always to thr_p (code 0 sinks 64 units from each side), gate at vc
 xwf  thr_p vc sf vss sg13_lv_nmos w=0.3u l=0.13u m=1
 .ends slicer_dac
+
+* supply
+* At tt 2 x vdd/(R1+R2) + 128 Iu + 8 Iu (vc rail) = 2 x 42 + 38 + 2.4 = 125 uA for k = 1, and
+* 70 uA for k = 2.

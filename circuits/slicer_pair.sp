@@ -1,14 +1,12 @@
-* slicer_pair (level): one phase of the loop-unrolled one-tap DFE.
-* Ports: in_p in_n ck sel frc_en frc_sel cp0..cp6 cm0..cm6 d iunit vdd vss
-*   Two StrongARMs on the slicer bus: the +h1 slicer (threshold code cp, used after a one) and the
-*   -h1 slicer (code cm, used after a zero), each with its SR latch (input inverters into a NOR
-*   latch) and its threshold DAC; dfe_mux selects the +h1 decision (its latch's q_n, active low)
-*   when sel (the previous phase's d) is 1, and latches it on ck.
-* Supply budget 0.45 mA at tt: two DACs 2 x ~125 uA (static) plus the StrongARMs, latches and mux at
-*   600 MHz; 416 uA measured (scratch deck, tt, +-25 mV input toggling, before R_ref went 15.6 -> 16.1 k,
-*   and before the slicer path was reworked for speed).
+* slicer_pair: one phase of the loop-unrolled one-tap DFE
 .subckt slicer_pair in_p in_n ck sel frc_en frc_sel cp0 cp1 cp2 cp3 cp4 cp5 cp6
 + cm0 cm1 cm2 cm3 cm4 cm5 cm6 d iunit vdd vss
+* The +h1 slicer (code cp) is used after a one and the -h1 slicer (code cm) after a zero. dfe_mux
+* takes the +h1 decision when sel, the previous phase's d, is 1 and latches it on ck. Budget
+* 0.45 mA at tt, two DACs at ~125 uA (static) plus the StrongARMs, latches and mux at 600 MHz. A
+* scratch deck measured 416 uA (tt, +-25 mV input toggling), before R_ref went 15.6 -> 16.1 k and
+* before the slicer path was reworked for speed.
+
 * +h1 slicer
 xsap in_p in_n ck op_p op_n tp_p tp_n vdd vss strongarm
 xlp  op_p op_n qp qpb vdd vss sr_latch
