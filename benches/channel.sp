@@ -1,11 +1,10 @@
-* channel: SDD21 of both ladders at 1.2 GHz, and the 16 dB ladder's pulse response.
-* Bench transmitter: EMF 1 V per side in antiphase (2 V differential) behind 50 ohm per side; receiver:
-* 50 ohm per side. Between 100 ohm differential ports SDD21 = 2 V(b_p - b_n) / EMF = V(b_p - b_n) here.
-* The pulse: one 416.67 ps UI (at 50 %) with linear edges of 100 ps 0-100 % (60 ps 20-80 %), its rising
-* edge's 50 % point at 150 ps; benches/channel_post.py compares it with the model's FFT pulse response.
+* channel: SDD21 of both ladders at 1.2 GHz and the 16 dB ladder's pulse response
 .include benches/gen/channel16.sp
 
-* 16 dB ladder: AC and pulse
+* 16 dB ladder, AC and pulse
+* EMF 1 V a side in antiphase behind 50 ohm a side, into 50 ohm a side. Between 100 ohm ports
+* SDD21 = 2 V(b_p - b_n) / EMF, which is V(b_p - b_n) here. The pulse is one 416.67 ps UI (at 50 %)
+* with linear 100 ps edges (60 ps 20-80 %), its rising edge's 50 % point at 150 ps.
 Vtp16 e16_p 0 DC 0 AC 1 PULSE(0 1 100p 100p 100p 316.67p 1)
 Vtn16 e16_n 0 DC 0 AC 1 180 PULSE(0 -1 100p 100p 100p 316.67p 1)
 Rtp16 e16_p a16_p 50
@@ -18,12 +17,12 @@ Rln16 b16_n 0 50
 ac lin 1 1.2e9 1.2e9
 let l16 = -20 * log10(mag(v(b16_p) - v(b16_n)))
 echo "loss_db = $&l16"
-* 30 ns with a 2 ps maximum step; linearize to a 1 ps grid for the comparison
+* 30 ns at 2 ps steps at most, on a 1 ps grid for channel_post.py
 tran 1p 30n 0 2p
 let vdiff = v(b16_p) - v(b16_n)
 linearize vdiff
 wrdata channel_pulse.txt vdiff
-* 19 dB ladder: AC only, as a second circuit (its transient would only cost time)
+* 19 dB ladder, AC only, as a second circuit
 circbyline * channel19 AC
 circbyline .include benches/gen/channel19.sp
 circbyline Vtp19 e19_p 0 DC 0 AC 1

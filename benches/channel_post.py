@@ -1,7 +1,4 @@
-"""Post script of the `channel` bench: the 16 dB ladder's pulse response (ngspice, written by
-benches/channel.sp as channel_pulse.txt in $SIGNOFF_DIR) against the model's, computed by FFT of the
-continuous RLGC line and connector's S21 with the same input and terminations. Prints pulse_error_pct:
-the worst absolute difference over the 30 ns run, as a percentage of the model's pulse peak."""
+"""The channel bench's 16 dB ladder pulse against the model's FFT of the continuous line's S21."""
 
 import os
 import sys
@@ -26,6 +23,7 @@ def main():
     if t_sim[-1] < 0.99 * T_STOP:
         sys.exit(f"{path}: the transient stopped at {t_sim[-1]:.3g} s")
     t = np.arange(N_FFT) * DT
+    # same input and terminations as the deck
     emf = channel.trapezoid_pulse(t, T_START, amplitude=EMF_DIFF)
     v_model = channel.pulse_response(t, emf, 16)
     keep = t <= t_sim[-1]
@@ -33,6 +31,7 @@ def main():
     peak = v_model.max()
     print(f"pulse_peak_model_mv = {1e3 * peak:.3f}")
     print(f"pulse_peak_ladder_mv = {1e3 * v_sim.max():.3f}")
+    # worst difference over the run, as a share of the model's peak
     print(f"pulse_error_pct = {100 * np.abs(diff).max() / peak:.3f}")
 
 

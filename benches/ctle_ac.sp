@@ -1,19 +1,14 @@
 * ctle_ac: boost of the two-stage CTLE at every code, loaded as in the lane
-* Eight copies of the ctle level, one per boost code (codes tied to vdd or 0), each driven by
-* the same ideal differential source and loaded by bus_couple and the bus's 350 fF a side
-* (twelve StrongARMs clocked + 80 fF wire). Ideal 50 uA into ib1 and ib2 of each copy.
-* boost = gain at 1.2 GHz over gain at the 10 MHz plateau (stands for DC: the stages are
-* AC-coupled, coupling corners well under 1 MHz), measured differentially at the ctle output.
-* Prints: boost_c0_db .. boost_c7_db, boost_top_db (code 7), boost_low_db (code 0),
-* plateau_top_db / plateau_low_db (10 MHz gain), peak_gain_db / peak_freq_ghz (code 7),
-* bus_loss_db (ctle output to sbus at 1.2 GHz, code 7), stage_current_ma (code 7 copy, per stage),
-* hp_corner_mhz (low-frequency -3 dB corner of the AC-coupled two-stage ctle, code 7, at its output).
 .include ../circuits/ctle.sp
+* One ctle copy per boost code, each loaded by bus_couple and the bus's 350 fF a side (twelve
+* clocked StrongARMs and 80 fF of wire). The boost is the gain at 1.2 GHz over the gain at the
+* 10 MHz plateau, which stands for DC because the stages are AC-coupled with corners well under
+* 1 MHz.
 
 VDD vdd 0 {vdd}
-* the code-7 copy has a supply of its own, to measure its current
+* code 7 has its own supply, for its current
 VDD7 vdd7 0 {vdd}
-* ideal differential source, 1 V differential ac, 0.6 V common mode
+* 1 V differential, 0.6 V common mode
 VIP in_p cm dc 0 ac 0.5
 VIN in_n cm dc 0 ac -0.5
 VCM cm 0 0.6

@@ -1,23 +1,15 @@
 * slicer_path: bench clock to retimed bit for a +-3 mV input, slicer pair through the demux retimer
-*
-* Phase 0's slicer pair (both StrongARMs, SR latches and the dfe_mux) on clk_buf with the rest of
-* its phase's load as transistors: the error slicer, the demux clock pin, the 50 fF spine. Its d
-* goes through the 20 fF wire to the next phase's select and to the retimer R0, a demux_dff on ck2
-* behind its own clk_buf, phase 2's slicers and its demux_ckin, as in lane_core. The bus is driven
-* through 50 ohm a side (the CTLE's TIA) and bus_couple, with the wire estimate. The input alternates
-* +-3 mV, changing in the middle of reset. The +h1 slicer reaches d for eight cycles (sel = 1),
-* then the -h1 slicer for eight (sel = 0); each slicer's threshold sits at its DAC's code 0 output,
-* a divider of the DAC's Thevenin resistance with its decoupling MIMs.
-* Probes on the retimer's clock bus sweep a data edge through two more demux_dff for the flop's
-* setup time (10 % clock-to-q push-out); benches/slicer_path_post.py reads slicer_path.txt.
-* the demux flops and clock pin buffers (the demux cell itself is not instantiated)
+* Phase 0's pair sits on clk_buf with the rest of its phase's load as transistors, and its d goes
+* to the retimer R0 on ck2 as in lane_core. The demux cell itself is not instantiated, only its
+* flops and clock pin buffers.
 .include ../circuits/demux.sp
 .param vid = 3m
 .param ui = 416.667p
 .param tck = '4*ui'
 .param t0 = 2n
 
-* code 0 threshold: slicer_dac's dividers (Thevenin 5 kohm at 0.6875 x vdd) and decoupling MIMs
+* code 0 threshold
+* slicer_dac's dividers (Thevenin 5 kohm at 0.6875 x vdd) with its decoupling MIMs
 .subckt code0_thr thr_p thr_n vdd vss
 xr1p vdd thr_p vss rppd w=1u l=28.04u
 xr2p thr_p vss vss rppd w=1u l=62.01u
@@ -32,8 +24,9 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
 
-* bench clocks: a 600 MHz sine squared by two kit inverters, rising through vdd/2 at t0 (phase 0)
-* and t0 + 2 UI (phase 2)
+* bench clocks
+* 600 MHz sines squared by two kit inverters, rising through vdd/2 at t0 (phase 0) and t0 + 2 UI
+* (phase 2)
 vsa sina 0 sin({vdd/2} {vdd/2} 600meg {t0-ui} 0 -90)
 xpna srca sina 0 0 sg13_lv_nmos w=2u l=0.13u
 xppa srca sina vddb vddb sg13_lv_pmos w=4.5u l=0.13u
@@ -47,8 +40,10 @@ xdnc ckc srcc 0 0 sg13_lv_nmos w=4u l=0.13u
 xdpc ckc srcc vddb vddb sg13_lv_pmos w=9u l=0.13u
 cdrc ckc 0 20f
 
-* bus: 0 at the operating point, so that bus_couple holds the data's mean; then +vid/2 a side for
-* the first decision and alternating (the second source of each side takes the mean out)
+* bus
+* 50 ohm a side stands for the CTLE's TIA, then bus_couple and the wire estimate. The input is 0 at
+* the operating point, so that bus_couple holds the data's mean, then +-3 mV alternating and
+* changing in the middle of reset. The second source of each side takes the mean out.
 vcm cm 0 0.6
 vsp1 ep1 cm pulse(0 {vid/2} {t0-2*ui+0.1n} 20p 20p {tck-20p} {2*tck})
 vsp2 ep ep1 pulse(0 {-vid/4} {t0-2*ui+0.1n} 20p 20p 1 2)
@@ -60,7 +55,7 @@ xbus co_p co_n in_p in_n vdd vss bus_couple
 cwp in_p 0 80f
 cwn in_n 0 80f
 
-* thresholds at code 0: one a slicer of the pair, one shared by the others
+* code 0 thresholds, one for each of the pair's slicers and one shared by the others
 xtp tp_p tp_n vdd vss code0_thr
 xtm tm_p tm_n vdd vss code0_thr
 xtz tz_p tz_n vdd vss code0_thr
@@ -78,13 +73,15 @@ xcka ckba a0p a0n vdd vss demux_ckin
 xr2 vss r2q a0p a0n vdd vss demux_dff
 cspa ckba 0 50f
 
-* select: the previous phase's d, through a kit inverter and 20 fF; 1 for eight cycles, then 0
+* select
+* The previous phase's d through a kit inverter and 20 fF. 1 for eight cycles, so the +h1 slicer
+* reaches d, then 0 for the -h1 slicer.
 vsel seln 0 pulse(0 {vdd} {t0+9*tck+2.5*ui} 20p 20p 1 2)
 xsn sel seln 0 0 sg13_lv_nmos w=1.5u l=0.13u
 xsp sel seln vddb vddb sg13_lv_pmos w=3u l=0.13u
 cws sel 0 20f
 
-* d: 20 fF of wire, the next phase's select, the retimer
+* d load: wire, the next phase's select, the retimer
 cwd d 0 20f
 xnx vss vss d vss vss vss dnx vdd vss dfe_mux
 
@@ -106,9 +103,11 @@ creq req 0 5f
 * spine less the probes' demux_ckin pin (7 fF)
 cspc ckbc 0 43f
 
-* probes on phase 2's clock, through their own demux_ckin: data edges through kit inverters, walking
-* 30 ps a cycle later (two setup probes 15 ps apart, from 100 ps before phase 2's bench edge) or
-* earlier (hold probe, from 600 ps after), across the capture at every corner
+* setup and hold probes
+* Three more demux_dff on phase 2's clock, through their own demux_ckin, find the flop's setup time
+* (10 % clock-to-q push-out). Data edges through kit inverters walk 30 ps a cycle later (two setup
+* probes 15 ps apart, from 100 ps before phase 2's bench edge) or earlier (hold probe, from 600 ps
+* after), across the capture at every corner.
 vps srcs 0 pulse(0 {vdd} {t0+2*ui-100p} 20p 20p {tck+10p} {2*tck+60p})
 xpsn ds srcs 0 0 sg13_lv_nmos w=1.5u l=0.13u
 xpsp ds srcs vddb vddb sg13_lv_pmos w=3u l=0.13u
@@ -135,6 +134,7 @@ cqh qh 0 5f
 set wr_singlescale
 set wr_vecnames
 run
+* read by slicer_path_post.py
 wrdata slicer_path.txt v(ckba) v(cp) v(pp) v(in_p) v(in_n) v(sel) v(qp) v(qm) v(d) v(rq) v(ds) v(qs) v(dt) v(qt) v(dh) v(qh)
 .endc
 .end

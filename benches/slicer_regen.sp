@@ -1,16 +1,5 @@
 * slicer_regen: resolve time of both StrongARMs of one slicer_pair for a 20 mV input
-*
-* The pair as the lane holds it (drawn and extracted where the configuration gives its layout), both
-* DACs at code 0, its unit from lane_bias. The phase clock is a 600 MHz sine squared by two kit
-* inverters and then clk_buf, which also carries the rest of a phase's clock load: the 50 fF spine
-* estimate and 27 fF for the error slicer's and the demux's clock pins (19.6 and 7.2 fF, measured in
-* the model bench). The bus is driven through 50 ohm a side with the 80 fF wire estimate, at the
-* level it holds while the slicers evaluate (0.6875 x vdd), +20 mV then -20 mV on alternate cycles,
-* changed in the middle of reset. d carries the 20 fF route to the next phase and the demux.
-*
-* resolve_ps: from ck at the pair's pin crossing vdd/2 to the deciding StrongARM output falling
-* through 0.1 x vdd, the worse of both slicers and both signs. q_ps: ck to the SR latch's q_n
-* crossing vdd/2, likewise. loser_min_v: the lowest the other output dips.
+* The pair is drawn and extracted where the configuration gives its layout.
 * cells that the pair's own configuration does not list
 .include ../circuits/lane_bias.sp
 .include ../circuits/clk_buf.sp
@@ -23,6 +12,9 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 
 * phase clock
+* A 600 MHz sine squared by two kit inverters, then clk_buf with the rest of a phase's clock load:
+* the 50 fF spine estimate and 27 fF for the error slicer's and the demux's clock pins (19.6 and
+* 7.2 fF, measured in the model bench).
 vsa sina 0 sin({vdd/2} {vdd/2} 600meg {t0-100p} 0 0)
 xpna srca sina 0 0 sg13_lv_nmos w=2u l=0.13u
 xppa srca sina vddb vddb sg13_lv_pmos w=4.5u l=0.13u
@@ -32,7 +24,10 @@ xcb cka ck vdd vss clk_buf
 cspine ck 0 50f
 cpins ck 0 27f
 
-* bus: +vid in the cycles whose clock rises at t0, t0 + 2 tck, ...
+* bus
+* 50 ohm a side with the 80 fF wire estimate, at the level it holds while the slicers evaluate
+* (0.6875 x vdd). +vid in the cycles whose clock rises at t0, t0 + 2 tck, ... and -vid between,
+* changed in the middle of reset.
 vip ip 0 pulse({vcm+vid/2} {vcm-vid/2} {t0+0.75*tck} 20p 20p {tck-20p} {2*tck})
 vin inn 0 pulse({vcm-vid/2} {vcm+vid/2} {t0+0.75*tck} 20p 20p {tck-20p} {2*tck})
 rsp ip in_p 50
@@ -40,13 +35,14 @@ rsn inn in_n 50
 cwp in_p 0 80f
 cwn in_n 0 80f
 
-* bias and the pair
+* bias and the pair, both DACs at code 0
 iref vdd iref 50u
 vib1 ib1 0 0.6
 vib2 ib2 0 0.6
 xbias iref ib1 ib2 iunit vdd vss lane_bias
 xpair in_p in_n ck vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss d iunit vdd vss
 + slicer_pair
+* d carries the route to the next phase and the demux
 cwd d 0 20f
 
 .tran 1p '2n+5*tck'
@@ -55,7 +51,7 @@ run
 let vh = 0.5*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
 * third and fourth evaluations: +20 mV (clock at t0 + 2 tck), then -20 mV (t0 + 3 tck)
-* a slicer that decides the wrong way, or not at all, keeps 10 ns
+* A slicer that decides the wrong way, or not at all, keeps 10 ns.
 let rp_pos = 10n
 let rp_neg = 10n
 let rm_pos = 10n
@@ -80,6 +76,9 @@ meas tran lp_pos min v(xpair.op_n) from=$&ta to=$&te
 meas tran lp_neg min v(xpair.op_p) from=$&tb to=$&tf
 meas tran lm_pos min v(xpair.om_n) from=$&ta to=$&te
 meas tran lm_neg min v(xpair.om_p) from=$&tb to=$&tf
+* resolve: ck at the pin through vdd/2 to the deciding output through 0.1 x vdd
+* q: ck to q_n through vdd/2; loser_min_v: the lowest the other output dips
+* Each is the worse of both slicers and both signs.
 let resolve_ps = 1e12*max(max(rp_pos, rp_neg), max(rm_pos, rm_neg))
 let q_ps = 1e12*max(max(qp_pos, qp_neg), max(qm_pos, qm_neg))
 let loser_min_v = min(min(lp_pos, lp_neg), min(lm_pos, lm_neg))

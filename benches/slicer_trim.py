@@ -63,9 +63,7 @@ def log(msg):
         LOG.flush()
 
 
-# ----------------------------------------------------------------------------------------------
 # arithmetic
-# ----------------------------------------------------------------------------------------------
 
 def trim_search(ones, count):
     """The sequencer's binary search: ones(c) counts one-decisions in count samples at code c."""
@@ -166,9 +164,7 @@ def parse_dac(text):
     return dac
 
 
-# ----------------------------------------------------------------------------------------------
 # ngspice
-# ----------------------------------------------------------------------------------------------
 
 def spiceinit(workdir):
     osdi_dir = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
@@ -205,9 +201,7 @@ def run_spice(workdir, name, deck):
     return text
 
 
-# ----------------------------------------------------------------------------------------------
 # the deck
-# ----------------------------------------------------------------------------------------------
 
 def netlist(vdd):
     lines = [
@@ -398,12 +392,12 @@ def ramp_decisions(path, vdd, window):
 def deck(ctx):
     inc = [ctx.header, ctx.netlist] + [os.path.join(ROOT, "circuits", lvl) for lvl in LEVELS] + [ctx.stdcell]
     return "\n".join([f"* anirx slicer_trim at {ctx.corner}: slicer_pair and err_slicer on lane_front",
-                      # reltol 5e-4: at the default 1e-3 a threshold moved by up to 1.7 mV between
-                      # 50 and 20 ps steps; at 5e-4 it stayed within 0.4 mV of a run at 1e-4. xmu 0.40
+                      # At the default reltol of 1e-3 a threshold moved by up to 1.7 mV between 50
+                      # and 20 ps steps, and at 5e-4 it stays within 0.4 mV of a run at 1e-4. xmu 0.40
                       # damps the trapezoidal rule, which stalled (timestep too small) in a slow
-                      # regeneration (at 0.45 one mismatch sample still stalled); Gear integration
-                      # was 1.3 mV off. The direct Newton attempt
-                      # never converges on this deck, so noopiter goes straight to gmin stepping.
+                      # regeneration, and at 0.45 one mismatch sample still stalled. Gear integration
+                      # was 1.3 mV off. The direct Newton attempt never converges on this deck, so
+                      # noopiter goes straight to gmin stepping.
                       ".option reltol=5e-4 xmu=0.40 noopiter gminfactor=3 noinit"] +
                      [f".include {p}" for p in inc] +
                      ["", netlist(ctx.vdd), "", control(ctx.vdd), ".end", ""])

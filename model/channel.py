@@ -30,11 +30,6 @@ adjacent inductors coupled (k = 0.1, which cancels the lumped ladder's second-or
 each cell of 9 sections one loss block, a series Rdc with parallel R-L branches (skin) and shunt series
 R-C branches (dielectric), fitted to R(f), L(f), C(f), G(f) over 10 MHz to 10 GHz. `ladder_s21` solves
 the written elements by nodal analysis, for checks and the plot.
-
-    python3 model/channel.py --write        write both ladders
-    python3 model/channel.py --check        exit 1 if a ladder on disk differs from what would be written
-    python3 model/channel.py --plot         doc/plots/channel_loss.png
-    python3 model/channel.py                print the parameters, fits and losses
 """
 
 import argparse
@@ -53,7 +48,7 @@ Z_REF = 50.0  # ohm, single-ended port impedance (100 ohm differential)
 F0 = 1.2e9  # Hz, Nyquist frequency of 2.4 Gb/s: where the loss is specified
 UI = 1 / 2.4e9  # s
 
-# ---- The stripline, per metre ----
+# The stripline, per metre
 # 100 um (4 mil) wide, 17.5 um (0.5 oz) copper, between planes in an FR-4 class laminate.
 Z0_LINE = 50.0  # ohm, lossless characteristic impedance sqrt(L/C) at F0
 ER = 3.8  # effective relative permittivity at F0: 6.50 ns/m
@@ -64,7 +59,7 @@ RS = 2.0e-3  # ohm/m/sqrt(Hz): copper surface resistance 2.6e-7 sqrt(f) per squa
 L_EXT = Z0_LINE * np.sqrt(ER) / C_LIGHT  # H/m, 325 nH/m
 C_F0 = np.sqrt(ER) / (C_LIGHT * Z0_LINE)  # F/m, 130 pF/m
 
-# ---- The connector: L-C-L, 0.5 pF between two 0.25 nH halves (34 ohm, 22 ps) ----
+# The connector: L-C-L, 0.5 pF between two 0.25 nH halves (34 ohm, 22 ps)
 CONN_L = 0.25e-9  # H, each half: pins and via barrels
 CONN_C = 0.5e-12  # F, pads and via capture pads to the planes
 CONNECTOR_AT = 0.3  # share of the length from the transmitter end (a backplane connector)
@@ -85,7 +80,7 @@ VERSIONS = {
     19: Version("channel19", 1.727, 19.2, 47),
 }
 
-# ---- The ladder ----
+# The ladder
 LADDER = dict(
     sections=9,  # LC T-sections per cell (per loss block): 26 ps each, made accurate by kappa
     kappa=0.1,  # coupling of adjacent section inductors (see leg_elements)
@@ -96,9 +91,7 @@ LADDER = dict(
 )
 
 
-# ---------------------------------------------------------------------------------------------------
 # The model's equations
-# ---------------------------------------------------------------------------------------------------
 def rlgc(f):
     """R, L, G, C per metre at frequencies f (Hz, > 0)."""
     f = np.asarray(f, dtype=float)
@@ -214,9 +207,7 @@ def trapezoid_pulse(t, t_start, width=UI, edge_2080=60e-12, amplitude=1.0):
     return amplitude * (up - down)
 
 
-# ---------------------------------------------------------------------------------------------------
 # The ladder: branch fits and the written network
-# ---------------------------------------------------------------------------------------------------
 def _fit_grid():
     lo, hi = LADDER["f_fit"]
     return np.logspace(np.log10(lo), np.log10(hi), 241)

@@ -1,8 +1,8 @@
 // PRBS7 (x^7 + x^6 + 1) checker with its own generator, 32 bits a word, bit 0 first. Unlocked, it
-// checks each bit against the two received bits 6 and 7 before it; after LOCK_WORDS clean words it
+// checks each bit against the two received bits 6 and 7 before it. After LOCK_WORDS clean words it
 // loads its generator from the last seven bits received and compares every later word against the
-// generator alone, so one wrong bit on the line counts once and not three times. A word with more
-// than UNLOCK_ERRORS errors drops the lock.
+// generator alone, so one wrong bit on the line counts once and not three times, until a word with
+// more than UNLOCK_ERRORS errors drops the lock.
 module rx_prbs7 #(
   parameter int LOCK_WORDS    = 4,
   parameter int UNLOCK_ERRORS = 8

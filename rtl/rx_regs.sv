@@ -73,7 +73,7 @@ module rx_regs
     return {value[30:24], value[22:16], value[14:8], value[6:0]};
   endfunction
 
-  // ---------------------------------------------------------------- pclk side
+  // pclk side
 
   logic        line_idle_reg;
   logic [31:0] watchdog_limit;
@@ -347,7 +347,7 @@ module rx_regs
       endcase
   end
 
-  // ---------------------------------------------------------------- clk_word side
+  // clk_word side
 
   rx_sync u_start_req (.clk(clk_word), .rst_n(wrst_n), .d(start_req),             .q(start_req_sync));
   rx_sync u_snap_req  (.clk(clk_word), .rst_n(wrst_n), .d(snap_req),              .q(snap_req_sync));

@@ -268,7 +268,7 @@ async def prbs_clean(bench, words):
     return status["prbs_lock"] and errors == 0, f"PRBS lock {status['prbs_lock']}, {errors} errors"
 
 
-# ---------------------------------------------------------------- cases
+# cases
 
 @cocotb.test()
 async def nominal(dut):
