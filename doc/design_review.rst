@@ -3,12 +3,17 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again after the first lane landed. Each
 reviewer read only the specification and the plan (or, the second time, the landed lane) and worked
-concrete cases through it. This table keeps every finding with its severity, the fix or the reason for
-none, and the test or run that covers it. A run is named by its command; its figures are in the README's
-table of results and in ``runs/``. "CI" is ``bash .ci/run`` on a clean clone (``runs/ci_signoff_run.txt``).
+concrete cases through it. The tables keep every finding with its severity, the fix or the reason for
+none, and what covers it.
 
-Severity: *high* breaks a binding row or the link at some corner; *medium* misstates a figure or a
-margin; *low* is a trap for the designer that no row catches by itself.
+The coverage column names a row, a bench, a unit test (``file::test``), a fault or a recorded run. A
+row is a ``[[spec]]`` entry that ``signoff run signoff/anirx.toml`` judges at its corners, and "CI"
+means that run, made by ``bash .ci/run`` on a clean clone (``runs/ci_signoff_run.txt``). A bench
+figure that no row judges is printed by the bench and kept in ``runs/``. Where a finding stays
+open, the row says so and gives its key in ``signoff/pending``.
+
+A *high* finding breaks a binding row or the link at some corner. A *medium* one misstates a figure
+or a margin, and a *low* one is a trap for the designer that no row catches by itself.
 
 Review of the plan
 ------------------
@@ -29,80 +34,98 @@ Review of the plan
      - The threshold is a second input pair equal to the main pair on the same tail, so the slicer flips
        where the input equals the DAC's output. The DAC's step is a ratio of rppd lengths times a
        fraction of vdd (``slicer_dac``, ``lane_bias``).
-     - ``model`` at five corners (DAC tables, ``dac_step_mv``, ``threshold_error_pct``); rows
-       ``model_h1_error`` and ``threshold_in_lane``.
+     - Rows ``model_h1_error`` (CI, five corners) and ``threshold_in_lane`` from ``model``, which
+       also prints the DAC tables and ``dac_step_mv``; fault ``slicer_dac_bit4_weight`` (caught by
+       ``model_h1_error``). ``threshold_in_lane`` is not met at ss_cold and stays open in
+       ``signoff/pending`` (``anirx:spec:threshold_in_lane``).
    * - F2
      - The slow corner was only hot, but devices near mid-rail are slowest cold (20 mV resolved in
        388 ps hot, 978 ps cold).
      - high
      - Five corners, the slow rows held at ss_hot and ss_cold.
-     - Every row at its corners in CI.
+     - The five corners of ``signoff/anirx.limits.toml``, with rows ``slicer_resolve``,
+       ``eye_height``, ``eye_width``, ``slicer_path_slack`` and ``slicer_path_wrong_bits`` held at
+       ss_hot and ss_cold in CI. Four crossed corners run outside CI (``runs/crossed.txt``), and
+       the one that fails there is open in ``signoff/pending`` (``crossed-ff_cold_wcs``).
    * - F3
      - Registers and time-outs lived in the word clock they supervise, so a stopped clock froze every
        time-out.
      - high
      - Registers, watchdog and a clock-alive detector in ``pclk``; handshakes and snapshots across.
      - ``logic`` cases ``clock_stop`` (clk300 stops mid-ADAPT and restarts, unrelated periods) and
-       ``no_clock_at_start``; the Icarus reset test (``reset_unknown_outputs``).
+       ``no_clock_at_start`` (row ``logic_failures``); the Icarus reset test (row
+       ``logic_reset_unknowns``).
    * - F4
      - Calibration ran once, but the lane works over 165 C: a 60 to 90 mV h1 drifts 7 to 15 mV.
      - medium
      - DAC step fixed in mV; DONE keeps tracking h1; a drift term in the voltage budget.
-     - ``logic`` case ``drift``; ``dac_step_mv`` from ``model`` at five corners. The ``drift`` make
-       target (codes found at tt used at other corners) is not built yet and is on the pending list.
+     - ``logic`` case ``drift`` (row ``logic_failures``); ``dac_step_mv`` printed by ``model`` and
+       ``lane`` at five corners (``runs/lane_tt.txt`` and the other ``runs/lane_*.txt``). Not
+       covered: the lane at other corners on the codes found at tt, whose ``drift`` make target is
+       not built and stays open in ``signoff/pending`` (``drift-target``).
    * - F5
      - A dead channel calibrated to DONE.
      - high
      - Level checks and a loss-of-signal watch in DONE.
-     - ``logic`` cases ``dead_channel`` and ``signal_lost``.
+     - ``logic`` cases ``dead_channel`` and ``signal_lost`` (row ``logic_failures``).
    * - F6
      - ``cal_short`` cannot null a transmitter that is still sending, and TRIM ran straight into ADAPT.
      - high
      - TRIM waits for ``line_idle``; the S-curve width is checked; the plant leaks the line through
        ``cal_short`` by its measured gain.
-     - ``logic`` case ``line_not_quiet``.
+     - ``logic`` case ``line_not_quiet`` (row ``logic_failures``);
+       ``tests/test_lane_bench.py::test_cal_short_gain_is_the_ratio_of_the_transfers``.
    * - F7
      - The slicers' input common mode was the TIA's trip point, where a StrongARM is slow.
      - high
      - ``bus_couple`` biases the bus at 0.7 vdd.
-     - ``slicer_regen`` at both ss corners (row ``slicer_resolve``).
+     - Row ``slicer_resolve`` from ``slicer_regen`` at ss_hot and ss_cold on the extracted pair
+       (CI), and row ``resolve`` of ``signoff/slicer_pair.toml``.
    * - F8
      - The DFE mux ring was combinational and its setup budget too small.
      - high
      - A latch after each mux, transparent while its phase clock is high.
-     - ``lane`` at ff_hot (``lane_errors``, ``latch_errors``); rows ``model_timing_margin`` and
-       ``model_hold_margin`` from ``model``.
+     - Row ``lane_errors`` at five corners, ff_hot included, with ``latch_errors`` printed beside
+       it (``runs/lane_ff_hot.txt``); rows ``model_timing_margin`` and ``model_hold_margin`` from
+       ``model`` (CI).
    * - F9
      - The voltage budget read the limit eye as the half-eye.
      - high
      - The budget is built on the half-eye from measured terms, aiming at an 80 mV eye.
-     - ``model`` (``voltage_margin_mv`` and its terms) at five corners.
+     - Row ``model_voltage_margin`` from ``model`` at five corners (CI), which prints its terms;
+       ``tests/test_model_budget.py::test_voltage_budget_on_the_half_eye``.
    * - F10
      - The bench clock ignored the clock path's delay, and the phases carried unequal loads.
      - high
      - Equal loads with dummies; the sampling instant measured and used to place the clocks.
-     - ``lane`` prints each phase's sampling offset (``phase0_offset_ps`` to ``phase3_offset_ps``).
+     - ``lane`` prints each phase's sampling offset (``phase0_offset_ps`` to
+       ``phase3_offset_ps``, ``runs/lane_tt.txt`` and the other ``runs/lane_*.txt``), and
+       ``tests/test_lane_bench.py::test_sampled_where_is_the_mean_delay_after_the_bench_edges``
+       checks the measure. No row judges the offsets.
    * - L1
      - ``clk300 = ck1 / 2`` capturing data aligned on ck1 was a race.
      - low
      - ``clk300`` divides ck3, whose edges fall 2 UI from the ck1 launches.
-     - ``model`` prints each capture's margin (``hold_margin_ps``).
+     - Row ``model_hold_margin`` (``hold_margin_ps``, the least margin of every capture) from
+       ``model`` at five corners (CI).
    * - L2
      - A self-synchronising PRBS7 checker counts each error three times.
      - low
      - The checker compares against its own free-running copy once locked.
-     - ``logic`` case ``bit_error``.
+     - ``logic`` case ``bit_error`` (row ``logic_failures``).
    * - L3
      - "Resets low" was ambiguous for the StrongARM and the SR latch.
      - low
      - Outputs precharge to vdd; the SR latch takes active-low inputs through inverters into a NOR
        latch.
-     - ``lane`` (``lane_errors``, ``latch_errors``) at five corners.
+     - Row ``lane_errors`` at five corners (CI), with ``latch_errors`` printed beside it
+       (``runs/lane_*.txt``).
    * - L4
      - AC-coupled stages have no DC gain.
      - low
      - Boost is referred to the 10 MHz plateau; the coupling corner is 0.21 to 0.63 MHz.
-     - ``ctle_ac`` at five corners.
+     - Rows ``ctle_boost_top`` and ``ctle_boost_low`` from ``ctle_ac`` at five corners (CI). The
+       coupling corner (``hp_corner_mhz``) is printed by the bench and judged by no row.
 
 Second review of the plan
 -------------------------
@@ -122,21 +145,24 @@ Second review of the plan
      - high
      - A WAIT_DATA state releases ``cal_short``, shows trim done, and waits for ``line_idle`` to clear
        and a settling count, with its own time-out.
-     - ``logic`` cases ``late_transmitter`` (DONE) and ``no_data`` (FAIL ``no data``).
+     - ``logic`` cases ``late_transmitter`` (DONE) and ``no_data`` (FAIL ``no data``), row
+       ``logic_failures``.
    * - 2
      - The voltage budget subtracts the trimmed offset of a slicer without mismatch (about 0 mV), so a
        part at its limits shows +10 mV for a true -2 mV.
      - high
      - The budget subtracts the specification's 12 mV, which ``slicer_trim`` holds for every one of 30
        mismatch samples.
-     - ``slicer_trim`` (row ``slicer_residual_offset``, 30 samples); ``model`` (``vbudget_offset_mv``).
+     - Row ``slicer_residual_offset`` from ``slicer_trim`` (30 samples, CI); ``vbudget_offset_mv``
+       printed by ``model`` (``runs/model_five_corners.txt``).
    * - 3
      - Eye height and width ignored where the slicer's threshold lies: the first tt lane had a 218 mV
        eye by the plan's definition and 26 errors.
      - high
      - Height and width are measured against the threshold the loop applies.
-     - ``lane`` (rows ``eye_height``, ``eye_width``); the model's PDA and statistical eye use the same
-       definition.
+     - Rows ``eye_height`` and ``eye_width`` from ``lane`` (CI);
+       ``tests/test_model_eye.py::test_known_eye_against_applied_thresholds`` and
+       ``tests/test_model_pda.py::test_h1_sign_against_thresholds`` for the model's definition.
 
 Review of the first lane
 ------------------------
@@ -159,8 +185,9 @@ Review of the first lane
        slicer, enabled by ck and the selection, which drives d itself: a one reaches d through an
        inverter, a NOR and the tristate, a zero through one NOR more. At +-3 mV, both polarities and
        both slicers, d settles 67 ps before the retimer's setup at ss_cold and 142 ps at ss_hot.
-     - ``slicer_path`` at ss_hot and ss_cold (rows ``slicer_path_slack``, ``slicer_path_wrong_bits``);
-       the model's sensitivity step.
+     - Rows ``slicer_path_slack`` and ``slicer_path_wrong_bits`` from ``slicer_path`` at ss_hot and
+       ss_cold (CI); the model's sensitivity step (``vbudget_sensitivity_mv``) and
+       ``tests/test_lane_bench.py::test_sensitivity_brackets_or_takes_the_smallest``.
    * - R2
      - The slicer's threshold follows the bus's source impedance: codes +-16 gave +-48.5 mV from an
        ideal source, +-57 mV at 30 ohm a side and +-72 mV at 100 ohm. In the model bench the
@@ -173,19 +200,23 @@ Review of the first lane
        the bus's level during the evaluation: worst threshold 1.9 to 6.8 % from its DAC at four
        corners, and 6.1 to 10.2 % at ss_cold over three runs, where the row is not met and stands on
        the pending list. Kickback dummies on the inputs were tried first and dropped (C1).
-     - Row ``threshold_in_lane`` from ``model`` at five corners.
+     - Row ``threshold_in_lane`` from ``model`` at five corners. It is not met at ss_cold and
+       stays open in ``signoff/pending`` (``anirx:spec:threshold_in_lane``).
    * - R3
      - A model built on the small-signal pulse or on 60 cursors misreads the eye: the AC pulse reads h0
        7 to 13 % high, and the coupling's tail closes the random-data eye while PRBS7 never shows it.
      - medium
      - The model takes the full-swing transient pulse with the slicers clocked, and the whole tail to
        20 us; the PDA is printed for PRBS7 and for random data.
-     - ``model`` at five corners; row ``model_agreement`` from ``lane``.
+     - Row ``model_agreement`` from ``lane`` at five corners (CI);
+       ``tests/test_model_pda.py::test_the_tail_out_to_20_us`` and
+       ``tests/test_model_pda.py::test_prbs7_folds_the_tail_modulo_127``.
    * - R4
      - The bench clocks were ideal sources on the ``clk_buf`` pins.
      - medium
      - Each bench clock comes through a kit inverter.
-     - ``lane``, ``model`` and ``slicer_trim`` decks.
+     - The ``lane``, ``model`` and ``slicer_trim`` decks;
+       ``tests/test_lane_bench.py::test_clock_driver_places_its_edge_and_refuses_negative_time``.
 
 Review of the changed slicer path
 ---------------------------------
@@ -214,7 +245,8 @@ a 300 ohm source in place of the CTLE).
      - Confirmed in the model bench once the bus was settled: gain 1.10 at tt with and without 17 um
        dummies, while the dummies took 13 % of h0 (172 to 150 mV) through the bus's load. The dummies
        went; the threshold DACs' common mode moved to the bus's evaluation level (R2).
-     - Row ``threshold_in_lane`` from ``model`` at five corners.
+     - Row ``threshold_in_lane`` from ``model`` at five corners, not met at ss_cold and open in
+       ``signoff/pending`` (``anirx:spec:threshold_in_lane``).
    * - C2
      - Short transistor decks start the AC-coupled bus at its operating point, about 45 mV away from
        where the clocked StrongARMs hold it, and bus_couple's 1.1 us constant keeps it there for the
@@ -225,7 +257,10 @@ a 300 ohm source in place of the CTLE).
        bus_couple's bias node held at rest; a deck whose mean lies more than 5 mV from rest fails.
        ``slicer_trim`` is not settled this way: its thresholds sit within a few mV of zero, where the
        gain error moves them little.
-     - ``model`` and ``lane`` (``bus_cm_shift_mv``) at five corners.
+     - ``bus_cm_shift_mv`` printed by ``lane`` (``runs/lane_tt.txt`` and the other
+       ``runs/lane_*.txt``); the 5 mV check stops ``model`` and ``lane``, and
+       ``tests/test_lane_bench.py::test_check_settled_within_and_beyond_either_side`` and
+       ``tests/test_lane_bench.py::test_settle_bus_steps_to_rest_on_a_linear_bus`` cover it.
    * - C3
      - Only 340 fF a side holds the threshold nodes' common mode (the third MIM is across the pair),
        so the threshold pair's own kick swings it 818.6 to 861.0 mV a cycle at tt.
@@ -233,27 +268,31 @@ a 300 ohm source in place of the CTLE).
      - Larger MIMs (30 x 30 um a side) were tried: worst threshold 8.2 % at tt against 12.3 %,
        against 2.8 % for the common-mode move of R2, which was kept instead. The swing stays, and the
        in-lane table measures it.
-     - Row ``threshold_in_lane``.
+     - Row ``threshold_in_lane``, not met at ss_cold and open in ``signoff/pending``
+       (``anirx:spec:threshold_in_lane``).
    * - C4
      - ``bus_couple``'s loss was over its 1 dB: twelve StrongARMs (eight DFE, the error slicer and
        three dummies) load the bus, about 354 fF a side with the wire, so 2 pF lost 1.41 dB, and the
        input dummies made it 2.09 dB.
      - medium
      - Coupling capacitors 4 pF (0.7 dB); ``ctle_ac`` loads the bus with 350 fF a side.
-     - ``ctle_ac`` at five corners; the model bench's full-swing h0.
+     - ``ctle_ac`` at five corners, which loads the bus with 350 fF a side and prints
+       ``bus_loss_db`` (no row judges it); the loss lowers the full-swing h0 that rows
+       ``eye_height`` and ``model_voltage_margin`` judge (CI).
    * - C5
      - The input dummies added about 100 fF to each phase's clock: edges 46.8 / 50.2 ps at ss_hot.
      - low
      - The dummies went, and ``clk_buf`` keeps its first sizing for about 121 fF a phase.
-     - ``model``'s clocks step (clock pins, ``clk_buf`` delay).
+     - ``ck_edge_ps`` printed by ``slicer_path``, the ``clk_buf`` edge with a phase's transistor
+       load, at ss_hot and ss_cold (``runs/benches_quick.txt``). No row judges it.
    * - C6
      - The dummies would have cost about 0.15 pJ/bit.
      - low
      - The dummies went.
-     - Row ``energy`` from ``lane``.
+     - Row ``energy`` from ``lane`` at tt (CI).
    * - C7
      - No fault in the low-trip SR latch, but a trap: cutting only the set path to one gate makes the
        two polarities unequal (q 488 ps against 552 ps at ss_cold, 3 mV).
      - low
      - ``slicer_path`` runs both polarities on both slicers.
-     - Rows ``slicer_path_slack`` and ``slicer_path_wrong_bits`` at ss_hot and ss_cold.
+     - Rows ``slicer_path_slack`` and ``slicer_path_wrong_bits`` at ss_hot and ss_cold (CI).

@@ -17,8 +17,8 @@ fixed-seed mismatch samples at tt.
 The slicer bus is AC-coupled, and bus_couple's 300 kohm recharges it over about a microsecond. Clocked,
 the twelve StrongARMs on it draw a different mean gate charge than at the operating point, so a deck
 that starts from the operating point runs its whole length with the bus 18 to 30 mV from where a
-running lane holds it (about 50 mV with the first cut's 2 pF coupling). Every deck of `benches/lane.py` on the real bus therefore starts the bus where
-its clocked mean sits at rest. The first code's full-swing deck finds that value by rerunning itself,
+running lane holds it (about 50 mV with the first cut's 2 pF coupling). Every deck of
+`benches/lane.py` on the real bus therefore starts the bus where its clocked mean sits at rest. The first code's full-swing deck finds that value by rerunning itself,
 the thresholds deck by short runs of its own first cycles, and the lane deck takes the full-swing
 deck's value. A deck whose mean lies more than 5 mV from rest fails, and the model prints the largest
 shift as `bus_cm_shift_mv`.
