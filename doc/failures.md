@@ -216,6 +216,12 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    beyond the servo's first step; at ss_cold its window opened 140 ps after the slicer's clock,
    before a decision near the threshold had formed. Fix: a wider first step, 15 cycles, and the
    window and the decision read timed from clk_buf's edge.
+3. **A longer time-step limit in the lane deck would have moved the sampling instant.** The same tt
+   deck at a 30 ps and a 40 ps limit, against the 20 ps of the bench, took 514 and 507 s of CPU with
+   the machine loaded, but the bus arrived 12 and 21 ps later and differed by 8 and 12 mV rms after
+   that shift, because the channel's LC ladder delays a step by a time that depends on the
+   integration step. The instant that places the lane's clocks comes from decks at 20 ps, so the
+   limit stays 20 ps in every deck (scratch runs of `lane.sp` from the CI of 7826ad1).
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
