@@ -75,8 +75,8 @@ Each failure met while designing, with its cause and fix. Figures name the run t
    switches and ternary B-sources did not finish in 25 minutes: the step collapsed at each switching
    instant. The transistor blocks were ready by then, so the stand-ins closed only the front end; their
    sampler and latch were given a bleed resistor (their hold nodes were floating at DC, a singular
-   matrix). `make lane-behavioural` was not run again after the lane bench changed; the stall is
-   recorded, not mended.
+   matrix). The stall was recorded, not mended, and the stand-ins were later removed because no
+   bench used them.
 2. **The pulse and AC decks carried the whole lane and took 230 s for the AC alone** at tt: every
    boost code re-solved the operating point of about 1,300 transistors, mostly static DACs and demux
    flops that put no load on the bus. Fix: a level `lane_front` (pads to bus) and a bus load of the
