@@ -156,8 +156,15 @@ time. In the logic bench's drift case (RTL simulation on the tt plant), the plan
 12 mV after DONE, and the lane is still in DONE 2,000 words later with h1 within one step of the new
 value.
 
-<!-- Drift slot: once runs/drift.txt is recorded, replace the next line with what it shows about tracking in DONE and mark the paragraph [[requires runs/drift.txt]]. -->
-[[drift runs/drift.txt]]
+[[requires runs/drift.txt]]
+`make drift` trains the logic on the model at tt and then runs the transistor lane at ss_hot and
+ff_cold with those codes held, as if the die heated or cooled after calibration with tracking stopped
+(`runs/drift.txt`, commit 621f569, schematic with the extracted slicer pair). Both lanes carried 254
+bits without an error. At ff_cold the logic itself would find h1 two codes larger than at tt, and the
+held codes leave the inner eye where training at ff_cold puts it (293 mV against 291 mV). At ss_hot the
+CTLE's boost is lower, the logic finds h1 at -3 codes against -12 at tt, and the held codes cost 12 mV
+of the inner eye (233 mV against 245 mV in the CI run of 7826ad1). Tracking in DONE is therefore needed
+for the eye at the hot slow corner, though not for the link to carry data there.
 
 ## Plots
 
