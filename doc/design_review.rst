@@ -59,10 +59,9 @@ Review of the plan
      - Calibration ran once, but the lane works over 165 C: a 60 to 90 mV h1 drifts 7 to 15 mV.
      - medium
      - DAC step fixed in mV; DONE keeps tracking h1; a drift term in the voltage budget.
-     - ``logic`` case ``drift`` (row ``logic_failures``); ``dac_step_mv`` printed by ``model`` and
-       ``lane`` at five corners (``runs/lane_tt.txt`` and the other ``runs/lane_*.txt``). Not
-       covered: the lane at other corners on the codes found at tt, whose ``drift`` make target is
-       not built and stays open in ``signoff/pending`` (``drift-target``).
+     - ``logic`` case ``drift`` (row ``logic_failures``); ``dac_step_mv`` printed by ``model`` at
+       five corners; ``make drift``, the lane at ss_hot and ff_cold on the codes found at tt, outside
+       CI (``runs/drift.txt``: no errors, 12 mV of eye lost at ss_hot).
    * - F5
      - A dead channel calibrated to DONE.
      - high
