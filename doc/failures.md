@@ -278,3 +278,14 @@ Each failure met while designing, with its cause and fix. Figures name the run t
     `slicer_pair` among its cells, though none of its decks holds it, and in the fault's copy signoff
     found the pair's extraction no longer matching the patched `slicer_dac` schematic, so the five
     model runs gave no value. Fix: the model bench lists only the cells its decks hold.
+13. **Holding the corrected drawn pair in the model bench still cost about twice the bench's CPU**
+    (550 s against 271 s at tt, three attempts in `runs/model_extracted_attempts.txt`). Three quarters
+    of the time is PSP103 evaluation, and the pair adds 203 transistors a deck, 112 of them in its
+    static DACs, while the time points and Newton iterations stay as in the schematic decks. No fix
+    within CI's budget: the model keeps the schematic slicers (`model-extracted-slicers` in
+    `signoff/pending`).
+14. **The thresholds deck with the drawn pairs stopped on a time step after phase 2's segment switch**
+    at tt, at ss_cold and in the DAC fault's copy. After the switch the drawn +h1 slicers decide a one
+    every cycle and the Newton iterations a point roughly triple. The cause was not found. A 50 ohm
+    source at the slicer inputs lets the deck finish, but the gate charge drawn through it raises
+    the in-lane thresholds by about 20 %, so that workaround was not kept.
