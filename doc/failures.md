@@ -1,291 +1,300 @@
 # Design failures
 
-Each failure met while designing, with its cause and fix. Figures name the run that showed them;
-"scratch" runs are plain ngspice decks outside the committed benches.
+These are the failures met while designing, each with its cause and fix. Figures name the run that
+showed them. A "scratch" run is a plain ngspice deck outside the committed benches.
 
 ## Channel (`model/channel.py`, generated ladders)
 
 1. **A loss model with frequency-independent L and C could not be fitted.** R = Rdc + Rs sqrt(f) and
-   G = w C tan(d) with constant L and C are not causal; the branch fits missed the reactance by 4 to
-   20 %. Fix: the skin effect's internal inductance Rs sqrt(f) / w and a capacitance falling as
-   (f / 1.2 GHz)^(-2 d / pi), which a constant tan(d) requires; at 1.2 GHz the model equals the stated
+   G = w C tan(d) with constant L and C are not causal, and the branch fits missed the reactance by 4
+   to 20 %. We added the skin effect's internal inductance Rs sqrt(f) / w and a capacitance falling as
+   (f / 1.2 GHz)^(-2 d / pi), which a constant tan(d) requires. At 1.2 GHz the model equals the stated
    equations.
-2. **A plain L-C ladder needed about 1,000 sections a leg.** The pulse error grows with the square of the
-   section delay (2.6 % at 20 ps sections). Fix: adjacent section inductors coupled with k = 0.1 and
-   L / 1.2 a section, which cancels the second-order phase error.
+2. **A plain L-C ladder needed about 1,000 sections a leg.** The pulse error grows with the square of
+   the section delay (2.6 % at 20 ps sections). Adjacent section inductors are now coupled with
+   k = 0.1 and L / 1.2 a section, which cancels the second-order phase error.
 3. **Fixed, evenly spaced branch corners left ripple** of +-2 % in attenuation and up to 0.3 dB at
-   1.2 GHz. Fix: the corner frequencies are fitted too (variable-projection least squares); ripple
-   +-0.5 % in band.
-4. **Equally spaced loss blocks reflected in step**, a Bragg notch of about 4 dB at 2.1 GHz. Fix: each
-   block's reactance at that frequency is spread over its cell's sections; notch 0.3 dB, pulse error
-   0.72 % to 0.26 %.
-5. **The 19 dB ladder's transient doubled the bench time** (75 s). Fix: the 19 dB ladder runs as an AC
-   circuit of its own inside the deck; bench 20 s.
-6. **ngspice's inductor check flooded the log** (380 kB listing each coupled set). Fix:
-   `.options indverbosity=1` in the generated ladders.
-7. **The FFT window wrapped**: a 33 ns window let the pulse tail wrap round as a 0.26 % offset. Fix: a
-   262 ns window in the bench's post script.
+   1.2 GHz. The corner frequencies are now fitted too (variable-projection least squares), and the
+   ripple is +-0.5 % in band.
+4. **Equally spaced loss blocks reflected in step**, which made a Bragg notch of about 4 dB at
+   2.1 GHz. Each block's reactance at that frequency is now spread over its cell's sections. The notch
+   fell to 0.3 dB and the pulse error from 0.72 % to 0.26 %.
+5. **The 19 dB ladder's transient doubled the bench time** (75 s). The 19 dB ladder now runs as an AC
+   circuit of its own inside the deck, and the bench takes 20 s.
+6. **ngspice's inductor check flooded the log** with a 380 kB listing of each coupled set. The
+   generated ladders set `.options indverbosity=1`.
+7. **The FFT window wrapped.** A 33 ns window let the pulse tail wrap round as a 0.26 % offset. The
+   bench's post script now uses a 262 ns window.
 8. **The committed ladders no longer matched their generator on another machine.** The ladder fit
    (scipy's least squares) is repeatable on one machine, but its sixth digit follows the CPU's
    floating-point paths, so the test that compares the committed ladders with a fresh generation
-   failed on the machine that now runs CI. Fix: the ladders were regenerated there (`make channel`);
-   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %). The next
-   machine differed again in the same digit, so the test now compares the committed ladders with a
-   fresh generation token by token, numbers within 1 % (two machines' fits differed by up to
-   0.25 % an element); the channel bench holds the ladder's loss and pulse to the model.
+   failed on the machine that now runs CI. The ladders were regenerated there (`make channel`), and
+   the channel bench gives the same figures (16.29 dB, 19.30 dB, pulse error 0.26 %). The next machine
+   differed again in the same digit. The test now compares the committed ladders with a fresh
+   generation token by token, with numbers within 1 % (two machines' fits differed by up to 0.25 % an
+   element), and the channel bench holds the ladder's loss and pulse to the model.
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 
 1. **Switched-capacitor branch midpoints floated to a rail.** At the operating point the midpoints of
-   the cap-switch-cap branches sat at 1.10 V (NMOS bank) and 0.06 V (PMOS bank), so the switches never
-   turned on (code 6 gave 0.9 dB a stage); two MIMs in series for the fixed cap made a singular matrix.
-   Fix: 100 kohm rhigh bleeds from each midpoint to its source node; a single MIM for the fixed cap.
-2. **Replica source resistor about 5 x too small** (1 kohm for 5 kohm): the pair sources sat at 0.10 V
-   and the tails lost headroom. Fix: 5 kohm rppd.
-3. **Gain far too high in the first cut**: plateau +7.4 dB at code 0 and an estimated main cursor of
-   720 mV, beyond the +-300 mV linear range. Fix: narrower input pairs with twice the degeneration;
-   plateau -8.6 dB at code 7.
-4. **Weak TIA at ss_cold**: the 24/48 um inverter lost 4.3 dB of plateau gain from tt to ss_cold. Fix:
-   40/80 um (1.8 dB lost), at 3.0 mA a stage at tt against 2.2 mA.
-5. **Coupling corner too near 1 MHz**: 600 fF with 400 kohm gave an estimated 0.98 MHz at bcs. Fix:
-   1 pF with 600 kohm; the two-stage CTLE's corner is 0.21 to 0.63 MHz (ctle_ac, five corners).
-6. **Bench slips**: a measure reused the name of the code-3 gain vector; the operating-point current
-   was gone by the time the AC run printed it. Fix: renamed; the current is printed after the op.
+   the cap-switch-cap branches sat at 1.10 V (NMOS bank) and 0.06 V (PMOS bank), so the switches
+   never turned on and code 6 gave 0.9 dB a stage. Two MIMs in series for the fixed cap also made a
+   singular matrix. We added 100 kohm rhigh bleeds from each midpoint to its source node and used a
+   single MIM for the fixed cap.
+2. **The replica source resistor was about 5 x too small** (1 kohm for 5 kohm). The pair sources sat
+   at 0.10 V and the tails lost headroom. It is now a 5 kohm rppd.
+3. **The first cut's gain was far too high.** The plateau was +7.4 dB at code 0, with an estimated
+   main cursor of 720 mV, beyond the +-300 mV linear range. Narrower input pairs with twice the
+   degeneration brought the plateau to -8.6 dB at code 7.
+4. **The TIA was weak at ss_cold.** The 24/48 um inverter lost 4.3 dB of plateau gain from tt to
+   ss_cold. At 40/80 um it loses 1.8 dB, at 3.0 mA a stage at tt against 2.2 mA.
+5. **The coupling corner was too near 1 MHz.** 600 fF with 400 kohm gave an estimated 0.98 MHz at bcs.
+   With 1 pF and 600 kohm the two-stage CTLE's corner is 0.21 to 0.63 MHz (ctle_ac, five corners).
+6. **Bench slips.** A measure reused the name of the code-3 gain vector, and the operating-point
+   current was gone by the time the AC run printed it. The measure was renamed and the current is
+   printed after the op.
 
 ## Clocking and demux (`clk_buf`, `demux`)
 
-1. **clk_buf first cut too slow**: 1/2 um then 3/6 um gave 101 to 143 ps edges at 120 fF (limit 60 ps);
-   the kit's lv devices drive about a third of what was assumed. Fix: 6/14 then 16/36 um, edges at most
-   36 ps at ss (scratch).
-2. **The divider's start phase changed with the corner**: with full static keepers and all clocks low,
-   the operating point put clk300 high at tt, ss_cold and ff_cold but low at ss_hot and ff_hot (a
-   bistable latch whose point leakage and Newton's path chose), so word pairing would differ by corner.
-   Fix: pull-up-only keepers in the divider; one operating point, the same at every corner, no `.ic`.
-3. **Slow demux clock input buffer**: 111 ps from pin to internal clock and 53 ps between the true and
-   inverted clocks left both transmission gates partly open (setup 145 ps). Fix: 1.2/2.4 and 2.4/4.8 um;
-   80 ps and 35 ps, setup 128 ps at tt.
-4. **Bench**: the first demux bench saved every node (620 MB, over 10 minutes). Fix: save the probed
-   nodes only, a 5 ps step, 136 bits; `method=gear` for the flop characterisation, which stopped with
-   "timestep too small" under the default method.
+1. **The first clk_buf was too slow.** 1/2 um then 3/6 um gave 101 to 143 ps edges at 120 fF (limit
+   60 ps), because the kit's lv devices drive about a third of what was assumed. With 6/14 then
+   16/36 um the edges are at most 36 ps at ss (scratch).
+2. **The divider's start phase changed with the corner.** With full static keepers and all clocks
+   low, the operating point put clk300 high at tt, ss_cold and ff_cold but low at ss_hot and ff_hot.
+   The latch is bistable, and leakage and Newton's path chose its point, so word pairing would differ
+   by corner. The divider now has pull-up-only keepers, which give one operating point, the same at
+   every corner, with no `.ic`.
+3. **The demux clock input buffer was slow.** 111 ps from pin to internal clock and 53 ps between the
+   true and inverted clocks left both transmission gates partly open (setup 145 ps). At 1.2/2.4 and
+   2.4/4.8 um these are 80 ps and 35 ps, and setup is 128 ps at tt.
+4. **The first demux bench saved every node** (620 MB, over 10 minutes). It now saves the probed nodes
+   only, with a 5 ps step and 136 bits. The flop characterisation uses `method=gear`, because it
+   stopped with "timestep too small" under the default method.
 
 ## Lane bench (`benches/lane.py`, levels)
 
-1. **Behavioural stand-ins stalled the transient.** Closing the lane on ideal blocks first
-   (`benches/behavioural`), the front-end decks ran (AC, pulse), but the first DAC deck with ideal
-   switches and ternary B-sources did not finish in 25 minutes: the step collapsed at each switching
-   instant. The transistor blocks were ready by then, so the stand-ins closed only the front end; their
-   sampler and latch were given a bleed resistor (their hold nodes were floating at DC, a singular
-   matrix). The stall was recorded, not mended, and the stand-ins were later removed because no
-   bench used them.
-2. **The pulse and AC decks carried the whole lane and took 230 s for the AC alone** at tt: every
+1. **Behavioural stand-ins stalled the transient.** The lane was first closed on ideal blocks
+   (`benches/behavioural`). The front-end decks ran (AC, pulse), but the first DAC deck with ideal
+   switches and ternary B-sources did not finish in 25 minutes, because the step collapsed at each
+   switching instant. The transistor blocks were ready by then, so the stand-ins closed only the front
+   end. Their sampler and latch were given a bleed resistor, because their hold nodes floated at DC and
+   made a singular matrix. The stall was recorded, not mended, and the stand-ins were later removed
+   because no bench used them.
+2. **The pulse and AC decks carried the whole lane and took 230 s for the AC alone** at tt. Every
    boost code re-solved the operating point of about 1,300 transistors, mostly static DACs and demux
-   flops that put no load on the bus. Fix: a level `lane_front` (pads to bus) and a bus load of the
-   twelve StrongARMs in reset; AC 24 s and pulse 59 s at tt.
+   flops that put no load on the bus. A level `lane_front` (pads to bus) and a bus load of the twelve
+   StrongARMs in reset brought this to 24 s for the AC and 59 s for the pulse at tt.
 3. **The threshold ramp took 324 s** for one slicer pair over 240 clock cycles at a 5 ps step limit.
-   Fix: a ramp slow only near each threshold and quick between them, and a 20 ps step limit where only
-   decisions are read.
+   The ramp is now slow only near each threshold and quick between them, with a 20 ps step limit where
+   only decisions are read.
 4. **The first transistor lane at tt made 26 errors with a 19 mV inner eye**, while the plain opening
    of each conditional eye was 218 mV (`signoff sim signoff/anirx.toml lane --corner tt`, first run).
-   The bus carried an +85 mV differential offset: the transmitter rested at its first bit's level at
+   The bus carried a +85 mV differential offset. The transmitter rested at its first bit's level at
    the operating point, so the coupling capacitors charged to that level, and its step into the
-   balanced PRBS decays only with their microsecond constants, long after the 125 ns run. Fix: the
-   bench transmitter rests at its mid level before the first bit, as a link that has run for a while
-   would (`start_mid` in `benches/lane.py`).
+   balanced PRBS decays only with their microsecond constants, long after the 125 ns run. The bench
+   transmitter now rests at its mid level before the first bit, as on a link that has run for a while
+   (`start_mid` in `benches/lane.py`).
 5. **The front-end pulse deck overstates the cursors.** The same run's bus gave h0 about 145 mV and
-   h1 about -35 mV against 172 mV and -47 mV from the pulse deck, whose twelve StrongARMs sit in reset:
-   in the lane they evaluate and kick the bus. The +-h1 codes set from the pulse deck are then about
-   12 mV off. Open: the logic's adaptation on the model (next issue) finds h1 from decisions, and the
-   model must take the bus with its slicers clocked.
-6. **The lane deck takes about half an hour of one core at tt** (about 1,700 transistors for 125 ns; the
-   twelve static DACs and the demux's 24 flops are two thirds of them). The three dummy error slicers
-   now share one DAC (a DAC puts no load on the clock), which saves about 110 transistors.
+   h1 about -35 mV against 172 mV and -47 mV from the pulse deck, whose twelve StrongARMs sit in reset
+   while in the lane they evaluate and kick the bus. The +-h1 codes set from the pulse deck are then
+   about 12 mV off. This stayed open. The logic's adaptation on the model finds h1 from decisions, and
+   the model must take the bus with its slicers clocked.
+6. **The lane deck takes about half an hour of one core at tt** (about 1,700 transistors for 125 ns).
+   The twelve static DACs and the demux's 24 flops are two thirds of them. The three dummy error
+   slicers now share one DAC, which saves about 110 transistors, because a DAC puts no load on the
+   clock.
 
 ## Slicer path (`strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `lane_bias`)
 
-1. **DAC step +7.7 % at tt**: switches gated at vdd put the unit sinks' drains 0.35 V above the bias
-   diode's, and weak-inversion sinks move about 3 % per 100 mV. Fix: the switches are the sinks'
-   cascodes, gated from a local rail.
-2. **+-3 % step drift over corners**: that rail was first fed from an rhigh resistor, whose current
-   moved 3.5 x against the unit current. Fix: the stack's current is itself 4 units, through a PMOS
-   mirror.
-3. **The reference 2 to 5 % off at ff (step +13.6 % at ff_hot)**: the one-stage OTA in `lane_bias` had a
-   loop gain of about 15, its output pushing the input pair into triode. Fix: a two-stage OTA with
-   Miller compensation.
-4. **Hysteresis over 20 mV**: a NAND latch straight on the StrongARM outputs loads the two sides
-   differently by its stored state; the slicer repeated a one for a -20 mV input. Fix: input
-   inverters, then a NOR latch.
-5. **dfe_mux stuck at mid-rail**: the AOI22's PMOS network was miswired. Fix: a transmission-gate mux.
-6. **ck to d 810 ps at ss_cold** against 833 ps (AOI22 and a two-inverter latch output). Fix:
-   transmission-gate mux, clocked inverter, one output inverter: 677 ps at ss_cold (scratch), still
-   above the 500 ps aim.
-7. **Raw offset sigma 13.5 mV** (6 samples a device group: PMOS latch and precharge about 10 mV, NMOS
-   latch about 7, inputs about 5). Fix: inputs 12u, latch pairs 4u: 11.3 mV from 12 samples at tt
-   (scratch), at the same speed. Open against the aim of a few mV; the 7-bit trim covers it.
-8. **Step +9.8 % at ff_hot**, at the edge of +-10 %, from kickback gain with the larger pairs. Fix:
-   R_ref 15.6 to 16.1 kohm, centring the spread at -6.3 % / +6.8 % (scratch ramps, five corners).
+1. **The DAC step was +7.7 % at tt.** Switches gated at vdd put the unit sinks' drains 0.35 V above
+   the bias diode's, and weak-inversion sinks move about 3 % per 100 mV. The switches are now the
+   sinks' cascodes, gated from a local rail.
+2. **The step drifted +-3 % over corners.** That rail was first fed from an rhigh resistor, whose
+   current moved 3.5 x against the unit current. The stack's current is now itself 4 units, through a
+   PMOS mirror.
+3. **The reference was 2 to 5 % off at ff (step +13.6 % at ff_hot).** The one-stage OTA in
+   `lane_bias` had a loop gain of about 15, and its output pushed the input pair into triode. It was
+   replaced by a two-stage OTA with Miller compensation.
+4. **Hysteresis was over 20 mV.** A NAND latch straight on the StrongARM outputs loads the two sides
+   differently by its stored state, and the slicer repeated a one for a -20 mV input. Input inverters
+   now drive a NOR latch.
+5. **dfe_mux stuck at mid-rail.** The AOI22's PMOS network was miswired. It became a
+   transmission-gate mux.
+6. **ck to d was 810 ps at ss_cold** against 833 ps (AOI22 and a two-inverter latch output). A
+   transmission-gate mux, a clocked inverter and one output inverter gave 677 ps at ss_cold (scratch),
+   still above the 500 ps aim.
+7. **The raw offset sigma was 13.5 mV** from 6 samples a device group (PMOS latch and precharge about
+   10 mV, NMOS latch about 7, inputs about 5). With inputs at 12u and latch pairs at 4u it is 11.3 mV
+   from 12 samples at tt (scratch), at the same speed. It remains open against the aim of a few mV,
+   and the 7-bit trim covers it.
+8. **The step was +9.8 % at ff_hot**, at the edge of +-10 %, from kickback gain with the larger pairs.
+   R_ref went from 15.6 to 16.1 kohm, which centres the spread at -6.3 % / +6.8 % (scratch ramps, five
+   corners).
 
 9. **Inputs under about 7 mV reached the retimer wrong at ss_cold.** For a small input both StrongARM
-   outputs first fall together to about vdd/2 before the winner goes on to the rail, and the SR
-   latch's input inverters tripped near vdd/2, so both sides set and the latch kept whichever came
-   first; `d` settled 844 ps after the bench edge at 5 mV. Fix: the inverters trip low (NMOS 1.6 um
-   against PMOS 1.2 um), and the dfe_mux takes the latch's q_n into a tristate inverter that drives
-   `d` itself. At +-3 mV, both polarities and both slicers, `d` settles 67 ps before the retimer's
+   outputs first fall together to about vdd/2 before the winner goes on to the rail. The SR latch's
+   input inverters tripped near vdd/2, so both sides set and the latch kept whichever came first, and
+   `d` settled 844 ps after the bench edge at 5 mV. The inverters now trip low (NMOS 1.6 um against
+   PMOS 1.2 um), and the dfe_mux takes the latch's q_n into a tristate inverter that drives `d`
+   itself. At +-3 mV, for both polarities and both slicers, `d` settles 67 ps before the retimer's
    setup at ss_cold and 142 ps at ss_hot (`slicer_path`).
-   On the way, lowering the trip with a 0.4 um PMOS made `s` rise so slowly that `d` came a cycle
-   late; direct PMOS pull-ups from the StrongARM outputs into the latch loaded them by the stored
-   state (hysteresis again); and a stronger StrongARM PMOS latch pair (8 um) cost 47 ps. The SR
-   inputs cannot trip much below 0.5 V at ss_cold, where the NMOS threshold is high.
-10. **The in-lane threshold lay 41 to 49 % above the DAC's value at tt.** Three attempts:
-    - Kickback dummies on the StrongARM inputs (source and drain on ck), 12, 20 and then 17 um, put
-      the threshold within 0.96 to 1.06 x of the DAC over the corners, but only in decks that started
-      the bus away from its steady state (next note): with the bus settled the gain was 1.10 at tt
-      with or without them, and they took 13 % of h0 through the bus's load and four times the clock
-      pin. They went.
-    - Threshold MIMs four times larger (30 x 30 um a side), to hold the threshold nodes still: worst
-      threshold 8.2 % from its DAC at tt against 12.3 %.
-    - The threshold DACs' common mode 15 mV lower (0.6875 vdd), where the bus sits while the
-      StrongARMs evaluate: 2.8 % at tt, kept. With bus_couple at 4 pF the worst slicer lies 1.9 to
-      6.8 % from its DAC at four corners, but 6.1 to 10.2 % at ss_cold over three runs, where the DFE
-      table's gain is 1.05 to 1.07: a fixed shift does not follow the bus's dip over corners. The row
-      stays open at ss_cold.
+   Three other changes were tried on the way. Lowering the trip with a 0.4 um PMOS made `s` rise so
+   slowly that `d` came a cycle late. Direct PMOS pull-ups from the StrongARM outputs into the latch
+   loaded them by the stored state, which brought the hysteresis back. A stronger StrongARM PMOS
+   latch pair (8 um) cost 47 ps. The SR inputs cannot trip much below 0.5 V at ss_cold, where the NMOS
+   threshold is high.
+10. **The in-lane threshold lay 41 to 49 % above the DAC's value at tt.** Three attempts were made.
+    - Kickback dummies on the StrongARM inputs (source and drain on ck) of 12, 20 and then 17 um put
+      the threshold within 0.96 to 1.06 x of the DAC over the corners. They did so only in decks that
+      started the bus away from its steady state (note 11). With the bus settled the gain was 1.10 at
+      tt with or without them, and they took 13 % of h0 through the bus's load and four times the
+      clock pin. They were removed.
+    - Threshold MIMs four times larger (30 x 30 um a side) held the threshold nodes stiller. The worst
+      threshold was 8.2 % from its DAC at tt against 12.3 %.
+    - The threshold DACs' common mode was set 15 mV lower (0.6875 vdd), where the bus sits while the
+      StrongARMs evaluate. This gave 2.8 % at tt and was kept. With bus_couple at 4 pF the worst slicer
+      lies 1.9 to 6.8 % from its DAC at four corners, but 6.1 to 10.2 % at ss_cold over three runs,
+      where the DFE table's gain is 1.05 to 1.07, because a fixed shift does not follow the bus's dip
+      over corners. The row stays open at ss_cold.
 11. **Decks started the slicer bus away from its steady state.** Clocked, the twelve StrongARMs draw a
     different mean gate charge than at the operating point, and bus_couple's 300 kohm recharges the
-    difference over about a microsecond. Every deck on the real bus ran about 50 mV (2 pF coupling) from where a
-    running lane holds the bus, which inflated the threshold error and flattered the dummies. Fix:
-    each such deck starts the bus where short runs of the deck itself show its clocked mean at rest,
-    with bus_couple's bias node held at rest, and fails when its mean lies more than 5 mV off.
-    Holding the bus alone moved the bias node by about 17 mV, which drifted back within the deck.
+    difference over about a microsecond. Every deck on the real bus ran about 50 mV (2 pF coupling)
+    from where a running lane holds the bus, which inflated the threshold error and flattered the
+    dummies. Each such deck now starts the bus where short runs of the deck itself show its clocked
+    mean at rest, with bus_couple's bias node held at rest, and fails when its mean lies more than
+    5 mV off. Holding the bus alone moved the bias node by about 17 mV, which drifted back within the
+    deck.
 12. **A phase's load grew fourfold with the dummies** (StrongARM clock pin 20 to 80 fF at tt), and the
-    first clk_buf gave 66 ps edges at ss_hot; it was resized, then returned to its first sizing when
+    first clk_buf gave 66 ps edges at ss_hot. It was resized, then returned to its first sizing when
     the dummies went.
-13. **bus_couple lost 1.4 dB**, not the 0.6 dB planned: the bus carries twelve StrongARMs, not nine,
-    about 350 fF a side with its wire. Fix: 4 pF coupling capacitors (0.7 dB).
+13. **bus_couple lost 1.4 dB**, not the 0.6 dB planned, because the bus carries twelve StrongARMs, not
+    nine, about 350 fF a side with its wire. 4 pF coupling capacitors bring the loss to 0.7 dB.
 
 ## Slicer trim bench (`benches/slicer_trim.py`)
 
 1. **The first decision of every transient was off by more than 0.6 mV.** Started in reset, the
    StrongARM's tail node settled higher during the long operating-point reset than in any later
-   reset half-period. Fix: every transient starts at an operating point with ck high, so its first
+   reset half-period. Every transient now starts at an operating point with ck high, so its first
    decision follows a normal reset half-period.
-2. **Thresholds moved with the time step.** At ngspice's default reltol of 1e-3 a threshold moved by up
-   to 1.7 mV between 50 and 20 ps steps. Fix: reltol 5e-4 (within 0.4 mV of a run at 1e-4).
+2. **Thresholds moved with the time step.** At ngspice's default reltol of 1e-3 a threshold moved by
+   up to 1.7 mV between 50 and 20 ps steps. With reltol 5e-4 it is within 0.4 mV of a run at 1e-4.
 3. **The transient stalled in slow regenerations** (timestep too small) under the trapezoidal rule,
-   and Gear integration put the threshold 1.3 mV off. Fix: trapezoidal with xmu = 0.45, and
-   `noopiter`, because the direct Newton attempt never converged on this deck. With the mended
-   slicer path one mismatch sample stalled again at 0.45; xmu = 0.40 ran all 30.
+   and Gear integration put the threshold 1.3 mV off. The bench uses the trapezoidal rule with
+   xmu = 0.45, and `noopiter` because the direct Newton attempt never converged on this deck. With the
+   mended slicer path one mismatch sample stalled again at 0.45, and xmu = 0.40 ran all 30.
 4. **Mismatch sample 28 failed on the bench's own window.** The ramp that measures a trimmed threshold
    started too close to the code found, so a DAC's major-carry step (13.2 mV for the error slicer)
-   left the threshold outside it. Fix: the ramp reaches 3 mV past the largest DAC step under the codes
-   found; the sample was run again and met (`runs/slicer_trim_tt.txt`).
+   left the threshold outside it. The ramp now reaches 3 mV past the largest DAC step under the codes
+   found. The sample was run again and met (`runs/slicer_trim_tt.txt`).
 
 ## Model library (`model/`)
 
 1. **The long tail took a step at the window's end.** A response that did not start from rest carried
-   its initial offset into the tail. Fix: the tail is built only from a response that starts from rest,
-   and that is checked.
-2. **The statistical eye had a false error-rate floor near 1e-14.** Fix: the distribution is taken
+   its initial offset into the tail. The tail is now built only from a response that starts from
+   rest, and that is checked.
+2. **The statistical eye had a false error-rate floor near 1e-14.** The distribution is now taken
    straight from the characteristic function, with the phases reduced in integers and log|cos| by
-   log1p; the floor is now below 1e-17, and the bathtub marks rates under 1e-15 as not resolved.
-3. **The best sampling instant jumped along a flat top.** Fix: the middle of a flat top is taken.
-4. **The CTLE's pole-zero fit wandered** to poles far outside the band on some codes. Fix: a bounded
-   fit that fails on a poor fit rather than printing it.
-5. **The coupling's high-pass fit was off by the channel's delay.** Fix: the fit takes that delay.
+   log1p. The floor is below 1e-17, and the bathtub marks rates under 1e-15 as not resolved.
+3. **The best sampling instant jumped along a flat top.** The middle of a flat top is now taken.
+4. **The CTLE's pole-zero fit wandered** to poles far outside the band on some codes. The fit is now
+   bounded and fails on a poor fit rather than printing it.
+5. **The coupling's high-pass fit was off by the channel's delay.** The fit now takes that delay.
 
 ## Logic (`rtl/`, `benches/logic/`)
 
-1. **The level search split into two clusters.** With an h2 of -31 mV at tt, a one after a one lands on
-   two levels, and sign-sign LMS has no gradient between them. Fix: the pattern filter also needs a zero
-   two bits back; a zero four bits back keeps the error slicer's own late decision from biasing one
-   level only.
+1. **The level search split into two clusters.** With an h2 of -31 mV at tt, a one after a one lands
+   on two levels, and sign-sign LMS has no gradient between them. The pattern filter now also needs a
+   zero two bits back. A zero four bits back keeps the error slicer's own late decision from biasing
+   one level only.
 2. **DONE could hold with no input**, because the DFE's own feedback then holds the decisions at all
-   ones or all zeros and the levels stop moving. Fix: a tracking period with fewer than
-   `track_min_hits` pattern samples is a loss of signal.
-3. **Icarus 12 re-ran function calls inside `always_comb` without end.** Fix: the calls moved out of
-   the `always_comb` blocks (the sequencer fault's patch follows the moved lines).
-4. **The cocotb simulator's Python did not find the plant model.** Fix: the run script hands its own
-   module path to the simulator as PYTHONPATH; a missing simulator or cocotb is a bench error.
+   ones or all zeros and the levels stop moving. A tracking period with fewer than `track_min_hits`
+   pattern samples is now a loss of signal.
+3. **Icarus 12 re-ran function calls inside `always_comb` without end.** The calls were moved out of
+   the `always_comb` blocks, and the sequencer fault's patch follows the moved lines.
+4. **The cocotb simulator's Python did not find the plant model.** The run script hands its own module
+   path to the simulator as PYTHONPATH, and a missing simulator or cocotb is a bench error.
 
 ## Model and lane bench (`benches/lane.py`)
 
 1. **The lane deck took about 20 minutes of one core at tt.** Piecewise-linear stimuli put a
-   breakpoint at every bit, and the sparse solver was ngspice's default. Fix: stimuli written as
-   smooth functions without breakpoints (39 % less time) and KLU on every deck (14 % less); 636 to
-   711 s at tt.
+   breakpoint at every bit, and the sparse solver was ngspice's default. Stimuli written as smooth
+   functions without breakpoints took 39 % off the time, and KLU on every deck took 14 % more. The
+   deck now takes 636 to 711 s at tt.
 2. **The in-lane threshold servo missed its threshold at ff_hot and ss_cold.** At ff_hot the context
    slicers, held on one side, shifted the bus's differential by 38 mV through bus_couple's 300 kohm,
-   beyond the servo's first step; at ss_cold its window opened 140 ps after the slicer's clock,
-   before a decision near the threshold had formed. Fix: a wider first step, 15 cycles, and the
-   window and the decision read timed from clk_buf's edge.
+   beyond the servo's first step. At ss_cold the servo's window opened 140 ps after the slicer's clock,
+   before a decision near the threshold had formed. The servo now has a wider first step and 15
+   cycles, and its window and the decision read are timed from clk_buf's edge.
 3. **A longer time-step limit in the lane deck would have moved the sampling instant.** The same tt
-   deck at a 30 ps and a 40 ps limit, against the 20 ps of the bench, took 514 and 507 s of CPU with
-   the machine loaded, but the bus arrived 12 and 21 ps later and differed by 8 and 12 mV rms after
-   that shift, because the channel's LC ladder delays a step by a time that depends on the
-   integration step. The instant that places the lane's clocks comes from decks at 20 ps, so the
-   limit stays 20 ps in every deck (scratch runs of `lane.sp` from the CI of 7826ad1).
+   deck at a 30 ps and a 40 ps limit, against the bench's 20 ps, took 514 and 507 s of CPU with the
+   machine loaded. The bus arrived 12 and 21 ps later, though, and differed by 8 and 12 mV rms after
+   that shift, because the channel's LC ladder delays a step by a time that depends on the integration
+   step. The instant that places the lane's clocks comes from decks at 20 ps, so the limit stays 20 ps
+   in every deck (scratch runs of `lane.sp` from the CI of 7826ad1).
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
 1. **The +-3 mV input came out as 0 and -5.5 mV.** The operating point charged bus_couple to the
-   first bit's level. Fix: the sources sit at the data's mean at the operating point.
-2. **The setup probe never crossed the flop's window**: it was placed for about 100 ps of clock
-   delay, but the bench clock reaches the flop about 420 ps after its edge at ss_cold. Fix: the
-   sweep covers 540 ps, with two interleaved probes for 15 ps resolution.
-3. **The first post script passed a `d` that was right only because it lagged by one cycle.** Fix:
-   the selected slicer's own latch must hold the bit too.
+   first bit's level. The sources now sit at the data's mean at the operating point.
+2. **The setup probe never crossed the flop's window.** It was placed for about 100 ps of clock delay,
+   but the bench clock reaches the flop about 420 ps after its edge at ss_cold. The sweep now covers
+   540 ps, with two interleaved probes for 15 ps resolution.
+3. **The first post script passed a `d` that was right only because it lagged by one cycle.** The
+   selected slicer's own latch must now hold the bit too.
 
 ## Slicer pair layout (`layout/slicer_pair.py`, `layout/combine.py`)
 
 1. **A first probe of the PCells hung at 21 GB.** Sizes given as Python integers went to the PCell
-   unformatted and were read in metres (w = 12 became 12 m). Fix: the script formats every size but
+   unformatted and were read in metres (w = 12 became 12 m). The script now formats every size except
    ng and m as micrometres.
 2. **Magic writes every finger as its own transistor.** The pair came out with 1,062 transistors
    against the schematic's 204, and four pairs would have tripled the lane's device count and its
-   time. Fix: `layout/combine.py` merges the parallel fingers of one device into one instance with m
-   (203 transistors and the same 1,005 capacitors), and the configurations name that netlist as the
-   one to simulate; signoff matches it against the schematic and Magic's capacitance.
+   time. `layout/combine.py` merges the parallel fingers of one device into one instance with m (203
+   transistors and the same 1,005 capacitors), and the configurations name that netlist as the one to
+   simulate. Signoff matches it against the schematic and Magic's capacitance.
 3. **`signoff extract` refused to run while the configuration named the combined netlist**, which is
-   made from its output. Fix: the path comes from a variable, which `make layout` empties for the
+   made from its output. The path now comes from a variable, which `make layout` empties for the
    extraction.
 4. **LVS found cp0, cm0 and vss shorted.** The first supply verticals ran down the DACs' c0 pin
-   column. Fix: they sit between the code pins (x 8.5 and 12 um).
+   column. They now sit between the code pins (x 8.5 and 12 um).
 5. **The DAC's threshold nodes came out at 64.2 and 57.4 fF.** thr_p's track ran beside the switch
-   rows' source straps and thr_n's did not. Fix: the source strap runs between the two drain tracks
+   rows' source straps and thr_n's did not. The source strap now runs between the two drain tracks,
    and bit 6's drains share one mirrored track (60.8 and 61.0 fF).
-6. **pSD.j, 126 errors in the DAC**: the tie rows' pSD sat 0.04 um from the sink gates. Fix: pSD
-   enclosure 0.05 um, the tie row 0.8 um from the row centre, rows at a 2 um pitch.
-7. **The dfe_mux's d track ran beside sel** (1.4 fF between them). Fix: d sits between the static
-   frc_sel and frc_en tracks; ck moved off the vdd rail (9.1 to 6.5 fF).
-8. **The clock track coupled 0.46 fF into one StrongARM output and 0.19 fF into the other.** Fix: a
-   vdd Metal2 strap along the PMOS row screens both output tracks from it.
+6. **pSD.j gave 126 errors in the DAC.** The tie rows' pSD sat 0.04 um from the sink gates. The fix
+   was a pSD enclosure of 0.05 um, the tie row 0.8 um from the row centre and rows at a 2 um pitch.
+7. **The dfe_mux's d track ran beside sel** (1.4 fF between them). d now sits between the static
+   frc_sel and frc_en tracks, and ck moved off the vdd rail (9.1 to 6.5 fF).
+8. **The clock track coupled 0.46 fF into one StrongARM output and 0.19 fF into the other.** A vdd
+   Metal2 strap along the PMOS row now screens both output tracks from it.
 9. **Neighbouring PMOS PCells left pSD notches of 0.04 to 0.24 um** (pSD.b) in the StrongARM, the
-   latch and the mux. Fix: one pSD box over each PMOS row.
-10. **The first drawn StrongARM behaved as if it had a systematic offset**: 421 ps to resolve +20 mV
-    against 294 ps for -20 mV at ss_cold on the extracted pair (the schematic gives 252 and 254 ps),
-    and a scratch ramp deck put its code-0 threshold at +22.5 mV at tt. Deleting groups of extracted
-    capacitors located it in the couplings into the outputs: out_n took 0.75 fF from di_n against
-    0.48 fF for out_p from di_p, and 0.37 fF from the latch's inner node s against 0.03 fF for out_p
-    from r. Fix: the input halves are placed A C B D | C A D B, the integrating-node straps and the
-    output tracks cross over on the centre line (one on Metal3), the latch's input inverters are
-    mirrored between vss shields, and a 2.7 um Metal2 stub on s_n balances the last 0.1 fF that could
-    not be traced. The resolve bench gives 368.0 / 368.6 ps at ss_cold, and the scratch ramp puts both
-    slicers' code-0 threshold between -1.3 and +0.4 mV at tt, ss_cold and ff_hot.
+   latch and the mux. One pSD box now covers each PMOS row.
+10. **The first drawn StrongARM behaved as if it had a systematic offset.** On the extracted pair it
+    took 421 ps to resolve +20 mV against 294 ps for -20 mV at ss_cold (the schematic gives 252 and
+    254 ps), and a scratch ramp deck put its code-0 threshold at +22.5 mV at tt. Deleting groups of
+    extracted capacitors located it in the couplings into the outputs. out_n took 0.75 fF from di_n
+    against 0.48 fF for out_p from di_p, and 0.37 fF from the latch's inner node s against 0.03 fF for
+    out_p from r. The input halves are now placed A C B D | C A D B, and the integrating-node straps
+    and the output tracks cross over on the centre line (one on Metal3). The latch's input inverters
+    are mirrored between vss shields, and a 2.7 um Metal2 stub on s_n balances the last 0.1 fF that
+    could not be traced. The resolve bench gives 368.0 / 368.6 ps at ss_cold, and the scratch ramp
+    puts both slicers' code-0 threshold between -1.3 and +0.4 mV at tt, ss_cold and ff_hot.
 11. **Holding the drawn pair in the model bench's slicer decks cost six to ten times their CPU.** The
     pair's 203 transistors are evaluated at every step, 112 of them in its two static DACs, where the
     decks had stood a divider in for each DAC. Its thresholds deck also stopped on a time step at one
     servo node. The conversion was not merged, and the model keeps the schematic slicers
     (`signoff/pending`, `model-extracted-slicers`).
 12. **The slicer DAC fault went uncaught in the first CI with the drawn pair.** The model bench listed
-    `slicer_pair` among its cells, though none of its decks holds it, and in the fault's copy signoff
+    `slicer_pair` among its cells, though none of its decks holds it. In the fault's copy signoff
     found the pair's extraction no longer matching the patched `slicer_dac` schematic, so the five
-    model runs gave no value. Fix: the model bench lists only the cells its decks hold.
+    model runs gave no value. The model bench now lists only the cells its decks hold.
 13. **Holding the corrected drawn pair in the model bench still cost about twice the bench's CPU**
     (550 s against 271 s at tt, three attempts in `runs/model_extracted_attempts.txt`). Three quarters
-    of the time is PSP103 evaluation, and the pair adds 203 transistors a deck, 112 of them in its
-    static DACs, while the time points and Newton iterations stay as in the schematic decks. No fix
-    within CI's budget: the model keeps the schematic slicers (`model-extracted-slicers` in
+    of the time is PSP103 evaluation. The pair adds 203 transistors a deck, 112 of them in its static
+    DACs, while the time points and Newton iterations stay as in the schematic decks. There is no fix
+    within CI's budget, and the model keeps the schematic slicers (`model-extracted-slicers` in
     `signoff/pending`).
 14. **The thresholds deck with the drawn pairs stopped on a time step after phase 2's segment switch**
     at tt, at ss_cold and in the DAC fault's copy. After the switch the drawn +h1 slicers decide a one
-    every cycle and the Newton iterations a point roughly triple. The cause was not found. A 50 ohm
-    source at the slicer inputs lets the deck finish, but the gate charge drawn through it raises
-    the in-lane thresholds by about 20 %, so that workaround was not kept.
+    every cycle, and the Newton iterations a point roughly triple. The cause was not found. A 50 ohm
+    source at the slicer inputs lets the deck finish, but the gate charge drawn through it raises the
+    in-lane thresholds by about 20 %, so that workaround was not kept.

@@ -18,19 +18,19 @@ The slicer bus is AC-coupled, and bus_couple's 300 kohm recharges it over about 
 the twelve StrongARMs on it draw a different mean gate charge than at the operating point, so a deck
 that starts from the operating point runs its whole length with the bus 18 to 30 mV from where a
 running lane holds it (about 50 mV with the first cut's 2 pF coupling). Every deck of
-`benches/lane.py` on the real bus therefore starts the bus where its clocked mean sits at rest. The first code's full-swing deck finds that value by rerunning itself,
-the thresholds deck by short runs of its own first cycles, and the lane deck takes the full-swing
-deck's value. A deck whose mean lies more than 5 mV from rest fails, and the model prints the largest
-shift as `bus_cm_shift_mv`.
+`benches/lane.py` on the real bus therefore starts the bus where its clocked mean sits at rest. The
+first code's full-swing deck finds that value by rerunning itself, the thresholds deck by short runs
+of its own first cycles, and the lane deck takes the full-swing deck's value. A deck whose mean
+lies more than 5 mV from rest fails, and the model prints the largest shift as `bus_cm_shift_mv`.
 
 ## Eye height and width against the applied threshold
 
 The eye is judged against the threshold the slicer actually applies, which is fixed while the previous
 bit's residue moves with the sampling instant. Height is twice the smallest distance of any one or zero,
 on its correct side, from the applied threshold (the +h1 slicer's threshold after a one, the -h1
-slicer's after a zero) at the best sampling instant; width is the continuous span of sampling instants
-around it over which that distance stays positive. `benches/lane.py` measures the transistor lane's eye
-this way now; `pda.py` and `stateye.py` must use the same definitions.
+slicer's after a zero) at the best sampling instant. Width is the continuous span of sampling
+instants around it over which that distance stays positive. `benches/lane.py` measures the transistor
+lane's eye this way, and `pda.py` and `stateye.py` must use the same definitions.
 
 ## The library
 
@@ -52,8 +52,8 @@ Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE
 | `stateye.py` | error rate and vertical margin with noise and random jitter, and the bathtub plot |
 | `budget.py` | the voltage, timing and hold budgets and the h1 error |
 
-The full-swing transient covers some tens of nanoseconds, while the three AC couplings (two in the CTLE, one
-onto the bus) decay over microseconds. `with_tail` undoes the couplings on the transient, using the
+The full-swing transient covers some tens of nanoseconds, while the three AC couplings (two in the
+CTLE, one onto the bus) decay over microseconds. `with_tail` undoes the couplings on the transient, using the
 corners that `highpass_corners` fits to an AC sweep, and lets them run free out to 20 us. That sweep
 must reach well below the corners (from 10 kHz, say), because a sweep in 12.5 MHz steps holds
 nothing of them. The channel is still settling at the end of the window, by a fraction of a

@@ -15,14 +15,23 @@ SystemVerilog, one module a file:
 | `rx_sync.sv`, `rx_reset_sync.sv` | | two-flop synchroniser, reset synchroniser |
 | `rx_logic.sv` | `rx_logic` | the top |
 
-Icarus needs the package first (`iverilog -g2012 rtl/rx_pkg.sv ...`, as `benches/logic/run.py`
-does); Yosys reads the folder as it is
-(`yosys -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic"`).
+Icarus needs the package first, as `benches/logic/run.py` gives it:
+
+```
+iverilog -g2012 -s rx_logic rtl/rx_pkg.sv rtl/rx_sync.sv rtl/rx_reset_sync.sv rtl/rx_deser.sv \
+    rtl/rx_prbs7.sv rtl/rx_seq.sv rtl/rx_regs.sv rtl/rx_logic.sv
+```
+
+Yosys reads the folder as it is:
+
+```
+yosys -p "read_slang rtl/*.sv --top rx_logic; synth -top rx_logic"
+```
 
 ## Clocks and resets
 
 There are three clocks. `clk300` comes from the lane's demux, which launches `q` and `qe` on its
-falling edge; we capture on the rising edge. `clk_word` is `clk300 / 4`, made by a two-bit divider
+falling edge, and we capture on the rising edge. `clk_word` is `clk300 / 4`, made by a two-bit divider
 in `rx_deser` and leaving it through one AND gate with a run enable, so the flow can put its generated
 clock on that gate. `pclk` is the SoC's free-running APB clock and is unrelated to the other two.
 
@@ -60,10 +69,10 @@ binary steps of 32 down to 1, each moving the code up when the slicer gave more 
 N words (8N decisions), and one more step up if the final code still gives more than half. The five
 slicers of a group are searched at once. A result of -63 or 64, or beyond the trim limit, is FAIL
 `trim out of range` with the slicer's index (0 to 3 the +h1 slicers of phases 0 to 3, 4 to 7 the
--h1 slicers, 8 the error slicer). The S-curve is then checked k codes either side: at the code plus k
-at most `low` of the decisions may be ones, and at the code minus k at least `high`, else FAIL
-`line not quiet` with the index. A live transmitter leaks through `cal_short`, and its eye makes the curve far wider
-than the noise does.
+-h1 slicers, 8 the error slicer). The S-curve is then checked k codes either side. At the code plus
+k at most `low` of the decisions may be ones, and at the code minus k at least `high`, else the
+result is FAIL `line not quiet` with the index. A live transmitter leaks through `cal_short`, and
+its eye makes the curve far wider than the noise does.
 
 **Waiting for data.** After TRIM the sequencer does not go straight to ADAPT. With h1 = 0 and an
 idle line the trimmed slicers turn noise into random bits, both levels would settle near 0 and the
@@ -79,7 +88,7 @@ the slicer says the bus was above its threshold and down otherwise, but only on 
 pattern being adapted: first L11 (a one after a one), then L01 (a one after a zero). Both patterns
 also need zeros two bits and four bits back. The first keeps a large h2 (-31 mV at tt) from
 splitting each level into two clusters, between which the LMS has no gradient. The second is the
-error slicer's own previous sample, whose decision a late error decision repeats; after a zero it is
+error slicer's own previous sample, whose decision a late error decision repeats. After a zero it is
 always 0, so the slicer's sensitivity shifts both levels alike and h1 keeps none of it. Each level
 has a coarse and a fine gear. The estimates are fractional (8 fraction bits), and the applied code
 dithers between the neighbouring codes so that its mean is the estimate. A pattern seen fewer than
@@ -116,7 +125,7 @@ The watchdog counts `pclk` cycles while the sequencer stays in one of TRIM, ADAP
 clock-alive detector watches a heartbeat that toggles every eight words, and fires when it has not
 moved for `ALIVE` `pclk` cycles after start. Either failure is held in `pclk`, so STATUS shows it
 even while `clk_word` is stopped, and it is sent to the sequencer, which reports the same cause once
-its clock runs again. Only soft reset clears it; start is refused until then.
+its clock runs again. Only soft reset clears it, and start is refused until then.
 
 ## Registers
 
@@ -153,7 +162,7 @@ complement, one a byte lane (code k in bits 8k+6 to 8k).
 | 0x60 | PRBS_ERRORS | RO | [23:0] bit errors since start or since DONE was entered, saturating |
 
 P marks the parameter registers, which the start handshake carries. The override registers drive
-the analog pins directly and are meant for bring-up; the sequencer does not see them.
+the analog pins directly and are meant for bring-up. The sequencer does not see them.
 
 With the tt plant at the reset values, calibration takes about 2,400 words (32 us at 75 MHz):
 TRIM about 690, WAIT_DATA the settling count, ADAPT about 1,330.
@@ -163,7 +172,7 @@ TRIM about 690, WAIT_DATA the settling count, ADAPT about 1,330.
 `benches/logic/run.py` runs rx_logic in Icarus under cocotb, closed around the bit-level plant of
 `model/plant.py`, and the plain reset testbench `benches/logic/tb_reset.sv`. The plant's parameters
 come from `tests/cases/plant_tt.json`, which `tests/cases/make_plant_case.py` makes from a model
-run's plant.json (or a pulse response); a case that needs other parameters changes one thing in
+run's plant.json (or a pulse response). A case that needs other parameters changes one thing in
 code. Every case runs at `clk300` 3.334 ns and `pclk` 13.714 ns.
 
 | case | what it does | passes when |
