@@ -39,7 +39,8 @@ def check_losses(**terms):
 def voltage_budget(eye_height_mv, offset_mv, h1_error_mv, drift_mv, sensitivity_mv):
     """margin = eye height / 2 - trimmed offset - h1 error - drift - sensitivity   (mV)
 
-    on the half-eye, because an offset or a threshold error moves the threshold toward one side.
+    The margin is taken on the half-eye, because an offset or a threshold error moves the threshold
+    toward one side.
     """
     check_terms(eye_height_mv=eye_height_mv)
     check_losses(offset_mv=offset_mv, h1_error_mv=h1_error_mv, drift_mv=drift_mv, sensitivity_mv=sensitivity_mv)

@@ -1,36 +1,4 @@
-"""The anirx channel: a differential stripline with one connector.
-
-The pair is two uncoupled 50 ohm single-ended striplines (ground is the reference), so its SDD21 between
-100 ohm differential ports equals the S21 of one leg between 50 ohm ports. Each leg is an RLGC line per
-metre of length
-
-    R(f) = Rdc + Rs sqrt(f)                       conductor: DC plus skin-effect resistance
-    L(f) = L + Rs sqrt(f) / w                     external L plus the skin's internal inductance
-    C(f) = C (f / F0)^(-2 d / pi),  d = atan(tand) the capacitance that goes with a constant tand
-    G(f) = w C(f) tand                            dielectric loss
-
-with w = 2 pi f. At F0 = 1.2 GHz these are exactly R, L, C, G = w C tand. The two small frequency
-dependences are the causal partners of the losses (a good conductor's surface impedance is (1 + j) Rs
-sqrt(f); a loss tangent that does not change with frequency forces, by Kramers-Kronig, a capacitance
-that falls by 2 tand / pi per e-fold of frequency). Without them the line has a non-causal pulse response
-that no RLC network can match (see `fit_skin` and `fit_dielectric`).
-
-The line is the continuous solution of the telegrapher's equations:
-
-    Z = R + j w L,  Y = G + j w C,  gamma = sqrt(Z Y),  Zc = sqrt(Z / Y)
-    ABCD_line = [[cosh(gamma len), Zc sinh(gamma len)], [sinh(gamma len) / Zc, cosh(gamma len)]]
-
-The connector is a lumped L-C-L (capacitive, as a press-fit connector with its vias looks) at CONNECTOR_AT
-of the length from the transmitter. Line, connector, line cascade as ABCD products, and
-
-    S21 = 2 / (A + B / Z0 + C Z0 + D)             between Z0 = 50 ohm ports.
-
-The same file writes the SPICE ladders (`benches/gen/channel16.sp`, `channel19.sp`): L-C T-sections with
-adjacent inductors coupled (k = 0.1, which cancels the lumped ladder's second-order phase error), and in
-each cell of 9 sections one loss block, a series Rdc with parallel R-L branches (skin) and shunt series
-R-C branches (dielectric), fitted to R(f), L(f), C(f), G(f) over 10 MHz to 10 GHz. `ladder_s21` solves
-the written elements by nodal analysis, for checks and the plot.
-"""
+"""The anirx channel: a differential stripline with one connector."""
 
 import argparse
 import functools
@@ -93,7 +61,22 @@ LADDER = dict(
 
 # The model's equations
 def rlgc(f):
-    """R, L, G, C per metre at frequencies f (Hz, > 0)."""
+    """R, L, G, C per metre of one leg at frequencies f (Hz, > 0), w = 2 pi f.
+
+        R(f) = Rdc + Rs sqrt(f)                        DC and skin-effect resistance
+        L(f) = L + Rs sqrt(f) / w                      external and internal inductance
+        C(f) = C (f / F0)^(-2 d / pi),  d = atan(tand)  capacitance with a constant tand
+        G(f) = w C(f) tand                             dielectric loss
+
+    At F0 = 1.2 GHz these are exactly R, L, C and G = w C tand. The two small frequency dependences
+    are the causal partners of the losses. A good conductor's surface impedance is (1 + j) Rs
+    sqrt(f), and a loss tangent that does not change with frequency forces, by Kramers-Kronig, a
+    capacitance that falls by 2 tand / pi per e-fold of frequency. Without them the line has a
+    non-causal pulse response that no RLC network can match (see `fit_skin` and `fit_dielectric`).
+
+    The pair is two uncoupled 50 ohm single-ended striplines referred to ground, so its SDD21
+    between 100 ohm differential ports equals the S21 of one leg between 50 ohm ports.
+    """
     f = np.asarray(f, dtype=float)
     w = 2 * np.pi * f
     r = RDC + RS * np.sqrt(f)
@@ -105,7 +88,7 @@ def rlgc(f):
 
 
 def zy(f):
-    """Series impedance and shunt admittance per metre."""
+    """Series impedance Z = R + j w L and shunt admittance Y = G + j w C per metre."""
     r, ell, g, c = rlgc(f)
     w = 2 * np.pi * np.asarray(f, dtype=float)
     return r + 1j * w * ell, g + 1j * w * c
@@ -118,6 +101,8 @@ def gamma_zc(f):
 
 
 def abcd_line(f, length):
+    """The telegrapher's solution, [[cosh(gamma len), Zc sinh(gamma len)], [sinh(gamma len) / Zc,
+    cosh(gamma len)]] with gamma = sqrt(Z Y) and Zc = sqrt(Z / Y)."""
     g, zc = gamma_zc(f)
     ch, sh = np.cosh(g * length), np.sinh(g * length)
     return np.array([[ch, zc * sh], [sh / zc, ch]])
@@ -141,11 +126,13 @@ def cascade(*ms):
 
 
 def abcd_connector(f):
+    """A lumped L-C-L, capacitive as a press-fit connector with its vias looks."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     return cascade(abcd_series(s * CONN_L), abcd_shunt(s * CONN_C), abcd_series(s * CONN_L))
 
 
 def s21_from_abcd(m, z0=Z_REF):
+    """S21 = 2 / (A + B / Z0 + C Z0 + D) between Z0 ports."""
     a, b, c, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
     return 2 / (a + b / z0 + c * z0 + d)
 
@@ -160,9 +147,9 @@ F_MAX = 30e9  # Hz: above this |S21| < -150 dB; cosh would overflow further up
 
 
 def s21(f, version=16, length=None):
-    """The model's S21 of one leg between 50 ohm ports = SDD21 between 100 ohm ports (complex).
-
-    f in Hz (0 is taken as 1 Hz); version 16 or 19, or an explicit length in metres."""
+    """The model's S21 of one leg between 50 ohm ports, equal to SDD21 between 100 ohm ports
+    (complex). f is in Hz (0 is taken as 1 Hz), with version 16 or 19 or an explicit length in
+    metres."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     length = VERSIONS[version].length if length is None else length
     out = np.zeros(f.shape, dtype=complex)
@@ -189,18 +176,20 @@ def respond(t, v_emf, h):
 
 
 def pulse_response(t, v_emf, version=16):
-    """Voltage across the far-end 50 ohm load (per side; differential: the same with 100 ohm) for a source
-    EMF v_emf(t) behind 50 ohm, by FFT of the model's S21: V_load = S21 V_emf / 2.
+    """Voltage across the far-end 50 ohm load of one side for a source EMF v_emf(t) behind 50 ohm,
+    by FFT of the model's S21, V_load = S21 V_emf / 2. The differential voltage is the same with
+    100 ohm.
 
-    t must be uniform, start at 0 and be long enough that the response has died before it wraps."""
+    t must be uniform, start at 0 and be long enough that the response has died before it wraps.
+    """
     t = np.asarray(t, dtype=float)
     f = np.fft.rfftfreq(len(t), t[1] - t[0])
     return respond(t, np.asarray(v_emf, dtype=float), s21(f, version) / 2)
 
 
 def trapezoid_pulse(t, t_start, width=UI, edge_2080=60e-12, amplitude=1.0):
-    """One pulse of linear edges; 20-80 % of edge_2080 (0-100 % of edge_2080 / 0.6); width at 50 %;
-    the rising edge's 50 % point at t_start."""
+    """One pulse of linear edges, 20-80 % in edge_2080 (0-100 % in edge_2080 / 0.6) and width at
+    50 %, with the rising edge's 50 % point at t_start."""
     tr = edge_2080 / 0.6
     up = np.clip((t - t_start) / tr + 0.5, 0, 1)
     down = np.clip((t - t_start - width) / tr + 0.5, 0, 1)
@@ -214,9 +203,9 @@ def _fit_grid():
 
 
 def _loss_scale(f):
-    """|R + Z0^2 G| per metre: the size of the line's loss terms. Errors in either arm are weighed against
-    it, since either moves gamma by (dZ / Z0 + dY Z0) / 2; the skin need not be fitted where the dielectric
-    dominates, nor the dielectric where the conductor does."""
+    """|R + Z0^2 G| per metre, the size of the line's loss terms. Errors in either arm are weighed
+    against it, since either moves gamma by (dZ / Z0 + dY Z0) / 2. The skin need not be fitted
+    where the dielectric dominates, nor the dielectric where the conductor does."""
     r, _, g, _ = rlgc(f)
     return np.abs(r) + Z0_LINE ** 2 * g
 
@@ -288,14 +277,17 @@ def connector_cell(version):
 
 
 def leg_elements(version):
-    """One leg of the ladder as a list of elements, the single source of the netlist and of `ladder_s21`.
+    """One leg of the ladder as a list of elements, the single source of the netlist and of
+    `ladder_s21`.
 
-    Each element is (name, kind, node1, node2, value) with kind R, L or C, or (name, "K", L1, L2, k).
-    Node "0" is ground, "a" and "b" the ports. The line is T-sections (L/2, C, L, C, ..., C, L/2) of
-    delay tau; adjacent section inductors are coupled by M = KAPPA L with L = L_line dz / (1 + 2 KAPPA):
-    the Bloch wave then sees 2 (1 - cos theta) = w^2 C (L + 2 M cos theta), whose error against the
-    line's theta = w tau is of fourth order in w tau instead of second (uncoupled, a 300-section line of
-    20 ps sections is 0.2 rad late at 2 GHz; coupled, 0.001 rad)."""
+    Each element is (name, kind, node1, node2, value) with kind R, L or C, or
+    (name, "K", L1, L2, k). Node "0" is ground, "a" and "b" the ports. The line is T-sections
+    (L/2, C, L, C, ..., C, L/2) of delay tau. Adjacent section inductors are coupled by M = KAPPA L
+    with L = L_line dz / (1 + 2 KAPPA), so the Bloch wave sees
+    2 (1 - cos theta) = w^2 C (L + 2 M cos theta), whose error against the line's theta = w tau is
+    of fourth order in w tau instead of second. Uncoupled, a 300-section line of 20 ps sections is
+    0.2 rad late at 2 GHz, and coupled 0.001 rad.
+    """
     v = VERSIONS[version]
     plan = cell_plan(version)
     n_sec = sum(plan)
@@ -421,6 +413,12 @@ def _v(x):
 
 
 def ladder_netlist(version):
+    """The SPICE ladder (`benches/gen/channel16.sp`, `channel19.sp`). Each leg is L-C T-sections with
+    adjacent inductors coupled (k = 0.1, which cancels the lumped ladder's second-order phase
+    error), and each cell of 9 sections holds one loss block. A block is a series Rdc with parallel
+    R-L branches (skin) and shunt series R-C branches (dielectric), fitted to R(f), L(f), C(f) and
+    G(f) over 10 MHz to 10 GHz. `ladder_s21` solves the written elements by nodal analysis, for
+    checks and the plot."""
     v = VERSIONS[version]
     n = v.name
     el = leg_elements(version)

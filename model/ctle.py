@@ -57,8 +57,8 @@ def symbol_response_from_ac(f, gain, symbol_emf=SYMBOL_EMF, edge=TX_EDGE, ui=UI,
     (the link is AC-coupled) and H = 0 above the sweep. gain is the complex transfer from the
     transmitter's differential EMF to the bus. The symbol's edge is placed `lead` after the window's
     start. With H(0) = 0 the couplings' wander is spread evenly over the window, so the far cursors
-    are not the lane's. Note also that this response misses the CTLE's compression at full swing (it reads h0 7 to 13 %
-    high), so the eye is taken from the transient and this one is kept for the datasheet only.
+    are not the lane's. This response also misses the CTLE's compression at full swing (it reads h0
+    7 to 13 % high), so the eye is taken from the transient and this one is kept for the datasheet only.
     """
     f = finite_array("ac f", f, minimum=4)
     gain = np.asarray(gain, dtype=complex)

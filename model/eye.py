@@ -82,7 +82,7 @@ def conditional_eye(t, v, bits, t_sample0, thresholds, first=1, count=None, offs
         d_n(tau) = s_n (v(t_n + tau) - T(b_(n-1))),   s_n = +1 for a one, -1 for a zero.
 
     The worst distance w(tau) = min over the compared bits n = first .. first + count - 1. The height
-    is 2 max w, at the best offset; the width is the span of offsets around it where w > 0.
+    is 2 max w, at the best offset, and the width is the span of offsets around it where w > 0.
     """
     t = finite_array("eye t", t, minimum=2)
     v = finite_array("eye v", v, length=t.size)

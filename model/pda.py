@@ -114,7 +114,7 @@ def pda_eye(response, thresholds=None, data="prbs7", instants=None, step=1e-12):
 
     The height is twice the smallest distance, on its correct side, of a one or a zero from the
     threshold the loop applies (thr_plus after a one, thr_minus after a zero), worst case over every
-    cursor but h0 and h1, at the best instant; the width is the span of instants around it where
+    cursor but h0 and h1, at the best instant. The width is the span of instants around it where
     that distance stays positive. The thresholds are fixed while the instant moves, as in the
     lane. Without thresholds, the loop is taken as adapted at the best instant (T = +-h1 there,
     found first with T = +-h1 at every instant).

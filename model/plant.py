@@ -43,7 +43,7 @@ def _numbers(value, name, length=None):
 
 
 def read_params(path):
-    """plant.json as a checked dict; a missing file, key or garbled value raises."""
+    """plant.json as a checked dict. A missing file, key or garbled value raises."""
     with open(path) as handle:
         try:
             raw = json.load(handle)
@@ -127,7 +127,7 @@ class Plant:
         self.transmitting = bool(on)
 
     def inject_error(self):
-        """Flip the next data bit on the line; the sequence itself runs on."""
+        """Flip the next data bit on the line, while the sequence itself runs on."""
         self.flip_next = True
 
     def _symbols(self, count):

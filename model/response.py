@@ -98,8 +98,8 @@ class SymbolResponse:
         return np.exp(-np.outer(steps * self.ui, self.tail_rates))
 
     def cursors(self, instant):
-        """(k, h_k) with h_k = h(instant + k UI) for every k the response covers; k = 0 is the main
-        cursor, k = 1 the first post-cursor."""
+        """(k, h_k) with h_k = h(instant + k UI) for every k the response covers, where k = 0 is the
+        main cursor and k = 1 the first post-cursor."""
         first, last = self.cursor_range(instant)
         k = np.arange(first, last + 1)
         if not self.tail_rates:

@@ -25,8 +25,8 @@ def isi_cdf(cursors, noise_rms, half_span=None, dx=None, resolution=1e-6):
 
     on a grid of dx (about sigma / 20 unless given, a whole number of `resolution`) over
     +-half_span (sum |h_k| + 10 sigma unless given). Cursors equal after rounding to `resolution`
-    are taken together, cos^n, which keeps the thousands of tail cursors quick; phi is cut where
-    the noise term is below exp(-50). Round-off leaves F accurate to about 1e-16 absolute, so
+    are taken together as cos^n, which keeps the thousands of tail cursors quick, and phi is cut
+    where the noise term is below exp(-50). Round-off leaves F accurate to about 1e-16 absolute, so
     rates under FLOOR are not resolved. Returns (x, F).
     """
     cursors = np.abs(np.asarray(cursors, dtype=float).ravel())
@@ -130,7 +130,7 @@ def statistical_eye(response, thresholds, instant, noise_rms=NOISE_RMS, rj_rms=R
     """The statistical eye of the one-tap DFE against the applied thresholds (thr_plus, thr_minus).
 
     At instant t, bit pairs (previous, current) sit at the noiseless distances d_c(t) of
-    `case_distances`, and every other cursor adds ISI; with X the ISI plus noise of `isi_cdf`,
+    `case_distances`, and every other cursor adds ISI. With X the ISI plus noise of `isi_cdf`,
 
         P(error | c, t) = F_t(-d_c(t)),   BER(t) = 1/4 sum_c F_t(-d_c(t)).
 
@@ -140,7 +140,7 @@ def statistical_eye(response, thresholds, instant, noise_rms=NOISE_RMS, rj_rms=R
 
     and for each pair the contour q_c(tau) at the target, its distance from the threshold on the
     correct side, solves sum_j g_j F(q - d_c(tau + j step)) = target. The vertical margin is
-    max over tau of min_c q_c(tau); the width is the span of tau around it with BER <= target.
+    max over tau of min_c q_c(tau), and the width is the span of tau around it with BER <= target.
     offsets (s, multiples of step) default to +-UI/2 around `instant`.
     """
     thr_plus, thr_minus = check_thresholds(thresholds)
