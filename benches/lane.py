@@ -23,7 +23,7 @@ from model.response import SymbolResponse  # noqa: E402
 
 UI = 1.0 / 2.4e9
 TCK = 4 * UI
-TX_SWING = 0.45            # V of EMF per side: 0.9 Vppd into a matched 100 ohm load
+TX_SWING = 0.45            # V of EMF per side, 0.9 Vppd into a matched 100 ohm load
 THR_CM = 0.6875            # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
 TMAX = 20e-12
@@ -39,7 +39,7 @@ TAIL_END = 20e-6
 NOISE_RMS = 1e-3
 RJ_RMS = 3e-12
 PHASE_SKEW = 20e-12
-DRIFT = 3e-3               # after a 27 C calibration; the drift target measures it, this bench does not
+DRIFT = 3e-3               # after a 27 C calibration, measured by the drift target
 TRIMMED_OFFSET = 12e-3     # the specification's limit, held by slicer_trim for every mismatch sample
 
 LOG = None
@@ -97,9 +97,9 @@ def run_spice(ctx, name, body, channel=False, options=""):
     deck = os.path.join(ctx.dir, name + ".sp")
     with open(deck, "w") as f:
         f.write(f"* anirx bench {name} at {ctx.corner}\n")
-        # 10 Gohm from every node to ground: without it the whole lane's operating point failed at
-        # ss_cold (0.1 nA a volt against the DACs' 0.29 uA unit)
-        # KLU: 14 % off the lane deck, 27 % off the front end's
+        # Every node has 10 Gohm to ground, because without it the whole lane's operating point
+        # failed at ss_cold (0.1 nA a volt against the DACs' 0.29 uA unit). KLU takes 14 % off the
+        # lane deck and 27 % off the front end's.
         f.write(f".option rshunt=1e10 klu {options}\n")
         f.write(f".include {ctx.header}\n")
         f.write(f".include {ctx.netlist}\n")
@@ -113,7 +113,7 @@ def run_spice(ctx, name, body, channel=False, options=""):
     logf = os.path.join(ctx.dir, name + ".log")
     errf = os.path.join(ctx.dir, name + ".err")
     start = time.time()
-    # standard error apart, so that its notes cannot split a printed line of standard output
+    # Standard error goes to its own file, so that its notes cannot split a printed line.
     with open(logf, "w") as out, open(errf, "w") as err:
         res = subprocess.run(["ngspice", "-b", deck], cwd=ctx.dir, stdout=out, stderr=err)
     text = open(logf, errors="replace").read()
@@ -169,7 +169,7 @@ def fold(line, width=100):
 
 def smooth_steps(name, nodes, start, steps, rise):
     """A bench voltage source that starts at START and moves to each (time, level) of STEPS with a
-    tanh edge of 20-80 % time RISE. Unlike a PWL or PULSE source it sets no breakpoints: ngspice
+    tanh edge of 20-80 % time RISE. Unlike a PWL or PULSE source it sets no breakpoints. ngspice
     restarts from a step of about 1e-17 s at every breakpoint and needs some 16 steps to recover,
     which more than doubled the clocked decks' time points."""
     tau = rise / (2 * np.arctanh(0.6))
@@ -186,10 +186,10 @@ def smooth_steps(name, nodes, start, steps, rise):
 # bench parts
 # ---------------------------------------------------------------------------------------------
 
-# A threshold pair for a StrongARM whose code never changes in a deck: the DAC's measured DC output
-# at that code, behind the DAC's own Thevenin resistance and decoupling MIMs (slicer_dac). Its sinks
-# are static, so the StrongARM sees the same source; the 56 transistors of a DAC would double the
-# slicer decks' time.
+# A StrongARM whose code never changes in a deck gets this threshold pair instead of its DAC. It is
+# the DAC's measured DC output at that code, behind the DAC's own Thevenin resistance and decoupling
+# MIMs (slicer_dac). The sinks are static, so the StrongARM sees the same source, and the 56
+# transistors of a DAC would double the slicer decks' time.
 BENCH_SUBCKTS = """
 .subckt bench_thr thr_p thr_n vdd vss ap=0.6875 an=0.6875 rth=5000
 xr1p vdd thr_p vss rppd w=1u l={(rth/ap-70.2)/256.9*1e-6}
@@ -232,10 +232,10 @@ def code_sources(nodes, code, vdd):
 
 
 def clock_driver(node, first_edge, vdd):
-    """One bench clock phase into a clk_buf pin: a 600 MHz sine squared up by two kit inverters
-    (2/4.5 um, then 4/9 um with 20 fF of wire), the clock distribution before the pin. The bench edge
-    is the sine's rising crossing of vdd/2 at FIRST_EDGE; before it the pin is low. A sine sets no
-    breakpoints (smooth_steps)."""
+    """One bench clock phase into a clk_buf pin. A 600 MHz sine is squared up by two kit inverters
+    (2/4.5 um, then 4/9 um with 20 fF of wire), which stand for the clock distribution before the
+    pin. The bench edge is the sine's rising crossing of vdd/2 at FIRST_EDGE, and the pin is low
+    before it. A sine sets no breakpoints (smooth_steps)."""
     td = first_edge - TCK / 4
     if td < 0:
         fail(f"clock {node}: first edge {first_edge:.3e} s before the run starts")
@@ -250,8 +250,8 @@ def clock_driver(node, first_edge, vdd):
 
 
 def phase_load(ctx, node, strongarms=0, mux=False, demux=False):
-    """The rest of a phase clock's load in lane_core, as the capacitance measured at the pins in the
-    clocks step: three StrongARMs, the dfe_mux latch, the demux pin, and the spine estimate. The
+    """The rest of a phase clock's load in lane_core, from the pin capacitances measured in the
+    clocks step (three StrongARMs, the dfe_mux latch, the demux pin) and the spine estimate. The
     arguments count what the deck already holds as transistors."""
     c = SPINE + (3 - strongarms) * ctx.c_strongarm
     c += 0 if mux else ctx.c_mux
@@ -263,10 +263,11 @@ TX_RISE = 60e-12           # 20-80 %
 
 
 def nrz_steps(bits, t0, start_mid=False):
-    """Bit n starts at t0 + n UI, +1 for a one and -1 for a zero: (start, [(time, level), ...]).
-    With start_mid the line rests at its mid level (0) until the first bit, so that the operating
+    """(start, [(time, level), ...]) with bit n from t0 + n UI, +1 for a one and -1 for a zero. With
+    start_mid the line rests at its mid level (0) until the first bit, so that the operating
     point charges the coupling capacitors to the data's mean, as on a link that has run for a
-    while, not to one bit's level, whose step would decay only with the microsecond couplings."""
+    while. Resting at one bit's level would leave a step that decays only with the microsecond
+    couplings."""
     symbols = 2 * np.asarray(bits) - 1
     start = 0.0 if start_mid else float(symbols[0])
     return start, [(t0 + n * UI, float(s)) for n, s in enumerate(symbols)]
@@ -312,9 +313,9 @@ def alter_boost(ctx, code):
 
 
 def clocked_bus_load(ctx, placement):
-    """The slicer bus's load in the lane: twelve StrongARMs, three a phase, on four clk_buf fed by
-    the bench clocks. Each has its own threshold pair at code 0. Their SR latches are left off: an
-    SR input adds about 1.5 fF to an output that regenerates after the decision."""
+    """The slicer bus's load in the lane, twelve StrongARMs (three a phase) on four clk_buf fed by
+    the bench clocks, each with its own threshold pair at code 0. Their SR latches are left off,
+    because an SR input adds only about 1.5 fF to an output that regenerates after the decision."""
     lines = []
     for k in range(4):
         lines.append(clock_driver(f"ck{k}", placement + k * UI, ctx.vdd))
@@ -379,11 +380,11 @@ def screen_eye(t, h, post=60):
 
 
 def step_ac(ctx):
-    """Transfer from the transmitter's EMF to the slicer bus at every boost code, with the bus loaded
-    by twelve StrongARMs in reset: a linear sweep to 5 GHz, a low one for the coupling corners, and
-    one with cal_short asserted. The AC symbol response reads the eye 15 to 20 % above the
-    transistors at full swing; it screens the codes, fits the front end's poles and zeros, and
-    gives the couplings' corners."""
+    """Transfer from the transmitter's EMF to the slicer bus at every boost code, with the bus
+    loaded by twelve StrongARMs in reset. A linear sweep runs to 5 GHz, a low one finds the
+    coupling corners, and one more has cal_short asserted. The AC symbol response reads the eye
+    15 to 20 % above the transistors at full swing. It screens the codes, fits the front end's
+    poles and zeros, and gives the couplings' corners."""
     body = [supply_block(ctx.vdd), tx_block(np.zeros(4, dtype=int), 0.0, ac=True), board_block(ctx.chan),
             front_end_block(ctx, 0), thr_instance("Xthr", "thr_p thr_n", ctx)]
     for i in range(12):
@@ -392,7 +393,7 @@ def step_ac(ctx):
            "let buscm = (v(sbus_p) + v(sbus_n)) / 2", 'echo "acop bus_cm $&buscm"']
     saved = ["let br = real(v(sbus_p) - v(sbus_n))", "let bi = imag(v(sbus_p) - v(sbus_n))",
              "let padr = real(v(pad_p) - v(pad_n))", "let padi = imag(v(pad_p) - v(pad_n))"]
-    # the couplings' corners do not move with the boost code: one low sweep, at the top code
+    # one low sweep at the top code, since the corners do not move with the boost code
     ctl += alter_boost(ctx, 7) + ["ac dec 10 1k 5meg"] + saved + ["wrdata aclf.txt br bi padr padi", "destroy all"]
     for code in range(8):
         ctl += alter_boost(ctx, code)
@@ -423,8 +424,8 @@ def step_ac(ctx):
         log(f"boost {code} (AC): h0 {screen['h0'] * 1e3:.1f} mV, h1 {screen['h1'] * 1e3:+.1f} mV, one-tap eye "
             f"{screen['eye'] * 1e3:.1f} mV at {screen['instant'] * 1e12:.0f} ps; cal_short gain {cal_gain:.3f}")
     best = max(ctx.ac[c]["eye"] for c in range(8))
-    # a code more than 5 % below the best AC eye cannot win: the AC sweep overstates the eye by
-    # 15 to 20 % at full swing, so by no more than 5 points more for one code than for another
+    # A code more than 5 % below the best AC eye cannot win. The AC sweep overstates the eye by 15
+    # to 20 % at full swing, so by no more than 5 points more for one code than for another.
     ctx.candidates = [c for c in range(8) if ctx.ac[c]["eye"] >= 0.95 * best]
     log(f"bus common mode at rest {ctx.bus_cm_rest:.3f} V; coupling corners " +
         ", ".join(f"{x / 1e3:.0f}" for x in corners) + f" kHz; codes that can win: {ctx.candidates}")
@@ -458,10 +459,10 @@ def remove_couplings(t, y, corners_hz):
 
 
 def coupling_corners(f, H):
-    """The fewest first-order corners (three to six) that fit the sweep's low end within 2 %.
-    The CTLE's two couplings and the bus's share one corner, which the fit returns as a repeated
-    one; ctle.with_tail needs distinct decay rates, so corners within 1 % of each other are spread
-    1 % apart about their mean, which moves no cursor by more than a microvolt."""
+    """The fewest first-order corners (three to six) that fit the sweep's low end within 2 %. The
+    CTLE's two couplings and the bus's share one corner, which the fit returns repeated.
+    ctle.with_tail needs distinct decay rates, so corners within 1 % of each other are spread 1 %
+    apart about their mean, which moves no cursor by more than a microvolt."""
     last = None
     for count in range(3, 7):
         try:
@@ -492,10 +493,10 @@ def coupling_corners(f, H):
 
 def step_dac_clocks(ctx):
     """Both DACs' DC outputs at every code (k = 1 for the DFE slicers, k = 2 for the error slicer),
-    an operating point a code. Then one phase clock through its driver and clk_buf into a StrongARM,
-    a dfe_mux and a demux_ckin (the demux's clock pin), each behind a 0 V meter, with the rest of the
-    phase's load: the charge each pin takes on the rising edge gives its capacitance, which stands
-    for the pins that a deck leaves out."""
+    one operating point a code. Then one phase clock runs through its driver and clk_buf into a
+    StrongARM, a dfe_mux and a demux_ckin (the demux's clock pin), each behind a 0 V meter, with
+    the rest of the phase's load. The charge each pin takes on the rising edge gives its
+    capacitance, which stands for the pins that a deck leaves out."""
     vdd = ctx.vdd
     body = [supply_block(vdd), "Xbias iref ib1 ib2 iunit vdd 0 lane_bias", "Rib1 ib1 0 1k\nRib2 ib2 0 1k",
             code_sources([f"c{i}" for i in range(7)], 0, vdd)]
@@ -504,8 +505,8 @@ def step_dac_clocks(ctx):
     body.append(f"Xdac2 {cbits} d2_p d2_n iunit vdd 0 slicer_dac k=2")
     ctl = [".control"]
     for code in range(-64, 64):
-        # every operating point here needs gmin stepping (noopiter goes straight to it): a DC sweep
-        # of the code bits, in binary or Gray order, was no quicker
+        # Every operating point here needs gmin stepping, and noopiter goes straight to it. A DC
+        # sweep of the code bits, in binary or Gray order, was no quicker.
         ctl += [f"alter Vc{i} = {vdd if bit else 0}" for i, bit in enumerate(bits_of(code & 0x7F))]
         ctl += ["op", 'echo "dac {} $&v(d1_p) $&v(d1_n) $&v(d2_p) $&v(d2_n)"'.format(code), "destroy all"]
     ctl.append(".endc")
@@ -585,10 +586,10 @@ TAU_STEP = 2e-12
 
 
 def lstsq_cursors(samples, bits, first, lo, hi):
-    """Least-squares cursors: SAMPLES[j, :] is the bus at bit index n = first + j (one column a
-    sampling offset), modelled as c + sum over i in lo..hi of h_i b[n - i], b = +-1 for the bits
-    sent and 0 before the first (the line rested at its mid level). Returns (h[i - lo, offset],
-    c[offset], rms residual)."""
+    """Least-squares cursors. SAMPLES[j, :] is the bus at bit index n = first + j (one column a
+    sampling offset), modelled as c + sum over i in lo..hi of h_i b[n - i], with b = +-1 for the
+    bits sent and 0 before the first (the line rested at its mid level). Returns
+    (h[i - lo, offset], c[offset], rms residual)."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 2 or not np.all(np.isfinite(samples)):
         fail("lstsq_cursors: the samples are not a finite 2-D array")
@@ -656,10 +657,11 @@ def check_settled(ctx, name, bus_cm):
 
 
 def step_full_swing(ctx):
-    """The full-swing symbol response of the transistor front end at each code that can win, with the
-    bus loaded and kicked as in the lane. The boost code is the one with the widest model PDA eye, as
-    the SoC's firmware would set it: for PRBS7, since the worst case for random data over every
-    cursor is set by the couplings' tail (some 200 mV of it at tt), which no boost code changes."""
+    """The full-swing symbol response of the transistor front end at each code that can win, with
+    the bus loaded and kicked as in the lane. The boost code is the one with the widest model PDA
+    eye for PRBS7, as the SoC's firmware would set it. Random data does not rank the codes,
+    because its worst case over every cursor is set by the couplings' tail (some 200 mV of it at
+    tt), which no boost code changes."""
     ctx.full = {}
     for code in ctx.candidates:
         ctx.full[code] = full_swing_response(ctx, code)
@@ -671,12 +673,12 @@ def step_full_swing(ctx):
 
 
 def full_swing_response(ctx, code):
-    """PRBS7 from the transmitter (resting at its mid level before), through the channel and the front
-    end, the twelve StrongARMs clocked as in the lane. At every sampling offset tau in a UI the bus at
-    bit n's instant is fitted as c + sum_i h(i UI + tau) b_(n - i) over 14 cursors around the main one;
-    the bits further back enter through the AC response, with the couplings' droop scaled to the
-    transistors' pulse area. The fitted window, then the AC response to 80 ns, then the couplings'
-    own decay to 20 us, make the model's symbol response."""
+    """PRBS7 from the transmitter (resting at its mid level before), through the channel and the
+    front end, with the twelve StrongARMs clocked as in the lane. At every sampling offset tau in
+    a UI the bus at bit n's instant is fitted as c + sum_i h(i UI + tau) b_(n - i) over 14
+    cursors around the main one. The bits further back enter through the AC response, with the
+    couplings' droop scaled to the transistors' pulse area. The fitted window, then the AC
+    response to 80 ns, then the couplings' own decay to 20 us, make the model's symbol response."""
     ac = ctx.ac[code]
     delay = ac["instant"]
     t_tx0 = 1e-9
@@ -709,8 +711,8 @@ def full_swing_response(ctx, code):
     t_ac, corners = ac["t"], ac["corners"]
     t_w = (hi + 1) * UI
     # 20 ns after the main cursor the AC response without its couplings is down to tens of
-    # microvolts, the size of the corner fit's own residue; it is tapered to zero over the next
-    # 20 ns, so that the couplings alone carry the response on
+    # microvolts, the size of the corner fit's own residue. It is tapered to zero over the next
+    # 20 ns, so that the couplings alone carry the response on.
     taper = np.clip((t_ac - delay - 20e-9) / 20e-9, 0, 1)
     mid = ac["h"] * 0.5 * (1 + np.cos(np.pi * taper))
     # the window opens two UI before the first fitted cursor, at rest, as with_tail needs
@@ -761,12 +763,13 @@ APERTURE_AMPLITUDE = 0.05
 
 
 def step_aperture(ctx):
-    """A phase's three StrongARMs, each with its SR latch, on clk_buf with the phase's other loads, at
-    the in-lane bus common mode; each input a step from +A to -A (50 mV, 3 ps edges, through 50 ohm
-    a side) that comes 3 ps later every clock cycle, plus its own offset d of 0, +0.6 A or -0.6 A. The
-    decision is one while the step comes after the sampling function's share F of weight has passed,
-    F = (1 + d / A) / 2: offset 0 gives the sampling instant (F = 0.5) after the bench edge, the other
-    two the 20 % and 80 % points, whose span is the aperture."""
+    """A phase's three StrongARMs, each with its SR latch, on clk_buf with the phase's other loads,
+    at the in-lane bus common mode. Each input is a step from +A to -A (50 mV, 3 ps edges,
+    through 50 ohm a side) that comes 3 ps later every clock cycle, plus its own offset d of 0,
+    +0.6 A or -0.6 A. The decision is one while the step comes after the sampling function's
+    share F = (1 + d / A) / 2 of weight has passed. Offset 0 gives the sampling instant (F = 0.5)
+    after the bench edge, and the other two give the 20 % and 80 % points, whose span is the
+    aperture."""
     vdd, a = ctx.vdd, APERTURE_AMPLITUDE
     centre = ctx.ck_delay_est + 15e-12
     x = np.arange(centre - 35e-12, centre + 50e-12, APERTURE_STEP)
@@ -826,9 +829,9 @@ def away_from_zero(code, least=5):
 
 
 def threshold_codes(ctx):
-    """Codes spanning those the logic can choose: the +h1 and -h1 slicers 6 codes either side of
-    +-h1 of the full-swing response, the error slicer at the levels of a one after a one and after a
-    zero (its step is twice the DFE step)."""
+    """Codes spanning those the logic can choose. The +h1 and -h1 slicers take codes 6 either side
+    of +-h1 of the full-swing response, and the error slicer the levels of a one after a one and
+    after a zero (its step is twice the DFE step)."""
     ideal = ctx.full[ctx.boost]["pda"]
     c_h1 = int(round(ideal.h1 / ctx.dac_step_dc))
     step_err = (ctx.dac_dc[2][63] - ctx.dac_dc[2][-64]) / 127
@@ -845,16 +848,18 @@ def threshold_codes(ctx):
 
 
 def step_thresholds(ctx):
-    """In-lane thresholds: lane_front at the boost code with the line idle, the bus loaded by twelve
-    StrongARMs clocked through four clk_buf. Phases 0 and 2 hold the slicers measured, each
-    StrongARM's threshold pair at its DAC's DC output for its code (bench_thr); phases 1 and 3 hold
-    the dummies that set the previous bit for phases 2 and 0. Each measured phase's three
-    StrongARMs share one input, the bus plus an offset from the bench's servo (an integrator of the
-    decision, outside the lane, whose step shrinks by 0.75 a cycle), which walks onto one slicer's
-    threshold per segment while the other two decide as they would at that input in the lane: a
-    +h1 slicer after a one, a -h1 slicer after a zero, the error slicer after a one (phase 0, L11)
-    and after a zero (phase 2, L01). The threshold is the input at the sampling instant that splits
-    eight of the last decisions."""
+    """In-lane thresholds, with lane_front at the boost code, the line idle and the bus loaded by
+    twelve StrongARMs clocked through four clk_buf. Phases 0 and 2 hold the slicers measured,
+    each StrongARM's threshold pair at its DAC's DC output for its code (bench_thr). Phases 1 and
+    3 hold the dummies that set the previous bit for phases 2 and 0.
+
+    Each measured phase's three StrongARMs share one input, the bus plus an offset from the bench's
+    servo. The servo is an integrator of the decision outside the lane, whose step shrinks by 0.75 a
+    cycle. In each segment it walks onto one slicer's threshold, while the other two decide as they
+    would at that input in the lane (a +h1 slicer after a one, a -h1 slicer after a zero, and the
+    error slicer after a one in phase 0 for L11 and after a zero in phase 2 for L01). The threshold
+    is the input at the sampling instant that splits eight of the last decisions.
+    """
     vdd = ctx.vdd
     plus, minus, err = threshold_codes(ctx)
     # phase -> (kind, k, code, context of the previous bit) for segments 0, 1, 2
@@ -877,7 +882,7 @@ def step_thresholds(ctx):
         body.append(f"Xcb{k} ck{k} ckb{k} vdd 0 clk_buf")
         body.append(phase_load(ctx, f"ckb{k}", strongarms=3))
     for k in (1, 3):
-        # previous-bit dummies: the bus plus +-150 mV, so that they decide as after a one or a zero
+        # previous-bit dummies at the bus plus +-150 mV, deciding as after a one or a zero
         measured = (k + 1) % 4
         level = [0.15 if plan[measured][s][3] else -0.15 for s in range(3)]
         body.append(smooth_steps(f"ctx{k}", f"ctx{k} 0", level[0],
@@ -894,12 +899,12 @@ def step_thresholds(ctx):
             body.append(thr_for_code(f"Xthr{i}", f"t{i}_p t{i}_n", ctx, code, dk))
             body.append(f"Xsa{i} in{k}_p in{k}_n ckb{k} o{i}_p o{i}_n t{i}_p t{i}_n vdd 0 strongarm")
             dc = ctx.dac_dc[dk][code]
-            # wide first step: with the context slicers held on one side, their gate currents shift
-            # the bus's differential through bus_couple's 300 kohm by up to 40 mV (ff_hot)
+            # The first step is wide, because the context slicers held on one side shift the bus's
+            # differential through bus_couple's 300 kohm by up to 40 mV (ff_hot).
             first_step = max(16e-3, 0.5 * abs(dc))
             # selector and gain of this target's servo, on in its own segment only
             sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
-            # the servo integrates the decision only after the StrongARM has latched it (1.2 to 1.9 UI
+            # The servo integrates the decision only after the StrongARM has latched it (1.2 to 1.9 UI
             # after its clk_buf's edge), so that it never closes a loop round a regenerating slicer.
             # Timed from the bench edge, the window opened 140 ps after the slicer's clock at ss_cold,
             # before a decision near the threshold had formed, and the servo fell short of it.
@@ -909,7 +914,7 @@ def step_thresholds(ctx):
                 gain += [(tm + 1.2 * UI, first_step * SERVO_RATIO ** m / (0.7 * UI)), (tm + 1.9 * UI, 0.0)]
             body.append(smooth_steps(f"sel{i}", f"sel{i} 0", 1.0 if s == 0 else 0.0, sel, 10e-12))
             body.append(smooth_steps(f"g{i}", f"g{i} 0", 0.0, gain, 5e-12))
-            # the servo: dv/dt = -g (v(o_n) - v(o_p)) / vdd on 1 pF, starting from the DAC's DC value
+            # servo, dv/dt = -g (v(o_n) - v(o_p)) / vdd on 1 pF from the DAC's DC value
             body.append(f"Bsv{i} 0 sv{i} I = -1e-12*v(g{i})*(v(o{i}_n)-v(o{i}_p))/{vdd}")
             body.append(f"Csv{i} sv{i} 0 1p\nVsv{i} svi{i} 0 DC {dc:.6f}\nRsv{i} svi{i} sv{i} 1e9")
             terms.append(f"v(sel{i})*v(sv{i})")
@@ -932,8 +937,8 @@ def step_thresholds(ctx):
         vin = d[f"v(in{k}_p)"] - d[f"v(in{k}_n)"]
         for s, (kind, dk, code, prev) in enumerate(targets):
             i = 3 * k + s
-            # the segment's last decision is left out: the next segment's switch on phase 0 kicks
-            # phase 2 while a marginal decision is still regenerating
+            # The segment's last decision is left out, because the next segment's switch on phase 0
+            # kicks phase 2 while a marginal decision is still regenerating.
             last = edges[(s + 1) * cycles - 8:(s + 1) * cycles] + k * UI
             x = np.interp(last + ctx.tau0, t, vin)
             dec = np.interp(last + ctx.ck_delay_est + 1.7 * UI, t, d[f"v(o{i}_n)"] - d[f"v(o{i}_p)"]) > 0
@@ -1036,12 +1041,12 @@ SENSE_AMPLITUDES = (32e-3, 16e-3, 8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3)
 
 def step_sensitivity(ctx):
     """A slicer pair (its StrongARMs at code 0 with their SR latches, the dfe_mux forced to the +h1
-    slicer) with the error StrongARM beside it, through clk_buf with its phase's load, its d through
-    the 20 fF wire to a copy of the demux's retimer on the clock and edge the demux uses for d0. The
-    input (through 50 ohm a side at the in-lane common mode) alternates +-A, so every decision is a
-    change, at amplitudes from 32 mV down to 0.5 mV. On a third clock, probes time the demux flop
-    (a data edge swept through its capture, for setup and hold at 10 % clock-to-q push-out) and the
-    dfe_mux latch (its select swept through the latch's closing)."""
+    slicer) with the error StrongARM beside it, through clk_buf with its phase's load. Its d runs
+    through the 20 fF wire to a copy of the demux's retimer on the clock and edge the demux uses
+    for d0. The input (through 50 ohm a side at the in-lane common mode) alternates +-A at
+    amplitudes from 32 mV down to 0.5 mV, so every decision is a change. On a third clock, probes
+    time the demux flop (a data edge swept through its capture, for setup and hold at 10 %
+    clock-to-q push-out) and the dfe_mux latch (its select swept through the latch's closing)."""
     vdd = ctx.vdd
     ports, flops = parse_demux(os.path.join(ctx.circuits, "demux.sp"))
     retimer, phase_c, edge_c = retimer_of(ports, flops)
@@ -1129,10 +1134,10 @@ def step_sensitivity(ctx):
 
 
 def probe_sweeps(ctx, n):
-    """Data-edge offsets (from each bench edge) for the probes: the setup flop's edge sweeps from
-    300 ps before its expected capture to 60 ps after, the hold flop's from 150 ps after to 150 ps
-    before, the mux select from 100 ps after the clock's fall to 400 ps before it (its path to the
-    latch is an AOI22, an inverter and a transmission gate long)."""
+    """Data-edge offsets from each bench edge for the probes. The setup flop's edge sweeps from
+    300 ps before its expected capture to 60 ps after, and the hold flop's from 150 ps after to
+    150 ps before. The mux select sweeps from 100 ps after the clock's fall to 400 ps before it,
+    because its path to the latch is an AOI22, an inverter and a transmission gate long."""
     capture = ctx.ck_delay_est + 70e-12
     return {"ds": (np.linspace(-300e-12, 60e-12, n), capture),
             "dh": (np.linspace(150e-12, -150e-12, n), capture),
@@ -1151,9 +1156,9 @@ def crossing_times_after(t, v, level, starts, window):
 
 def flop_timing(t, d, edges, vdd):
     """Setup and hold time of the demux flop from the two probes. Each cycle's data edge lies x
-    before (setup probe) or y after (hold probe) the clock's rise at the flop; the flop must take the
-    value after the edge (setup) or before it (hold), with clock-to-q no more than 10 % above its
-    value far from the edge. The setup (hold) time is the smallest x (y) that does."""
+    before (setup probe) or y after (hold probe) the clock's rise at the flop. The flop must take
+    the value after the edge (setup) or before it (hold), with clock-to-q no more than 10 % above
+    its value far from the edge. The setup (hold) time is the smallest x (y) that does."""
     clock = crossings(t, d["v(pp)"], vdd / 2, True)
     out = {}
     for name, q, kind in (("ds", "v(qs)", "setup"), ("dh", "v(qh)", "hold")):
@@ -1223,8 +1228,8 @@ def mux_hold_time(t, d, edges, vdd):
 
 def sensitivity_of(curve, deadline):
     """slicer.sensitivity on the measured (amplitude, latest arrival) pairs. When every amplitude
-    arrives in time the sensitivity lies below the smallest one measured, which is returned as its
-    bound: a simulation resolves no smaller input."""
+    arrives in time the sensitivity lies below the smallest one measured, which is returned as
+    its bound, because a simulation resolves no smaller input."""
     amplitudes = np.array([c[0] for c in curve])
     arrivals = np.array([c[1] for c in curve])
     if np.all(arrivals <= deadline):
@@ -1245,11 +1250,11 @@ DEMUX_CYCLES = 10
 
 
 def step_demux(ctx):
-    """The demux on four clk_buf with their phases' loads, d0..d3 and e0 each through a kit inverter
-    (the dfe_mux's output stage) and its 20 fF wire, PRBS7 bits changing at the earliest a decision
-    reaches d (the fastest arrival of the sensitivity step). Every capture of every flop gives its
-    slacks, the data's last change before the clock's rise at the flop and its first change after;
-    less the flop's setup and hold times, the margins."""
+    """The demux on four clk_buf with their phases' loads. d0..d3 and e0 each come through a kit
+    inverter (the dfe_mux's output stage) and its 20 fF wire, with PRBS7 bits changing at the
+    earliest a decision reaches d (the fastest arrival of the sensitivity step). Every capture of
+    every flop gives its slacks, the data's last change before the clock's rise at the flop and
+    its first change after. Less the flop's setup and hold times, these are the margins."""
     vdd = ctx.vdd
     ports, flops = parse_demux(os.path.join(ctx.circuits, "demux.sp"))
     t0 = 2e-9
@@ -1306,9 +1311,9 @@ def data_driver(ctx, node, bits, first_edge):
 
 
 def capture_slacks(t, data, clock, level, start):
-    """Least setup slack (clock rise less the data's last change before it) and least hold slack (the
-    data's first change after the rise less the rise) over the rises after START; a rise with no
-    change on one side within a clock period counts a full period there."""
+    """Least setup slack (clock rise less the data's last change before it) and least hold slack
+    (the data's first change after the rise less the rise) over the rises after START. A rise
+    with no change on one side within a clock period counts a full period there."""
     rises = crossings(t, clock, level, True)
     rises = rises[rises > start]
     changes = np.sort(np.concatenate((crossings(t, data, level, True), crossings(t, data, level, False))))
@@ -1457,8 +1462,8 @@ def applied_thresholds(ctx):
 
 
 def pda_scan(ctx, thr, data, instants):
-    """The PDA eye at threshold pair THR over INSTANTS. Thresholds far from +-h1 can leave an eye open
-    a whole UI either side of the instant; the scan is then widened once, to 2 UI."""
+    """The PDA eye at threshold pair THR over INSTANTS. Thresholds far from +-h1 can leave an eye
+    open a whole UI either side of the instant, and the scan is then widened once, to 2 UI."""
     try:
         return pda.pda_eye(ctx.response, thr, data, instants=instants)
     except ValueError as e:
@@ -1501,7 +1506,7 @@ def step_budget(ctx, bathtub=None):
     try:
         ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant)
     except ValueError as e:
-        # an eye under the error rate across the default +-UI/2: the scan is widened once
+        # eye open across the whole default +-UI/2, so the scan is widened once
         if "scan wider" not in str(e):
             raise
         ctx.stat = stateye.statistical_eye(ctx.response, worst_thr, ctx.pda_random.best_instant,
@@ -1513,7 +1518,7 @@ def step_budget(ctx, bathtub=None):
 
     # The budgets take the PRBS7 eye, the pattern every lane row is held to. For random data the
     # worst case over every cursor is set by the couplings' tail, whose |h_k| add up to about
-    # 200 mV; it is printed, and the statistical eye gives random data's margin at 1e-12.
+    # 200 mV. That eye is printed, and the statistical eye gives random data's margin at 1e-12.
     eye_pda = ctx.pda_prbs7
     ctx.vbudget = budget.voltage_budget(eye_pda.height * 1e3, TRIMMED_OFFSET * 1e3, ctx.h1_error * 1e3,
                                         DRIFT * 1e3, ctx.sensitivity * 1e3)
@@ -1521,14 +1526,14 @@ def step_budget(ctx, bathtub=None):
     smallest = eye_pda.height / 2 - TRIMMED_OFFSET - ctx.h1_error - DRIFT
     at_d = arrival_at(ctx.arrival_curve, smallest, 1)
     at_latch = arrival_at(ctx.arrival_curve, smallest, 3)
-    # measured from the bench edge: the capture clock's own delay comes off the resolve time, and a
-    # retimer later than ck(k+2) gives the loop its extra UI
+    # Arrivals count from the bench edge, so the capture clock's own delay comes off the resolve
+    # time, and a retimer later than ck(k+2) gives the loop its extra UI.
     resolve = at_latch - ctx.capture_delay - (ctx.phase_c - 2) * UI
     ctx.tbudget = budget.timing_budget(eye_pda.width_ui, ctx.aperture * 1e12, resolve * 1e12,
                                        (at_d - at_latch) * 1e12, ctx.flop_setup * 1e12,
                                        PHASE_SKEW * 1e12, RJ_RMS * 1e12)
-    # the dfe_mux latch of phase k closes at its clock's fall, 2 UI after its bench edge; its select,
-    # phase k-1's d, moves at the earliest 3 UI after that edge plus the fastest decision
+    # The dfe_mux latch of phase k closes at its clock's fall, 2 UI after its bench edge. Its select,
+    # phase k-1's d, moves at the earliest 3 UI after that edge plus the fastest decision.
     margins = {"dfe_latch": (UI + ctx.t_fast - ctx.ck_fall - ctx.mux_hold) * 1e12}
     for name, (_, hold) in sorted(ctx.demux_margins.items()):
         margins[f"demux_{name.lower()}"] = hold * 1e12
@@ -1583,10 +1588,10 @@ def lane_code_nodes():
 
 
 def step_lane(ctx):
-    """The whole transistor deck: PRBS7 from the bench transmitter through pads, channel, board
-    coupling and the lane, with the logic's codes as DC levels and the four bench clocks placed so
-    that phase 0 samples at the model's instant. The clocks start 4 bits before the first compared
-    one; the bits before them cross the channel with the lane's clocks stopped."""
+    """The whole transistor deck. PRBS7 runs from the bench transmitter through pads, channel, board
+    coupling and the lane, with the logic's codes as DC levels and the four bench clocks placed
+    so that phase 0 samples at the model's instant. The clocks start 4 bits before the first
+    compared one, and the bits before them cross the channel with the lane's clocks stopped."""
     vdd = ctx.vdd
     bits = prbs7(PREAMBLE + COMPARED + TRAILER)
     ctx.bits = bits
@@ -1672,7 +1677,7 @@ def step_lane_analysis(ctx):
         ctx.errors, ctx.compared = errors, COMPARED
         log(f"demux stream: {len(stream)} bits, aligned at lag {lag}, {errors} errors in {COMPARED}")
 
-    # the DFE latches' own decisions, a diagnostic: d_k of bit n read 3 UI after its phase's bench edge
+    # DFE latch decisions, a diagnostic (d_k of bit n 3 UI after its phase's bench edge)
     latched = np.array([np.interp(ctx.t_bit0 + n * UI + 3 * UI, t, d[f"v(xlane.xcore.d{n % 4})"]) > vdd / 2
                         for n in range(PREAMBLE, PREAMBLE + COMPARED)], dtype=int)
     ctx.latch_errors = int(np.sum(latched != ctx.bits[PREAMBLE:PREAMBLE + COMPARED]))
@@ -1714,8 +1719,7 @@ def lane_figures(ctx):
            ("supply_ma", ctx.i_avg * 1e3), ("eye_best_offset_ps", ctx.eye.best_offset * 1e12),
            ("thr_plus_h1_mv", ctx.eye_thr[0] * 1e3), ("thr_minus_h1_mv", ctx.eye_thr[1] * 1e3)]
     for k in range(4):
-        # where phase k sampled against where phase 0 was placed: its clock's delay at the slicers in
-        # the lane, against the delay in the aperture step
+        # phase k's clock delay at the slicers in the lane against the aperture step's
         out.append((f"phase{k}_offset_ps", ctx.phase_offsets[k] * 1e12))
     return out
 

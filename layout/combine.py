@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Combine the parallel fingers of an extracted netlist into one instance each, with m.
-
-Magic writes every finger of a multi-finger transistor as its own device. The slicer pair has about
-a thousand of them, four times over in the lane, and ngspice's time goes with the device count.
-Fingers with the same model, w, l, gate, bulk and the same pair of source/drain nets are one device
-of m fingers: we keep the first finger's orientation, swap the junction figures of fingers drawn the
-other way round, and give the combined instance each figure's mean (m multiplies them back). Every
-capacitor and every other element is kept as it is.
-"""
+"""Combine the parallel fingers of an extracted netlist into one instance each, with m."""
 import argparse
 import re
 import sys
@@ -65,7 +57,15 @@ def split_device(line):
 
 
 def combine(text):
-    """Return (netlist text, number of fingers in, number of MOS instances out)."""
+    """Return (netlist text, number of fingers in, number of MOS instances out).
+
+    Magic writes every finger of a multi-finger transistor as its own device, about a thousand in
+    the slicer pair and four times that in the lane, and ngspice's time goes with the device count.
+    Fingers with the same model, w, l, gate, bulk and pair of source/drain nets become one instance
+    with m. We keep the first finger's orientation, swap the junction figures of fingers drawn the
+    other way round and write each figure's mean, which m multiplies back. Capacitors and every
+    other element pass unchanged.
+    """
     lines = logical_lines(text)
     out, groups, order = [], {}, []
     fingers = devices = 0
@@ -137,7 +137,7 @@ class Group:
         if nodes[0] == self.nodes[0]:
             values = {k: number(params[k]) for k in JUNCTION}
         else:
-            # drawn the other way round: its drain side is our source side
+            # drawn the other way round
             values = {"ad": number(params["as"]), "as": number(params["ad"]),
                       "pd": number(params["ps"]), "ps": number(params["pd"])}
         for k in JUNCTION:

@@ -11,7 +11,7 @@ sys.path += [KLPY, KLPY + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
-# layers (GDS layer, datatype); pins are datatype 2, net names without a port datatype 25
+# layers (GDS layer, datatype), with pins on datatype 2 and bare net labels on 25
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0), M5: (125, 0)}
@@ -360,8 +360,8 @@ def draw_strongarm(d):
     m1v(d, c, xc, ck_pin_y, ck_y, 0.2)
     v12(d, c, xc, ck_y)
 
-    # latch: NMOS pair under the PMOS pair, one stack each side of the centre line; the gate fingers
-    # run straight from NMOS to PMOS and a poly bar in the gap takes them to a contact on the inner end
+    # Latch, NMOS pair under the PMOS pair, one stack each side of the centre line. The gate fingers
+    # run straight from NMOS to PMOS, and a poly bar in the gap takes them to a contact on the inner end.
     stack_gap = 0.9
     contact_dx = 0.3
     xk_off = stack_gap - contact_dx
@@ -417,8 +417,8 @@ def draw_strongarm(d):
         xs = [xd_pd] + [mn.sx(k) for k in (0, 2, 4)]
         m2h(d, c, min(xs), max(xs), local_y, 0.39)
 
-        # local strap down to the row's di strap through one extended drain strip of the own node;
-        # a strip right under a latch source strip is merged with it, any other needs 0.5 um clear
+        # The local strap goes down to the row's di strap through one extended drain strip of its
+        # own node. A strip right under a latch source strip is merged with it, any other needs 0.5 um clear.
         net = "di_" + p
         cands = [xx for xx, _ in di_x[net] if min(xs) - 0.1 < xx < max(xs) + 0.1]
         gap = {xx: min(abs(xx - s) for s in xs) for xx in cands}
@@ -453,8 +453,8 @@ def draw_strongarm(d):
     # precharge clock track over the PMOS row
     m2h(d, c, prech[("pd", -1)][1], prech[("pd", 1)][1], ck_y)
 
-    # NWell over the PMOS row and the ntap row; one pSD over the PMOS row, as the PCells' own pSD
-    # would leave gaps under the 0.31 um minimum between neighbours
+    # NWell over the PMOS row and the ntap row. One pSD covers the PMOS row, because the PCells' own
+    # pSD would leave gaps under the 0.31 um minimum between neighbours.
     pmos_x = [prech[("pd", -1)][0].x0, prech[("pd", 1)][0].x1]
     d.box(c, PSD, pmos_x[0] - 0.18, plat_y - 0.3, pmos_x[1] + 0.18, plat_y + 1.3)
     d.box(c, NWELL, 0.0, plat_y - 0.31, width, SA_TOP)
@@ -616,8 +616,8 @@ DAC_XC = DAC_W / 2          # axis of the threshold pair
 DAC_SINK_L, DAC_SINK_W = 4.0, 0.5
 DAC_SW_L, DAC_SW_W = 0.13, 0.3
 DAC_GAP = 0.4           # between sink PCells
-DAC_X_THR = 0.4         # thr_p line; thr_n mirrored
-DAC_X_VSS = 1.3         # vss line; mirrored
+DAC_X_THR = 0.4         # thr_p line, thr_n mirrored
+DAC_X_VSS = 1.3         # vss line, mirrored
 
 class Dac:
     def __init__(self, d):
@@ -722,8 +722,8 @@ class Dac:
 
 def sink_rows(dac, y_base):
     """Unit sink array, nine rows mirrored about the middle one. Returns (rows, top tie row y)."""
-    # bit 6 in rows 0, 2, 6, 8, bit 5 in rows 1, 7 and bit 4 in row 4 share the array's centroid;
-    # rows 5 to 8 are flipped so the row spacing is symmetric about row 4 as well
+    # Bit 6 in rows 0, 2, 6, 8, bit 5 in rows 1, 7 and bit 4 in row 4 share the array's centroid.
+    # Rows 5 to 8 are flipped so the row spacing is symmetric about row 4 as well.
     # row pitch: full rows 2.0, rows holding six nets 4.7 (five more tracks beside the diffusion)
     kinds = ["bit6", "bit5", "bit6", "mixA", "bit4", "mixB", "bit6", "bit5", "bit6"]
     centres = [y_base + 0.8]
@@ -737,9 +737,9 @@ def sink_rows(dac, y_base):
     return rows, centres[8] + 0.8
 
 
-# order of a mixed row: the binary bits whose units cannot fill a row, with the vc stack's
-# sinks (xq, xvb) at the ends; b1 and the single units b0 / sf swap places in the second
-# copy, so b1's centroid lands on the axis
+# A mixed row holds the binary bits whose units cannot fill a row, with the vc stack's sinks
+# (xq, xvb) at the ends. b1 and the single units b0 / sf swap places in the second copy, so b1's
+# centroid lands on the axis.
 DAC_MIX_A = [("va", 1), ("pl", 1), ("s3", 2), ("s2", 1), ("s1", 1), ("s0", 1), ("s2", 1), ("s3", 2), ("pl", 1), ("va", 1)]
 DAC_MIX_B = [("va", 1), ("pl", 1), ("s3", 2), ("s2", 1), ("sf", 1), ("s1", 1), ("s2", 1), ("s3", 2), ("pl", 1), ("va", 1)]
 DAC_MIX_TRACK = {"s3": 0, "s2": 1, "s1": 2, "pl": 3, "va": 4, "s0": 5, "sf": 5}
@@ -845,9 +845,9 @@ def draw_slicer_dac(d):
     y0_L = y_arr + 1.0
     y_jog = [y0_L + 1.3 + 0.6 * k for k in range(4)]
     y0_U = y_jog[-1] + 0.6 + 1.05
-    # U: bits 0 to 4 left of the axis and bit 5 right of it leave a gap on the axis, through
-    # which bit 6's gate lines reach the two halves of L; each pair's source line comes up in
-    # the gap to its left (bits 0 to 4) or right (bit 5, xva, xwf)
+    # In U, bits 0 to 4 left of the axis and bit 5 right of it leave a gap on the axis, through
+    # which bit 6's gate lines reach the two halves of L. Each pair's source line comes up in the
+    # gap to its left (bits 0 to 4) or right (bit 5, xva, xwf).
     u_left = [("b0", 2), ("b1", 4), ("b2", 8), ("b3", 16), ("b4", 32)]
     u_gaps = [1.2, 1.2, 1.5, 1.2]    # the third also passes iunit
     width = lambda ng: ng * 0.51 + 0.3  # noqa: E731
@@ -1296,8 +1296,8 @@ def draw_dfe_mux(d):
 
     # Floorplan, left to right. The enable gates sit on the left where ck arrives, the selection
     # logic in the middle, and the keeper and both tristates on the right beside the d pin, so d
-    # spans only four devices. Channel tracks from the bottom: ck then sel, s then frc_sel,
-    # sb then d, frc_en; d only runs beside the static frc_sel and frc_en.
+    # spans only four devices. The channel tracks from the bottom are ck then sel, s then frc_sel,
+    # sb then d, and frc_en, so d only runs beside the static frc_sel and frc_en.
     x = 1.4
     x_ck = 0.55
 
@@ -1606,8 +1606,8 @@ def draw_slicer_pair(d):
     ys_lo, ys_hi = min(sm["in_n"][1], sm["in_p"][1]) - 1.0, max(sp["in_n"][1], sp["in_p"][1]) + 1.0
     shield_y = (y_t - 1.5, y_t + 1.5)
 
-    # supplies: vss and vdd verticals on Metal3 between the DACs' code pins; every row's Metal2 rails
-    # run out to them
+    # supplies, vss and vdd verticals on Metal3 between the DACs' code pins, which every row's
+    # Metal2 rails run out to
     x_vss, x_vdd = 8.5, 12.0
     d.vwire(c, M3, x_vss, 0, height, 1.0)
     d.vwire(c, M3, x_vdd, 0, height, 1.0)
@@ -1650,7 +1650,7 @@ def draw_slicer_pair(d):
         d.label(c, M3, sa_i["thr_p"][0], sa_i["thr_p"][1], name + "_p")
         d.label(c, M3, sa_i["thr_n"][0], sa_i["thr_n"][1], name + "_n")
 
-    # StrongARM outputs into the SR latch, short equal jumpers; labelled for the benches' probes
+    # StrongARM outputs into the SR latch, short equal jumpers labelled for the benches' probes
     for s, l, tag in ((sp, lp, "op"), (sm, lm, "om")):
         for o, i, suffix in (("out_p", "s_n", "_p"), ("out_n", "r_n", "_n")):
             drop(d, c, s[o])

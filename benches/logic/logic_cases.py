@@ -36,7 +36,7 @@ def unpack_codes(value):
 
 
 class Apb:
-    """APB3 master on pclk; every transfer takes a setup and an access cycle."""
+    """APB3 master on pclk, with a setup and an access cycle a transfer."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -213,7 +213,7 @@ class Bench:
 
 
 def case_parameters():
-    """The nominal case as plain JSON, for a case to change one thing in; a garbled file fails."""
+    """The nominal case as plain JSON, for a case to change one thing in. A garbled file fails."""
     path = os.environ.get("PLANT_CASE")
     if not path:
         raise AssertionError("PLANT_CASE is not set")

@@ -75,8 +75,7 @@ def reset_test(folder):
 
 
 def simulate(folder, cases, environment):
-    """Build the cocotb top and run the named cases; results by case name, None for a case that
-    has no result."""
+    """Build the cocotb top and run the named cases, returning pass or fail by case name."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -111,7 +110,7 @@ def simulate(folder, cases, environment):
 
 
 def read_results(path, cases):
-    """Pass or fail of each case from cocotb's xUnit file; a case it does not list has failed."""
+    """Pass or fail of each case from cocotb's xUnit file, where a case it does not list has failed."""
     try:
         root = ElementTree.parse(path).getroot()
     except ElementTree.ParseError as error:
