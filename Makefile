@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools layout extracted layout-png lane model sim channel plots test check sweep crossed clean
+.PHONY: setup tools layout extracted layout-png lane model sim channel plots test check sweep crossed flow clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -83,6 +83,11 @@ crossed: setup tools layout
 	@mkdir -p runs
 	signoff sim -j 4 --out build/crossed --corner $(CROSSED) signoff/crossed/anirx_crossed.toml \
 	  ctle_ac slicer_regen slicer_path model 2>&1 | tee runs/crossed.txt || true
+
+# The logic through OpenROAD-flow-scripts (FLOW_HOME, default /opt/orfs/flow), routed, with its
+# figures; the work files go to build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

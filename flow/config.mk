@@ -1,0 +1,35 @@
+# rx_logic on ihp-sg13g2 through the stock OpenROAD-flow-scripts. flow/run.sh sets FLOW_DIR and
+# RTL_DIR and runs make in $FLOW_HOME with WORK_HOME outside it.
+export DESIGN_NAME     = rx_logic
+export DESIGN_NICKNAME = rx_logic
+export PLATFORM        = ihp-sg13g2
+
+# Design
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(RTL_DIR)/rx_pkg.sv $(RTL_DIR)/rx_sync.sv $(RTL_DIR)/rx_reset_sync.sv \
+                       $(RTL_DIR)/rx_deser.sv $(RTL_DIR)/rx_prbs7.sv $(RTL_DIR)/rx_seq.sv \
+                       $(RTL_DIR)/rx_regs.sv $(RTL_DIR)/rx_logic.sv
+export SDC_FILE      = $(FLOW_DIR)/rx_logic.sdc
+export RX_LOGIC_SDC  = $(FLOW_DIR)/rx_logic.sdc
+
+# Corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Floorplan and placement
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.72
+export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+
+# Clock tree. Liberty's fanout limit of 8 holds for the tree too.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 50
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# Routing
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
