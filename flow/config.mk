@@ -20,8 +20,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # Floorplan and placement
-export CORE_UTILIZATION = 60
-export PLACE_DENSITY    = 0.72
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.62
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # Clock tree. Liberty's fanout limit of 8 holds for the tree too.
