@@ -11,7 +11,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tools layout extracted layout-png lane model sim channel plots datasheet test check sweep crossed drift clean
+.PHONY: setup tools layout extracted layout-png lane model sim channel plots datasheet test check sweep crossed drift flow clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -106,6 +106,15 @@ crossed: setup tools layout
 	@mkdir -p runs
 	signoff sim -j 4 --out build/crossed --corner $(CROSSED) signoff/crossed/anirx_crossed.toml \
 	  ctle_ac slicer_regen slicer_path model 2>&1 | tee runs/crossed.txt || true
+
+# The logic through OpenROAD-flow-scripts (FLOW_HOME, default /opt/orfs/flow), routed, with its
+# figures. It runs outside CI because routing alone takes more CPU time than CI has left (see
+# signoff/pending); the work files go to build/flow and the record to runs/flow.txt.
+flow:
+	@mkdir -p runs
+	@{ echo "# make flow at commit $$(git describe --always --dirty)"; \
+	  /usr/bin/time -f "# CPU %U s user + %S s system, wall %e s" flow/run.sh build/flow 2>&1; \
+	  echo "# exit $$?"; } | tee runs/flow.txt
 
 clean:
 	rm -rf build
