@@ -19,9 +19,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Floorplan and placement
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.62
+# Floorplan and placement. Every cell pin is reached through a Metal2 stub, so the cells are
+# spread out and padded by a site on each side to leave Metal2 tracks between them. With no
+# cells abutting, pin access also takes seconds instead of minutes.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # Clock tree. Liberty's fanout limit of 8 holds for the tree too.
@@ -33,3 +37,6 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+# The access points found before global routing are kept in the database, so the detailed
+# router reuses them instead of repeating pin access
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

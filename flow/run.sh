@@ -9,10 +9,11 @@ flow_home=${FLOW_HOME:-/opt/orfs/flow}
 export PATH="${PATH:-/usr/bin:/bin}:/usr/local/bin:/usr/bin:/bin"
 export TMPDIR=/tmp
 
-# CI runs with an empty environment, so every setting is given here
+# CI runs with an empty environment, so every setting is given here. One thread, because CI
+# budgets CPU time and two threads spent about a third more of it on the same steps.
 orfs() {
   make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" FLOW_DIR="$root/flow" \
-    RTL_DIR="$root/rtl" WORK_HOME="$work" NUM_CORES=2 "$@"
+    RTL_DIR="$root/rtl" WORK_HOME="$work" NUM_CORES=1 "$@"
 }
 
 mkdir -p "$work"

@@ -272,3 +272,19 @@ Each failure met while designing, with its cause and fix. Figures name the run t
     `slicer_pair` among its cells, though none of its decks holds it, and in the fault's copy signoff
     found the pair's extraction no longer matching the patched `slicer_dac` schematic, so the five
     model runs gave no value. Fix: the model bench lists only the cells its decks hold.
+
+## Logic layout (`flow/`)
+
+1. **Detailed routing did not converge within the CI budget.** At 50 % utilisation and a placement
+   density of 0.62 the first pass took 20 CPU-minutes and left 5,675 violations, 80 % of them
+   Metal2 shorts and spacing. Every Metal1 pin is reached through a Via1 and a Metal2 stub at least
+   0.72 um long (the 0.144 um2 area rule), while the global router still put most vertical wires on
+   Metal2 (46 % of its tracks against 8 % on Metal4). Spreading the cells alone (35 %, 0.45, Metal2
+   adjustment 0.5) left 3,566, 1,301 and 980 violations after three passes of 8 CPU-minutes each.
+   Fix: a site of padding on each side of every cell and a Metal2 adjustment of 0.8, so vertical
+   wires go to Metal4. The router then finished clean in four passes (2,190, 195, 125, 0) and
+   12 CPU-minutes.
+2. **Pin access took 3 CPU-minutes and ran twice**, before global routing and again in the detailed
+   router, and two threads spent about a third more CPU time on it than one. Fix: with the padding
+   no cells abut and pin access takes 18 s, the detailed router reuses the stored access points
+   (`-no_pin_access`), and the flow runs on one thread. The whole flow takes 21 CPU-minutes.
