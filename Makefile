@@ -70,8 +70,11 @@ test: setup
 	$(VPY) -m pytest -q tests
 
 # Everything CI runs: the unit tests, then signoff on each configuration, then the open items.
+# Four simulations at a time: with all eight cores busy each ngspice run took about a fifth more CPU
+# time (the model bench at tt 349 s at eight against 284 s at six), and CI is held to CPU-minutes.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 check: setup tools layout test
-	@status=0; for c in $(RUNNABLE); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	@status=0; for c in $(RUNNABLE); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
 
 # Longer sweeps, results recorded under runs/ (failures too): the lane at every corner, one at a time.
@@ -108,8 +111,7 @@ crossed: setup tools layout
 	  ctle_ac slicer_regen slicer_path model 2>&1 | tee runs/crossed.txt || true
 
 # The logic through OpenROAD-flow-scripts (FLOW_HOME, default /opt/orfs/flow), routed, with its
-# figures. It runs outside CI because routing alone takes more CPU time than CI has left (see
-# signoff/pending); the work files go to build/flow and the record to runs/flow.txt.
+# figures, as the flow bench runs it; the work files go to build/flow and the record to runs/flow.txt.
 flow:
 	@mkdir -p runs
 	@{ echo "# make flow at commit $$(git describe --always --dirty)"; \

@@ -43,28 +43,33 @@ positive at every corner, and the 19 dB channel also runs without error at tt.
 
 ### The logic's flow
 
-`make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh` with `flow/config.mk`
-and `flow/rx_logic.sdc`). Yosys reads the RTL with `read_slang`, and the flow repairs and times the
-slow and fast cell corners with a 5 % derate. clk300 runs at 300 MHz, clk_word is a generated clock on
-the gate after its divider, and pclk is taken at 100 MHz. The clocks are asynchronous to each other,
-and every crossing keeps a bounded delay. After global routing the logic is 12,310 cells (1,495
-flip-flops) with 190,971 um^2 of cells in a 590 um square core (348,430 um^2, 54.8 % utilisation),
-and it meets setup by 0.052 ns and hold by 0.054 ns with no slew, capacitance or fanout violation
-(`runs/flow_attempts.txt`). Detailed routing does not fit in CI. Each pass takes 8 to 20 CPU-minutes
-while thousands of violations remain, and the analog checks already take about 190 of CI's 200
-CPU-minutes. The three flow rows therefore stay open in `signoff/pending`, and the routed figures come
-from `make flow` outside CI (`runs/flow.txt`).
+The bench `flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh` with
+`flow/config.mk` and `flow/rx_logic.sdc`), and `make flow` runs the same outside signoff. Yosys reads
+the RTL with `read_slang`, and the flow repairs and times the slow and fast cell corners with a 5 %
+derate. clk300 runs at 300 MHz, clk_word is a generated clock on the gate after its divider, and pclk
+is taken at 100 MHz. The clocks are asynchronous to each other, and every crossing keeps a bounded
+delay. Every cell pin is reached through a Metal2 stub, so the cells are spread to 35 % and padded by
+a site, which lets the router finish clean in four passes.
+
+| figure (routed logic, `signoff sim signoff/anirx.toml flow` at commit 7271fbe) | value |
+|---|---|
+| Standard cells, fill excluded | 12,513 (1,495 flip-flops after synthesis) |
+| Cell area / core area / utilisation | 193,762 um^2 / 496,768 um^2 / 39.0 % |
+| Worst setup slack, slow and fast corners, 5 % derate | +0.178 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | +0.066 ns |
+| Routing DRC, antenna, unrouted, slew, capacitance and fanout violations | 0 |
+| CPU time of the whole flow | 21 minutes, on one thread |
 
 ### Release
 
 `signoff run signoff/anirx.toml --release` was run once, on a clean clone of 48d7e2c, and gave SIGNOFF
 FAIL (`runs/release.txt`). Every fault was caught, and every row of the specification that it ran was
-met except the project's in-lane threshold row at ss_cold. What still blocks a release is listed in
+met except the project's in-lane threshold row at ss_cold. The flow's rows were not built in that
+commit. What still blocks a release is listed in
 `signoff/pending`:
 
 | open item | why it is open |
 |---|---|
-| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | the routed logic is not judged in CI, because detailed routing costs more CPU time than CI has left |
 | `threshold_in_lane` (ss_cold) | 10.2 % against the plan's 10 %; three attempts are recorded, and the row is the project's own |
 | `model-extracted-slicers` | the model's slicer tables still come from the schematic slicers, because the drawn pair doubles the model bench's CPU time and its thresholds deck stops on a time step |
 | `crossed-ff_cold_wcs` | at one crossed corner outside CI the lane does not train, because the CTLE's gain follows its passives |
