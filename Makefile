@@ -70,8 +70,8 @@ test: setup
 	$(VPY) -m pytest -q tests
 
 # Everything CI runs: the unit tests, then signoff on each configuration, then the open items.
-# Four simulations at a time: with all eight cores busy each ngspice run took about a fifth more CPU
-# time (the model bench at tt 349 s at eight against 284 s at six), and CI is held to CPU-minutes.
+# Four simulations at a time, because a run's CPU time grows when every core is busy (the lane at tt
+# 1016 s at eight, 834 s at four) and CI is held to CPU-minutes
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 check: setup tools layout test
 	@status=0; for c in $(RUNNABLE); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || status=1; done; \

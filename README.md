@@ -36,10 +36,12 @@ tables and plots. The slicer pair of every phase is drawn and simulated from its
 error slicer, the front end, the clocks and the demux are schematic, and the model's slicer tables
 are still measured on the schematic slicers.
 
-In short, at the last CI run the lane carries PRBS7 through the 16 dB channel on the codes the logic
-trained, with no error in 254 bits at each of the five corners and an inner eye of at least 219 mV
-(ss_cold). Energy is 4.9 pJ/bit at tt against the specification's 12. The model's margins are
-positive at every corner, and the 19 dB channel also runs without error at tt.
+In short, in the CI run of 6751e81 (`runs/ci_signoff_run.txt`) the lane carries PRBS7 through the
+16 dB channel on the codes the logic trained, with no error in 254 bits at each of the five corners
+and an inner eye of at least 219 mV (ss_cold, schematic with the extracted slicer pair). Energy is
+4.9 pJ/bit at tt against the specification's 12. The model's margins are positive at every corner,
+the 19 dB channel also runs without error at tt, and the routed logic meets timing at the slow and
+fast corners with no violation.
 
 ### The logic's flow
 
@@ -124,13 +126,15 @@ and Python 3.11:
     make lane      # sets up .venv from requirements.txt, draws and extracts the slicer pair, runs the lane at tt
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
-`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`. On this machine
-(8 cores, alone) the whole of it took 51 minutes of wall time and 198 CPU-minutes at commit 7826ad1
-(`runs/ci_signoff_run.txt`), just under the 200 CPU-minutes that CI allows, so the next part that CI
-runs must come with time saved elsewhere. The five lanes, the 19 dB lane and the slicer DAC fault's
-five model runs are its longest parts. With the extracted pair in all four phases the lane deck costs
-642 s of CPU at tt for 290 bits simulated (2.2 s a bit, 254 of them compared) and 552 to 700 s at the
-other corners (`runs/lane_extracted.txt`), about what the schematic pair cost.
+`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`, which runs four
+simulations at a time. On this machine (8 cores, alone) the whole of it took 1 h 13 min of wall time
+and 185 CPU-minutes at commit 6751e81 (`runs/ci_signoff_run.txt`), under the 200 CPU-minutes that CI
+allows. The CPU time of a run grows when every core is busy. The lane at tt took 1016 s at eight at a
+time (commit 7826ad1, 198 CPU-minutes in 51 minutes without the flow) and 834 s at four, of which
+about 50 s went with the steps that now run in the model bench alone. The five lanes (760 to 929 s of CPU each), the
+19 dB lane, the ten model runs of the model bench and the slicer DAC fault, the thirty trim samples and
+the flow (21 minutes on one thread) are its longest parts. The lane deck costs about 2.2 s of CPU a
+bit simulated (290 bits, 254 of them compared).
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.
@@ -139,7 +143,7 @@ first), `make layout-png` (its plot), `make model` (the model bench at the typic
 corner, one at a time, results recorded in `runs/`), `make crossed` (each block's shortest bench and the
 model at the four crossed corners, recorded in `runs/crossed.txt`), `make channel` (regenerate the
 channel ladders), `make plots`, `make drift` (the lane at ss_hot and ff_cold on the codes found at tt,
-recorded in `runs/drift.txt`), `make flow` (the logic's OpenROAD flow, recorded in `runs/flow.txt`) and
+recorded in `runs/drift.txt`), `make flow` (the logic's OpenROAD flow, writing its record to `runs/flow.txt`) and
 `make datasheet`.
 
 ## Layout of the project

@@ -102,8 +102,12 @@ the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of
 is met at four corners and not at ss_cold, where it came out at 6.1 % (`runs/model_five_corners.txt`,
 commit 2df9ade), 9.6 % (`runs/lane_ss_cold.txt`, commit ab0f440) and 10.2 % in this run. The worst
 slicer there sits at code +5, where 1 mV is 7 % of its threshold, and the DFE table's gain is 1.05 to
-1.07. The three attempts to close it are in the design failures (slicer path). The flow rows wait
-for the logic's OpenROAD flow.
+1.07. The analysis and the three attempts to close it are in `runs/threshold_in_lane.txt`.
+
+The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow in this run. It
+holds 12,513 standard cells (193,762 um^2) in a core of 496,768 um^2, 39 % used, because the cells are
+spread and padded by a site so that the router finishes clean. The flow took 21 CPU-minutes on one
+thread (`runs/flow_attempts.txt`, commit 7271fbe).
 
 The voltage budget subtracts the specification's 12 mV for the trimmed offset, which the trim bench
 holds for every one of its 30 mismatch samples. The random-data PDA eye is negative at every corner,
@@ -171,7 +175,7 @@ for the eye at the hot slow corner, though not for the link to carry data there.
 | plot | what it shows | made by |
 |---|---|---|
 | `doc/plots/channel_loss.png` | SDD21 of the 16 dB and 19 dB channels, model and ngspice ladder (channel model) | `make plots` (`model/channel.py --plot`), commit d87872e |
-| `doc/plots/eye_tt.png` | the lane's bus less the applied threshold, after a one and after a zero, at tt (schematic, extracted slicer pair; the plot's title says schematic, as signoff labels the bench) | copied from `build/signoff/anirx/spec/lane/tt/eye.png` of the run `{{run}}` by `doc/make_datasheet.py --take` |
+| `doc/plots/eye_tt.png` | the lane's bus less the applied threshold, after a one and after a zero, at tt (schematic, extracted slicer pair) | copied from `build/signoff/anirx/spec/lane/tt/eye.png` of the run `{{run}}` by `doc/make_datasheet.py --take` |
 | `doc/plots/eye_ss_cold.png` | the same at ss_cold (schematic, extracted slicer pair) | copied from `build/signoff/anirx/spec/lane/ss_cold/eye.png` of the same run |
 | `doc/plots/bathtub_ss_cold.png` | the model's statistical eye at ss_cold, random data, 1 mV rms noise and 3 ps rms RJ (model) | copied from `build/signoff/anirx/spec/model/ss_cold/bathtub.png` of the same run |
 | `doc/plots/training_trace.png` | the logic's codes and levels from reset to DONE (RTL simulation on the plant of `tests/cases/plant_tt.json`) | `benches/logic/run.py --plot`, commit 8cf2817 |

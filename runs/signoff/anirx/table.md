@@ -7,8 +7,8 @@
 | Bits compared one by one with those sent (two PRBS7 periods) | at least 254 | 254 | bits | tt | 254 | 254 | met on the schematic |
 | Inner conditional eye height at the CTLE output (slicer input), transistors, extracted slicers | at least 40 | 219.15 | mV | ss_cold | 219.15 | 245.34 | met on the schematic |
 | Inner conditional eye width at the CTLE output (slicer input), transistors, extracted slicers | at least 0.35 | 0.79519 | UI | ss_cold | 0.79519 | 0.84206 | met on the schematic |
-| CTLE boost at 1.2 GHz over DC, top code, schematic | at least 12 | 14.936 | dB | ss_hot | 14.936 | 18.225 | met on the schematic |
-| CTLE boost at 1.2 GHz over DC, lowest code, schematic | at most 3 | 0.42617 | dB | ss_hot | 0.17727 | 0.42617 | met on the schematic |
+| CTLE boost at 1.2 GHz over DC, top code, schematic | at least 12 | 14.941 | dB | ss_hot | 14.941 | 18.233 | met on the schematic |
+| CTLE boost at 1.2 GHz over DC, lowest code, schematic | at most 3 | 0.42755 | dB | ss_hot | 0.17797 | 0.42755 | met on the schematic |
 | Residual slicer offset after trim, input-referred, worst sample of the mismatch run | at most 12 | 9.5 | mV | tt sample 26 | 1.5 | 9.5 | met on the schematic |
 | Slicer offset sigma before trim, input-referred (reported) | no limit | 11.275 | mV | tt, sigma of 30 samples | 11.275 | 11.275 | measured on the schematic (stretch) |
 | Time for a 20 mV differential input to resolve to rail, extracted slicer | at most 700 | 368.62 | ps | ss_cold | 319.9 | 368.62 | met on the schematic |
@@ -22,9 +22,9 @@
 | Cases run by the logic bench | at least 1 | 12 | cases | tt | 12 | 12 | met |
 | Output bits that are X or Z after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | The bench's slicer with an offset beyond the trim range is flagged | at least 1 | 1 |  | tt | 1 | 1 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing DRC, antenna and unrouted-net violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1783 | ns | tt | 0.1783 | 0.1783 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.0655 | ns | tt | 0.0655 | 0.0655 | met |
+| Routing DRC, antenna and unrouted-net violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Bit errors on PRBS7 through the 19 dB channel, transistors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic (stretch) |
 | Model vertical margin at a 1e-12 error rate, 1 mV rms input noise and 3 ps rms random jitter | at least 15 | 74.497 | mV | ff_hot | 74.497 | 110.87 | met on the schematic (stretch) |
 | Slack from the slicer pair's d settling to its retimer's capture (setup included), +-3 mV input, both polarities, both slicers, schematic | at least 0 | 67 | ps | ss_cold | 67 | 141.7 | met on the schematic |
