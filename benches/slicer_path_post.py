@@ -7,7 +7,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lane import BenchError, crossings, flop_timing, read_wrdata  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spice import BenchError, read_wrdata  # noqa: E402
+from model.timing import crossings, flop_timing  # noqa: E402
 
 UI = 1.0 / 2.4e9
 TCK = 4 * UI

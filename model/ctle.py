@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import cumulative_trapezoid
 from scipy.optimize import least_squares
+from scipy.signal import lfilter
 
 from model.response import UI, SymbolResponse, finite_array
 
@@ -274,3 +275,96 @@ def with_tail(response, corners_hz, t_end=20e-6):
     eigenvalues, vectors = np.linalg.eig(a)
     amplitudes = (c @ vectors) * np.linalg.solve(vectors, start)
     return SymbolResponse(t, response.h, tuple(amplitudes.real), tuple(-eigenvalues.real), t_end, response.ui)
+
+
+def mid_band_response(f_ac, H_ac, corners, dt=1e-12):
+    """The symbol response from the AC sweep (F_AC the linear grid df, 2 df, ...) with the couplings
+    (CORNERS) divided out and the DC bin at the plateau's gain, so that no droop wraps round the
+    inverse FFT's window. Returns (t from the symbol's leading edge, h). symbol_response_from_ac
+    keeps the couplings and serves the pole-zero fit."""
+    df = f_ac[0]
+    n = int(round(1 / (df * dt)))
+    f = np.fft.rfftfreq(n, dt)
+    H_ac = H_ac / highpass_response(f_ac, corners)
+    H = np.interp(f, f_ac, H_ac.real, left=0, right=0) + 1j * np.interp(f, f_ac, H_ac.imag, left=0, right=0)
+    H[0] = np.abs(H_ac[0])
+    t = np.arange(n) * dt
+    x = transmitted_symbol(t, 0.0)
+    x = x + transmitted_symbol(t - n * dt, 0.0)
+    return t, np.fft.irfft(H * np.fft.rfft(x), n)
+
+
+def cal_short_gain(f, H, f_cal, H_cal):
+    """The bus's response to the line with cal_short asserted relative to released: the least-squares
+    ratio of the two transfers weighted by the symbol's spectrum X, sum |Hc X| |H X| / sum |H X|^2."""
+    x = np.abs(np.sinc(f_cal * UI))
+    h = np.abs(np.interp(f_cal, f, H.real) + 1j * np.interp(f_cal, f, H.imag)) * x
+    hc = np.abs(H_cal) * x
+    return float(np.sum(hc * h) / np.sum(h * h))
+
+
+def screen_eye(t, h, post=60):
+    """Worst one-tap eye over h_-2 .. h_60 with the thresholds at +-h1: 2 (h0 - sum |h_k|, k != 0, 1),
+    at its best instant. It ranks the boost codes on the AC response only."""
+    i_peak = int(np.argmax(h))
+    ks = np.arange(-2, post + 1)
+    best = None
+    for ts in t[max(0, i_peak - 200):i_peak + 200:2]:
+        hk = np.interp(ts + ks * UI, t, h)
+        h0, h1 = hk[2], hk[3]
+        eye_mv = 2 * (h0 - (np.sum(np.abs(hk)) - abs(h0) - abs(h1)))
+        if best is None or eye_mv > best["eye"]:
+            best = dict(eye=eye_mv, h0=h0, h1=h1, instant=ts)
+    return best
+
+
+def apply_couplings(t, u, corners_hz):
+    """The couplings' cascade of first-order high-passes s / (s + w_k) run forward on u(t) (uniform
+    t, u = 0 before it): y = u - w x with x' = -w x + u, x integrated exactly over each step for a
+    linear u."""
+    dt = t[1] - t[0]
+    y = np.asarray(u, dtype=float)
+    for fc in corners_hz:
+        w = 2 * np.pi * fc
+        a = np.exp(-w * dt)
+        x = lfilter([dt / 2, a * dt / 2], [1, -a], y)
+        y = y - w * x
+    return y
+
+
+def remove_couplings(t, y, corners_hz):
+    """The inverse of apply_couplings: u = y + w integral(y) for each section s / (s + w)."""
+    u = np.asarray(y, dtype=float)
+    for fc in corners_hz:
+        integral = np.concatenate(([0.0], np.cumsum(0.5 * (u[1:] + u[:-1]) * np.diff(t))))
+        u = u + 2 * np.pi * fc * integral
+    return u
+
+
+def coupling_corners(f, H):
+    """The fewest first-order corners (three to six) that fit the sweep's low end within 2 %. The
+    CTLE's two couplings and the bus's share one corner, which the fit returns repeated.
+    with_tail needs distinct decay rates, so corners within 1 % of each other are spread 1 %
+    apart about their mean, which moves no cursor by more than a microvolt."""
+    last = None
+    for count in range(3, 7):
+        try:
+            corners = np.array(highpass_corners(f, H, count=count))
+            break
+        except ValueError as e:
+            last = e
+    else:
+        raise ValueError(f"coupling corners: {last}")
+    groups, current = [], [corners[0]]
+    for c in corners[1:]:
+        if c / current[-1] < 1.01:
+            current.append(c)
+        else:
+            groups.append(current)
+            current = [c]
+    groups.append(current)
+    spread = []
+    for g in groups:
+        centre = np.exp(np.mean(np.log(g)))
+        spread += list(centre * 1.01 ** (np.arange(len(g)) - (len(g) - 1) / 2))
+    return tuple(spread)

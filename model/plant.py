@@ -203,3 +203,27 @@ class Plant:
         late = np.abs(x) < self.sensitivity
         before = np.concatenate((np.array(previous, dtype=np.int64)[:, None], decided[:, :-1]), axis=1)
         return decided, np.where(late, before, decided)
+
+
+def read_codes(path):
+    """codes.json from the logic's training: the state, and when DONE every code in range."""
+    try:
+        with open(path) as f:
+            codes = json.load(f)
+    except (OSError, ValueError) as e:
+        raise ValueError(f"codes.json unreadable: {e}") from e
+    if not isinstance(codes, dict) or "state" not in codes:
+        raise ValueError("codes.json holds no state")
+    if codes["state"] != "DONE":
+        return codes
+    for key, length in (("cp", 4), ("cm", 4), ("trim", 9)):
+        value = codes.get(key)
+        if not isinstance(value, list) or len(value) != length or not all(isinstance(x, int) for x in value):
+            raise ValueError(f"codes.json: {key} = {value!r}")
+    for key in ("ce", "h1_code"):
+        if not isinstance(codes.get(key), int):
+            raise ValueError(f"codes.json: {key} = {codes.get(key)!r}")
+    for c in codes["cp"] + codes["cm"] + [codes["ce"]] + codes["trim"]:
+        if not -64 <= c <= 63:
+            raise ValueError(f"codes.json: code {c} outside -64..63")
+    return codes

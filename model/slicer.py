@@ -54,6 +54,46 @@ def dac_linearity(table, code_lo=-64, code_hi=63):
     return DacLinearity(float(step), float(offset), float(inl), int(code_lo), int(code_hi))
 
 
+def bits_of_code(code, width=7):
+    """The bits of a two's-complement code, bit 0 first."""
+    return [(int(code) >> i) & 1 for i in range(width)]
+
+
+@dataclass(frozen=True)
+class BitWeights:
+    """A binary DAC as out(code) = base + sum_i w_i b_i(code), with the largest misfit (V) over the
+    codes it was fitted on."""
+
+    base: float
+    weights: tuple
+    residual: float
+
+    def __call__(self, code):
+        return self.base + float(np.dot(self.weights, bits_of_code(code)))
+
+    def table(self):
+        return np.array([self(code) for code in DAC_CODES])
+
+
+def bit_weights(outputs):
+    """Least-squares bit weights from a mapping {code: output (V)}. The codes must include zero and
+    each bit alone, with at least one more to check the sum:
+
+        out(code) = base + sum_i w_i b_i(code),  b_i the two's-complement bits (b_6 = 1 below zero)
+    """
+    codes = sorted(int(c) for c in outputs)
+    if any(not -64 <= c <= 63 for c in codes):
+        raise ValueError(f"bit weights: codes {codes} outside -64 .. 63")
+    needed = {0, 1, 2, 4, 8, 16, 32, -64}
+    if not needed <= set(codes) or len(codes) < 9:
+        raise ValueError(f"bit weights: need zero, each bit alone and one more, got {codes}")
+    a = np.array([[1.0] + bits_of_code(c) for c in codes])
+    y = finite_array("bit weights", [outputs[c] for c in codes])
+    coef, *_ = np.linalg.lstsq(a, y, rcond=None)
+    residual = float(np.max(np.abs(a @ coef - y)))
+    return BitWeights(float(coef[0]), tuple(float(x) for x in coef[1:]), residual)
+
+
 def nearest_code(table, threshold):
     """The code whose threshold lies nearest to the one asked for."""
     table = dac_table(table)
@@ -178,3 +218,72 @@ def sensitivity(inputs, arrivals, available):
         return float(a_ok)
     fraction = (t_late - available) / (t_late - t_ok)
     return float(np.exp(np.log(a_late) + fraction * np.log(a_ok / a_late)))
+
+
+@dataclass(frozen=True)
+class InlaneTable:
+    """In-lane threshold = gain x DAC DC value + offset: one gain for the DFE slicers with an offset
+    after a one and one after a zero, and one gain and offset for the error slicer. error_pct is
+    the worst measured threshold's distance from its DAC's DC value, in per cent of that value."""
+
+    gain: float
+    offset_one: float
+    offset_zero: float
+    gain_err: float
+    offset_err: float
+    error_pct: float
+
+    def dfe(self, dc, previous):
+        return self.gain * dc + (self.offset_one if previous else self.offset_zero)
+
+    def error(self, dc):
+        return self.gain_err * dc + self.offset_err
+
+
+def fit_inlane(rows):
+    """The InlaneTable from measured rows, each (kind, dc, threshold, previous) with kind "dfe" or
+    "error", by least squares. The DFE rows need both previous bits and two DAC values, the error
+    rows two DAC values."""
+    dfe = [r for r in rows if r[0] == "dfe"]
+    err = [r for r in rows if r[0] == "error"]
+    if len(dfe) + len(err) != len(rows):
+        raise ValueError("in-lane table: a row is neither dfe nor error")
+    if len({r[1] for r in dfe}) < 2 or {bool(r[3]) for r in dfe} != {True, False} or len({r[1] for r in err}) < 2:
+        raise ValueError("in-lane table: the rows do not determine every gain and offset")
+    finite_array("in-lane thresholds", [r[2] for r in rows] + [r[1] for r in rows])
+    if any(r[1] == 0 for r in rows):
+        raise ValueError("in-lane table: a DAC value of zero has no relative error")
+    a = np.array([[r[1], bool(r[3]), not r[3]] for r in dfe], dtype=float)
+    ae = np.array([[r[1], 1.0] for r in err])
+    if np.linalg.matrix_rank(a) < 3 or np.linalg.matrix_rank(ae) < 2:
+        raise ValueError("in-lane table: the rows do not determine every gain and offset")
+    (g, o_one, o_zero), *_ = np.linalg.lstsq(a, np.array([r[2] for r in dfe]), rcond=None)
+    (ge, oe), *_ = np.linalg.lstsq(ae, np.array([r[2] for r in err]), rcond=None)
+    error = max(abs(r[2] - r[1]) / abs(r[1]) for r in rows) * 100
+    return InlaneTable(float(g), float(o_one), float(o_zero), float(ge), float(oe), float(error))
+
+
+def arrival_at(curve, amplitude, column):
+    """Latest arrival (column 1: at d, 3: at the SR latch) at AMPLITUDE, interpolated on a log scale of
+    the input within the amplitudes measured and held at the nearest one outside them."""
+    pts = sorted((c[0], c[column]) for c in curve)
+    a = np.clip(amplitude, pts[0][0], pts[-1][0])
+    xs = np.log([p[0] for p in pts])
+    ys = np.array([p[1] for p in pts])
+    if not np.all(np.isfinite(ys)):
+        finite = np.isfinite(ys)
+        if a < pts[int(np.argmax(finite))][0]:
+            return np.inf
+        xs, ys = xs[finite], ys[finite]
+    return float(np.interp(np.log(a), xs, ys))
+
+
+def sensitivity_of(curve, deadline):
+    """sensitivity on the measured (amplitude, latest arrival) pairs. When every amplitude
+    arrives in time the sensitivity lies below the smallest one measured, which is returned as
+    its bound, because a simulation resolves no smaller input."""
+    amplitudes = np.array([c[0] for c in curve])
+    arrivals = np.array([c[1] for c in curve])
+    if np.all(arrivals <= deadline):
+        return float(amplitudes.min())
+    return sensitivity(amplitudes, arrivals, deadline)

@@ -1,4 +1,5 @@
-"""The lane bench's own arithmetic (benches/lane.py), on signals with known answers. No simulation runs."""
+"""The model and lane benches' own arithmetic (benches/lane.py, benches/spice.py and the model's
+measurements they call), on signals with known answers. No simulation runs."""
 import json
 import os
 import sys
@@ -8,9 +9,12 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import lane  # noqa: E402
+import spice  # noqa: E402
+from model import ctle, cursors, link, plant, slicer, timing  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI, TCK = lane.UI, lane.TCK
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 # reading ngspice's files
@@ -18,30 +22,30 @@ UI, TCK = lane.UI, lane.TCK
 def test_read_wrdata_known_columns(tmp_path):
     path = tmp_path / "x.txt"
     path.write_text(" time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
-    d = lane.read_wrdata(str(path))
+    d = spice.read_wrdata(str(path))
     assert list(d) == ["time", "v(a)", "v(b)"]
     assert d["v(b)"][1] == 4.0
 
 
 def test_read_wrdata_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(lane.BenchError):
-        lane.read_wrdata(str(tmp_path / "none.txt"))
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(str(tmp_path / "none.txt"))
     bad = tmp_path / "bad.txt"
     bad.write_text(" time v(a)\n0 1\n1e-9 x\n")
-    with pytest.raises(lane.BenchError):
-        lane.read_wrdata(str(bad))
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(str(bad))
     short = tmp_path / "short.txt"
     short.write_text(" time v(a) v(b)\n0 1\n1e-9 2\n")
-    with pytest.raises(lane.BenchError):
-        lane.read_wrdata(str(short))
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(str(short))
 
 
 def test_echoed_and_meas_value():
     text = "acop bus_cm 0.8391\nivdd_avg = -9.5e-03\n"
-    assert lane.echoed(text, "acop") == {"bus_cm": 0.8391}
-    assert lane.meas_value(text, "ivdd_avg") == -9.5e-3
-    with pytest.raises(lane.BenchError):
-        lane.meas_value(text, "other")
+    assert spice.echoed(text, "acop") == {"bus_cm": 0.8391}
+    assert spice.meas_value(text, "ivdd_avg") == -9.5e-3
+    with pytest.raises(spice.BenchError):
+        spice.meas_value(text, "other")
 
 
 # alignment and comparison
@@ -51,50 +55,38 @@ def test_compare_aligns_once_and_counts_each_error():
     stream = np.concatenate((np.zeros(11, dtype=int), sent[:280]))
     stream[11 + 100] ^= 1
     stream[11 + 200] ^= 1
-    errors, lag = lane.compare(stream, sent, 16, 254)
+    errors, lag = link.compare(stream, sent, 16, 254)
     assert (errors, lag) == (2, -11)
 
 
 def test_compare_too_short_and_garbled():
     sent = prbs7(300)
-    assert lane.compare(sent[:100], sent, 16, 254) == (None, None)
-    with pytest.raises(lane.BenchError):
-        lane.compare(sent, sent, 100, 254)
+    assert link.compare(sent[:100], sent, 16, 254) == (None, None)
+    with pytest.raises(ValueError):
+        link.compare(sent, sent, 100, 254)
 
 
 def test_demux_stream_reads_before_each_rising_edge():
     t = np.arange(0, 20e-9, 1e-12)
     clk = np.where((t % 3.333e-9) > 1.667e-9, 1.2, 0.0)
     words = [[1, 0, 1, 1, 0, 0, 0, 1], [0, 1, 1, 0, 1, 0, 1, 0]]
-    rises = lane.crossings(t, clk, 0.6, True)
+    rises = timing.crossings(t, clk, 0.6, True)
     q = [np.zeros(len(t)) for _ in range(8)]
     for j, r in enumerate(rises):
         word = words[j % 2]
         held = (t > r - 1.0e-9) & (t <= r)
         for i in range(8):
             q[i][held] = 1.2 * word[i]
-    stream = lane.demux_stream(t, q, clk, 0.6)
+    stream = link.demux_stream(t, q, clk, 0.6)
     assert list(stream[:16]) == words[0] + words[1]
-    with pytest.raises(lane.BenchError):
-        lane.demux_stream(t, q, np.zeros(len(t)), 0.6)
+    with pytest.raises(ValueError):
+        link.demux_stream(t, q, np.zeros(len(t)), 0.6)
 
 
 # clocks
 
-def test_clock_driver_places_its_edge_and_refuses_negative_time():
-    deck = lane.clock_driver("ck0", 1e-9, 1.2)
-    vo, va, freq, td, theta, phase = (float(x) for x in deck.splitlines()[0].split("SIN(")[1].rstrip(")").split())
-    assert (vo, va, theta, phase) == (0.6, 0.6, 0.0, -90.0)
-    assert freq == pytest.approx(600e6)
-    # the sine starts at its low peak and rises through vdd / 2 a quarter period later
-    assert td + 0.25 / freq == pytest.approx(1e-9)
-    assert "vddb" in deck and " vdd " not in deck
-    with pytest.raises(lane.BenchError):
-        lane.clock_driver("ck0", 100e-12, 1.2)
-
-
 def test_smooth_steps_reach_each_level():
-    line = lane.smooth_steps("x", "n 0", 0.0, [(1e-9, 0.45), (2e-9, -0.45), (3e-9, -0.45)], 60e-12)
+    line = spice.smooth_steps("x", "n 0", 0.0, [(1e-9, 0.45), (2e-9, -0.45), (3e-9, -0.45)], 60e-12)
     expr = line.replace("\n+", " ").split("V = ")[1]
 
     def value(t):
@@ -112,11 +104,11 @@ def test_smooth_steps_reach_each_level():
 def test_crossings_and_delays():
     t = np.linspace(0, 4e-9, 4001)
     v = np.sin(2 * np.pi * t / 2e-9)
-    up = lane.crossings(t, v, 0.0, True)
-    down = lane.crossings(t, v, 0.0, False)
+    up = timing.crossings(t, v, 0.0, True)
+    down = timing.crossings(t, v, 0.0, False)
     assert up[0] == pytest.approx(2e-9, abs=1e-13)
     assert down[0] == pytest.approx(1e-9, abs=1e-13)
-    d = lane.crossing_delays(t, v, 0.5, True, [0.0, 2e-9])
+    d = timing.crossing_delays(t, v, 0.5, True, [0.0, 2e-9])
     assert d == pytest.approx([2e-9 / 12, 2e-9 / 12], abs=1e-12)
 
 
@@ -124,9 +116,9 @@ def test_sampled_where_is_the_mean_delay_after_the_bench_edges():
     t = np.arange(0, 40e-9, 1e-12)
     delay = 93e-12
     clk = np.where(((t - delay) % TCK) < TCK / 2, 1.2, 0.0)
-    assert lane.sampled_where(t, clk, 0.6, 0.0, (1e-9, 39e-9)) == pytest.approx(delay, abs=1.5e-12)
-    with pytest.raises(lane.BenchError):
-        lane.sampled_where(t, clk, 0.6, 0.0, (1e-9, 3e-9))
+    assert timing.sampled_where(t, clk, 0.6, 0.0, (1e-9, 39e-9)) == pytest.approx(delay, abs=1.5e-12)
+    with pytest.raises(ValueError):
+        timing.sampled_where(t, clk, 0.6, 0.0, (1e-9, 3e-9))
 
 
 # capture slacks and margins
@@ -138,48 +130,48 @@ def test_capture_slacks_pick_the_least_either_order():
     data = np.zeros(len(t))
     for lo, hi in ((0.7e-9, 1.1e-9), (2.8e-9, 3.4e-9)):
         data[(t >= lo) & (t < hi)] = 1.2
-    setup, hold = lane.capture_slacks(t, data, clock, 0.6, 0.5e-9)
+    setup, hold = timing.capture_slacks(t, data, clock, 0.6, 0.5e-9)
     assert setup == pytest.approx(0.2e-9, abs=2e-12)
     assert hold == pytest.approx(0.1e-9, abs=2e-12)
     swapped = np.zeros(len(t))
     for lo, hi in ((0.8e-9, 1.4e-9), (2.7e-9, 3.1e-9)):
         swapped[(t >= lo) & (t < hi)] = 1.2
-    setup, hold = lane.capture_slacks(t, swapped, clock, 0.6, 0.5e-9)
+    setup, hold = timing.capture_slacks(t, swapped, clock, 0.6, 0.5e-9)
     assert setup == pytest.approx(0.2e-9, abs=2e-12)
     assert hold == pytest.approx(0.1e-9, abs=2e-12)
 
 
 def test_capture_slacks_without_a_clock():
     t = np.arange(0, 2e-9, 1e-12)
-    assert lane.capture_slacks(t, np.zeros(len(t)), np.zeros(len(t)), 0.6, 0.0) == (None, None)
+    assert timing.capture_slacks(t, np.zeros(len(t)), np.zeros(len(t)), 0.6, 0.0) == (None, None)
 
 
 def test_arrival_at_interpolates_on_log_input_and_holds_outside():
     curve = [(0.032, 500e-12, True, 400e-12), (0.008, 600e-12, True, 480e-12), (0.002, 700e-12, True, 560e-12)]
-    assert lane.arrival_at(curve, 0.004, 1) == pytest.approx(650e-12)
-    assert lane.arrival_at(curve, 0.1, 1) == pytest.approx(500e-12)
-    assert lane.arrival_at(curve, 0.016, 3) == pytest.approx(440e-12)
+    assert slicer.arrival_at(curve, 0.004, 1) == pytest.approx(650e-12)
+    assert slicer.arrival_at(curve, 0.1, 1) == pytest.approx(500e-12)
+    assert slicer.arrival_at(curve, 0.016, 3) == pytest.approx(440e-12)
     late = [(0.032, 500e-12, True, 400e-12), (0.001, np.inf, False, np.inf)]
-    assert lane.arrival_at(late, 0.0005, 1) == np.inf
+    assert slicer.arrival_at(late, 0.0005, 1) == np.inf
 
 
 def test_sensitivity_brackets_or_takes_the_smallest():
     curve = [(0.016, 600e-12, True, 0), (0.004, 700e-12, True, 0), (0.001, 900e-12, False, 0)]
-    s = lane.sensitivity_of(curve, 800e-12)
+    s = slicer.sensitivity_of(curve, 800e-12)
     assert s == pytest.approx(np.exp(np.log(0.001) + 0.5 * np.log(4)))
     reversed_curve = list(reversed(curve))
-    assert lane.sensitivity_of(reversed_curve, 800e-12) == pytest.approx(s)
-    assert lane.sensitivity_of(curve, 1e-9) == 0.001
-    with pytest.raises(lane.BenchError):
-        lane.sensitivity_of(curve, 500e-12)
+    assert slicer.sensitivity_of(reversed_curve, 800e-12) == pytest.approx(s)
+    assert slicer.sensitivity_of(curve, 1e-9) == 0.001
+    with pytest.raises(ValueError):
+        slicer.sensitivity_of(curve, 500e-12)
 
 
 # the demux as its file has it
 
 def test_parse_demux_finds_the_retimer_of_d0():
-    ports, flops = lane.parse_demux(os.path.join(lane.ROOT, "circuits", "demux.sp"))
+    ports, flops = spice.parse_demux(os.path.join(lane.ROOT, "circuits", "demux.sp"))
     assert ports[:4] == ["ck0", "ck1", "ck2", "ck3"]
-    flop, phase, edge = lane.retimer_of(ports, flops)
+    flop, phase, edge = spice.retimer_of(ports, flops)
     assert flop["d"] == "d0" and edge == "rising"
     assert phase == 2
 
@@ -187,12 +179,12 @@ def test_parse_demux_finds_the_retimer_of_d0():
 def test_parse_demux_garbled(tmp_path):
     path = tmp_path / "demux.sp"
     path.write_text(".subckt demux ck0 d0 vdd vss\nXA d0 q0 c0p c0n vdd vss demux_dff\n.ends demux\n")
-    ports, flops = lane.parse_demux(str(path))
-    with pytest.raises(lane.BenchError):
-        lane.retimer_of(ports, flops)
+    ports, flops = spice.parse_demux(str(path))
+    with pytest.raises(spice.BenchError):
+        spice.retimer_of(ports, flops)
     path.write_text("* nothing here\n")
-    with pytest.raises(lane.BenchError):
-        lane.parse_demux(str(path))
+    with pytest.raises(spice.BenchError):
+        spice.parse_demux(str(path))
 
 
 # the symbol response's fit
@@ -205,26 +197,26 @@ def test_lstsq_cursors_recovers_known_cursors():
     for n in range(first, first + 64):
         m = n - np.arange(lo, hi + 1)
         rows.append(0.002 + np.where(m >= 0, bits[np.clip(m, 0, None)], 0.0) @ h_true)
-    h, c, resid = lane.lstsq_cursors(np.array(rows), bits, first, lo, hi)
+    h, c, resid = cursors.lstsq_cursors(np.array(rows), bits, first, lo, hi)
     assert np.allclose(h, h_true, atol=1e-12)
     assert np.allclose(c, 0.002) and resid < 1e-12
 
 
 def test_lstsq_cursors_garbled():
     bits = 2 * prbs7(50) - 1
-    with pytest.raises(lane.BenchError):
-        lane.lstsq_cursors(np.full((10, 2), np.nan), bits, 5, 5, 7)
-    with pytest.raises(lane.BenchError):
-        lane.lstsq_cursors(np.zeros((60, 2)), bits, 5, 5, 7)
+    with pytest.raises(ValueError):
+        cursors.lstsq_cursors(np.full((10, 2), np.nan), bits, 5, 5, 7)
+    with pytest.raises(ValueError):
+        cursors.lstsq_cursors(np.zeros((60, 2)), bits, 5, 5, 7)
 
 
 def test_couplings_forward_and_back():
     t = np.arange(0, 20e-6, 1e-9)
     step = np.ones(len(t))
-    y = lane.apply_couplings(t, step, [1e5])
+    y = ctle.apply_couplings(t, step, [1e5])
     assert y[len(t) // 4] == pytest.approx(np.exp(-2 * np.pi * 1e5 * t[len(t) // 4]), rel=1e-3)
     u = np.exp(-((t - 2e-6) / 0.3e-6) ** 2)
-    back = lane.remove_couplings(t, lane.apply_couplings(t, u, [2e5, 5e5]), [2e5, 5e5])
+    back = ctle.remove_couplings(t, ctle.apply_couplings(t, u, [2e5, 5e5]), [2e5, 5e5])
     assert np.max(np.abs(back - u)) < 1e-3
 
 
@@ -234,7 +226,7 @@ def test_coupling_corners_spreads_a_repeated_corner():
     H = 0.14 * np.exp(-2j * np.pi * f * 9.8e-9)
     for fc in (14e3, 223e3, 223e3, 223e3):
         H = H * (jf / fc) / (1 + jf / fc)
-    corners = lane.coupling_corners(f, H)
+    corners = ctle.coupling_corners(f, H)
     assert len(corners) == 4
     assert corners[0] == pytest.approx(14e3, rel=0.01)
     assert np.min(np.diff(np.log(corners))) >= np.log(1.01) - 1e-9
@@ -243,32 +235,56 @@ def test_coupling_corners_spreads_a_repeated_corner():
 
 # thresholds
 
-def ctx_with_dac(step=2.9e-3, step_err=5.8e-3):
-    ctx = lane.Ctx()
-    ctx.dac_dc = {1: {c: step * c for c in range(-64, 64)}, 2: {c: step_err * c for c in range(-64, 64)}}
-    ctx.dac_step_dc = step
-    return ctx
-
-
-def test_fit_threshold_tables_known_gain_and_offsets():
-    ctx = ctx_with_dac()
+def test_fit_inlane_known_gain_and_offsets():
     rows = []
     for code, prev in ((-22, 1), (-10, 1), (10, 0), (22, 0)):
-        dc = ctx.dac_dc[1][code]
-        rows.append(dict(kind="x", k=1, code=code, previous=prev, dc=dc, thr=1.1 * dc + (2e-3 if prev else -1e-3)))
+        dc = 2.9e-3 * code
+        rows.append(("dfe", dc, 1.1 * dc + (2e-3 if prev else -1e-3), prev))
     for code in (20, 37):
-        dc = ctx.dac_dc[2][code]
-        rows.append(dict(kind="error", k=2, code=code, previous=1, dc=dc, thr=0.95 * dc + 0.5e-3))
-    ctx.thresholds = rows
-    lane.fit_threshold_tables(ctx)
-    assert ctx.inlane["gain"] == pytest.approx(1.1)
-    assert ctx.inlane["offset_one"] == pytest.approx(2e-3)
-    assert ctx.inlane["offset_zero"] == pytest.approx(-1e-3)
-    assert ctx.inlane["gain_err"] == pytest.approx(0.95)
-    assert ctx.dac_step == pytest.approx(1.1 * 2.9e-3)
-    worst = max(abs(r["thr"] - r["dc"]) / abs(r["dc"]) for r in rows) * 100
-    assert ctx.threshold_error_pct == pytest.approx(worst)
-    assert lane.inlane_threshold(ctx, -16, 1) == pytest.approx(1.1 * 2.9e-3 * -16 + 2e-3)
+        dc = 5.8e-3 * code
+        rows.append(("error", dc, 0.95 * dc + 0.5e-3, 1))
+    table = slicer.fit_inlane(rows)
+    assert table.gain == pytest.approx(1.1)
+    assert table.offset_one == pytest.approx(2e-3)
+    assert table.offset_zero == pytest.approx(-1e-3)
+    assert table.gain_err == pytest.approx(0.95)
+    assert table.offset_err == pytest.approx(0.5e-3)
+    worst = max(abs(r[2] - r[1]) / abs(r[1]) for r in rows) * 100
+    assert table.error_pct == pytest.approx(worst)
+    assert table.dfe(2.9e-3 * -16, 1) == pytest.approx(1.1 * 2.9e-3 * -16 + 2e-3)
+    assert table.dfe(2.9e-3 * 16, 0) == pytest.approx(1.1 * 2.9e-3 * 16 - 1e-3)
+
+
+def test_fit_inlane_refuses_what_it_cannot_fit():
+    dfe = [("dfe", -0.03, -0.031, 1), ("dfe", 0.03, 0.031, 0)]
+    err = [("error", 0.15, 0.155, 1), ("error", 0.22, 0.23, 0)]
+    with pytest.raises(ValueError):
+        slicer.fit_inlane(dfe + err)                       # one DAC value a previous bit
+    with pytest.raises(ValueError):
+        slicer.fit_inlane(dfe + [("dfe", 0.05, 0.052, 1)] + err[:1])
+    with pytest.raises(ValueError):
+        slicer.fit_inlane(dfe + [("dfe", 0.05, float("nan"), 1)] + err)
+    with pytest.raises(ValueError):
+        slicer.fit_inlane(dfe + [("dfe", 0.05, 0.052, 1), ("level", 0.1, 0.1, 1)] + err)
+
+
+def test_bit_weights_known_dac_and_a_misfit():
+    weights = [3e-3 * 2 ** i for i in range(6)] + [-0.192]
+    weights[4] *= 0.5
+    words = [0, 1, 2, 4, 8, 16, 32, -64, -1, 63, -33, 31, -43, 42]
+    out = {c: 0.01 + sum(w for w, b in zip(weights, slicer.bits_of_code(c)) if b) for c in words}
+    fit = slicer.bit_weights(out)
+    assert fit.weights == pytest.approx(weights)
+    assert fit.residual < 1e-12
+    assert fit(5) == pytest.approx(0.01 + weights[0] + weights[2])
+    assert fit(-64) == pytest.approx(0.01 - 0.192)
+    assert fit.table()[64 + 16] == pytest.approx(0.01 + weights[4])
+    out[63] += 1e-3
+    assert slicer.bit_weights(out).residual > 3e-4
+    with pytest.raises(ValueError):
+        slicer.bit_weights({c: v for c, v in out.items() if c != 16})
+    with pytest.raises(ValueError):
+        slicer.bit_weights({**out, 64: 0.0})
 
 
 def test_away_from_zero():
@@ -278,47 +294,21 @@ def test_away_from_zero():
 
 # plant.json and codes.json
 
-def plant_example():
-    return {"corner": "tt", "source": "signoff sim signoff/anirx.toml model --corner tt (commit x)", "ui_ps": 416.667,
-            "cursors_mv": [0.1, 172.0, -47.0, 8.0], "main_index": 1, "dac_dfe_mv": [3.0 * c for c in range(-64, 64)],
-            "dac_err_mv": [6.0 * c for c in range(-64, 64)], "offsets_mv": [0.5] * 9, "noise_mv_rms": 1.0,
-            "sensitivity_mv": 2.5, "cal_short_gain": 0.96, "seed": 1}
-
-
-def test_write_plant_round_trip(tmp_path):
-    path = tmp_path / "plant.json"
-    lane.write_plant(str(path), plant_example())
-    assert json.loads(path.read_text()) == plant_example()
-
-
-@pytest.mark.parametrize("key,value", [("cursors_mv", [1.0, float("nan")]), ("dac_dfe_mv", [1.0] * 127),
-                                       ("offsets_mv", [0.0] * 8), ("main_index", 4), ("sensitivity_mv", None),
-                                       ("corner", None)])
-def test_write_plant_refuses_garbled(tmp_path, key, value):
-    plant = plant_example()
-    if value is None:
-        del plant[key]
-    else:
-        plant[key] = value
-    with pytest.raises(lane.BenchError):
-        lane.write_plant(str(tmp_path / "plant.json"), plant)
-
-
 def test_read_codes(tmp_path):
     path = tmp_path / "codes.json"
     done = {"state": "DONE", "cause": "", "slicer": -1, "words": 100, "cp": [-16, -16, -15, -16],
             "cm": [16, 16, 17, 16], "ce": 21, "trim": [0] * 9, "h1_code": -16, "level11": 20.5, "level01": 36.0}
     path.write_text(json.dumps(done))
-    assert lane.read_codes(str(path))["cp"] == [-16, -16, -15, -16]
+    assert plant.read_codes(str(path))["cp"] == [-16, -16, -15, -16]
     path.write_text(json.dumps({"state": "FAIL", "cause": "no signal", "slicer": -1}))
-    assert lane.read_codes(str(path))["cause"] == "no signal"
+    assert plant.read_codes(str(path))["cause"] == "no signal"
     for bad in ({**done, "cp": [1, 2, 3]}, {**done, "ce": 70}, {"cp": [0] * 4}):
         path.write_text(json.dumps(bad))
-        with pytest.raises(lane.BenchError):
-            lane.read_codes(str(path))
+        with pytest.raises(ValueError):
+            plant.read_codes(str(path))
     path.write_text("{not json")
-    with pytest.raises(lane.BenchError):
-        lane.read_codes(str(path))
+    with pytest.raises(ValueError):
+        plant.read_codes(str(path))
 
 
 # probes of the flop and the mux latch
@@ -368,20 +358,20 @@ def flop_waveforms(setup_at=130e-12, hold_at=-50e-12, clock_delay=300e-12):
 
 def test_flop_timing_finds_setup_and_hold():
     t, d, edges = flop_waveforms()
-    timing = lane.flop_timing(t, d, edges, 1.2)
+    found = timing.flop_timing(t, d, edges, 1.2)
     step = 360e-12 / 29
-    assert 130e-12 <= timing["setup"] < 130e-12 + step
-    assert -50e-12 <= timing["hold"] < -50e-12 + 300e-12 / 29
+    assert 130e-12 <= found["setup"] < 130e-12 + step
+    assert -50e-12 <= found["hold"] < -50e-12 + 300e-12 / 29
     t, d, edges = flop_waveforms(setup_at=60e-12, hold_at=20e-12)
-    timing = lane.flop_timing(t, d, edges, 1.2)
-    assert 60e-12 <= timing["setup"] < 60e-12 + step
-    assert 20e-12 <= timing["hold"] < 20e-12 + 300e-12 / 29
+    found = timing.flop_timing(t, d, edges, 1.2)
+    assert 60e-12 <= found["setup"] < 60e-12 + step
+    assert 20e-12 <= found["hold"] < 20e-12 + 300e-12 / 29
 
 
 def test_flop_timing_without_a_window_fails():
     t, d, edges = flop_waveforms(setup_at=-1.0, hold_at=-1.0)
-    with pytest.raises(lane.BenchError):
-        lane.flop_timing(t, d, edges, 1.2)
+    with pytest.raises(ValueError):
+        timing.flop_timing(t, d, edges, 1.2)
 
 
 def test_mux_hold_time():
@@ -399,10 +389,10 @@ def test_mux_hold_time():
         before = np.interp(f + y - 1e-12, t, sel) > 0.6
         kept = before if y >= -160e-12 else not before
         d[(t >= f) & (t < f + TCK)] = 1.2 * kept
-    hold = lane.mux_hold_time(t, {"time": t, "v(ckbp)": clock, "v(dsel)": sel, "v(dmx)": d}, edges, 1.2)
+    hold = timing.mux_hold_time(t, {"time": t, "v(ckbp)": clock, "v(dsel)": sel, "v(dmx)": d}, edges, 1.2)
     assert -160e-12 <= hold < -160e-12 + 500e-12 / 29
-    with pytest.raises(lane.BenchError):
-        lane.mux_hold_time(t, {"time": t, "v(ckbp)": clock, "v(dsel)": sel, "v(dmx)": 1.2 - d}, edges, 1.2)
+    with pytest.raises(ValueError):
+        timing.mux_hold_time(t, {"time": t, "v(ckbp)": clock, "v(dsel)": sel, "v(dmx)": 1.2 - d}, edges, 1.2)
 
 
 # the AC sweep's figures
@@ -412,7 +402,7 @@ def test_cal_short_gain_is_the_ratio_of_the_transfers():
     H = 0.2 * np.exp(-2j * np.pi * f * 9.8e-9) / (1 + 1j * f / 2e9)
     fc = np.arange(1, 61) * 50e6
     Hc = 0.9 * 0.2 * np.exp(-2j * np.pi * fc * 9.8e-9) / (1 + 1j * fc / 2e9)
-    assert lane.cal_short_gain(f, H, fc, Hc) == pytest.approx(0.9, rel=1e-3)
+    assert ctle.cal_short_gain(f, H, fc, Hc) == pytest.approx(0.9, rel=1e-3)
 
 
 def test_screen_eye_on_known_cursors():
@@ -421,7 +411,7 @@ def test_screen_eye_on_known_cursors():
     h = np.zeros(len(t))
     for k, value in ((0, 0.17), (1, -0.04), (2, -0.02), (3, 0.01)):
         h += value * np.exp(-((t - peak - k * UI) / 60e-12) ** 2)
-    screen = lane.screen_eye(t, h)
+    screen = ctle.screen_eye(t, h)
     assert screen["eye"] == pytest.approx(2 * (0.17 - 0.02 - 0.01), abs=2e-3)
     assert screen["h1"] == pytest.approx(-0.04, abs=1e-3)
 
@@ -429,48 +419,108 @@ def test_screen_eye_on_known_cursors():
 def test_threshold_codes_span_both_sides():
     class Eye:
         h0, h1 = 0.17, -0.035
-    ctx = ctx_with_dac(2.918e-3, 5.826e-3)
-    ctx.boost = 6
-    ctx.full = {6: {"pda": Eye()}}
-    plus, minus, err = lane.threshold_codes(ctx)
+
+    class Full:
+        pda = Eye()
+
+    dac = lane.Dac(None, {1: {c: 2.918e-3 * c for c in range(-64, 64)}, 2: {c: 5.826e-3 * c for c in range(-64, 64)}},
+                   2.918e-3)
+    plus, minus, err = lane.threshold_codes(Full(), dac)
     assert plus == [-18, -6] and minus == [6, 18]
     assert err == [23, 35]
 
 
 # the bus's steady state
 
-class _Ctx:
-    pass
-
-
 def test_check_settled_within_and_beyond_either_side():
-    ctx = _Ctx()
-    ctx.bus_cm_rest = 0.8392
-    lane.check_settled(ctx, "deck", 0.8392 + 4e-3)
-    lane.check_settled(ctx, "deck", 0.8392 - 4e-3)
-    assert ctx.bus_shift == pytest.approx(4e-3)
+    assert lane.check_settled("deck", 0.8392 + 4e-3, 0.8392) == pytest.approx(4e-3)
+    assert lane.check_settled("deck", 0.8392 - 4e-3, 0.8392) == pytest.approx(4e-3)
     for bad in (0.8392 + 6e-3, 0.8392 - 6e-3):
-        with pytest.raises(lane.BenchError):
-            lane.check_settled(ctx, "deck", bad)
+        with pytest.raises(spice.BenchError):
+            lane.check_settled("deck", bad, 0.8392)
 
 
-def test_settle_bus_steps_to_rest_on_a_linear_bus(monkeypatch, tmp_path):
-    """A bus whose clocked mean is 0.93 x (start - rest) - 50 mV from rest: the secant settles it
-    within the tolerance, and a deck that never moves fails."""
-    ctx = _Ctx()
-    ctx.bus_cm_rest, ctx.dir = 0.84, str(tmp_path)
+def test_settle_moves_the_start_by_the_shift_over_the_slope(monkeypatch, tmp_path):
+    bench = lane.Bench(str(tmp_path), "tt", 1.2, "model", "")
+    ac = lane.Ac(0.84, (), {}, 0.95, 6)
+    pins = lane.Pins(50e-15, 20e-15, 10e-15, 7e-15, 250e-12)
+    monkeypatch.setattr(lane, "run", lambda *args: "bus_mean = 8.1e-01\n")
+    start = lane.step_settle(bench, ac, pins)
+    assert start == pytest.approx(0.84 + 0.03 / lane.SETTLE_SLOPE)
+    monkeypatch.setattr(lane, "run", lambda *args: "no measure\n")
+    with pytest.raises(spice.BenchError):
+        lane.step_settle(bench, ac, pins)
 
-    def fake_run(response):
-        def run(ctx_, name, text, channel=False):
-            start = float(text.split("v(sbus_p)=")[1].split()[0])
-            mean = response(start)
-            (tmp_path / f"{name}.txt").write_text(f" time v(sbus_p) v(sbus_n)\n0 {mean} {mean}\n1e-9 {mean} {mean}\n")
-        return run
 
-    monkeypatch.setattr(lane, "run_spice", fake_run(lambda s: 0.84 + 0.93 * (s - 0.84) - 0.05))
-    start = lane.settle_bus(ctx, "deck", ["* body"], -1.0, 1e-9)
-    assert 0.84 + 0.93 * (start - 0.84) - 0.05 == pytest.approx(0.84, abs=2e-3)
-    assert start > 0.84
-    monkeypatch.setattr(lane, "run_spice", fake_run(lambda s: 0.79))
-    with pytest.raises(lane.BenchError):
-        lane.settle_bus(ctx, "deck", ["* body"], -1.0, 1e-9)
+def test_phase_load_counts_what_a_deck_holds():
+    pins = lane.Pins(pair=50e-15, strongarm=20e-15, mux=10e-15, demux=7e-15, delay=250e-12)
+    assert pins.load() == pytest.approx(lane.SPINE + 50e-15 + 20e-15 + 7e-15)
+    assert pins.load(strongarms=3) == pytest.approx(lane.SPINE + 50e-15 - 40e-15 + 7e-15)
+    assert pins.load(strongarms=1, pair=True) == pytest.approx(lane.SPINE + 7e-15)
+    assert pins.load(mux=True, demux=True) == pytest.approx(lane.SPINE + 20e-15 + 40e-15)
+    with pytest.raises(spice.BenchError):
+        lane.Pins(pair=10e-15, strongarm=80e-15, mux=1e-15, demux=7e-15, delay=0).load(strongarms=3, pair=True)
+
+
+# deck parts
+
+def test_nrz_sources_rest_mid_then_swing():
+    text = lane.nrz_sources([1, 0, 1], 1e-9)
+    p, n = [line.replace("\n+", " ") for line in text.split("\nBtxn")]
+    expr = p.split("V = ")[1].replace("\n+", " ")
+
+    def value(t):
+        return eval(expr.replace("time", repr(t)).replace("tanh", "np.tanh"))
+
+    assert value(0.5e-9) == pytest.approx(0.6)
+    assert value(1e-9 + UI / 2) == pytest.approx(0.6 + lane.TX_SWING, abs=1e-3)
+    assert value(1e-9 + 1.5 * UI) == pytest.approx(0.6 - lane.TX_SWING, abs=1e-3)
+    assert "txe_n" in n
+
+
+def test_code_sources_twos_complement():
+    lines = lane.code_sources([f"c{i}" for i in range(7)], -3, 1.2).splitlines()
+    levels = [float(line.split()[-1]) for line in lines]
+    assert levels == [1.2, 0, 1.2, 1.2, 1.2, 1.2, 1.2]
+    assert lane.code_sources(["a", "b"], 2, 1.0).splitlines() == ["Va a 0 DC 0", "Vb b 0 DC 1.0"]
+
+
+def test_params_lines():
+    assert spice.params(a=1, b=2.5e-12) == ".param a = 1\n.param b = 2.5e-12"
+
+
+# the slicer pair at fixed codes
+
+def test_static_pair_from_the_schematic():
+    lines = spice.subckt_text(os.path.join(lane.ROOT, "circuits", "slicer_pair.sp"), "slicer_pair")
+    text, removed = spice.static_pair(lines)
+    assert removed == 2
+    assert "slicer_dac" not in text and text.count("bench_thr") == 2
+    assert text.splitlines()[0].split()[1:11] == ["slicer_pair_static", "in_p", "in_n", "ck", "sel", "frc_en",
+                                                  "frc_sel", "d", "vdd", "vss"]
+
+
+def test_static_pair_from_an_extraction():
+    lines = spice.subckt_text(os.path.join(CASES, "static_pair_extracted.spice"), "slicer_pair")
+    text, removed = spice.static_pair(lines)
+    body = text.splitlines()
+    names = {line.split()[0] for line in body[1:-1]}
+    # the DAC's sink, switch, inverter and MIM, its dividers and its wire to the clock go
+    assert removed == 3
+    assert {"X1", "X2", "X3", "X4", "X5", "X6", "Cw2"}.isdisjoint(names)
+    # the StrongARM device, the wire on the threshold net and the shorted dummy stay
+    assert {"X10", "Cw1", "X33"} <= names
+    assert "cp0" not in body[0] and "iunit" not in body[0]
+
+
+def test_static_pair_garbled():
+    with pytest.raises(spice.BenchError):
+        spice.static_pair(None)
+    with pytest.raises(spice.BenchError):
+        spice.static_pair([".subckt slicer_pair in_p in_n d vdd vss", "X1 d in_p vss vss sg13_lv_nmos w=1u l=1u",
+                           ".ends"])
+
+
+def test_run_deck_without_its_deck_fails(tmp_path):
+    with pytest.raises(spice.BenchError):
+        spice.run_deck(str(tmp_path), "no_such_deck", "")
