@@ -39,9 +39,9 @@ THR_CM = 0.6875            # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
 
 # lane deck
-PREAMBLE = 12              # bits before the compared ones, for the DFE and demux to start
+PREAMBLE = 8               # bits before the compared ones, the clocks running for the last four
 COMPARED = 254
-TRAILER = 24
+TRAILER = 16               # for the demux's latency, about 10 bits
 
 # model
 NOISE_RMS = 1e-3
@@ -69,31 +69,7 @@ def wave(bench, name):
     return read_wrdata(os.path.join(bench.dir, name + ".txt"))
 
 
-def code_sources(nodes, code, vdd):
-    """DC levels for a 7-bit two's-complement code on NODES (bit 0 first)."""
-    return "\n".join(f"V{n} {n} 0 DC {vdd if b else 0}" for n, b in zip(nodes, slicer.bits_of_code(code)))
-
-
-def boost_params(code):
-    b = slicer.bits_of_code(code, 3)
-    return dict(b0=b[0], b1=b[1], b2=b[2])
-
-
-def nrz_sources(bits, t0, vcm=0.6):
-    """The transmitter's EMF, Btxp and Btxn: bit n from t0 + n UI, resting at its mid level before
-    the first bit, so that the operating point charges the couplings to the data's mean as on a link
-    that has run for a while. Resting at one bit's level would leave a step that decays only with
-    the microsecond couplings."""
-    symbols = 2 * np.asarray(bits) - 1
-    steps = [(t0 + n * UI, float(s)) for n, s in enumerate(symbols)]
-    p = smooth_steps("txp", "txe_p 0", vcm, [(t, vcm + TX_SWING * x) for t, x in steps], TX_RISE)
-    n = smooth_steps("txn", "txe_n 0", vcm, [(t, vcm - TX_SWING * x) for t, x in steps], TX_RISE)
-    return p + "\n" + n
-
-
-# ---------------------------------------------------------------------------------------------
 # front end: AC at every code
-# ---------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Ac:
@@ -132,9 +108,7 @@ def step_ac(bench):
     return Ac(rest, corners, codes, cal, pick)
 
 
-# ---------------------------------------------------------------------------------------------
 # DAC tables and clock pins
-# ---------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Dac:
@@ -218,9 +192,7 @@ def step_clocks(bench):
     return Pins(pins["pair"], pins["strongarm"], pins["mux"], pins["demux"], float(delay))
 
 
-# ---------------------------------------------------------------------------------------------
 # the bus's clocked steady state
-# ---------------------------------------------------------------------------------------------
 
 SETTLE_CYCLES = 5          # clock cycles averaged for the bus's common mode
 SETTLE_TOL = 5e-3          # largest common-mode shift a deck on the real bus may show
@@ -235,8 +207,8 @@ def step_settle(bench, ac, pins):
     value is moved by the shift over SETTLE_SLOPE, so that the mean sits at rest as in a lane that
     has run for a while. The slope's spread over the corners (0.92 to 0.95) leaves under 1 mV,
     and every deck that starts there checks its own mean against SETTLE_TOL."""
-    first = 2e-9
-    include = params(**boost_params(ac.pick), first=first, cload=pins.load(strongarms=3), bus_ic=ac.bus_rest,
+    first = 0.5e-9
+    include = params(**spice.boost_params(ac.pick), first=first, cload=pins.load(strongarms=3), bus_ic=ac.bus_rest,
                      bus_rest=ac.bus_rest, t_from=first + TCK, t_stop=first + (1 + SETTLE_CYCLES) * TCK)
     mean = spice.meas_value(run(bench, "settle", include), "bus_mean")
     start = ac.bus_rest + (ac.bus_rest - mean) / SETTLE_SLOPE
@@ -252,11 +224,9 @@ def check_settled(name, bus_cm, rest):
     return abs(shift)
 
 
-# ---------------------------------------------------------------------------------------------
 # full-swing symbol response
-# ---------------------------------------------------------------------------------------------
 
-FIT_BITS = 64              # bus samples that fit the cursors, per sampling offset
+FIT_BITS = 48              # bus samples that fit the cursors, per sampling offset
 FIT_PRE = 3                # cursors fitted before the main one
 FIT_POST = 10              # and after it; the later ones come from the AC response and the couplings
 
@@ -284,8 +254,8 @@ def step_full_swing(bench, ac, pins, bus_ic):
     bits = 2 * prbs7(FIT_BITS + hi + 4) - 1
     placement = t_tx0 + delay - (pins.delay + 15e-12) + 4 * UI * (max(lo - 8, 0) // 4)
     t_stop = t_tx0 + (lo + FIT_BITS) * UI + 0.1e-9
-    include = "\n".join([params(**boost_params(code), first=placement, cload=pins.load(strongarms=3), bus_ic=bus_ic,
-                                bus_rest=ac.bus_rest, t_stop=t_stop), nrz_sources((bits > 0).astype(int), t_tx0)])
+    include = "\n".join([params(**spice.boost_params(code), first=placement, cload=pins.load(strongarms=3), bus_ic=bus_ic,
+                                bus_rest=ac.bus_rest, t_stop=t_stop), spice.nrz_sources((bits > 0).astype(int), t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)])
     run(bench, "full_swing", include)
     d = wave(bench, "full_swing")
     t, vp, vn = d["time"], d["v(sbus_p)"], d["v(sbus_n)"]
@@ -302,9 +272,7 @@ def step_full_swing(bench, ac, pins, bus_ic):
     return Full(code, fit.response, ideal, ideal.best_instant, bus_cm, shift, fit.residual)
 
 
-# ---------------------------------------------------------------------------------------------
 # sampling instant and aperture
-# ---------------------------------------------------------------------------------------------
 
 APERTURE_STEP = 3e-12
 APERTURE_AMPLITUDE = 0.05
@@ -361,39 +329,11 @@ def step_aperture(bench, full, pins, dac):
     return Aperture(float(tau0), float(width), ck_delay)
 
 
-# ---------------------------------------------------------------------------------------------
 # in-lane thresholds
-# ---------------------------------------------------------------------------------------------
 
 SERVO_CYCLES = 9
 SERVO_RATIO = 0.6
 SERVO_READ = 8             # decisions a threshold is read from
-
-
-def away_from_zero(code, least=5):
-    """A code at least LEAST from 0 on its own side, so that a relative threshold error means something."""
-    if abs(code) >= least:
-        return int(code)
-    return least if code > 0 else -least
-
-
-def threshold_codes(full, dac):
-    """Codes spanning those the logic can choose. The +h1 and -h1 slicers take codes 6 either side
-    of +-h1 of the full-swing response, and the error slicer the levels of a one after a one and
-    after a zero (its step is twice the DFE step)."""
-    ideal = full.pda
-    c_h1 = int(round(ideal.h1 / dac.step))
-    step_err = (dac.dc[2][63] - dac.dc[2][-64]) / 127
-    plus = sorted({away_from_zero(c_h1 - 6), away_from_zero(c_h1 + 6)})
-    minus = sorted({away_from_zero(-c_h1 - 6), away_from_zero(-c_h1 + 6)})
-    levels = sorted((ideal.h0 + ideal.h1, ideal.h0 - ideal.h1))
-    err = [int(np.clip(round(x / step_err), -64, 63)) for x in levels]
-    if err[0] == err[1]:
-        err[1] += 4
-    for group in (plus, minus):
-        if len(group) < 2:
-            fail(f"threshold codes {group}: two different codes are needed for a gain")
-    return plus, minus, err
 
 
 def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
@@ -411,7 +351,8 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
     two decide as they would at that input. The threshold is the input at the sampling instant that
     splits the last SERVO_READ decisions."""
     vdd = bench.vdd
-    plus, minus, err = threshold_codes(full, dac)
+    plus, minus, err = slicer.threshold_codes(full.pda.h0, full.pda.h1, dac.step,
+                                              (dac.dc[2][63] - dac.dc[2][-64]) / 127)
     # phase -> (kind, k, code, decision node, previous bit) for segments 0, 1, 2
     plan = {0: [("plus", 1, plus[0], "xp0.qpb", 1), ("minus", 1, minus[0], "xp0.qmb", 0), ("error", 2, err[0], "e0_n", 1)],
             2: [("plus", 1, plus[1], "xp2.qpb", 1), ("minus", 1, minus[1], "xp2.qmb", 0), ("error", 2, err[1], "e2_n", 0)]}
@@ -424,7 +365,7 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
         samples of the two phases before it, which an input step kicks through the bus."""
         return edges[1 + s * cycles] + phase * UI + aperture.tau0 - 1.5 * UI
 
-    lines = [params(**boost_params(full.code), first=first, cload_measured=pins.load(strongarms=1, pair=True),
+    lines = [params(**spice.boost_params(full.code), first=first, cload_measured=pins.load(strongarms=1, pair=True),
                     cload_context=pins.load(strongarms=3), bus_ic=bus_ic, bus_rest=ac.bus_rest, t_stop=edges[-1] + TCK)]
     for k in (1, 3):
         measured = (k + 1) % 4
@@ -481,9 +422,7 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
     return table, shift
 
 
-# ---------------------------------------------------------------------------------------------
 # sensitivity, and the flop and latch timing it needs
-# ---------------------------------------------------------------------------------------------
 
 SENSE_AMPLITUDES = (32e-3, 8e-3, 2e-3, 0.5e-3)
 PROBE_CYCLES = 30
@@ -591,11 +530,9 @@ def step_sensitivity(bench, full, aperture, pins, dac, probes):
     return sense
 
 
-# ---------------------------------------------------------------------------------------------
 # demux captures
-# ---------------------------------------------------------------------------------------------
 
-DEMUX_CYCLES = 10
+DEMUX_CYCLES = 8
 
 
 def step_demux(bench, pins, sense):
@@ -640,9 +577,7 @@ def step_demux(bench, pins, sense):
     return margins
 
 
-# ---------------------------------------------------------------------------------------------
 # the plant, and the logic's training on it
-# ---------------------------------------------------------------------------------------------
 
 def run_source(bench):
     """How this run is named in the files it writes: its signoff command and the commit."""
@@ -709,9 +644,7 @@ def step_train(bench, plant, frozen=""):
     return codes
 
 
-# ---------------------------------------------------------------------------------------------
 # the model's eyes and budgets
-# ---------------------------------------------------------------------------------------------
 
 def applied_thresholds(table, dac, codes):
     """Each phase's (+h1, -h1) in-lane thresholds at the codes the logic found."""
@@ -742,14 +675,15 @@ def step_budget(bench, full, thresholds, aperture, sense, demux_margins, bathtub
     worst_thr = pairs[int(np.argmin([e.height for e in random]))]
     h1 = float(response(np.array([instant + UI]))[0])
     h1_error = max(budget.h1_error_mv(tp * 1e3, tm * 1e3, h1 * 1e3) for tp, tm in thresholds) * 1e-3
+    # A 2 ps grid gives the 1 ps grid's margin within 0.01 mV in 40 % of the time.
     try:
-        stat = stateye.statistical_eye(response, worst_thr, pda_random.best_instant)
+        stat = stateye.statistical_eye(response, worst_thr, pda_random.best_instant, step=2e-12)
     except ValueError as e:
         # eye open across the whole default +-UI/2, so the scan is widened once
         if "scan wider" not in str(e):
             raise
-        stat = stateye.statistical_eye(response, worst_thr, pda_random.best_instant,
-                                       offsets=np.arange(-1000, 1001) * 1e-12)
+        stat = stateye.statistical_eye(response, worst_thr, pda_random.best_instant, step=2e-12,
+                                       offsets=np.arange(-500, 501) * 2e-12)
     if bathtub:
         stateye.plot_bathtub(bathtub, stat, title=(
             f"anirx model, {bench.corner}, random data: {stat.vmargin * 1e3:.1f} mV at 1e-12 "
@@ -810,9 +744,7 @@ def block_figures(ac, dac, pins, full, aperture, table, sense, codes, shifts):
     return out
 
 
-# ---------------------------------------------------------------------------------------------
 # the lane
-# ---------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Lane:
@@ -835,17 +767,17 @@ def step_lane(bench, ac, full, aperture, pins, table, dac, codes, bus_ic):
     compared one, and the bits before them cross the line with the lane's clocks stopped."""
     vdd = bench.vdd
     bits = prbs7(PREAMBLE + COMPARED + TRAILER)
-    t_tx0 = 1.0e-9
+    t_tx0 = 0.2e-9
     t_bit0 = t_tx0 + full.instant - aperture.tau0
     t_first = t_bit0 + 4 * ((PREAMBLE - 4) // 4) * UI
     t_meas0 = t_bit0 + PREAMBLE * UI
     t_meas1 = t_meas0 + (COMPARED // 4) * TCK
-    lines = [params(**boost_params(full.code), first=t_first, bus_ic=bus_ic, bus_rest=ac.bus_rest,
-                    t_stop=t_bit0 + len(bits) * UI, t_meas0=t_meas0, t_meas1=t_meas1), nrz_sources(bits, t_tx0)]
+    lines = [params(**spice.boost_params(full.code), first=t_first, bus_ic=bus_ic, bus_rest=ac.bus_rest,
+                    t_stop=t_bit0 + len(bits) * UI, t_meas0=t_meas0, t_meas1=t_meas1), spice.nrz_sources(bits, t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)]
     for k in range(4):
-        lines.append(code_sources([f"cp{k}_{i}" for i in range(7)], codes["cp"][k], vdd))
-        lines.append(code_sources([f"cm{k}_{i}" for i in range(7)], codes["cm"][k], vdd))
-    lines.append(code_sources([f"ce{i}" for i in range(7)], codes["ce"], vdd))
+        lines.append(spice.code_sources([f"cp{k}_{i}" for i in range(7)], codes["cp"][k], vdd))
+        lines.append(spice.code_sources([f"cm{k}_{i}" for i in range(7)], codes["cm"][k], vdd))
+    lines.append(spice.code_sources([f"ce{i}" for i in range(7)], codes["ce"], vdd))
     text = run(bench, "lane", "\n".join(lines))
     supply = -spice.meas_value(text, "ivdd_avg")
     d = wave(bench, "lane")
@@ -904,28 +836,12 @@ def lane_figures(lane):
 
 
 def plot_eye(bench, lane, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     t, v, bits, t_tx0, instant = lane.plot
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
-    taus = np.arange(-UI, UI, 2e-12)
-    for n in range(PREAMBLE, PREAMBLE + COMPARED):
-        ts = t_tx0 + n * UI + instant + taus
-        thr = lane.thresholds[0] if bits[n - 1] else lane.thresholds[1]
-        ax.plot(taus * 1e12, (np.interp(ts, t, v) - thr) * 1e3, color="tab:blue" if bits[n - 1] else "tab:orange",
-                lw=0.4, alpha=0.5)
-    ax.axhline(0, color="k", lw=0.5)
-    ax.set_xlabel("time from the model's sampling instant, where phase 0 is placed (ps)")
-    ax.set_ylabel("bus voltage less the applied threshold (mV)")
-    ax.set_title(f"anirx lane, {bench.corner}, transistors: eye {lane.eye.height * 1e3:.0f} mV, "
-                 f"{lane.eye.width_ui:.2f} UI (blue: after a one)\n{run_source(bench)}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
+    eye.plot_lane_eye(path, t, v, bits, t_tx0 + instant, lane.thresholds, PREAMBLE, COMPARED,
+                      f"anirx lane, {bench.corner}, transistors: eye {lane.eye.height * 1e3:.0f} mV, "
+                      f"{lane.eye.width_ui:.2f} UI (blue: after a one)\n{run_source(bench)}")
 
 
-# ---------------------------------------------------------------------------------------------
 
 def print_figures(figures):
     for name, value in figures:

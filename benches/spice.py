@@ -10,6 +10,9 @@ import time
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+
+from model.slicer import bits_of_code  # noqa: E402
 DECKS = os.path.join(ROOT, "benches", "decks")
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp", "lane_core.sp", "lane.sp"]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -65,7 +68,7 @@ def write_corner(workdir, header, netlist, circuits, channel_file=None, channel=
     pair = subckt_text(netlist, "slicer_pair") or subckt_text(os.path.join(circuits, "slicer_pair.sp"), "slicer_pair")
     lines.append(static_pair(pair)[0])
     if channel:
-        lines += [f".subckt line tx_p tx_n rx_p rx_n", f"Xch tx_p tx_n rx_p rx_n {channel}", ".ends line"]
+        lines += [".subckt line tx_p tx_n rx_p rx_n", f"Xch tx_p tx_n rx_p rx_n {channel}", ".ends line"]
     with open(os.path.join(workdir, "corner.inc"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -225,6 +228,28 @@ def retimer_of(ports, flops, data_pin="d0"):
                 fail(f"the retimer of {data_pin} is clocked from {pin}, not a phase clock pin")
             return f, int(m.group(1)), edge
     fail(f"no flop of the demux captures {data_pin}")
+
+
+def code_sources(nodes, code, vdd):
+    """DC levels for a 7-bit two's-complement code on NODES (bit 0 first)."""
+    return "\n".join(f"V{n} {n} 0 DC {vdd if b else 0}" for n, b in zip(nodes, bits_of_code(code)))
+
+
+def boost_params(code):
+    b = bits_of_code(code, 3)
+    return dict(b0=b[0], b1=b[1], b2=b[2])
+
+
+def nrz_sources(bits, t0, vcm=0.6, tx_swing=0.45, rise=60e-12, ui=1 / 2.4e9):
+    """The transmitter's EMF, Btxp and Btxn: bit n from t0 + n ui, resting at its mid level before
+    the first bit, so that the operating point charges the couplings to the data's mean as on a link
+    that has run for a while. Resting at one bit's level would leave a step that decays only with
+    the microsecond couplings."""
+    symbols = 2 * np.asarray(bits) - 1
+    steps = [(t0 + n * ui, float(s)) for n, s in enumerate(symbols)]
+    p = smooth_steps("txp", "txe_p 0", vcm, [(t, vcm + tx_swing * x) for t, x in steps], rise)
+    n = smooth_steps("txn", "txe_n 0", vcm, [(t, vcm - tx_swing * x) for t, x in steps], rise)
+    return p + "\n" + n
 
 
 THRESHOLD_NETS = ("tp_p", "tp_n", "tm_p", "tm_n")

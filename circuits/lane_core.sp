@@ -40,10 +40,19 @@ Cw_d3 d3 vss 20f
 
 * error slicer and dummies
 * Phases 1 to 3 carry dummies of the error slicer's clock and bus load (F10), the same StrongARM
-* and SR latch with unused outputs. A DAC puts no load on the clock, so one shared DAC at code 0
-* serves the three dummies and the lane saves two DACs' current.
+* and SR latch with unused outputs. Their shared threshold pair is the error slicer's DAC at code
+* 0 without its sinks: the same 10 kohm Thevenin at 0.6875 vdd and the same three MIMs. A DAC puts
+* no load on the clock, and its 56 static transistors cost the lane deck 3 % of its time.
 xes sbus_p sbus_n ckb0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 e0 iunit vdd vss err_slicer
-xdumdac vss vss vss vss vss vss vss dthr_p dthr_n iunit vdd vss slicer_dac k=2
+* dividers, 14.5 k and 32 k
+xdr1p vdd    dthr_p vss rppd w=1u l={(10000/0.6875-70.2)/256.9*1e-6}
+xdr2p dthr_p vss    vss rppd w=1u l={(10000/0.3125-70.2)/256.9*1e-6}
+xdr1n vdd    dthr_n vss rppd w=1u l={(10000/0.6875-70.2)/256.9*1e-6}
+xdr2n dthr_n vss    vss rppd w=1u l={(10000/0.3125-70.2)/256.9*1e-6}
+* kickback decoupling, 15u x 15u as in slicer_dac
+xdcp dthr_p vss    cap_cmim w=15u l=15u
+xdcn dthr_n vss    cap_cmim w=15u l=15u
+xdcd dthr_p dthr_n cap_cmim w=15u l=15u
 xdsa1 sbus_p sbus_n ckb1 do1_p do1_n dthr_p dthr_n vdd vss strongarm
 xdsl1 do1_p do1_n dq1 dq1_n vdd vss sr_latch
 xdsa2 sbus_p sbus_n ckb2 do2_p do2_n dthr_p dthr_n vdd vss strongarm

@@ -141,3 +141,24 @@ def bus_from_pulse(response, bits, t, t_first):
     for n, bit in enumerate(bits):
         v += (2 * bit - 1) * response(t - t_first - n * response.ui)
     return v
+
+
+def plot_lane_eye(path, t, v, bits, t_sample0, thresholds, first, count, title, ui=UI):
+    """The bus V(t) less the threshold applied after each bit's previous one, over +-1 UI about the
+    sampling instant of bit n, t_sample0 + n UI, for the COUNT bits from FIRST."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
+    taus = np.arange(-ui, ui, 2e-12)
+    for n in range(first, first + count):
+        thr = thresholds[0] if bits[n - 1] else thresholds[1]
+        ax.plot(taus * 1e12, (np.interp(t_sample0 + n * ui + taus, t, v) - thr) * 1e3,
+                color="tab:blue" if bits[n - 1] else "tab:orange", lw=0.4, alpha=0.5)
+    ax.axhline(0, color="k", lw=0.5)
+    ax.set_xlabel("time from the model's sampling instant, where phase 0 is placed (ps)")
+    ax.set_ylabel("bus voltage less the applied threshold (mV)")
+    ax.set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

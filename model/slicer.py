@@ -287,3 +287,27 @@ def sensitivity_of(curve, deadline):
     if np.all(arrivals <= deadline):
         return float(amplitudes.min())
     return sensitivity(amplitudes, arrivals, deadline)
+
+
+def away_from_zero(code, least=5):
+    """A code at least LEAST from 0 on its own side, so that a relative threshold error means something."""
+    if abs(code) >= least:
+        return int(code)
+    return least if code > 0 else -least
+
+
+def threshold_codes(h0, h1, step, step_err):
+    """Codes spanning those the logic can choose, for a pulse of H0 and H1 (V) and DAC steps STEP
+    and STEP_ERR. The +h1 and -h1 slicers take codes 6 either side of +-h1, and the error slicer the
+    levels of a one after a one and after a zero."""
+    c_h1 = int(round(h1 / step))
+    plus = sorted({away_from_zero(c_h1 - 6), away_from_zero(c_h1 + 6)})
+    minus = sorted({away_from_zero(-c_h1 - 6), away_from_zero(-c_h1 + 6)})
+    levels = sorted((h0 + h1, h0 - h1))
+    err = [int(np.clip(round(x / step_err), -64, 63)) for x in levels]
+    if err[0] == err[1]:
+        err[1] += 4
+    for group in (plus, minus):
+        if len(group) < 2:
+            raise ValueError(f"threshold codes {group}: two different codes are needed for a gain")
+    return plus, minus, err

@@ -288,8 +288,8 @@ def test_bit_weights_known_dac_and_a_misfit():
 
 
 def test_away_from_zero():
-    assert lane.away_from_zero(-2) == -5 and lane.away_from_zero(3) == 5
-    assert lane.away_from_zero(-17) == -17 and lane.away_from_zero(0) == -5
+    assert slicer.away_from_zero(-2) == -5 and slicer.away_from_zero(3) == 5
+    assert slicer.away_from_zero(-17) == -17 and slicer.away_from_zero(0) == -5
 
 
 # plant.json and codes.json
@@ -423,9 +423,7 @@ def test_threshold_codes_span_both_sides():
     class Full:
         pda = Eye()
 
-    dac = lane.Dac(None, {1: {c: 2.918e-3 * c for c in range(-64, 64)}, 2: {c: 5.826e-3 * c for c in range(-64, 64)}},
-                   2.918e-3)
-    plus, minus, err = lane.threshold_codes(Full(), dac)
+    plus, minus, err = slicer.threshold_codes(Full.pda.h0, Full.pda.h1, 2.918e-3, 5.826e-3)
     assert plus == [-18, -6] and minus == [6, 18]
     assert err == [23, 35]
 
@@ -465,7 +463,7 @@ def test_phase_load_counts_what_a_deck_holds():
 # deck parts
 
 def test_nrz_sources_rest_mid_then_swing():
-    text = lane.nrz_sources([1, 0, 1], 1e-9)
+    text = spice.nrz_sources([1, 0, 1], 1e-9)
     p, n = [line.replace("\n+", " ") for line in text.split("\nBtxn")]
     expr = p.split("V = ")[1].replace("\n+", " ")
 
@@ -479,10 +477,10 @@ def test_nrz_sources_rest_mid_then_swing():
 
 
 def test_code_sources_twos_complement():
-    lines = lane.code_sources([f"c{i}" for i in range(7)], -3, 1.2).splitlines()
+    lines = spice.code_sources([f"c{i}" for i in range(7)], -3, 1.2).splitlines()
     levels = [float(line.split()[-1]) for line in lines]
     assert levels == [1.2, 0, 1.2, 1.2, 1.2, 1.2, 1.2]
-    assert lane.code_sources(["a", "b"], 2, 1.0).splitlines() == ["Va a 0 DC 0", "Vb b 0 DC 1.0"]
+    assert spice.code_sources(["a", "b"], 2, 1.0).splitlines() == ["Va a 0 DC 0", "Vb b 0 DC 1.0"]
 
 
 def test_params_lines():

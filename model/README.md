@@ -18,10 +18,11 @@ The slicer bus is AC-coupled, and bus_couple's 300 kohm recharges it over about 
 the twelve StrongARMs on it draw a different mean gate charge than at the operating point, so a deck
 that starts from the operating point runs its whole length with the bus 18 to 30 mV from where a
 running lane holds it (about 50 mV with the first cut's 2 pF coupling). Every deck of
-`benches/lane.py` on the real bus therefore starts the bus where its clocked mean sits at rest. The
-first code's full-swing deck finds that value by rerunning itself, the thresholds deck by short runs
-of its own first cycles, and the lane deck takes the full-swing deck's value. A deck whose mean
-lies more than 5 mV from rest fails, and the model prints the largest shift as `bus_cm_shift_mv`.
+`benches/lane.py` on the real bus therefore starts the bus where its clocked mean sits at rest. One
+short run on an idle line (the `settle` deck, five clock cycles from rest) measures the shift, and
+the full-swing, thresholds and lane decks start the bus at rest less the shift over 0.93, the
+clocked mean's change for a change of the starting value. A deck whose mean lies more than 5 mV
+from rest fails, and the model prints the largest shift as `bus_cm_shift_mv`.
 
 ## Eye height and width against the applied threshold
 
@@ -42,11 +43,14 @@ Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE
 | file | computes |
 |---|---|
 | `channel.py` | the board route's RLGC model, its generated ladders (`benches/gen/`) and S21 |
-| `plant.py` | the bit-level lane for the logic bench: each slicer's decision from the sampled bus, its in-lane threshold, offset and seeded noise, late decisions below the sensitivity |
+| `plant.py` | the bit-level lane for the logic bench: each slicer's decision from the sampled bus, its in-lane threshold, offset and seeded noise, late decisions below the sensitivity; the codes the logic trained |
 | `prbs.py` | `prbs7`, the transmitter's and the checker's x^7 + x^6 + 1 |
 | `response.py` | `SymbolResponse`: the response at any time, its cursors at any instant |
-| `ctle.py` | the symbol response from a full-swing transient or from an AC sweep, the CTLE's pole-zero fit, the couplings' corners and the long tail |
-| `slicer.py` | a DAC table's step, offset and INL, the threshold from a ramp, the sampling instant from a sine vernier, the sensitivity |
+| `ctle.py` | the symbol response from a full-swing transient or from an AC sweep, the CTLE's pole-zero fit, the couplings' corners, their forward and inverse filters and the long tail, the AC screen's one-tap eye and the cal_short gain |
+| `cursors.py` | the least-squares cursors of a transistor run of PRBS7 and the full-swing symbol response built on them |
+| `slicer.py` | a DAC table's step, offset and INL, its bits' weights, the threshold from a ramp, the in-lane threshold table, the sampling instant from a sine vernier, the sensitivity and the arrival at d |
+| `timing.py` | crossings and delays of waveforms, a flop's setup and hold and the mux latch's hold from their probes, capture slacks |
+| `link.py` | the demux's words as one stream, aligned once to the bits sent and compared |
 | `pda.py` | the one-tap eye by peak distortion, for PRBS7 and for random data |
 | `eye.py` | the conditional eye of a waveform, and the model's bus for a bit sequence |
 | `stateye.py` | error rate and vertical margin with noise and random jitter, and the bathtub plot |
