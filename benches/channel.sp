@@ -1,7 +1,7 @@
-* channel: SDD21 of both ladders at 1.2 GHz and the 16 dB ladder's pulse response
+* channel: SDD21 of both channel netlists at 1.2 GHz and the 16 dB netlist's pulse response
 .include benches/gen/channel16.sp
 
-* 16 dB ladder, AC and pulse
+* 16 dB channel, AC and pulse
 * EMF 1 V a side in antiphase behind 50 ohm a side, into 50 ohm a side. Between 100 ohm ports
 * SDD21 = 2 V(b_p - b_n) / EMF, which is V(b_p - b_n) here. The pulse is one 416.67 ps UI (at 50 %)
 * with linear 100 ps edges (60 ps 20-80 %), its rising edge's 50 % point at 150 ps.
@@ -22,7 +22,7 @@ tran 1p 30n 0 2p
 let vdiff = v(b16_p) - v(b16_n)
 linearize vdiff
 wrdata channel_pulse.txt vdiff
-* 19 dB ladder, AC only, as a second circuit
+* 19 dB channel, AC only, as a second circuit
 circbyline * channel19 AC
 circbyline .include benches/gen/channel19.sp
 circbyline Vtp19 e19_p 0 DC 0 AC 1

@@ -1,4 +1,4 @@
-"""The channel bench's 16 dB ladder pulse against the model's FFT of the continuous line's S21."""
+"""The channel bench's 16 dB pulse in ngspice against the model's FFT of the continuous line's S21."""
 
 import os
 import sys
@@ -15,24 +15,35 @@ EMF_DIFF = 2.0  # V, 1 V per side in antiphase
 T_START = 150e-12  # s, 50 % point of the rising edge: PULSE delay 100 ps + half the 100 ps edge
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run, "channel_pulse.txt")
-    data = np.loadtxt(path)
-    t_sim, v_sim = data[:, 0], data[:, 1]
-    if t_sim[-1] < 0.99 * T_STOP:
-        sys.exit(f"{path}: the transient stopped at {t_sim[-1]:.3g} s")
+def pulse_error(t_sim, v_sim):
+    """(model peak, simulated peak, worst difference as a share of the model's peak in %) for the
+    deck's pulse V_SIM at times T_SIM, with the deck's input and terminations in the model."""
+    if len(t_sim) < 2 or t_sim[-1] < 0.99 * T_STOP:
+        raise ValueError(f"the transient stopped at {t_sim[-1] if len(t_sim) else 0:.3g} s")
+    if not (np.all(np.isfinite(v_sim)) and np.all(np.diff(t_sim) > 0)):
+        raise ValueError("the pulse holds non-finite values or unordered times")
     t = np.arange(N_FFT) * DT
-    # same input and terminations as the deck
     emf = channel.trapezoid_pulse(t, T_START, amplitude=EMF_DIFF)
     v_model = channel.pulse_response(t, emf, 16)
     keep = t <= t_sim[-1]
     diff = np.interp(t[keep], t_sim, v_sim) - v_model[keep]
     peak = v_model.max()
+    return peak, v_sim.max(), 100 * np.abs(diff).max() / peak
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(run, "channel_pulse.txt")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2:
+            raise ValueError(f"{data.shape[1]} columns, not 2")
+        peak, peak_sim, error = pulse_error(data[:, 0], data[:, 1])
+    except (OSError, ValueError) as e:
+        sys.exit(f"{path}: {e}")
     print(f"pulse_peak_model_mv = {1e3 * peak:.3f}")
-    print(f"pulse_peak_ladder_mv = {1e3 * v_sim.max():.3f}")
-    # worst difference over the run, as a share of the model's peak
-    print(f"pulse_error_pct = {100 * np.abs(diff).max() / peak:.3f}")
+    print(f"pulse_peak_ngspice_mv = {1e3 * peak_sim:.3f}")
+    print(f"pulse_error_pct = {error:.3f}")
 
 
 if __name__ == "__main__":

@@ -4,12 +4,15 @@ import argparse
 import functools
 import os
 import sys
+import textwrap
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq, least_squares, lsq_linear
+from scipy.optimize import brentq
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)  # `python3 model/channel.py` runs it as a script
+from model import vectfit  # noqa: E402
 
 C_LIGHT = 299792458.0  # m/s
 Z_REF = 50.0  # ohm, single-ended port impedance (100 ohm differential)
@@ -38,24 +41,26 @@ class Version:
     name: str
     length: float  # m, chosen so that the model's SDD21 at F0 is the target
     target_db: float
-    cells: int  # ladder cells (one loss block each)
 
 
-# Lengths solved by `length_for(target)` and rounded to the millimetre; the cell counts keep a cell near
-# 36.5 mm (9 LC sections of 26 ps, one loss block every 237 ps). See LADDER.
+# Lengths solved by `length_for(target)` and rounded to the millimetre
 VERSIONS = {
-    16: Version("channel16", 1.457, 16.2, 40),
-    19: Version("channel19", 1.727, 19.2, 47),
+    16: Version("channel16", 1.457, 16.2),
+    19: Version("channel19", 1.727, 19.2),
 }
 
-# The ladder
-LADDER = dict(
-    sections=9,  # LC T-sections per cell (per loss block): 26 ps each, made accurate by kappa
-    kappa=0.1,  # coupling of adjacent section inductors (see leg_elements)
-    n_skin=5,  # parallel R-L branches in each cell's series arm
-    n_diel=5,  # series R-C branches in each cell's shunt arm
-    f_fit=(1e7, 1e10),  # Hz, band of the branch fit
-    poles=(5e6, 1.5e10),  # Hz, corner frequencies of the branches, log-spaced
+# The written line model (see `fit_impedance`, `fit_propagation` and `netlist`)
+LINE = dict(
+    # Delay per metre taken out of the propagation function into the T line. H fits best with
+    # 6.30 ns/m (S21 within 3e-4 to 3 GHz). With 6.40 ns/m what is left of H lags less than its
+    # loss requires, and the error grows to 5e-2.
+    delay=6.30e-9,
+    band=(1e2, 2e10),  # Hz, fit band
+    zc_poles=14,  # poles of the characteristic impedance
+    h_real=10,  # real poles of the propagation function without its delay
+    h_pairs=8,  # complex pole pairs of the same, 0.5 to 20 GHz
+    pole_limit=1e11,  # Hz: a spare pole may not run off to act as a constant
+    state_ohms=1e3,  # resistance of a filter state node, far below the decks' 10 Gohm rshunt
 )
 
 
@@ -196,215 +201,78 @@ def trapezoid_pulse(t, t_start, width=UI, edge_2080=60e-12, amplitude=1.0):
     return amplitude * (up - down)
 
 
-# The ladder: branch fits and the written network
+# The written line model
+#
+# Each uniform run of the line (transmitter to connector, connector to receiver) is written by the
+# method of characteristics. With port currents I1 and I2 flowing into the run, Zc its
+# characteristic impedance and P = exp(-gamma len) its propagation function,
+#
+#     V1 = Zc I1 + P (V2 + Zc I2)        V2 = Zc I2 + P (V1 + Zc I1)
+#
+# and P = exp(-s T) H(s). The delay T goes into a lossless T line, whose delay does not depend on the
+# time step, and Zc and H into rational fits written as R, C and controlled sources.
 def _fit_grid():
-    lo, hi = LADDER["f_fit"]
-    return np.logspace(np.log10(lo), np.log10(hi), 241)
-
-
-def _loss_scale(f):
-    """|R + Z0^2 G| per metre, the size of the line's loss terms. Errors in either arm are weighed
-    against it, since either moves gamma by (dZ / Z0 + dY Z0) / 2. The skin need not be fitted
-    where the dielectric dominates, nor the dielectric where the conductor does."""
-    r, _, g, _ = rlgc(f)
-    return np.abs(r) + Z0_LINE ** 2 * g
-
-
-def _branch_taus(n):
-    lo, hi = LADDER["poles"]
-    return 1 / (2 * np.pi * np.logspace(np.log10(lo), np.log10(hi), n))
-
-
-def _fit_branches(branch, target, wgt, n, free_last):
-    """Fit target(f) ~ sum_i x_i branch(s, tau_i) + x_n s over the fit grid.
-
-    For given corner times tau_i the amplitudes x_i >= 0 (x_n free if free_last, else >= 0) are a linear
-    least-squares problem; the tau_i are then moved (from log-spaced starts, in log) to minimise the
-    weighted error: a variable-projection fit, deterministic."""
-    f = _fit_grid()
-    s = 2j * np.pi * f
-    lower = [0.0] * n + [-np.inf if free_last else 0.0]
-
-    def solve(log_taus):
-        a = np.array([branch(s, np.exp(lt)) for lt in log_taus] + [s]).T
-        m = np.vstack([a.real * wgt[:, None], a.imag * wgt[:, None]])
-        b = np.concatenate([target.real * wgt, target.imag * wgt])
-        x = lsq_linear(m, b, bounds=(lower, [np.inf] * (n + 1))).x
-        return x, m @ x - b
-
-    start = np.log(_branch_taus(n))
-    lo, hi = np.log(1 / (2 * np.pi * np.array([1e10 * 10, 1e7 / 10])))
-    best = least_squares(lambda lt: solve(lt)[1], start, bounds=(lo, hi), x_scale=1.0)
-    taus = np.exp(np.sort(best.x))
-    x, _ = solve(np.log(taus))
-    return taus, x[:n], x[n]
+    lo, hi = LINE["band"]
+    return np.concatenate([np.logspace(np.log10(lo), 9, 200), np.linspace(1.02e9, hi, 300)])
 
 
 @functools.lru_cache(maxsize=None)
-def fit_skin():
-    """Series arm per metre: Rdc + j w (L + dL) + sum_i R_i || j w L_i  ~  R(f) + j w L(f).
-
-    Returns (R_i, L_i, dL), per metre; tau_i = L_i / R_i."""
+def fit_impedance():
+    """Zc(f) as a `vectfit.Rational`, fitted to a relative error over the band."""
     f = _fit_grid()
-    s = 2j * np.pi * f
-    z, _ = zy(f)
-    taus, r, dl = _fit_branches(lambda s, tau: s * tau / (1 + s * tau), z - RDC - s * L_EXT,
-                                1 / _loss_scale(f), LADDER["n_skin"], free_last=True)
-    return r, r * taus, dl
+    _, zc = gamma_zc(f)
+    lo, hi = LINE["band"]
+    start = vectfit.start_poles(real=np.logspace(np.log10(lo), np.log10(hi), LINE["zc_poles"]))
+    return vectfit.fit(f, zc, 1 / np.abs(zc), start, constant=True, limit=LINE["pole_limit"])
 
 
 @functools.lru_cache(maxsize=None)
-def fit_dielectric():
-    """Shunt arm per metre: j w Cinf + sum_i (C_i in series with R_i)  ~  G(f) + j w C(f).
+def fit_propagation(length):
+    """(T, H) of a run LENGTH metres long, with P(f) = exp(-j w T) H(f) and H a Rational.
 
-    Returns (R_i, C_i, Cinf); tau_i = R_i C_i."""
+    At low frequency the run's series impedance Zc (1 - P^2) / 2P comes from the small difference
+    1 - H, so H is fitted to a relative error in 1 - H there. Where |H| falls below 1e-3 its weight
+    falls with it, since the response no longer matters."""
     f = _fit_grid()
-    _, y = zy(f)
-    taus, c, c_inf = _fit_branches(lambda s, tau: s / (1 + s * tau), y, Z0_LINE ** 2 / _loss_scale(f),
-                                   LADDER["n_diel"], free_last=False)
-    keep = c > 1e-6 * C_F0  # a branch the fit left empty is not written
-    return taus[keep] / c[keep], c[keep], c_inf
+    gamma, _ = gamma_zc(f)
+    delay = LINE["delay"] * length
+    h = np.exp(-gamma * length + 2j * np.pi * f * delay)
+    weight = np.minimum(1, np.abs(h) / 1e-3) / np.abs(1 - h)
+    lo, hi = LINE["band"]
+    start = vectfit.start_poles(real=np.logspace(np.log10(lo), np.log10(2e9), LINE["h_real"]),
+                                pairs=np.linspace(0.5e9, hi, LINE["h_pairs"]))
+    return delay, vectfit.fit(f, h, weight, start, constant=False, limit=LINE["pole_limit"])
 
 
-def cell_plan(version):
-    """LC sections between loss blocks, in order from the transmitter (every cell one loss block)."""
-    return [LADDER["sections"]] * VERSIONS[version].cells
+def runs(version):
+    """Lengths (m) of the runs before and after the connector."""
+    length = VERSIONS[version].length
+    return CONNECTOR_AT * length, (1 - CONNECTOR_AT) * length
 
 
-def connector_cell(version):
-    """Cells before the connector."""
-    return int(round(CONNECTOR_AT * VERSIONS[version].cells))
+def line_delay(version):
+    """The written T lines' delay, transmitter to receiver (s)."""
+    return sum(fit_propagation(run)[0] for run in runs(version))
 
 
-def leg_elements(version):
-    """One leg of the ladder as a list of elements, the single source of the netlist and of
-    `ladder_s21`.
-
-    Each element is (name, kind, node1, node2, value) with kind R, L or C, or
-    (name, "K", L1, L2, k). Node "0" is ground, "a" and "b" the ports. The line is T-sections
-    (L/2, C, L, C, ..., C, L/2) of delay tau. Adjacent section inductors are coupled by M = KAPPA L
-    with L = L_line dz / (1 + 2 KAPPA), so the Bloch wave sees
-    2 (1 - cos theta) = w^2 C (L + 2 M cos theta), whose error against the line's theta = w tau is
-    of fourth order in w tau instead of second. Uncoupled, a 300-section line of 20 ps sections is
-    0.2 rad late at 2 GHz, and coupled 0.001 rad.
-    """
-    v = VERSIONS[version]
-    plan = cell_plan(version)
-    n_sec = sum(plan)
-    dz = v.length / n_sec  # m per section
-    kappa = LADDER["kappa"]
-    r_sk, l_sk, dl = fit_skin()
-    r_d, c_d, c_inf = fit_dielectric()
-    ls = (L_EXT + dl) * dz / (1 + 2 * kappa)
-    cs = c_inf * dz
-    starts = np.cumsum([0] + plan[:-1])
-    lossy = {int(st) + k // 2 + 1: k * dz for st, k in zip(starts, plan)}  # node -> length it stands for
-    # A loss block's branches hold reactance too (the skin's internal inductance, the dielectric's
-    # relaxing capacitance). Lumped once a cell, they would reflect in step at the Bragg frequency
-    # 1 / (2 x cell delay) and cut a notch there (4 dB in the 19 dB ladder at 2.1 GHz). Their value at
-    # that frequency is therefore spread over the cell: each section gets 1/k of it, and the block's own
-    # node and arm give the whole of it back.
-    w_b = 2 * np.pi / (2 * np.mean(plan) * dz * np.sqrt(L_EXT * C_F0))
-    dc_m = np.imag(sum(1j * w_b * c / (1 + 1j * w_b * r * c) for r, c in zip(r_d, c_d))) / w_b
-    dl_m = np.imag(sum(r * 1j * w_b * ell / (r + 1j * w_b * ell) for r, ell in zip(r_sk, l_sk))) / w_b
-    c_add, l_add = np.zeros(n_sec + 1), np.zeros(n_sec + 1)  # by node / by the arm after the node
-    for st, k in zip(starts, plan):
-        st = int(st)
-        c_add[st + 1:st + k + 1] += dc_m * dz
-        l_add[st + 1:st + k + 1] += dl_m * dz
-        c_add[st + k // 2 + 1] -= dc_m * k * dz
-        l_add[st + k // 2 + 1] -= dl_m * k * dz
-    i_conn = int(starts[connector_cell(version)])  # the connector splits the arm after node i_conn
-    el, chains = [], [[]]
-
-    def inductor(name, n1, n2, val):
-        el.append((name, "L", n1, n2, val))
-        chains[-1].append((name, val))
-
-    inductor("L0", "a", "n1", ls / 2)
-    for i in range(1, n_sec + 1):
-        here, nxt = f"n{i}", ("b" if i == n_sec else f"n{i + 1}")
-        el.append((f"C{i}", "C", here, "0", cs + c_add[i]))
-        start = here
-        if i in lossy:
-            cell_dz = lossy[i]
-            for j, (r, c) in enumerate(zip(r_d, c_d), 1):
-                el.append((f"Rd{i}_{j}", "R", here, f"d{i}_{j}", r / cell_dz))
-                el.append((f"Cd{i}_{j}", "C", f"d{i}_{j}", "0", c * cell_dz))
-            el.append((f"Rdc{i}", "R", here, f"s{i}_0", RDC * cell_dz))
-            for j, (r, ell) in enumerate(zip(r_sk, l_sk), 1):
-                el.append((f"Rs{i}_{j}", "R", f"s{i}_{j - 1}", f"s{i}_{j}", r * cell_dz))
-                el.append((f"Ls{i}_{j}", "L", f"s{i}_{j - 1}", f"s{i}_{j}", ell * cell_dz))
-            start = f"s{i}_{len(r_sk)}"
-        if i == n_sec:
-            inductor(f"L{i}", start, nxt, ls / 2 + l_add[i])
-        elif i == i_conn:
-            inductor(f"L{i}a", start, "ca", ls / 2 + l_add[i])
-            el.append(("Lc1", "L", "ca", "cm", CONN_L))
-            el.append(("Cc", "C", "cm", "0", CONN_C))
-            el.append(("Lc2", "L", "cm", "cb", CONN_L))
-            chains.append([])
-            inductor(f"L{i}b", "cb", nxt, ls / 2)
-        else:
-            inductor(f"L{i}", start, nxt, ls + l_add[i])
-    if kappa:
-        for chain in chains:
-            for (n1, l1), (n2, l2) in zip(chain[:-1], chain[1:]):
-                el.append((f"K{n1[1:]}", "K", n1, n2, kappa * ls / np.sqrt(l1 * l2)))
-    return el
+def abcd_run(f, length):
+    """ABCD of a written run: cosh and sinh of gamma len are (1 + P^2) / 2P and (1 - P^2) / 2P."""
+    zc = fit_impedance()(f)
+    delay, h = fit_propagation(length)
+    p = h(f) * np.exp(-2j * np.pi * f * delay)
+    ch, sh = (1 + p * p) / (2 * p), (1 - p * p) / (2 * p)
+    return np.array([[ch, zc * sh], [sh / zc, ch]])
 
 
-def ladder_s21(f, version=16):
-    """S21 of one leg of the written ladder between 50 ohm ports, by nodal analysis (MNA) of
-    `leg_elements` at each frequency."""
-    from scipy.sparse import coo_matrix
-    from scipy.sparse.linalg import spsolve
+def line_s21(f, version=16):
+    """S21 of one leg of the written network between 50 ohm ports, from its fitted functions. The
+    channel bench's AC analysis of the netlist gives the same."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
-    el = leg_elements(version)
-    nodes = {}
-    for e in el:
-        if e[1] != "K":
-            for nd in e[2:4]:
-                if nd != "0" and nd not in nodes:
-                    nodes[nd] = len(nodes)
-    inds = [e for e in el if e[1] == "L"]
-    li = {e[0]: len(nodes) + i for i, e in enumerate(inds)}
-    size = len(nodes) + len(inds)
-    lval = {e[0]: e[4] for e in inds}
     out = np.zeros(f.shape, dtype=complex)
-    for fi, fr in enumerate(f):
-        if fr <= 0:
-            out[fi] = 1 / (1 + RDC * VERSIONS[version].length / (2 * Z_REF))
-            continue
-        s = 2j * np.pi * fr
-        rows, cols, vals = [], [], []
-
-        def stamp(n1, n2, y):
-            for a_, b_, sg in ((n1, n1, 1), (n2, n2, 1), (n1, n2, -1), (n2, n1, -1)):
-                if a_ != "0" and b_ != "0":
-                    rows.append(nodes[a_]); cols.append(nodes[b_]); vals.append(sg * y)
-
-        stamp("a", "0", 1 / Z_REF)
-        stamp("b", "0", 1 / Z_REF)
-        for name, kind, n1, n2, val in el:
-            if kind == "R":
-                stamp(n1, n2, 1 / val)
-            elif kind == "C":
-                stamp(n1, n2, s * val)
-            elif kind == "L":
-                k = li[name]
-                for nd, sg in ((n1, 1), (n2, -1)):
-                    if nd != "0":
-                        rows += [nodes[nd], k]; cols += [k, nodes[nd]]; vals += [sg, sg]
-                rows.append(k); cols.append(k); vals.append(-s * val)
-            elif kind == "K":
-                m = val * np.sqrt(lval[n1] * lval[n2])
-                rows += [li[n1], li[n2]]; cols += [li[n2], li[n1]]; vals += [-s * m, -s * m]
-        mat = coo_matrix((vals, (rows, cols)), shape=(size, size)).tocsc()
-        rhs = np.zeros(size, dtype=complex)
-        rhs[nodes["a"]] = 1 / Z_REF  # 1 V EMF behind 50 ohm, as a Norton source
-        x = spsolve(mat, rhs)
-        out[fi] = 2 * x[nodes["b"]]
+    ok = f <= F_MAX
+    fo = np.maximum(f[ok], 1.0)
+    first, second = runs(version)
+    out[ok] = s21_from_abcd(cascade(abcd_run(fo, first), abcd_connector(fo), abcd_run(fo, second)))
     return out
 
 
@@ -412,45 +280,95 @@ def _v(x):
     return f"{x:.6g}"
 
 
-def ladder_netlist(version):
-    """The SPICE ladder (`benches/gen/channel16.sp`, `channel19.sp`). Each leg is L-C T-sections with
-    adjacent inductors coupled (k = 0.1, which cancels the lumped ladder's second-order phase
-    error), and each cell of 9 sections holds one loss block. A block is a series Rdc with parallel
-    R-L branches (skin) and shunt series R-C branches (dielectric), fitted to R(f), L(f), C(f) and
-    G(f) over 10 MHz to 10 GHz. `ladder_s21` solves the written elements by nodal analysis, for
-    checks and the plot."""
+def _states(end, name, fit, control, scale, total):
+    """The poles of FIT as filter states of unity DC gain from the voltage CONTROL, so that a state's
+    voltage stays near its input's. Each adds its residue share, divided by SCALE, into the 1 ohm
+    node TOTAL."""
+    r0 = LINE["state_ohms"]
+    lines, outputs = [], []
+    for k, (p, r) in enumerate(fit.sections()):
+        mag = abs(p)
+        c = 1 / (mag * r0)
+        x = f"{name}{end}_{k}"
+        if p.imag == 0:
+            lines += [f"R{end}{name}{k} {x} 0 {_v(r0)}", f"C{end}{name}{k} {x} 0 {_v(c)}",
+                      f"G{end}{name}{k} 0 {x} {control} {_v(1 / r0)}"]
+            outputs.append((x, r.real / mag / scale))
+        else:
+            # a pair: dx/dt = sigma x + omega y + |p| u, dy/dt = -omega x + sigma y
+            y = f"{name}{end}_{k}i"
+            lines += [f"R{end}{name}{k} {x} 0 {_v(1 / (-p.real * c))}", f"C{end}{name}{k} {x} 0 {_v(c)}",
+                      f"R{end}{name}{k}i {y} 0 {_v(1 / (-p.real * c))}", f"C{end}{name}{k}i {y} 0 {_v(c)}",
+                      f"G{end}{name}{k} 0 {x} {control} {_v(1 / r0)}",
+                      f"G{end}{name}{k}xy 0 {x} {y} 0 {_v(p.imag * c)}",
+                      f"G{end}{name}{k}yx 0 {y} {x} 0 {_v(-p.imag * c)}"]
+            outputs += [(x, 2 * r.real / mag / scale), (y, 2 * r.imag / mag / scale)]
+    lines.append(f"R{end}{total} {total}{end} 0 1")
+    for k, (node, gain) in enumerate(outputs):
+        lines.append(f"G{end}{total}{k} 0 {total}{end} {node} 0 {_v(gain)}")
+    return lines
+
+
+def run_subckt(name, length):
+    """One run as a subcircuit with ports p1 and p2. At each end the port current I flows through
+    Zc's constant part d into a source that gives the rest of Zc I, from states driven by d I,
+    plus the wave arriving through H.
+
+    Keep large conductances away from the sources' branch currents. A 0.3 uF capacitor's companion
+    conductance at a 10 ps step (6e4 S) leaves rounding noise of about 1e-11 A in the current of a
+    source beside it, above ngspice's 1 pA abstol, and Newton then runs to its iteration limit at
+    random steps."""
+    delay, h = fit_propagation(length)
+    zc = fit_impedance()
+    if zc.constant <= 0:
+        raise ValueError("the fit of Zc has no positive constant for its series resistor")
+    lines = [f".subckt {name} p1 p2"]
+    for end in (1, 2):
+        port = f"p{end}"
+        lines.append(f"* end {end}: Zc, then the wave from the other end through H")
+        lines += [f"R{end}d {port} m{end} {_v(zc.constant)}",
+                  f"E{end}m m{end} q{end} z{end} 0 1", f"E{end}q q{end} 0 w{end} 0 1"]
+        lines += _states(end, "zc", zc, f"{port} m{end}", zc.constant, "z")
+        # launched: V + Zc I = 2 V - w, into the T line's end t
+        lines += [f"E{end}u u{end} v{end} {port} 0 1", f"E{end}v v{end} 0 {port} w{end} 1",
+                  f"R{end}t u{end} t{end} {_v(Z_REF)}"]
+        # arriving: 2 V(t) less what this end launches
+        lines += [f"E{end}a a{end} b{end} t{end} 0 1", f"E{end}b b{end} 0 t{end} u{end} 1"]
+        lines += _states(end, "h", h, f"a{end} 0", 1.0, "w")
+    # rel=10 sets no breakpoints at the delayed corners of the waves
+    lines += [f"T1 t1 0 t2 0 z0={_v(Z_REF)} td={_v(delay)} rel=10", ".ends"]
+    return lines
+
+
+def netlist(version):
+    """The SPICE channel (`benches/gen/channel16.sp`, `channel19.sp`)."""
     v = VERSIONS[version]
     n = v.name
-    el = leg_elements(version)
-    plan = cell_plan(version)
-    n_sec = sum(plan)
-    tau = v.length / n_sec * np.sqrt(L_EXT * C_F0)
-    lines = [
-        f"* GENERATED by `python3 model/channel.py --write` from model/channel.py: do not edit by hand.",
-        f"* {n}: the anirx channel, {v.length * 1e3:.0f} mm of 50 ohm stripline with one connector at "
-        f"{CONNECTOR_AT * 100:.0f} % of the length",
-        f"* from the transmitter; model SDD21 at 1.2 GHz {loss_db(F0, version)[0]:.2f} dB between "
-        f"100 ohm ports (target {v.target_db}).",
-        f"* Per metre: Rdc {RDC:g} ohm, Rs {RS:g} ohm/sqrt(Hz), L {L_EXT * 1e9:.1f} nH, "
-        f"C {C_F0 * 1e12:.1f} pF at 1.2 GHz, tand {TAND:g}.",
-        f"* Two uncoupled legs (ground is node 0), each {n_sec} LC T-sections of {tau * 1e12:.1f} ps "
-        f"(adjacent inductors coupled, k = {LADDER['kappa']:g},",
-        f"* which makes the ladder's phase error fourth order) and, every {LADDER['sections']} sections, "
-        f"a loss block: series Rdc and",
-        f"* {LADDER['n_skin']} parallel R-L skin branches (Rs, Ls), {LADDER['n_diel']} series R-C "
-        f"dielectric branches in shunt (Rd, Cd), fitted",
-        f"* over {LADDER['f_fit'][0] / 1e6:.0f} MHz to {LADDER['f_fit'][1] / 1e9:.0f} GHz. "
-        f"Connector: Lc1, Cc, Lc2. {ladder_nodes(version)} nodes, both legs.",
-        f"* Ports: a = transmitter end, b = receiver end.",
-        "* The K couplings form chains, not full sets: keep ngspice's inductive-system check to its",
-        "* positive-definiteness warning (level 1) rather than listing every incomplete set.",
-        ".options indverbosity=1",
-        "",
-        f".subckt {n}_leg a b",
-    ]
-    for name, kind, n1, n2, val in el:
-        lines.append(f"{name} {n1} {n2} {_v(val)}")
+    first, second = runs(version)
+    orders = " and ".join(str(len(fit_propagation(run)[1].poles)) for run in (first, second))
+    about = (
+        f"{n}: the anirx channel, {v.length * 1e3:.0f} mm of 50 ohm stripline with one connector at "
+        f"{CONNECTOR_AT * 100:.0f} % of the length from the transmitter. SDD21 at 1.2 GHz between 100 ohm "
+        f"ports: model {loss_db(F0, version)[0]:.2f} dB (target {v.target_db}), this network "
+        f"{-20 * np.log10(abs(line_s21(F0, version)[0])):.2f} dB. Two uncoupled legs (ground is node 0), "
+        f"each a run of {first * 1e3:.0f} mm, the connector (Lc1, Cc, Lc2) and a run of {second * 1e3:.0f} "
+        f"mm. Each run is written by the method of characteristics. At each end the port current flows "
+        f"through Zc ({len(fit_impedance().poles)} poles, states zc) into a source that adds the wave "
+        f"arriving from the other end through H, the run's propagation function less its delay "
+        f"({orders} poles, states h). The delay, {LINE['delay'] * 1e9:.2f} ns/m or "
+        f"{line_delay(version) * 1e9:.3f} ns in all, is one lossless T line a run, carrying both waves. "
+        f"Ports: a = transmitter end, b = receiver end.")
+    lines = ["* GENERATED by `python3 model/channel.py --write` from model/channel.py: do not edit by hand."]
+    lines += ["* " + line for line in textwrap.wrap(about, 98)] + [""]
+    for k, run in enumerate((first, second), 1):
+        lines += run_subckt(f"{n}_run{k}", run) + [""]
     lines += [
+        f".subckt {n}_leg a b",
+        f"Xrun1 a ca {n}_run1",
+        f"Lc1 ca cm {_v(CONN_L)}",
+        f"Cc cm 0 {_v(CONN_C)}",
+        f"Lc2 cm cb {_v(CONN_L)}",
+        f"Xrun2 cb b {n}_run2",
         ".ends",
         "",
         f".subckt {n} a_p a_n b_p b_n",
@@ -462,30 +380,39 @@ def ladder_netlist(version):
     return "\n".join(lines)
 
 
-def ladder_nodes(version):
-    """Nodes of the flattened ladder, both legs, ports and ground not counted."""
-    nodes = set()
-    for e in leg_elements(version):
-        if e[1] != "K":
-            nodes.update(e[2:4])
-    return 2 * len(nodes - {"0", "a", "b"})
-
-
-def ladder_path(version):
+def netlist_path(version):
     return os.path.join(ROOT, "benches", "gen", f"channel{version}.sp")
 
 
-def write_ladders():
+def write_netlists():
     for version in VERSIONS:
-        with open(ladder_path(version), "w") as fh:
-            fh.write(ladder_netlist(version))
+        with open(netlist_path(version), "w") as fh:
+            fh.write(netlist(version))
 
 
-def check_ladders():
+def same_netlist(a, b, rel=1e-2):
+    """Equal token by token, numbers within REL. The fits land on values that follow the CPU's
+    floating-point paths in their last digits, so two machines' netlists differ there."""
+    ta, tb = a.split(), b.split()
+    if len(ta) != len(tb):
+        return False
+    for x, y in zip(ta, tb):
+        if x == y:
+            continue
+        try:
+            fx, fy = float(x), float(y)
+        except ValueError:
+            return False
+        if abs(fx - fy) > rel * max(abs(fx), abs(fy)):
+            return False
+    return True
+
+
+def check_netlists():
     ok = True
     for version in VERSIONS:
-        path = ladder_path(version)
-        if not os.path.exists(path) or open(path).read() != ladder_netlist(version):
+        path = netlist_path(version)
+        if not os.path.exists(path) or not same_netlist(open(path).read(), netlist(version)):
             print(f"{path} differs from what model/channel.py writes now")
             ok = False
     return ok
@@ -501,8 +428,8 @@ def plot(path=os.path.join(ROOT, "doc", "plots", "channel_loss.png")):
         v = VERSIONS[version]
         ax.plot(f / 1e9, 20 * np.log10(np.abs(s21(f, version))), color=color,
                 label=f"{v.name}: {v.length * 1e3:.0f} mm + connector")
-        ax.plot(f / 1e9, 20 * np.log10(np.abs(ladder_s21(f, version))), color=color, ls=":", lw=1.2,
-                label=f"{v.name} SPICE ladder (same elements)")
+        ax.plot(f / 1e9, 20 * np.log10(np.abs(line_s21(f, version))), color=color, ls=":", lw=1.2,
+                label=f"{v.name} SPICE network (fitted runs, T lines)")
         l0 = -loss_db(F0, version)[0]
         ax.plot([F0 / 1e9], [l0], "o", color=color)
         ax.annotate(f"{l0:.2f} dB", (F0 / 1e9, l0), textcoords="offset points", xytext=(8, 6), fontsize=8)
@@ -511,7 +438,7 @@ def plot(path=os.path.join(ROOT, "doc", "plots", "channel_loss.png")):
     ax.set_ylim(-80, 2)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("SDD21 (dB), 100 ohm ports")
-    ax.set_title("anirx channel: stripline + connector, model (RLGC) and ladder")
+    ax.set_title("anirx channel: RLGC model and its SPICE network")
     ax.grid(True, lw=0.4)
     ax.legend(fontsize=8, loc="lower left")
     fig.tight_layout()
@@ -522,28 +449,30 @@ def plot(path=os.path.join(ROOT, "doc", "plots", "channel_loss.png")):
 
 def report():
     print(f"L {L_EXT * 1e9:.2f} nH/m, C {C_F0 * 1e12:.2f} pF/m at F0, delay {np.sqrt(L_EXT * C_F0) * 1e9:.3f} ns/m")
+    f = np.logspace(3, np.log10(3e9), 400)
     for version, v in VERSIONS.items():
+        model = s21(f, version)
+        error = np.max(np.abs(line_s21(f, version) / model - 1))
         print(f"{v.name}: length {v.length * 1e3:.0f} mm (exact for target {length_for(v.target_db) * 1e3:.1f} mm)"
-              f", model loss {loss_db(F0, version)[0]:.3f} dB, ladder loss {-20 * np.log10(abs(ladder_s21(F0, version)[0])):.3f} dB"
-              f", nodes {ladder_nodes(version)}")
-    r, ell, dl = fit_skin()
-    print("skin R (ohm/m):", np.round(r, 3), " L (nH/m):", np.round(ell * 1e9, 4), " dL (nH/m):", round(dl * 1e9, 4))
-    r, c, cinf = fit_dielectric()
-    print("diel R (ohm m):", np.round(r, 4), " C (pF/m):", np.round(c * 1e12, 3), " Cinf (pF/m):", round(cinf * 1e12, 3))
+              f", model loss {loss_db(F0, version)[0]:.3f} dB, network loss {-20 * np.log10(abs(line_s21(F0, version)[0])):.3f} dB"
+              f", T lines {line_delay(version) * 1e9:.3f} ns, S21 error to 3 GHz {error:.1e}")
+    zc = fit_impedance()
+    print("Zc poles (Hz):", np.round(-zc.poles.real / (2 * np.pi), 0), " constant (ohm):", round(zc.constant, 3))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--write", action="store_true", help="write benches/gen/channel16.sp and channel19.sp")
-    ap.add_argument("--check", action="store_true", help="exit 1 if a ladder on disk is stale")
-    ap.add_argument("--plot", action="store_true", help="write doc/plots/channel_loss.png")
+    ap.add_argument("--check", action="store_true", help="exit 1 if a netlist on disk is stale")
+    ap.add_argument("--plot", nargs="?", const=os.path.join(ROOT, "doc", "plots", "channel_loss.png"),
+                    help="write the loss plot (default doc/plots/channel_loss.png)")
     args = ap.parse_args(argv)
     if args.write:
-        write_ladders()
+        write_netlists()
     if args.plot:
-        print(plot())
+        print(plot(args.plot))
     if args.check:
-        return 0 if check_ladders() else 1
+        return 0 if check_netlists() else 1
     if not (args.write or args.plot):
         report()
     return 0
