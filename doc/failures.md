@@ -3,7 +3,7 @@
 These are the failures met while designing, each with its cause and fix. Figures name the run that
 showed them. A "scratch" run is a plain ngspice deck outside the committed benches.
 
-## Channel (`model/channel.py`, generated ladders)
+## Channel (`model/channel.py`, generated netlists)
 
 1. **A loss model with frequency-independent L and C could not be fitted.** R = Rdc + Rs sqrt(f) and
    G = w C tan(d) with constant L and C are not causal, and the branch fits missed the reactance by 4
@@ -33,6 +33,23 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    differed again in the same digit. The test now compares the committed ladders with a fresh
    generation token by token, with numbers within 1 % (two machines' fits differed by up to 0.25 % an
    element), and the channel bench holds the ladder's loss and pulse to the model.
+9. **The ladder's delay followed the time step.** Under the trapezoidal rule each L-C section is a
+   little late, and more so with a longer step. The lane's slicer bus moved 28 mV at its edges, and
+   the pads 12 mV, between a 10 ps and a 20 ps step limit. T lines in place of the ladder's L-C runs,
+   between its loss blocks, held the delay, but ngspice interpolates every T line's history, and the
+   pads still moved 1.3 mV with 40 lines in a row and 1.9 mV with 72 (scratch decks of the channel
+   alone). Each run of the line is now written by the method of characteristics, with one T line
+   for its delay and vector fits of its characteristic impedance and propagation function. The
+   pads move 0.4 mV (`runs/channel_timestep.txt`).
+10. **The first fitted netlist made Newton run to its iteration limit.** Its characteristic
+   impedance was a chain of R-C sections, and the chain's largest capacitors (0.3 uF) sat beside a
+   controlled source's branch current. Their companion conductance at a 10 ps step (6e4 S) left
+   rounding noise of about 1e-11 A in that current, above ngspice's 1 pA abstol. A deck of the
+   channel alone took 5.6 iterations a time point with 77 rejected steps, where the ladder took 2
+   and none, and the front-end deck took 36 % more iterations than with the ladder. The constant
+   part of the impedance is now a resistor, and the rest a source driven by filter states from the
+   voltage across it, so no source current passes a large conductance. The channel alone takes 2
+   iterations a time point again.
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 

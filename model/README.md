@@ -41,7 +41,8 @@ Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE
 
 | file | computes |
 |---|---|
-| `channel.py` | the board route's RLGC model, its generated ladders (`benches/gen/`) and S21 |
+| `channel.py` | the board route's RLGC model and S21, and the netlists the decks use (`benches/gen/`) |
+| `vectfit.py` | vector fitting of a sampled response by poles and residues, for the channel's netlists |
 | `plant.py` | the bit-level lane for the logic bench: each slicer's decision from the sampled bus, its in-lane threshold, offset and seeded noise, late decisions below the sensitivity |
 | `prbs.py` | `prbs7`, the transmitter's and the checker's x^7 + x^6 + 1 |
 | `response.py` | `SymbolResponse`: the response at any time, its cursors at any instant |
@@ -69,3 +70,40 @@ characteristic functions, with cursors equal to within 1 uV taken together. Jitt
 rates of neighbouring instants with Gaussian weights. The vertical margin is the distance from the
 applied threshold to the 1e-12 contour, for the worst of the four pairs of previous and current bit
 at the best offset.
+
+## The channel in the decks
+
+`channel.py` states the channel as equations: R, L, G and C per metre of a 50 ohm stripline, with
+the skin effect's internal inductance and the capacitance that a constant loss tangent makes fall
+with frequency, and an L-C-L connector at 30 % of the length. `s21` solves them exactly, and the
+`channel` bench holds ngspice's pulse to an FFT of that S21.
+
+The decks take the same channel from `benches/gen/channel16.sp` and `channel19.sp`, which
+`python3 model/channel.py --write` generates (`make channel`). A leg is two uniform runs with the
+connector between them, and each run is written by the method of characteristics. With the port
+currents flowing into the run,
+
+    V1 = Zc I1 + P (V2 + Zc I2)        V2 = Zc I2 + P (V1 + Zc I1)
+
+where Zc is the characteristic impedance and P = exp(-gamma len) = exp(-s T) H(s). The delay T, at
+6.30 ns/m, is one lossless T line a run, which carries the waves both ways. Zc (14 poles) and H (26
+poles) are vector fits, written as filter states, resistors and controlled sources. Every port
+presents Zc, so what the transmitter, the pads and the connector reflect travels the runs as it
+would on the board.
+
+| figure | 16 dB | 19 dB |
+|---|---|---|
+| SDD21 at 1.2 GHz, model and netlist | 16.20 dB | 19.20 dB |
+| group delay at 1.2 GHz | 9.50 ns | 11.25 ns |
+| held by the T lines | 9.18 ns | 10.88 ns |
+| largest error of the netlist's S21, 1 kHz to 3 GHz | 2.4e-4 | 3.0e-4 |
+
+At low frequency a run's series impedance comes from the small difference 1 - H, so H is fitted to
+a relative error in 1 - H. The lane's AC sweeps from 1 kHz see the board coupling through it.
+
+The channel used to be an RLGC ladder of 360 to 430 L-C sections a leg. Under the trapezoidal rule
+a lumped section's delay grows with the time step, and the lane's slicer bus moved 28 mV at its
+edges between a 10 ps and a 20 ps step limit. A T line's delay does not change with the step, but
+ngspice interpolates each line's history, and T lines between the ladder's loss blocks still moved
+the pads of a deck of the channel alone by 1.3 mV with 40 blocks and by 1.9 mV with 72. With one T
+line a run the pads move 0.4 mV (`runs/channel_timestep.txt`).
