@@ -6,6 +6,9 @@ PYTHON  ?= python3
 VENV    := .venv
 VPY     := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# numpy's BLAS on one thread. On the model's small least-squares problems its threads only spin, and
+# on a loaded machine they made the channel's vector fits 40 times dearer in CPU.
+export OPENBLAS_NUM_THREADS := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # configurations to judge: every signoff/*.toml but the included limits files
