@@ -139,12 +139,14 @@ def main(argv=None):
                 print(f"{which}_{wave}_step_mv = {diff * 1e3:.3f}")
             diff = largest_difference(a["t"], a["bus"], b["t"], b["bus"], clocked, stop)
             print(f"{which}_bus_step_clocked_mv = {diff * 1e3:.3f}")
-        a, b = runs["new", fine], runs["old", fine]
-        for wave in ("bus", "pad"):
-            print(f"new_old_{wave}_mv = {largest_difference(a['t'], a[wave], b['t'], b[wave], start, stop) * 1e3:.3f}")
-            shift, rms = best_shift(a["t"], a[wave], b["t"], b[wave], start + SHIFT_SPAN, stop - SHIFT_SPAN)
-            print(f"new_old_{wave}_shift_ps = {shift * 1e12:.1f}")
-            print(f"new_old_{wave}_rms_shifted_mv = {rms * 1e3:.3f}")
+        for tmax in LIMITS:
+            a, b = runs["new", tmax], runs["old", tmax]
+            tag = f"new_old_{tmax * 1e12:.0f}p"
+            for wave in ("bus", "pad"):
+                print(f"{tag}_{wave}_mv = {largest_difference(a['t'], a[wave], b['t'], b[wave], start, stop) * 1e3:.3f}")
+                shift, rms = best_shift(a["t"], a[wave], b["t"], b[wave], start + SHIFT_SPAN, stop - SHIFT_SPAN)
+                print(f"{tag}_{wave}_shift_ps = {shift * 1e12:.1f}")
+                print(f"{tag}_{wave}_rms_shifted_mv = {rms * 1e3:.3f}")
     except (TimestepError, lane.BenchError) as e:
         print(f"channel_timestep: {e}", file=sys.stderr)
         return 1
