@@ -37,6 +37,7 @@ TX_SWING = 0.45            # V of EMF per side, 0.9 Vppd into a matched 100 ohm 
 TX_RISE = 60e-12           # 20-80 %
 THR_CM = 0.6875            # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
+TMAX = 20e-12              # time-step limit of the decks on the line
 
 # lane deck
 PREAMBLE = 8               # bits before the compared ones, the clocks running for the last four
@@ -255,7 +256,7 @@ def step_full_swing(bench, ac, pins, bus_ic):
     placement = t_tx0 + delay - (pins.delay + 15e-12) + 4 * UI * (max(lo - 8, 0) // 4)
     t_stop = t_tx0 + (lo + FIT_BITS) * UI + 0.1e-9
     include = "\n".join([params(**spice.boost_params(code), first=placement, cload=pins.load(strongarms=3), bus_ic=bus_ic,
-                                bus_rest=ac.bus_rest, t_stop=t_stop), spice.nrz_sources((bits > 0).astype(int), t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)])
+                                bus_rest=ac.bus_rest, t_stop=t_stop, tmax=TMAX), spice.nrz_sources((bits > 0).astype(int), t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)])
     run(bench, "full_swing", include)
     d = wave(bench, "full_swing")
     t, vp, vn = d["time"], d["v(sbus_p)"], d["v(sbus_n)"]

@@ -54,10 +54,11 @@ def spiceinit(workdir):
         f.write("\n".join(lines) + "\n")
 
 
-def write_corner(workdir, header, netlist, circuits, channel_file=None, channel=None):
+def write_corner(workdir, header, netlist, circuits, channel_file=None, channel=None, early=0.0):
     """corner.inc, which every deck includes first: the corner's models, the cells' netlist, the
     levels above them (after the netlist, because ngspice keeps a subcircuit's first definition),
-    the bench parts, the slicer pair at fixed codes and the line the decks call `line`."""
+    the bench parts, the slicer pair at fixed codes and the line the decks call `line`, its delay
+    shortened by EARLY (s)."""
     files = [header, netlist] + [os.path.join(circuits, x) for x in LEVELS] + [os.path.join(DECKS, "parts.sp")]
     if channel_file:
         files.append(channel_file)
@@ -68,7 +69,8 @@ def write_corner(workdir, header, netlist, circuits, channel_file=None, channel=
     pair = subckt_text(netlist, "slicer_pair") or subckt_text(os.path.join(circuits, "slicer_pair.sp"), "slicer_pair")
     lines.append(static_pair(pair)[0])
     if channel:
-        lines += [".subckt line tx_p tx_n rx_p rx_n", f"Xch tx_p tx_n rx_p rx_n {channel}", ".ends line"]
+        shorter = f" early={early:.6g}" if early else ""
+        lines += [".subckt line tx_p tx_n rx_p rx_n", f"Xch tx_p tx_n rx_p rx_n {channel}{shorter}", ".ends line"]
     with open(os.path.join(workdir, "corner.inc"), "w") as f:
         f.write("\n".join(lines) + "\n")
 

@@ -21,7 +21,7 @@ Xfront pad_p pad_n iref boost0 boost1 boost2 cal_short sbus_p sbus_n iunit vdd 0
 Xload sbus_p sbus_n vdd vddb 0 bench_bus_load first={first} cload={cload}
 
 .ic v(sbus_p)={bus_ic} v(sbus_n)={bus_ic} v(xfront.xbus.vb)={bus_rest}
-.tran 1p {t_stop} 0 20p
+.tran 1p {t_stop} 0 {tmax}
 
 .control
 set wr_singlescale
