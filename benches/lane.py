@@ -345,8 +345,11 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
 
     A measured phase's slicers share one input, the bus plus an offset from the bench's servo, as
     they share the bus in the lane: each one's kick on the bus is set by the input it sees. The
-    servo integrates one slicer's latched decision while its clock is low, so that the input moves
-    only while every slicer on it is in reset, and its step shrinks by SERVO_RATIO a cycle. In each
+    servo integrates one slicer's latched decision from 2.8 to 3.8 UI after its clock's edge, while
+    every slicer on that input is in reset and the other measured phase's decision has formed: an
+    input step kicks the bus through the slicers' gates, and a window opening at 2.2 UI biased the
+    other phase's regenerating slicers by about a millivolt. Its step shrinks by SERVO_RATIO a
+    cycle. In each
     of three segments it walks onto one slicer's threshold (+h1 after a one, -h1 after a zero, the
     error slicer after a one in phase 0 for L11 and after a zero in phase 2 for L01), while the other
     two decide as they would at that input. The threshold is the input at the sampling instant that
@@ -388,7 +391,7 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
             gain = []
             for m in range(SERVO_CYCLES):
                 tm = edges[2 + s * cycles + m] + k * UI + pins.delay
-                gain += [(tm + 2.2 * UI, first_step * SERVO_RATIO ** m / (1.2 * UI)), (tm + 3.4 * UI, 0.0)]
+                gain += [(tm + 2.8 * UI, first_step * SERVO_RATIO ** m / UI), (tm + 3.8 * UI, 0.0)]
             lines.append(smooth_steps(f"sel{i}", f"sel{i} 0", 1.0 if s == 0 else 0.0, sel, 10e-12))
             lines.append(smooth_steps(f"g{i}", f"g{i} 0", 0.0, gain, 5e-12))
             # dv/dt = -g on 1 pF for a one (its latch's q_n low), from the DAC's DC value
