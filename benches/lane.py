@@ -195,7 +195,7 @@ def step_clocks(bench):
 
 # the bus's clocked steady state
 
-SETTLE_CYCLES = 5          # clock cycles averaged for the bus's common mode
+SETTLE_CYCLES = 4          # clock cycles averaged for the bus's common mode
 SETTLE_TOL = 5e-3          # largest common-mode shift a deck on the real bus may show
 SETTLE_SLOPE = 0.93        # the clocked mean's change for a change of the starting value
 
@@ -282,36 +282,38 @@ APERTURE_AMPLITUDE = 0.05
 @dataclass(frozen=True)
 class Aperture:
     tau0: float             # sampling instant after the bench edge, s
-    width: float            # aperture, 20 to 80 % of the sampling function's weight, s
+    width: float            # aperture, 20 to 80 % of the sampling function's weight, s (None: not measured)
     ck_delay: float         # bench edge to clk_buf's output in this deck, s
 
 
-def step_aperture(bench, full, pins, dac):
-    """Three slicer pairs at code 0 on two copies of the phase clock, each through clk_buf with the
-    rest of a phase's load, at the in-lane bus common mode. Each input is a step from +A to -A (50 mV, 3 ps edges, through 50 ohm a side)
-    that comes 3 ps later every clock cycle, plus its own offset d of 0, +0.6 A or -0.6 A. The
-    decision is one while the step comes after the sampling function's share F = (1 + d / A) / 2
-    of weight has passed. Offset 0 gives the sampling instant (F = 0.5) after the bench edge, and
-    the other two give the 20 % and 80 % points, whose span is the aperture. The offsets are on the
-    inputs: a threshold from the DAC weighs differently while the input moves."""
+def step_aperture(bench, full, pins, dac, width=True):
+    """Slicer pairs at code 0 on copies of the phase clock, each through clk_buf with the rest of a
+    phase's load, at the in-lane bus common mode. Each input is a step from +A to -A (50 mV, 3 ps
+    edges, through 50 ohm a side) that comes 3 ps later every clock cycle, plus its own offset d.
+    The decision is one while the step comes after the sampling function's share F = (1 + d / A) / 2
+    of weight has passed. Offset 0 gives the sampling instant (F = 0.5) after the bench edge. With
+    WIDTH two more pairs at +0.6 A and -0.6 A give the 20 % and 80 % points, whose span is the
+    aperture (the `aperture` deck); the lane takes the instant alone (the `instant` deck). The
+    offsets are on the inputs: a threshold from the DAC weighs differently while the input moves."""
     vdd, a = bench.vdd, APERTURE_AMPLITUDE
     x = np.arange(pins.delay - 5e-12, pins.delay + 61e-12, APERTURE_STEP)
     first = 2e-9
     edges = first + np.arange(len(x) + 1) * TCK
-    offsets = (0.0, 0.6 * a, -0.6 * a)
+    offsets = (0.0, 0.6 * a, -0.6 * a) if width else (0.0,)
     zp, zn = np.array(dac.volts[1][0]) / vdd
-    lines = [params(first=first, cload_one=pins.load(pair=True), cload_two=pins.load(pair=True) - pins.pair, bus_cm=full.bus_cm,
-                    t_stop=edges[-1] + 2 * UI, zp=zp, zn=zn)]
+    lines = [params(first=first, cload_one=pins.load(pair=True), cload_two=pins.load(pair=True) - pins.pair,
+                    bus_cm=full.bus_cm, t_stop=edges[-1] + 2 * UI, zp=zp, zn=zn)]
     for j, off in enumerate(offsets):
         steps = []
         for m, xm in enumerate(x):
             steps += [(edges[m] + xm, -a + off), (edges[m] + xm + 2 * UI, a + off)]
         lines.append(smooth_steps(f"in{j}", f"vi{j} 0", a + off, steps, 3e-12))
-    run(bench, "aperture", "\n".join(lines))
-    d = wave(bench, "aperture")
+    deck = "aperture" if width else "instant"
+    run(bench, deck, "\n".join(lines))
+    d = wave(bench, deck)
     t = d["time"]
     flips = []
-    for j in range(3):
+    for j in range(len(offsets)):
         both = []
         for side in ("qpb", "qmb"):
             dec = np.interp(edges[:-1] + 3 * UI, t, d[f"v(x{j}.{side})"]) < vdd / 2
@@ -322,19 +324,21 @@ def step_aperture(bench, full, pins, dac):
                      f"{x[-1] * 1e12:.0f} ps: {e}")
         flips.append(np.mean(both))
     ck_delay = float(np.nanmedian(crossing_delays(t, d["v(ckb)"], vdd / 2, True, edges[:-1])))
-    tau0, width = flips[0], flips[2] - flips[1]
-    if width <= 0:
+    tau0 = flips[0]
+    span = flips[2] - flips[1] if width else None
+    if width and span <= 0:
         fail(f"aperture: 20 % point {flips[2] * 1e12:.1f} ps not after the 80 % point {flips[1] * 1e12:.1f} ps")
     log(f"sampling instant {tau0 * 1e12:.1f} ps after the bench edge ({(tau0 - ck_delay) * 1e12:+.1f} ps after "
-        f"clk_buf's output); aperture (20 to 80 %) {width * 1e12:.1f} ps at {full.bus_cm:.3f} V common mode")
-    return Aperture(float(tau0), float(width), ck_delay)
+        f"clk_buf's output)" + (f"; aperture (20 to 80 %) {span * 1e12:.1f} ps" if width else "")
+        + f" at {full.bus_cm:.3f} V common mode")
+    return Aperture(float(tau0), span, ck_delay)
 
 
 # in-lane thresholds
 
-SERVO_CYCLES = 9
-SERVO_RATIO = 0.6
-SERVO_READ = 8             # decisions a threshold is read from
+SERVO_CYCLES = 8
+SERVO_RATIO = 0.55
+SERVO_READ = 7             # decisions a threshold is read from
 
 
 def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
@@ -385,8 +389,9 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
             i = f"{k}{s}"
             dc = dac.dc[dk][code]
             # The first step is wide, because the context slicers held on one side shift the bus's
-            # differential through bus_couple's 300 kohm by up to 40 mV (ff_hot).
-            first_step = max(16e-3, 0.5 * abs(dc))
+            # differential through bus_couple's 300 kohm by up to 40 mV (ff_hot), and it reaches
+            # 10 % of the DAC's value more for the gain.
+            first_step = max(20e-3, 0.3 * abs(dc))
             sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
             gain = []
             for m in range(SERVO_CYCLES):
@@ -722,7 +727,7 @@ def step_budget(bench, full, thresholds, aperture, sense, demux_margins, bathtub
     out += list(vbudget.terms) + list(tbudget.terms) + list(hbudget.terms)
     for name, (setup, _) in sorted(demux_margins.items()):
         out.append((f"setup_demux_{name.lower()}_ps", setup * 1e12))
-    out.append(("h1_mv", h1 * 1e3))
+    out += [("h1_mv", h1 * 1e3), ("aperture_ps", aperture.width * 1e12)]
     return out
 
 
@@ -738,7 +743,7 @@ def block_figures(ac, dac, pins, full, aperture, table, sense, codes, shifts):
             ("inlane_offset_after_one_mv", table.offset_one * 1e3),
             ("inlane_offset_after_zero_mv", table.offset_zero * 1e3),
             ("inlane_gain_error_slicer", table.gain_err), ("inlane_offset_error_slicer_mv", table.offset_err * 1e3),
-            ("sensitivity_mv", sense.sensitivity * 1e3), ("aperture_ps", aperture.width * 1e12),
+            ("sensitivity_mv", sense.sensitivity * 1e3),
             ("sample_delay_ps", aperture.tau0 * 1e12), ("h0_mv", full.pda.h0 * 1e3),
             ("sampling_instant_ps", full.instant * 1e12), ("fit_residual_mv", full.residual * 1e3),
             ("cal_short_gain", ac.cal_gain), ("bus_cm_v", full.bus_cm), ("bus_cm_shift_mv", max(shifts) * 1e3),
@@ -904,7 +909,7 @@ def main(argv=None):
         pins = steps("clocks", step_clocks, bench)
         bus_ic = steps("settle", step_settle, bench, ac, pins)
         full = steps("full_swing", step_full_swing, bench, ac, pins, bus_ic)
-        aperture = steps("aperture", step_aperture, bench, full, pins, dac)
+        aperture = steps("aperture", step_aperture, bench, full, pins, dac, args.mode == "model")
         table, shift = steps("thresholds", step_thresholds, bench, ac, dac, full, aperture, pins, bus_ic)
         probes = steps("probes", step_probes, bench, pins)
         sense = steps("sensitivity", step_sensitivity, bench, full, aperture, pins, dac, probes)

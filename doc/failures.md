@@ -247,7 +247,36 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    machine loaded. The bus arrived 12 and 21 ps later, though, and differed by 8 and 12 mV rms after
    that shift, because the channel's LC ladder delays a step by a time that depends on the integration
    step. The instant that places the lane's clocks comes from decks at 20 ps, so the limit stays 20 ps
-   in every deck (scratch runs of `lane.sp` from the CI of 7826ad1).
+   in every deck (scratch runs of `lane.sp` from the CI of 7826ad1). The line is now written with its
+   delay in `T` lines (channel notes 9 and 10), and its waveform no longer follows the step.
+4. **Each DAC operating point took half a second.** Newton does not converge from the start or from
+   the previous code, because the code inverters' outputs on vc stall it, so every point falls back
+   to gmin stepping or the transient operating point (about 450 iterations), and a DC sweep of the
+   codes is no quicker. The DAC deck now solves fourteen codes and builds every code from the bits'
+   weights, which is exact for unit sinks steered into a resistive node and is checked to a tenth of
+   a step on the codes that are not single bits (`step_dac`).
+5. **The thresholds deck with the drawn pair stopped on a time step** (slicer pair layout note 14).
+   Its offsets were behavioural sources in series with the slicer inputs, written as a product of a
+   segment selector and the servo's node. They are now linear controlled sources driven from a node
+   of their own. The deck then runs to its end at tt on the drawn pair with its own DACs, with the
+   servo window in evaluation (1.2 to 1.9 UI) or in reset (2.8 to 3.8 UI), scratch runs recorded in
+   `runs/model_steps_tt.txt`.
+6. **A servo window from 2.2 UI biased the other measured phase by about a millivolt.** The input
+   step of phase 0's servo kicks the bus through its slicers' gates while phase 2's slicers, sampled
+   0.1 UI after their edge, are still regenerating. The worst threshold came out at 10 to 12 % at tt
+   against 5 %. The window now opens at 2.8 UI, after that decision has formed.
+7. **Measuring every slicer at once on inputs of its own raised every in-lane gain to about 1.2.**
+   Each slicer's kick on the bus is set by the input it sees, so slicers on one phase at different
+   offsets kick each other's samples by amounts that do not occur in the lane, where they share the
+   bus. A measured phase's slicers share one input again, in three segments.
+8. **An aperture read through the DACs came out at 40 ps against 27 ps.** With the pair's slicers
+   at +-c the threshold pair weighs a static voltage while the input's weight follows the sampling
+   function, so the flips are not the 20 % and 80 % points. The offsets are on the inputs, one slicer
+   pair an input.
+9. **The logic's training ran for minutes on a loaded machine.** numpy's BLAS threads in the plant
+   model spun against the other runs. Every bench process now runs numpy on one thread.
+10. **`wrdata ... all` wrote the names without v() and repeated the time column.** The demux deck
+    lists its probes, and the bench checks that every flop's nets are in its file.
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
@@ -314,7 +343,15 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
     at tt, at ss_cold and in the DAC fault's copy. After the switch the drawn +h1 slicers decide a one
     every cycle, and the Newton iterations a point roughly triple. The cause was not found. A 50 ohm
     source at the slicer inputs lets the deck finish, but the gate charge drawn through it raises the
-    in-lane thresholds by about 20 %, so that workaround was not kept.
+    in-lane thresholds by about 20 %, so that workaround was not kept. The cause and its fix are in
+    the model and lane bench's note 5.
+15. **The model bench holds the drawn pair at the cost of its StrongARMs, latches and mux alone.**
+    A DAC whose code never changes in a deck is static, so `benches/spice.py` (`static_pair`) takes
+    the pair's extraction, removes every device reached from the code pins and iunit through
+    transistors with the dividers and MIMs on the threshold nets, and stands in the same Thevenin
+    divider and MIMs at the code's DC value. On the thresholds deck at tt this moves no in-lane
+    threshold by more than the measurement's own scatter of about a millivolt, at two thirds of the
+    CPU (`runs/model_steps_tt.txt`).
 
 ## Logic layout (`flow/`)
 

@@ -19,7 +19,7 @@ the twelve StrongARMs on it draw a different mean gate charge than at the operat
 that starts from the operating point runs its whole length with the bus 18 to 30 mV from where a
 running lane holds it (about 50 mV with the first cut's 2 pF coupling). Every deck of
 `benches/lane.py` on the real bus therefore starts the bus where its clocked mean sits at rest. One
-short run on an idle line (the `settle` deck, five clock cycles from rest) measures the shift, and
+short run on an idle line (the `settle` deck, four clock cycles from rest) measures the shift, and
 the full-swing, thresholds and lane decks start the bus at rest less the shift over 0.93, the
 clocked mean's change for a change of the starting value. A deck whose mean lies more than 5 mV
 from rest fails, and the model prints the largest shift as `bus_cm_shift_mv`.
