@@ -65,7 +65,7 @@ def write_corner(workdir, header, netlist, circuits, channel_file=None, channel=
     for f in files:
         if not os.path.exists(f):
             fail(f"missing {f}")
-    lines = [".option klu acct"] + [f".include {f}" for f in files]
+    lines = [".option klu"] + [f".include {f}" for f in files]
     pair = subckt_text(netlist, "slicer_pair") or subckt_text(os.path.join(circuits, "slicer_pair.sp"), "slicer_pair")
     lines.append(static_pair(pair)[0])
     if channel:

@@ -214,8 +214,8 @@ Review of the first lane
      - The bench clocks were ideal sources on the ``clk_buf`` pins.
      - medium
      - Each bench clock comes through a kit inverter.
-     - The ``lane``, ``model`` and ``slicer_trim`` decks;
-       ``tests/test_lane_bench.py::test_clock_driver_places_its_edge_and_refuses_negative_time``.
+     - The ``lane``, ``model`` and ``slicer_trim`` decks (``bench_clock`` in ``benches/decks/parts.sp``);
+       ``tests/test_lane_bench.py::test_bench_clock_places_its_first_edge``.
 
 Review of the changed slicer path
 ---------------------------------
@@ -252,14 +252,15 @@ a 300 ohm source in place of the CTLE).
        whole deck (47.6 mV low at 0 to 10 ns, 42.7 mV at 120 to 130 ns, tt).
      - high
      - Every deck on the real bus (full-swing response, in-lane thresholds, the lane) starts the bus
-       where its clocked mean sits at rest, found by short runs of the deck itself, with
-       bus_couple's bias node held at rest; a deck whose mean lies more than 5 mV from rest fails.
+       where its clocked mean sits at rest, found by one short run on an idle line (the ``settle``
+       deck), with bus_couple's bias node held at rest; a deck whose mean lies more than 5 mV from
+       rest fails.
        ``slicer_trim`` is not settled this way: its thresholds sit within a few mV of zero, where the
        gain error moves them little.
      - ``bus_cm_shift_mv`` printed by ``lane`` (``runs/lane_tt.txt`` and the other
        ``runs/lane_*.txt``); the 5 mV check stops ``model`` and ``lane``, and
        ``tests/test_lane_bench.py::test_check_settled_within_and_beyond_either_side`` and
-       ``tests/test_lane_bench.py::test_settle_bus_steps_to_rest_on_a_linear_bus`` cover it.
+       ``tests/test_lane_bench.py::test_settle_moves_the_start_by_the_shift_over_the_slope`` cover it.
    * - C3
      - Only 340 fF a side holds the threshold nodes' common mode (the third MIM is across the pair),
        so the threshold pair's own kick swings it 818.6 to 861.0 mV a cycle at tt.
@@ -295,3 +296,58 @@ a 300 ohm source in place of the CTLE).
      - low
      - ``slicer_path`` runs both polarities on both slicers.
      - Rows ``slicer_path_slack`` and ``slicer_path_wrong_bits`` at ss_hot and ss_cold (CI).
+
+Review of the first version
+---------------------------
+
+Held on the finished first version, from a clean-clone sign-off run, each netlist and bench read as
+a designer would, with short scratch runs of one deck at one corner. The findings that this version
+has closed are listed here; the others are taken up by the second version's parts (phase
+interpolators and clock recovery, the front end's second cut, the IIR tap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D6
+     - The operating point relied on 10 Gohm shunts: without ``rshunt`` the ss_cold lane's operating
+       point failed (singular at CTLE stage 2's feedback node, trouble at ``iref``), and a crossed
+       corner stopped at ``iref`` even with them.
+     - medium
+     - Every node has a DC path in the circuit, with its reason beside the device, and no deck sets
+       ``rshunt`` (``benches/spice.py`` writes every deck's options).
+     - Every deck of ``model``, ``lane`` and ``lane19`` at its corners, and the block benches, in
+       CI (``runs/ci_budget.txt``); the operating points at the five and the crossed corners in
+       ``runs/rshunt.txt``.
+
+Review of the second version's plan
+-----------------------------------
+
+Held on the plan of the second version before any of it was built. The findings on clock recovery
+and the IIR tap are answered in the plan and get their rows with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S3
+     - The CPU plan did not close: the first version's CI took 185 CPU-minutes, and 1 h 54 min on
+       two cores, six minutes inside the limit, before any part of the second version.
+     - high
+     - A budget for every bench, kept measured on two cores at every issue. The model steps measure
+       only what training, the budgets and the model's eye take, each a plain deck; the slicer decks
+       hold the drawn pair with its DACs at a fixed code as their Thevenin equivalent; the lane deck
+       runs a shorter preamble and trailer; the line carries its delay in ``T`` lines; the trim
+       bench, the flow and the faults are cheaper.
+     - ``runs/ci_budget.txt``: each bench's CPU seconds at each corner and sample, the faults', the
+       sum and the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone.

@@ -2,6 +2,7 @@
 measurements they call), on signals with known answers. No simulation runs."""
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -84,6 +85,23 @@ def test_demux_stream_reads_before_each_rising_edge():
 
 
 # clocks
+
+def test_bench_clock_places_its_first_edge():
+    """bench_clock's sine, as benches/decks/parts.sp writes it, starts low and rises through vdd / 2
+    at FIRST, and its inverters run from the bench's own supply."""
+    text = open(os.path.join(spice.DECKS, "parts.sp")).read()
+    body = text.split(".subckt bench_clock")[1].split(".ends")[0]
+    source = body.split("SIN(")[1].split(")\n")[0]
+    vdd, first = 1.2, 1e-9
+    args = re.findall(r"\{[^}]*\}|\S+", source)
+    vo, va, freq, td, theta, phase = (eval(x.strip("{}"), {"vdd": vdd, "first": first}) for x in args)
+    t = np.linspace(0, 3e-9, 30001)
+    v = np.where(t < td, vo + va * np.sin(np.radians(phase)),
+                 vo + va * np.sin(2 * np.pi * freq * (t - td) + np.radians(phase)))
+    assert (theta, v[0]) == (0, pytest.approx(0.0))
+    assert timing.crossings(t, v, vdd / 2, True)[0] == pytest.approx(first, abs=1e-12)
+    assert "vddb" in body and " vdd " not in body
+
 
 def test_smooth_steps_reach_each_level():
     line = spice.smooth_steps("x", "n 0", 0.0, [(1e-9, 0.45), (2e-9, -0.45), (3e-9, -0.45)], 60e-12)

@@ -41,6 +41,7 @@ Cd2 d2 0 20f
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 wrdata aperture.txt v(ckb) v(x0.qpb) v(x0.qmb) v(x1.qpb) v(x1.qmb) v(x2.qpb) v(x2.qmb)
 .endc
 .end

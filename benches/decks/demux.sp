@@ -45,6 +45,7 @@ Cclk300 clk300 0 50f
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 * every flop's d and clock pin
 wrdata demux.txt v(d0) v(d1) v(d2) v(d3) v(e0) v(xdmx.a0) v(xdmx.a1) v(xdmx.a2) v(xdmx.ae)
 + v(xdmx.c0p) v(xdmx.c1p) v(xdmx.c2p) v(xdmx.c3p) v(xdmx.divd) v(xdmx.h0) v(xdmx.h1) v(xdmx.h2)

@@ -27,6 +27,7 @@ Xload sbus_p sbus_n vdd vddb 0 bench_bus_load first={first} cload={cload}
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 wrdata full_swing.txt v(sbus_p) v(sbus_n)
 .endc
 .end

@@ -25,6 +25,7 @@ Cd0 d0 0 20f
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 wrdata instant.txt v(ckb) v(x0.qpb) v(x0.qmb)
 .endc
 .end

@@ -41,6 +41,7 @@ Xlane pad_p pad_n ck0 ck1 ck2 ck3 iref boost0 boost1 boost2 cal_short frc_en frc
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 meas tran ivdd_avg avg i(Vdd) from=$&t_meas0 to=$&t_meas1
 wrdata lane.txt v(xlane.sbus_p) v(xlane.sbus_n) v(clk300) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xlane.xcore.d0) v(xlane.xcore.d1) v(xlane.xcore.d2) v(xlane.xcore.d3)

@@ -27,6 +27,7 @@ Cwdmx dmx 0 20f
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 wrdata probes.txt v(ckbp) v(pp) v(ds) v(qs) v(dh) v(qh) v(dsel) v(dmx)
 .endc
 .end

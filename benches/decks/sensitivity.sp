@@ -37,6 +37,7 @@ Crq rq 0 5f
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 wrdata sensitivity.txt v(ckba) v(ckbc) v(cp) v(cn) v(xpr.qp) v(d) v(rq)
 .endc
 .end

@@ -30,6 +30,7 @@ Xload sbus_p sbus_n vdd vddb 0 bench_bus_load first={first} cload={cload}
 
 .control
 run
+rusage totiter tranpoints
 let buscm = (v(sbus_p) + v(sbus_n)) / 2
 meas tran bus_mean avg buscm from=$&t_from to=$&t_stop
 .endc

@@ -77,6 +77,7 @@ Xs32 in3_p in3_n ckb3 o32_p o32_n t32_p t32_n vdd 0 strongarm
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter tranpoints
 wrdata thresholds.txt v(sbus_p) v(sbus_n) v(off0) v(off2) v(xp0.qpb) v(xp0.qmb) v(e0_n) v(xp2.qpb) v(xp2.qmb) v(e2_n)
 .endc
 .end
