@@ -249,14 +249,15 @@ def step_full_swing(bench, ac, pins, bus_ic):
     as a symbol response (model/cursors.py)."""
     code = ac.pick
     delay = ac.codes[code]["instant"]
-    t_tx0 = 1e-9
+    t_tx0 = 0.2e-9
     main = int(np.floor(delay / UI))
     lo, hi = main - FIT_PRE, main + FIT_POST
     bits = 2 * prbs7(FIT_BITS + hi + 4) - 1
     placement = t_tx0 + delay - (pins.delay + 15e-12) + 4 * UI * (max(lo - 8, 0) // 4)
     t_stop = t_tx0 + (lo + FIT_BITS) * UI + 0.1e-9
     include = "\n".join([params(**spice.boost_params(code), first=placement, cload=pins.load(strongarms=3), bus_ic=bus_ic,
-                                bus_rest=ac.bus_rest, t_stop=t_stop, tmax=TMAX), spice.nrz_sources((bits > 0).astype(int), t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)])
+                                bus_rest=ac.bus_rest, t_stop=t_stop, tmax=TMAX),
+                         spice.nrz_sources((bits > 0).astype(int), t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)])
     run(bench, "full_swing", include)
     d = wave(bench, "full_swing")
     t, vp, vn = d["time"], d["v(sbus_p)"], d["v(sbus_n)"]
