@@ -24,16 +24,21 @@ BENCH_EDGE = 30e-12
 # came out wrong by more than 0.6 mV, because the tail node had settled higher during the long reset.
 RESET_EDGE = 0.1e-9
 FIRST_EDGE = RESET_EDGE + TCK / 2
-READ_DELAY = TCK / 2 + 0.2e-9  # bench edge to reading a decision: the mux latch has closed on it
+READ_DELAY = TCK / 2 - 50e-12  # bench edge to reading a decision, with ck still high at the mux
+STOP_AFTER_READ = 20e-12
 APERTURE = 0.1e-9             # bench edge to the StrongARM's sampling instant (clk_buf included)
 TMAX = 50e-12
 BOOST = 7                     # the code the tt lane picks
 STEPS = (32, 16, 8, 4, 2, 1)
 COUNT = 1                     # decisions a slicer a step
-RAMP_LOW = -3e-3
-RAMP_STEP = 1e-3              # a cycle
-RAMP_MARGIN = 3e-3            # above the largest DAC step under a code found
+RAMP_LOW = -1e-3
+RAMP_STEP = 2e-3              # a cycle
+RAMP_MARGIN = 1e-3            # above the largest DAC step under a code found
 RAMP_CYCLES = 40              # at most
+REGEN_LEVELS = (0.05, 0.4)    # StrongARM output differential through which regeneration is timed
+INSTANT = 1e-12               # spacing of the instants at which it is read
+SETTLED = "settled.ic"
+CODE_INVERTER = re.compile(r"(^|[._])c\d[bh]$")   # slicer_dac's cNb and cNh
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp"]
 STDCELL = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
@@ -47,6 +52,10 @@ SLICERS = [
 # The +h1 slicer is counted on d, through the forced mux, as the sequencer sees it; the -h1 slicer
 # on its own latch (the mux's other input), so that all three are searched in one cycle a step.
 COUNTED = {"plus": "v(d)", "minus": "v(xt.qm)", "error": "v(e)"}
+
+# each slicer's StrongARM outputs, out_p then out_n (out_p falls for a one)
+STRONGARM = {"plus": ("v(xt.op_p)", "v(xt.op_n)"), "minus": ("v(xt.om_p)", "v(xt.om_n)"),
+             "error": ("v(xe.o_p)", "v(xe.o_n)")}
 
 LOG = None
 
@@ -119,6 +128,45 @@ def ramp_threshold(vin, dec):
         raise BenchError(f"{e} ({vin[0]*1e3:+.1f} to {vin[-1]*1e3:+.1f} mV)")
 
 
+def regeneration(differential, levels=REGEN_LEVELS, spacing=INSTANT):
+    """When a StrongARM output differential, taken in its own decision's sign at instants SPACING
+    apart from the clock edge, first reaches the lower level, and the time constant with which it
+    grows from there to the upper one."""
+    m = np.asarray(differential, dtype=float)
+    if m.ndim != 1 or not np.all(np.isfinite(m)):
+        raise BenchError("StrongARM differential missing or garbled")
+    times = []
+    for level in levels:
+        above = np.flatnonzero(m >= level)
+        if not len(above) or above[0] == 0:
+            raise BenchError(f"the StrongARM differential does not regenerate through {level} V "
+                             f"in its decision's sign")
+        j = above[0]
+        times.append((j - 1 + (level - m[j - 1]) / (m[j] - m[j - 1])) * spacing)
+    return times[0], (times[1] - times[0]) / np.log(levels[1] / levels[0])
+
+
+def refined_threshold(vin, decisions, differentials, levels=REGEN_LEVELS):
+    """The threshold between the two ramp cycles that bracket it, from their StrongARMs'
+    regeneration. A latch's differential grows as D exp(t / tau) from an imbalance D that is
+    proportional to the input's distance from the threshold, so the cycle that reaches a level
+    later started that much closer: |D_below| / |D_above| = exp(-(t_below - t_above) / tau).
+    Unlike the differentials at one instant, this holds when one cycle lies so close to the
+    threshold that the latch pairs' own offset turns it late."""
+    coarse = ramp_threshold(vin, decisions)
+    vin = np.asarray(vin, dtype=float)
+    diff = np.asarray(differentials, dtype=float)
+    if diff.ndim != 2 or diff.shape[0] != len(vin) or diff.shape[1] < 2:
+        raise BenchError("the StrongARM differentials do not match the ramp's cycles")
+    upper = int(np.searchsorted(vin, coarse))
+    if decisions[upper - 1] or not decisions[upper]:
+        raise BenchError(f"the decisions around {coarse*1e3:+.1f} mV do not turn from zero to one")
+    t_below, tau_below = regeneration(-diff[upper - 1], levels)
+    t_above, tau_above = regeneration(diff[upper], levels)
+    ratio = np.exp(-(t_below - t_above) / (0.5 * (tau_below + tau_above)))
+    return float(vin[upper - 1] + (vin[upper] - vin[upper - 1]) * ratio / (1 + ratio))
+
+
 def raw_offset(threshold, dac_dc):
     """The threshold with the DAC's output taken out: what the slicer decides at thr_p = thr_n."""
     if not (np.isfinite(threshold) and np.isfinite(dac_dc)):
@@ -134,13 +182,23 @@ def worst_magnitude(values):
 
 
 def parse_search(text):
-    """Each slicer's (code, ones) pairs and final code from the deck's echo lines."""
+    """Each slicer's (code, ones) pairs, its final code and its DAC output at each code tried, from
+    the deck's echo lines."""
     records = {name: [] for name, *_ in SLICERS}
+    dac = {name: {} for name, *_ in SLICERS}
     final = {}
-    for m in re.finditer(r"^trim_step (\w+) (-?\d+) (\d+)\s*$", text, re.M):
-        if m.group(1) not in records:
-            raise BenchError(f"unknown slicer {m.group(1)} in the search log")
-        records[m.group(1)].append((int(m.group(2)), int(m.group(3))))
+    for m in re.finditer(r"^trim_step (\w+) (-?\d+) (\d+) (\S+)\s*$", text, re.M):
+        name, code = m.group(1), int(m.group(2))
+        if name not in records:
+            raise BenchError(f"unknown slicer {name} in the search log")
+        try:
+            value = float(m.group(4))
+        except ValueError:
+            raise BenchError(f"slicer {name}: DAC output {m.group(4)!r} at code {code} is not a number")
+        if not np.isfinite(value):
+            raise BenchError(f"slicer {name}: DAC output {value} at code {code}")
+        records[name].append((code, int(m.group(3))))
+        dac[name][code] = value
     for m in re.finditer(r"^trim_final (\w+) (-?\d+)\s*$", text, re.M):
         final[m.group(1)] = int(m.group(2))
     latch = [int(n) for n in re.findall(r"^trim_latch plus (\d+)\s*$", text, re.M)]
@@ -151,7 +209,7 @@ def parse_search(text):
         if len(records[name]) != len(STEPS) + 1 or name not in final:
             raise BenchError(f"search log of slicer {name}: {len(records[name])} steps, "
                              f"final {'found' if name in final else 'missing'}")
-    return records, final
+    return records, final, dac
 
 
 def parse_dac(text):
@@ -197,7 +255,9 @@ def run_spice(workdir, name, deck):
     if res.returncode != 0 or bad:
         raise BenchError(f"ngspice {name} failed (rc {res.returncode}): " + "; ".join(bad[:5]))
     iters = re.findall(r"Total iterations = (\d+)", text)
-    log(f"ngspice {name}: {time.time() - t0:.0f} s" + (f", {iters[-1]} iterations" if iters else ""))
+    points = re.findall(r"Transient timepoints = (\d+)", text)
+    log(f"ngspice {name}: {time.time() - t0:.0f} s, iterations {' '.join(iters) or 'none'}" +
+        (f", time points {' '.join(points)}" if points else ""))
     return text
 
 
@@ -269,17 +329,17 @@ def control(vdd):
     """The search in the deck's own control language, so that one ngspice run (one mismatch
     sample) serves every step; then the ramp at the codes found."""
     half = COUNT / 2
-    t_stop = read_time(COUNT - 1) + 50e-12
+    t_stop = read_time(COUNT - 1) + STOP_AFTER_READ
     c = [".control", "set wr_singlescale", "set wr_vecnames"]
     for name, *_ in SLICERS:
-        c.append(f"set code_{name} = 0")
+        c += [f"set code_{name} = 0", f"let dac_lo_{name} = 0", f"let dac_hi_{name} = 0"]
 
     # search
     c.append("foreach step " + " ".join(str(step) for step in STEPS) + " 0")
     for name, prefix, _, _ in SLICERS:
         c += apply_code(name, prefix, vdd, "  ")
     c.append(f"  tran 10p {t_stop:.4e} 0 {TMAX:.1e}")
-    for name, _, node, _ in SLICERS:
+    for name, _, node, (tp, tn) in SLICERS:
         terms, latch = [], []
         for k in range(COUNT):
             c.append(f"  meas tran dec_{name}_{k} find {COUNTED[name]} at={read_time(k):.4e}")
@@ -290,9 +350,18 @@ def control(vdd):
         if latch:
             c += [f"  let ones = {' + '.join(latch)}",
                   f'  echo "trim_latch {name} $&ones"']
+        # The transient starts at the operating point, so its first values are the DAC's settled
+        # output at this code. The last code with ones is the one under the code found, the last
+        # without is the code found itself.
         c += [f"  let ones = {' + '.join(terms)}",
               f"  let code = $code_{name}",
-              f'  echo "trim_step {name} $&code $&ones"',
+              f"  let dac = v({tp})[0] - v({tn})[0]",
+              f'  echo "trim_step {name} $&code $&ones $&dac"',
+              f"  if ones gt {half}",
+              f"    let dac_lo_{name} = dac",
+              "  else",
+              f"    let dac_hi_{name} = dac",
+              "  end",
               "  if $step gt 0",
               f"    let code = code + $step * (2 * (ones gt {half}) - 1)",
               "  else",
@@ -300,28 +369,16 @@ def control(vdd):
               "  end",
               f'  set code_{name} = "$&code"']
     c.append("end")
+    c.append("rusage totiter tranpoints")
     for name, *_ in SLICERS:
         c.append(f'echo "trim_final {name} $code_{name}"')
-
-    # DAC outputs one code under the codes found, then at them
-    for name, prefix, _, _ in SLICERS:
-        c += apply_code(name, prefix, vdd, "", shift=-1)
-    c.append("op")
-    for name, _, _, (tp, tn) in SLICERS:
-        c += [f"let dac = v({tp}) - v({tn})",
-              f'set below_{name} = "$&dac"']
-    for name, prefix, _, _ in SLICERS:
-        c += apply_code(name, prefix, vdd, "")
-    c.append("op")
 
     # The search leaves each threshold between zero and its DAC's step from the code under it,
     # which is far more than one LSB at a code where the DAC's mismatch bunches up (the major carry),
     # so the ramp runs from RAMP_LOW to the largest such step and a margin.
     c.append(f"let high = {RAMP_LOW}")
-    for name, _, _, (tp, tn) in SLICERS:
-        c += [f"let dac = v({tp}) - v({tn})",
-              f'echo "dac_dc {name} $&dac"',
-              f"let top = dac - $below_{name} + {RAMP_MARGIN}",
+    for name, *_ in SLICERS:
+        c += [f"let top = dac_hi_{name} - dac_lo_{name} + {RAMP_MARGIN}",
               "let high = high + (top gt high) * (top - high)"]
     t0 = FIRST_EDGE + APERTURE
     c += [f"let cycles = ceil((high - {RAMP_LOW}) / {RAMP_STEP}) + 1",
@@ -329,22 +386,27 @@ def control(vdd):
           f"let high = {RAMP_LOW} + (cycles - 1) * {RAMP_STEP}",
           f'echo "ramp_window {RAMP_LOW} $&high $&cycles"',
           f"let t_end = {t0} + (cycles - 1) * {TCK}",
-          f"let t_stop = {read_time(0) + 50e-12} + (cycles - 1) * {TCK}"]
+          f"let t_stop = {read_time(0) + STOP_AFTER_READ} + (cycles - 1) * {TCK}"]
+    for name, prefix, _, _ in SLICERS:
+        c += apply_code(name, prefix, vdd, "")
     for src, sign in (("vrp", 0.5), ("vrn", -0.5)):
         c += [f"let v_end = {sign} * high",
               f"alter @{src}[pwl] = [ 0 {sign * RAMP_LOW:.6e} {t0:.6e} {sign * RAMP_LOW:.6e} $&t_end $&v_end ]"]
     c.append(f"tran 10p $&t_stop 0 {TMAX:.1e}")
-    c.append("rusage totiter")
-    c.append("wrdata ramp.txt " + " ".join(node for _, _, node, _ in SLICERS))
+    c.append("rusage totiter tranpoints")
+    for name, _, _, (tp, tn) in SLICERS:
+        c += [f"let dac = v({tp})[0] - v({tn})[0]",
+              f'echo "dac_dc {name} $&dac"']
+    c.append("wrdata ramp.txt " + " ".join(node for _, _, node, _ in SLICERS) + " " +
+             " ".join(" ".join(STRONGARM[name]) for name, *_ in SLICERS))
     c.append(".endc")
     return "\n".join(c)
 
 
-def apply_code(name, prefix, vdd, indent, shift=0):
-    """Control lines that set a slicer's seven code sources to its code variable (plus shift), two's
-    complement. Code 64, where a search can end out of range, is applied as 63; the bench fails it
-    later."""
-    lines = [f"let code = $code_{name} + {shift}",
+def apply_code(name, prefix, vdd, indent):
+    """Control lines that set a slicer's seven code sources to its code variable, two's complement.
+    Code 64, where a search can end out of range, is applied as 63; the bench fails it later."""
+    lines = [f"let code = $code_{name}",
              "let code = code - (code gt 63)",
              "let u = code + 128 * (code lt 0)"]
     for i in range(7):
@@ -368,7 +430,8 @@ def parse_window(text):
 
 
 def ramp_decisions(path, vdd, window):
-    """The ramp's input at each cycle's sampling instant and every slicer's decision of that cycle."""
+    """The ramp's input at each cycle's sampling instant, every slicer's decision of that cycle and
+    its StrongARM's output differential from that cycle's clock edge to the next reset."""
     low, high, cycles = window
     with open(path) as f:
         names = f.readline().split()
@@ -381,26 +444,62 @@ def ramp_decisions(path, vdd, window):
     if cols["time"][-1] < t_read[-1]:
         raise BenchError(f"{path} ends before the ramp's last decision")
     vin = low + (high - low) * k / (cycles - 1)
-    out = {}
+    instants = (FIRST_EDGE + k * TCK)[:, None] + np.arange(0, TCK / 2, INSTANT)[None, :]
+    decisions, differentials = {}, {}
     for name, _, node, _ in SLICERS:
-        if node not in cols:
-            raise BenchError(f"{node} missing from {path}")
-        out[name] = np.interp(t_read, cols["time"], cols[node]) > vdd / 2
-    return vin, out
+        out_p, out_n = STRONGARM[name]
+        for n in (node, out_p, out_n):
+            if n not in cols:
+                raise BenchError(f"{n} missing from {path}")
+        decisions[name] = np.interp(t_read, cols["time"], cols[node]) > vdd / 2
+        differentials[name] = (np.interp(instants, cols["time"], cols[out_n]) -
+                               np.interp(instants, cols["time"], cols[out_p]))
+    return vin, decisions, differentials
 
 
-def deck(ctx):
+def deck(ctx, commands, nodesets=()):
     inc = [ctx.header, ctx.netlist] + [os.path.join(ROOT, "circuits", lvl) for lvl in LEVELS] + [ctx.stdcell]
+    # At the default reltol of 1e-3 a threshold moved by up to 1.7 mV between 50 and 20 ps steps,
+    # and at 5e-4 it stays within 0.4 mV of a run at 1e-4. xmu 0.40 damps the trapezoidal rule,
+    # which stalled (timestep too small) in a slow regeneration, and at 0.45 one mismatch sample
+    # still stalled. Gear integration was 1.3 mV off. The direct Newton attempt never converges on
+    # this deck from scratch, so the settling run goes straight to gmin stepping (noopiter).
+    options = "reltol=5e-4 xmu=0.40 gminfactor=3 noinit" + ("" if nodesets else " noopiter")
     return "\n".join([f"* anirx slicer_trim at {ctx.corner}: slicer_pair and err_slicer on lane_front",
-                      # At the default reltol of 1e-3 a threshold moved by up to 1.7 mV between 50
-                      # and 20 ps steps, and at 5e-4 it stays within 0.4 mV of a run at 1e-4. xmu 0.40
-                      # damps the trapezoidal rule, which stalled (timestep too small) in a slow
-                      # regeneration, and at 0.45 one mismatch sample still stalled. Gear integration
-                      # was 1.3 mV off. The direct Newton attempt never converges on this deck, so
-                      # noopiter goes straight to gmin stepping.
-                      ".option reltol=5e-4 xmu=0.40 noopiter gminfactor=3 noinit"] +
+                      f".option {options}"] +
                      [f".include {p}" for p in inc] +
-                     ["", netlist(ctx.vdd), "", control(ctx.vdd), ".end", ""])
+                     ["", netlist(ctx.vdd)] + list(nodesets) + ["", commands, ".end", ""])
+
+
+def settle_control():
+    return "\n".join([".control", "op", "rusage totiter", f"wrnodev {SETTLED}", ".endc"])
+
+
+def read_nodesets(path):
+    """The settling run's operating point as nodesets for every operating point of the trim run,
+    less the DACs' code inverters. Each search step starts from it in a few Newton iterations where
+    gmin stepping took some 165. The inverters' outputs swing rail to rail with the code, and a
+    nodeset on the wrong rail kept Newton from converging at every step."""
+    try:
+        text = open(path).read()
+    except OSError:
+        raise BenchError(f"missing {path}: the settling run wrote no operating point")
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        m = re.match(r"^\.ic v\(([^)]+)\) = (\S+)\s*$", line)
+        try:
+            value = float(m.group(2)) if m else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise BenchError(f"{path}: unreadable line {line!r}")
+        if not CODE_INVERTER.search(m.group(1)):
+            lines.append(f".nodeset v({m.group(1)})={m.group(2)}")
+    if not lines:
+        raise BenchError(f"{path} holds no node voltages")
+    return lines
 
 
 class Ctx:
@@ -427,9 +526,11 @@ def main():
             if not os.path.exists(path):
                 raise BenchError(f"missing {path}")
         spiceinit(ctx.dir)
-        text = run_spice(ctx.dir, "trim", deck(ctx))
+        run_spice(ctx.dir, "settle", deck(ctx, settle_control()))
+        nodesets = read_nodesets(os.path.join(ctx.dir, SETTLED))
+        text = run_spice(ctx.dir, "trim", deck(ctx, control(ctx.vdd), nodesets))
 
-        records, final = parse_search(text)
+        records, final, tried = parse_search(text)
         codes = {}
         for name, *_ in SLICERS:
             codes[name] = replay_search(records[name], COUNT)
@@ -443,13 +544,20 @@ def main():
             raise BenchError("trim out of range: " + ", ".join(bad))
 
         dac = parse_dac(text)
-        vin, decisions = ramp_decisions(os.path.join(ctx.dir, "ramp.txt"), ctx.vdd, parse_window(text))
+        vin, decisions, differentials = ramp_decisions(os.path.join(ctx.dir, "ramp.txt"), ctx.vdd,
+                                                       parse_window(text))
         residual, raw = {}, {}
         for name, *_ in SLICERS:
-            residual[name] = ramp_threshold(vin, decisions[name])
+            residual[name] = refined_threshold(vin, decisions[name], differentials[name])
             raw[name] = raw_offset(residual[name], dac[name])
-            log(f"slicer {name}: threshold {residual[name]*1e3:+.2f} mV at code {codes[name]:+d}, "
-                f"DAC {dac[name]*1e3:+.2f} mV, raw offset {raw[name]*1e3:+.2f} mV")
+            if codes[name] not in tried[name] or codes[name] - 1 not in tried[name]:
+                raise BenchError(f"slicer {name}: the search did not try codes {codes[name] - 1:+d} "
+                                 f"and {codes[name]:+d}")
+            step = tried[name][codes[name]] - tried[name][codes[name] - 1]
+            log(f"slicer {name}: threshold {residual[name]*1e3:+.2f} mV at code {codes[name]:+d} "
+                f"(ramp {''.join(str(int(x)) for x in decisions[name])}), "
+                f"DAC {dac[name]*1e3:+.2f} mV (search {tried[name][codes[name]]*1e3:+.2f}), "
+                f"step under it {step*1e3:.2f} mV, raw offset {raw[name]*1e3:+.2f} mV")
         worst = worst_magnitude(residual.values())
     except BenchError as e:
         log("FAILED: " + str(e))

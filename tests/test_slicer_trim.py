@@ -1,6 +1,7 @@
 """Unit tests of the slicer_trim bench's own arithmetic: the trim search, its replay, the ramp
-threshold, the raw offset, the worst residual and the log parsers; and the bench's control
-language run in ngspice on ideal stand-in slicers (tests/cases/slicer_trim_stub.sp)."""
+threshold and its refinement on the StrongARM's regeneration, the raw offset, the worst residual,
+the operating point's nodesets and the log parsers; and the bench's control language run in ngspice
+on ideal stand-in slicers (tests/cases/slicer_trim_stub.sp)."""
 import os
 import sys
 
@@ -99,6 +100,68 @@ def test_ramp_threshold_fails_without_a_crossing_or_on_bad_input():
         st.ramp_threshold(np.where(vin > 5e-3, np.nan, vin), vin > 2.3e-3)
 
 
+TAU = 30e-12
+
+
+def regenerating(vin, threshold, gain=1.0, tau=TAU, delay=90e-12):
+    """StrongARM differentials of an ideal latch at the bench's instants after each clock edge."""
+    instants = np.arange(0, st.TCK / 2, st.INSTANT)
+    growth = np.exp(np.clip(instants - delay, 0, None) / tau) * (instants >= delay)
+    return np.clip(gain * (np.asarray(vin)[:, None] - threshold) * growth[None, :], -1.2, 1.2)
+
+
+@pytest.mark.parametrize("threshold", [0.31e-3, 1.77e-3, 2.96e-3, -0.62e-3])
+def test_refined_threshold_known_answer(threshold):
+    vin = np.arange(-1, 8, 2) * 1e-3
+    found = st.refined_threshold(vin, vin > threshold, regenerating(vin, threshold))
+    assert found == pytest.approx(threshold, abs=0.01e-3)
+
+
+def test_refined_threshold_lies_nearer_the_cycle_that_regenerates_later():
+    # 0.2 mV above the lower input and 0.2 mV under the upper one: a swapped ratio lands 1.6 mV off
+    vin = np.arange(-1, 8, 2) * 1e-3
+    low = st.refined_threshold(vin, vin > 1.2e-3, regenerating(vin, 1.2e-3))
+    high = st.refined_threshold(vin, vin > 2.8e-3, regenerating(vin, 2.8e-3))
+    assert low == pytest.approx(1.2e-3, abs=0.01e-3)
+    assert high == pytest.approx(2.8e-3, abs=0.01e-3)
+
+
+def test_refined_threshold_takes_a_late_turn():
+    # the cycle under the threshold leans towards a one before its latch turns it
+    vin = np.arange(-1, 8, 2) * 1e-3
+    diff = regenerating(vin, 1.05e-3)
+    instants = np.arange(0, st.TCK / 2, st.INSTANT)
+    diff[1] += 0.006 * np.exp(-((instants - 250e-12) / 60e-12) ** 2)
+    assert st.refined_threshold(vin, vin > 1.05e-3, diff) == pytest.approx(1.05e-3, abs=0.02e-3)
+
+
+def test_regeneration_times_and_time_constant():
+    instants = np.arange(0, st.TCK / 2, st.INSTANT)
+    diff = 1e-3 * np.exp(instants / TAU)
+    start, tau = st.regeneration(np.clip(diff, -1.2, 1.2))
+    assert start == pytest.approx(TAU * np.log(50), abs=0.2e-12)
+    assert tau == pytest.approx(TAU, rel=0.01)
+
+
+def test_refined_threshold_fails_on_bad_input():
+    vin = np.arange(-1, 8, 2) * 1e-3
+    diff = regenerating(vin, 1.2e-3)
+    with pytest.raises(st.BenchError):
+        st.refined_threshold(vin, vin > 1.2e-3, diff[:-1])
+    garbled = diff.copy()
+    garbled[2, 300] = np.nan
+    with pytest.raises(st.BenchError):
+        st.refined_threshold(vin, vin > 1.2e-3, garbled)
+    with pytest.raises(st.BenchError):
+        st.refined_threshold(vin, vin > 1.2e-3, 0.01 * diff)
+    with pytest.raises(st.BenchError):
+        st.refined_threshold(vin, vin > 1.2e-3, -diff)
+    glitch = vin > 1.2e-3
+    glitch[2] = False
+    with pytest.raises(st.BenchError):
+        st.refined_threshold(vin, glitch, diff)
+
+
 def test_raw_offset_takes_the_dac_out():
     assert st.raw_offset(1.5e-3, 7.46e-3) == pytest.approx(-5.96e-3)
     assert st.raw_offset(1.5e-3, -11.83e-3) == pytest.approx(13.33e-3)
@@ -127,16 +190,18 @@ def search_log(final_plus=-3, latch_plus=None):
             n = ones_for(offset, step)(c)
             if name == "plus":
                 lines.append(f"trim_latch plus {n if latch_plus is None else latch_plus}")
-            lines.append(f"trim_step {name} {c} {n}")
+            lines.append(f"trim_step {name} {c} {n} {c * step:.6e}")
         lines.append(f"trim_final {name} {final if name != 'plus' else final_plus}")
     return "\n".join(lines) + "\n"
 
 
 def test_parse_search_reads_every_slicer():
-    records, final = st.parse_search(search_log())
+    records, final, dac = st.parse_search(search_log())
     assert final == {"plus": -3, "minus": 3, "error": -3}
     assert st.replay_search(records["plus"], 1) == -3
     assert len(records["error"]) == len(st.STEPS) + 1
+    assert dac["error"][-3] == pytest.approx(-18e-3)
+    assert dac["minus"][3] - dac["minus"][2] == pytest.approx(STEP)
 
 
 def test_parse_search_fails_on_missing_or_garbled_lines():
@@ -145,6 +210,10 @@ def test_parse_search_fails_on_missing_or_garbled_lines():
         st.parse_search(text.replace("trim_final minus 3\n", ""))
     with pytest.raises(st.BenchError):
         st.parse_search(text.replace("trim_step error 0 0", "trim_step error x 0"))
+    with pytest.raises(st.BenchError):
+        st.parse_search(text.replace("trim_step minus 0 1 0.000000e+00", "trim_step minus 0 1 nan"))
+    with pytest.raises(st.BenchError):
+        st.parse_search(text.replace("trim_step minus 0 1 0.000000e+00", "trim_step minus 0 1"))
     with pytest.raises(st.BenchError):
         st.parse_search(search_log(latch_plus=0))
     with pytest.raises(st.BenchError):
@@ -169,16 +238,42 @@ def test_parse_window():
 
 def test_ramp_decisions_fail_on_a_truncated_file(tmp_path):
     path = tmp_path / "ramp.txt"
-    window = (-3e-3, 9e-3, 13)
-    path.write_text("time v(xt.qp) v(xt.qm) v(e)\n0 0 0 0\n")
+    window = (-1e-3, 7e-3, 5)
+    names = ["time", "v(xt.qp)", "v(xt.qm)", "v(e)"] + [n for name, *_ in st.SLICERS for n in st.STRONGARM[name]]
+    zeros = " ".join(["0"] * (len(names) - 1))
+    path.write_text(" ".join(names) + f"\n0 {zeros}\n")
     with pytest.raises(st.BenchError):
         st.ramp_decisions(str(path), 1.2, window)
-    path.write_text("time v(xt.qp) v(e)\n0 0 0\n1e-9 0 0\n")
+    path.write_text(" ".join(names[:-1]) + f"\n0 {zeros[2:]}\n1e-9 {zeros[2:]}\n")
     with pytest.raises(st.BenchError):
         st.ramp_decisions(str(path), 1.2, window)
-    path.write_text("time v(xt.qp) v(xt.qm) v(e)\n0 0 0 0\n1e-9 0 0 0\n")
+    path.write_text(" ".join(names) + f"\n0 {zeros}\n1e-9 {zeros}\n")
     with pytest.raises(st.BenchError):
         st.ramp_decisions(str(path), 1.2, window)
+
+
+# operating point
+
+def test_nodesets_from_the_settling_run_leave_out_the_code_inverters(tmp_path):
+    path = tmp_path / "settled.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n.ic v(xt.tp_p) = 0.825013\n"
+                    ".ic v(xt.xdp_c3b) = 0.71\n.ic v(xt.xdm_c0h) = 0\n.ic v(xe.xd.c6h) = 0.71\n"
+                    ".ic v(xe.xd.vc) = 0.712\n.ic v(xt.xsap_cs) = 3.1e-05\n")
+    assert st.read_nodesets(str(path)) == [".nodeset v(vdd)=1.2", ".nodeset v(xt.tp_p)=0.825013",
+                                           ".nodeset v(xe.xd.vc)=0.712", ".nodeset v(xt.xsap_cs)=3.1e-05"]
+
+
+def test_nodesets_fail_on_a_missing_or_garbled_file(tmp_path):
+    path = tmp_path / "settled.ic"
+    with pytest.raises(st.BenchError):
+        st.read_nodesets(str(path))
+    path.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(st.BenchError):
+        st.read_nodesets(str(path))
+    for line in (".ic v(vdd) = nan", ".ic v(vdd) = x", ".ic v(vdd) 1.2", "v(vdd) = 1.2"):
+        path.write_text(f".ic v(iunit) = 0.32\n{line}\n")
+        with pytest.raises(st.BenchError):
+            st.read_nodesets(str(path))
 
 
 # the control language itself, in ngspice, on ideal slicers
@@ -186,14 +281,14 @@ def test_ramp_decisions_fail_on_a_truncated_file(tmp_path):
 def run_stub(tmp_path, offsets, jump_minus=0.0):
     stub = open(os.path.join(HERE, "cases", "slicer_trim_stub.sp")).read()
     params = " ".join(f"offset_{name}={value:.6e}" for name, value in offsets.items())
-    params += f" jump_minus={jump_minus:.6e}"
     t_sample = st.FIRST_EDGE + st.APERTURE - 10e-12
+    params += f" jump_minus={jump_minus:.6e} ts={t_sample + 20e-12:.6e} tck={st.TCK:.6e}"
     pulse = f"Vsample smp 0 PULSE(0 1 {t_sample:.6e} 1p 1p 20p {st.TCK:.6e})"
     deck = "\n".join(["* slicer_trim control on ideal slicers", f".param {params}", stub, pulse,
                       "\n".join(st.code_sources()), st.control(1.2), ".end", ""])
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     text = st.run_spice(str(tmp_path), "stub", deck)
-    return st.parse_search(text), text
+    return st.parse_search(text)[:2], text
 
 
 def test_control_trims_and_ramps_ideal_slicers(tmp_path):
@@ -204,14 +299,14 @@ def test_control_trims_and_ramps_ideal_slicers(tmp_path):
         assert st.replay_search(records[name], 1) == final[name]
     dac = st.parse_dac(text)
     window = st.parse_window(text)
-    assert window == (pytest.approx(-3e-3), pytest.approx(9e-3), 13)
-    vin, decisions = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, window)
+    assert window == (pytest.approx(-1e-3), pytest.approx(7e-3), 5)
+    vin, decisions, differentials = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, window)
     steps = {"plus": STEP, "minus": STEP, "error": 2 * STEP}
     for name, offset in offsets.items():
         assert dac[name] == pytest.approx(final[name] * steps[name], abs=1e-6)
-        threshold = st.ramp_threshold(vin, decisions[name])
-        assert threshold == pytest.approx(offset + final[name] * steps[name], abs=0.5e-3)
-        assert st.raw_offset(threshold, dac[name]) == pytest.approx(offset, abs=0.5e-3)
+        threshold = st.refined_threshold(vin, decisions[name], differentials[name])
+        assert threshold == pytest.approx(offset + final[name] * steps[name], abs=0.05e-3)
+        assert st.raw_offset(threshold, dac[name]) == pytest.approx(offset, abs=0.05e-3)
 
 
 def test_control_ramps_past_a_large_step_at_the_major_carry(tmp_path):
@@ -220,9 +315,9 @@ def test_control_ramps_past_a_large_step_at_the_major_carry(tmp_path):
     (records, final), text = run_stub(tmp_path, offsets, jump_minus=10e-3)
     assert final["minus"] == 0
     low, high, cycles = st.parse_window(text)
-    assert high == pytest.approx(16e-3) and cycles == 20
-    vin, decisions = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, (low, high, cycles))
-    assert st.ramp_threshold(vin, decisions["minus"]) == pytest.approx(8.5e-3, abs=1e-9)
+    assert high == pytest.approx(15e-3) and cycles == 9
+    vin, decisions, differentials = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, (low, high, cycles))
+    assert st.refined_threshold(vin, decisions["minus"], differentials["minus"]) == pytest.approx(8.7e-3, abs=0.05e-3)
     assert st.parse_dac(text)["minus"] == pytest.approx(10e-3, abs=1e-6)
 
 
