@@ -33,7 +33,7 @@ STEPS = (32, 16, 8, 4, 2, 1)
 COUNT = 1                     # decisions a slicer a step
 RAMP_LOW = -1e-3
 RAMP_STEP = 2e-3              # a cycle
-RAMP_MARGIN = 1e-3            # above the largest DAC step under a code found
+RAMP_MARGIN = 3e-3            # above the largest DAC step under a code found
 RAMP_CYCLES = 40              # at most
 REGEN_LEVELS = (0.05, 0.4)    # StrongARM output differential through which regeneration is timed
 INSTANT = 1e-12               # spacing of the instants at which it is read
@@ -251,6 +251,7 @@ def run_spice(workdir, name, deck):
            if re.search(r"\berror\b|doAnalyses|op failed|aborted|"
                         r"timestep too small|no such vector|not found|not available|failed!", line, re.I)
            and "is not found, not saving" not in line
+           and line.strip() != "doAnalyses: pause requested"
            and not re.match(r"(trim_\w+|dac_dc|(dec|own)_\w+\s*=) ", line)]
     if res.returncode != 0 or bad:
         raise BenchError(f"ngspice {name} failed (rc {res.returncode}): " + "; ".join(bad[:5]))
@@ -332,7 +333,7 @@ def control(vdd):
     t_stop = read_time(COUNT - 1) + STOP_AFTER_READ
     c = [".control", "set wr_singlescale", "set wr_vecnames"]
     for name, *_ in SLICERS:
-        c += [f"set code_{name} = 0", f"let dac_lo_{name} = 0", f"let dac_hi_{name} = 0"]
+        c += [f"set code_{name} = 0", f"set dac_lo_{name} = 0", f"set dac_hi_{name} = 0"]
 
     # search
     c.append("foreach step " + " ".join(str(step) for step in STEPS) + " 0")
@@ -358,9 +359,9 @@ def control(vdd):
               f"  let dac = v({tp})[0] - v({tn})[0]",
               f'  echo "trim_step {name} $&code $&ones $&dac"',
               f"  if ones gt {half}",
-              f"    let dac_lo_{name} = dac",
+              f'    set dac_lo_{name} = "$&dac"',
               "  else",
-              f"    let dac_hi_{name} = dac",
+              f'    set dac_hi_{name} = "$&dac"',
               "  end",
               "  if $step gt 0",
               f"    let code = code + $step * (2 * (ones gt {half}) - 1)",
@@ -375,16 +376,17 @@ def control(vdd):
 
     # The search leaves each threshold between zero and its DAC's step from the code under it,
     # which is far more than one LSB at a code where the DAC's mismatch bunches up (the major carry),
-    # so the ramp runs from RAMP_LOW to the largest such step and a margin.
+    # so the ramp is laid out from RAMP_LOW to the largest such step and a margin. It runs a cycle
+    # at a time, paused at each decision, and ends at the first cycle where every slicer decides a
+    # one.
     c.append(f"let high = {RAMP_LOW}")
     for name, *_ in SLICERS:
-        c += [f"let top = dac_hi_{name} - dac_lo_{name} + {RAMP_MARGIN}",
+        c += [f"let top = $dac_hi_{name} - $dac_lo_{name} + {RAMP_MARGIN}",
               "let high = high + (top gt high) * (top - high)"]
     t0 = FIRST_EDGE + APERTURE
     c += [f"let cycles = ceil((high - {RAMP_LOW}) / {RAMP_STEP}) + 1",
           f"let cycles = cycles - (cycles gt {RAMP_CYCLES}) * (cycles - {RAMP_CYCLES})",
           f"let high = {RAMP_LOW} + (cycles - 1) * {RAMP_STEP}",
-          f'echo "ramp_window {RAMP_LOW} $&high $&cycles"',
           f"let t_end = {t0} + (cycles - 1) * {TCK}",
           f"let t_stop = {read_time(0) + STOP_AFTER_READ} + (cycles - 1) * {TCK}"]
     for name, prefix, _, _ in SLICERS:
@@ -392,8 +394,27 @@ def control(vdd):
     for src, sign in (("vrp", 0.5), ("vrn", -0.5)):
         c += [f"let v_end = {sign} * high",
               f"alter @{src}[pwl] = [ 0 {sign * RAMP_LOW:.6e} {t0:.6e} {sign * RAMP_LOW:.6e} $&t_end $&v_end ]"]
-    c.append(f"tran 10p $&t_stop 0 {TMAX:.1e}")
-    c.append("rusage totiter tranpoints")
+    ones = " * ".join(f"({node}[length(time) - 1] gt {vdd / 2})" for _, _, node, _ in SLICERS)
+    # vectors made before a transient stay in the plot before it, so the loop counts in its own
+    c += ['set ramp_cycles = "$&cycles"',
+          f"stop when time > {read_time(0):.6e}",
+          f"tran 10p $&t_stop 0 {TMAX:.1e}",
+          "let cycle = 0",
+          "while cycle lt $ramp_cycles - 1",
+          f"  let ones = {ones}",
+          "  if ones gt 0",
+          "    break",
+          "  end",
+          "  let cycle = cycle + 1",
+          f"  let t_next = {read_time(0):.6e} + cycle * {TCK}",
+          "  delete all",
+          "  stop when time > $&t_next",
+          "  resume",
+          "end",
+          "let cycles = cycle + 1",
+          f"let high = {RAMP_LOW} + cycle * {RAMP_STEP}",
+          f'echo "ramp_window {RAMP_LOW} $&high $&cycles"',
+          "rusage totiter tranpoints"]
     for name, _, _, (tp, tn) in SLICERS:
         c += [f"let dac = v({tp})[0] - v({tn})[0]",
               f'echo "dac_dc {name} $&dac"']

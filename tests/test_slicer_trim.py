@@ -299,7 +299,8 @@ def test_control_trims_and_ramps_ideal_slicers(tmp_path):
         assert st.replay_search(records[name], 1) == final[name]
     dac = st.parse_dac(text)
     window = st.parse_window(text)
-    assert window == (pytest.approx(-1e-3), pytest.approx(7e-3), 5)
+    # laid out to +9 mV (the error slicer's 6 mV step and 3 mV), ended where all three decide a one
+    assert window == (pytest.approx(-1e-3), pytest.approx(3e-3), 3)
     vin, decisions, differentials = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, window)
     steps = {"plus": STEP, "minus": STEP, "error": 2 * STEP}
     for name, offset in offsets.items():
@@ -315,7 +316,7 @@ def test_control_ramps_past_a_large_step_at_the_major_carry(tmp_path):
     (records, final), text = run_stub(tmp_path, offsets, jump_minus=10e-3)
     assert final["minus"] == 0
     low, high, cycles = st.parse_window(text)
-    assert high == pytest.approx(15e-3) and cycles == 9
+    assert high == pytest.approx(9e-3) and cycles == 6
     vin, decisions, differentials = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, (low, high, cycles))
     assert st.refined_threshold(vin, decisions["minus"], differentials["minus"]) == pytest.approx(8.7e-3, abs=0.05e-3)
     assert st.parse_dac(text)["minus"] == pytest.approx(10e-3, abs=1e-6)
