@@ -395,7 +395,7 @@ def control(vdd):
         c += [f"let v_end = {sign} * high",
               f"alter @{src}[pwl] = [ 0 {sign * RAMP_LOW:.6e} {t0:.6e} {sign * RAMP_LOW:.6e} $&t_end $&v_end ]"]
     ones = " * ".join(f"({node}[length(time) - 1] gt {vdd / 2})" for _, _, node, _ in SLICERS)
-    # vectors made before a transient stay in the plot before it, so the loop counts in its own
+    # A vector made before a transient stays in the plot before it, so the cycle count is a variable.
     c += ['set ramp_cycles = "$&cycles"',
           f"stop when time > {read_time(0):.6e}",
           f"tran 10p $&t_stop 0 {TMAX:.1e}",
@@ -584,7 +584,9 @@ def main():
         log("FAILED: " + str(e))
         sys.exit(1)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the whole sample: this process and its two ngspice runs
+    cpu = sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
+                                                resource.getrusage(resource.RUSAGE_CHILDREN)))
     out = [
         ("residual_mv", worst * 1e3),
         ("raw_offset_mv", raw["plus"] * 1e3),
@@ -596,7 +598,7 @@ def main():
         ("trim_code_plus", codes["plus"]),
         ("trim_code_minus", codes["minus"]),
         ("trim_code_error", codes["error"]),
-        ("cpu_s", cpu.ru_utime + cpu.ru_stime),
+        ("cpu_s", cpu),
     ]
     for name, val in out:
         print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")

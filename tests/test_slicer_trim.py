@@ -1,7 +1,4 @@
-"""Unit tests of the slicer_trim bench's own arithmetic: the trim search, its replay, the ramp
-threshold and its refinement on the StrongARM's regeneration, the raw offset, the worst residual,
-the operating point's nodesets and the log parsers; and the bench's control language run in ngspice
-on ideal stand-in slicers (tests/cases/slicer_trim_stub.sp)."""
+"""Tests of the slicer_trim bench's arithmetic, parsers and control language."""
 import os
 import sys
 
@@ -239,7 +236,8 @@ def test_parse_window():
 def test_ramp_decisions_fail_on_a_truncated_file(tmp_path):
     path = tmp_path / "ramp.txt"
     window = (-1e-3, 7e-3, 5)
-    names = ["time", "v(xt.qp)", "v(xt.qm)", "v(e)"] + [n for name, *_ in st.SLICERS for n in st.STRONGARM[name]]
+    names = ["time", "v(xt.qp)", "v(xt.qm)", "v(e)"]
+    names += [n for name, *_ in st.SLICERS for n in st.STRONGARM[name]]
     zeros = " ".join(["0"] * (len(names) - 1))
     path.write_text(" ".join(names) + f"\n0 {zeros}\n")
     with pytest.raises(st.BenchError):
@@ -318,7 +316,8 @@ def test_control_ramps_past_a_large_step_at_the_major_carry(tmp_path):
     low, high, cycles = st.parse_window(text)
     assert high == pytest.approx(9e-3) and cycles == 6
     vin, decisions, differentials = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, (low, high, cycles))
-    assert st.refined_threshold(vin, decisions["minus"], differentials["minus"]) == pytest.approx(8.7e-3, abs=0.05e-3)
+    threshold = st.refined_threshold(vin, decisions["minus"], differentials["minus"])
+    assert threshold == pytest.approx(8.7e-3, abs=0.05e-3)
     assert st.parse_dac(text)["minus"] == pytest.approx(10e-3, abs=1e-6)
 
 
