@@ -186,6 +186,29 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    started too close to the code found, so a DAC's major-carry step (13.2 mV for the error slicer)
    left the threshold outside it. The ramp now reaches 3 mV past the largest DAC step under the codes
    found. The sample was run again and met (`runs/slicer_trim_tt.txt`).
+5. **A 100 ps time-step limit flipped a search decision.** Raised from 50 ps to save time points, it
+   made mismatch sample 1's -h1 slicer decide a one at code +5, where a run at reltol 1e-4 and 20 ps
+   decides a zero, so the search ended a code higher. The decision lay within about 1 mV of its
+   threshold, and the longer steps moved it that far. The limit stays 50 ps, because 100 ps saved
+   only 2 % of the iterations.
+6. **The ramp read thresholds later than the search decided them.** It started 3 mV under zero in
+   1 mV steps, so a threshold was crossed 3 to 12 cycles into the ramp, while every search decision
+   follows a single reset. Thresholds rise along a ramp (0.06 mV a cycle for sample 1's +h1 slicer),
+   and the error slicer's also follows its last few decisions (sample 23's decided a zero at +3 mV
+   after a one at +1 mV), so its threshold read 2.4 mV apart in the two ramps. Sample 9's error
+   slicer read 8.5 mV at a code whose DAC step is 5.9 mV, outside the bracket its own search had
+   found. The ramp now starts 1 mV under zero in 2 mV steps, so thresholds are crossed within the
+   first cycles, and places each one between the two cycles around it by their regeneration times.
+7. **Interpolating the ramp at one instant failed on sample 13.** The first refinement took both
+   cycles' StrongARM differentials at the latest instant where both lay within 0.3 V. The -h1
+   slicer's cycle under its threshold leaned towards a one for 150 ps before the latch pairs turned
+   it, and by then the other cycle was past 0.3 V. The bench now times each cycle's regeneration
+   through 50 and 400 mV and takes the ratio of their starting imbalances from the difference.
+8. **A window 1 mV past the largest DAC step failed sample 25.** Its error slicer still decided a
+   zero at the top of the window, 1 mV past its 5.95 mV step. The ramp's thresholds lie up to 2 mV
+   above the bracket the search finds (sample 26, 10.2 mV against an 8.2 mV step). The window is
+   laid out 3 mV past the step again, and the ramp ends at the first cycle where all three slicers
+   decide a one.
 
 ## Model library (`model/`)
 
