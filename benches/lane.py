@@ -297,7 +297,10 @@ def step_aperture(bench, full, pins, dac, width=True):
     aperture (the `aperture` deck); the lane takes the instant alone (the `instant` deck). The
     offsets are on the inputs: a threshold from the DAC weighs differently while the input moves."""
     vdd, a = bench.vdd, APERTURE_AMPLITUDE
-    x = np.arange(pins.delay - 5e-12, pins.delay + 61e-12, APERTURE_STEP)
+    # The instant lies about 0.16 of clk_buf's own delay after its output (+40 ps at tt, +57 ps at
+    # ss_cold on the drawn pair), and the 20 and 80 % points 10 to 18 ps either side of it.
+    centre = 1.16 * pins.delay
+    x = np.arange(centre - 40e-12, centre + 40e-12, APERTURE_STEP)
     first = 2e-9
     edges = first + np.arange(len(x) + 1) * TCK
     offsets = (0.0, 0.6 * a, -0.6 * a) if width else (0.0,)

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lane import fold  # noqa: E402
+from spice import fold  # noqa: E402
 from model.slicer import threshold_from_ramp  # noqa: E402
 
 UI = 1.0 / 2.4e9
