@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""The channel against the time step: lane_front through two channel netlists at two step limits."""
+"""The channel in the model bench's full-swing deck: its delay shortened, against the time step, against other netlists."""
 
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -14,20 +16,22 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
+import spice  # noqa: E402
+from model import channel  # noqa: E402
+from model.cursors import full_swing_response  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
-BITS = 60
-T_TX0 = 1e-9
+DECK = "full_swing_pads"
 LIMITS = (10e-12, 20e-12)
-# Clock pins that the deck leaves out (dfe_mux, demux), estimates; lane.py measures them
-C_MUX = 5e-15
-C_DEMUX = 10e-15
 SHIFT_SPAN = 50e-12
+T_TX0 = 1e-9
 
 
 class TimestepError(Exception):
     pass
 
+
+# measurements
 
 def counts(text):
     """(transient iterations, transient time points) from ngspice's `rusage all`."""
@@ -40,16 +44,28 @@ def counts(text):
     return found["Transient iterations"], found["Transient timepoints"]
 
 
+def covered(t, start, stop):
+    if len(t) < 2 or t[0] > start or t[-1] < stop:
+        raise TimestepError(f"a run covers {t[0]:.3e} to {t[-1]:.3e} s, not {start:.3e} to {stop:.3e} s")
+
+
 def largest_difference(ta, va, tb, vb, start, stop):
     """Largest |a - b| at the time points of the run with fewer points in [start, stop], the other
     run interpolated there."""
     for t in (ta, tb):
-        if len(t) < 2 or t[0] > start or t[-1] < stop:
-            raise TimestepError(f"a run covers {t[0]:.3e} to {t[-1]:.3e} s, not {start:.3e} to {stop:.3e} s")
+        covered(t, start, stop)
     if len(ta) > len(tb):
         ta, va, tb, vb = tb, vb, ta, va
     keep = (ta >= start) & (ta <= stop)
     return float(np.max(np.abs(va[keep] - np.interp(ta[keep], tb, vb))))
+
+
+def rms_difference(ta, va, tb, vb, start, stop, step=1e-12):
+    """The rms of a - b over [start, stop], both interpolated on a uniform grid."""
+    for t in (ta, tb):
+        covered(t, start, stop)
+    grid = np.arange(start, stop, step)
+    return float(np.sqrt(np.mean((np.interp(grid, ta, va) - np.interp(grid, tb, vb)) ** 2)))
 
 
 def best_shift(ta, va, tb, vb, start, stop, span=SHIFT_SPAN, step=0.5e-12):
@@ -65,89 +81,219 @@ def best_shift(ta, va, tb, vb, start, stop, span=SHIFT_SPAN, step=0.5e-12):
     return float(shifts[k]), float(rms[k])
 
 
-def run_deck(ctx, name, channel_file, tmax, t_stop, placement, code):
-    ctx.channel_file = channel_file
-    bits = prbs7(BITS)
-    body = [lane.supply_block(ctx.vdd), lane.tx_block(bits, T_TX0, start_mid=True),
-            lane.board_block("channel16"), lane.front_end_block(ctx, code),
-            lane.clocked_bus_load(ctx, placement)]
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_stop:.4e} 0 {tmax:.1e}",
-           f"wrdata {name}.txt v(sbus_p) v(sbus_n) v(pad_p) v(pad_n)", "rusage all", ".endc"]
-    before = lane.cpu_seconds()
-    text = lane.run_spice(ctx, name, "\n".join(body) + "\n" + "\n".join(ctl), channel=True)
-    cpu = lane.cpu_seconds() - before
-    iters, points = counts(text)
-    d = lane.read_wrdata(os.path.join(ctx.dir, f"{name}.txt"))
-    return dict(t=d["time"], bus=d["v(sbus_p)"] - d["v(sbus_n)"], pad=d["v(pad_p)"] - d["v(pad_n)"],
-                cpu=cpu, iterations=iters, points=points)
+# decks and netlists
+
+def circuit_lines(path):
+    """A deck's circuit: its lines between the includes and `.control`, without comments."""
+    out = []
+    for line in open(path).read().splitlines():
+        if line.lower().startswith(".control"):
+            break
+        if line.strip() and not line.startswith("*") and not line.lower().startswith(".include"):
+            out.append(line)
+    return out
 
 
-def old_netlist(commit, folder):
-    """The channel16 netlist of COMMIT, written into FOLDER."""
-    res = subprocess.run(["git", "-C", ROOT, "show", f"{commit}:benches/gen/channel16.sp"],
-                         capture_output=True, text=True)
-    if res.returncode != 0 or ".subckt channel16 " not in res.stdout:
-        raise TimestepError(f"no channel16 netlist at {commit}: {res.stderr.strip()}")
-    path = os.path.join(folder, f"channel16_{commit}.sp")
+def check_deck():
+    """The comparison's deck must hold the full-swing deck's circuit exactly."""
+    ours, theirs = (circuit_lines(os.path.join(spice.DECKS, name + ".sp")) for name in (DECK, "full_swing"))
+    if not ours or ours != theirs:
+        raise TimestepError(f"benches/decks/{DECK}.sp no longer holds the circuit of full_swing.sp")
+
+
+def netlist_at(commit, version, folder):
+    """benches/gen/channelVERSION.sp of COMMIT, written into FOLDER."""
+    name = f"channel{version}"
+    res = subprocess.run(["git", "-C", ROOT, "show", f"{commit}:benches/gen/{name}.sp"], capture_output=True, text=True)
+    if res.returncode != 0 or f".subckt {name} " not in res.stdout:
+        raise TimestepError(f"no {name} netlist at {commit}: {res.stderr.strip()}")
+    path = os.path.join(folder, f"{name}_{commit}.sp")
     with open(path, "w") as fh:
         fh.write(res.stdout)
     return path
 
 
+def plain_cut(version, folder):
+    """The netlist with its backward T lines shortened as much as the forward ones, so that early
+    makes a plain shorter line whose reflections come back early too."""
+    text = open(channel.netlist_path(version)).read()
+    if text.count("*(1+cut)}") != 2:
+        raise TimestepError("the netlist's backward T lines were not found")
+    path = os.path.join(folder, f"channel{version}_plain.sp")
+    with open(path, "w") as fh:
+        fh.write(text.replace("*(1+cut)}", "*(1-cut)}"))
+    return path
+
+
+# the full-swing deck as the model bench runs it
+
+@dataclass(frozen=True)
+class Setting:
+    bench: object
+    version: int
+    ac: object
+    pins: object
+    bus_ic: float
+    code: int
+    delay: float
+    lo: int
+    hi: int
+    placement: float
+    t_stop: float
+    bits: np.ndarray
+
+
+def setting(bench, version):
+    """The AC, clock-pin and settle steps of the model bench, and the full-swing deck's clock
+    placement, stop and bits as lane.step_full_swing computes them."""
+    ac = lane.step_ac(bench)
+    pins = lane.step_clocks(bench)
+    bus_ic = lane.step_settle(bench, ac, pins)
+    delay = ac.codes[ac.pick]["instant"]
+    main = int(np.floor(delay / lane.UI))
+    lo, hi = main - lane.FIT_PRE, main + lane.FIT_POST
+    bits = prbs7(lane.FIT_BITS + hi + 4)
+    placement = T_TX0 + delay - (pins.delay + 15e-12) + 4 * lane.UI * (max(lo - 8, 0) // 4)
+    t_stop = T_TX0 + (lo + lane.FIT_BITS) * lane.UI + 0.1e-9
+    return Setting(bench, version, ac, pins, bus_ic, ac.pick, delay, lo, hi, placement, t_stop, bits)
+
+
+def run_case(s, name, netlist, early=0.0, tmax=lane.TMAX):
+    """The deck with NETLIST as the line, its delay shortened by EARLY, the clocks and the stop
+    moved as early. Returns the waves on the original's time axis."""
+    bench = s.bench
+    spice.write_corner(bench.dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bench.circuits,
+                       netlist, f"channel{s.version}", early)
+    include = "\n".join([
+        spice.params(**spice.boost_params(s.code), first=s.placement - early, cload=s.pins.load(strongarms=3),
+                     bus_ic=s.bus_ic, bus_rest=s.ac.bus_rest, t_stop=s.t_stop - early, tmax=tmax),
+        spice.nrz_sources(s.bits, T_TX0, tx_swing=lane.TX_SWING, rise=lane.TX_RISE, ui=lane.UI)])
+    start = spice.cpu_seconds()
+    text = spice.run_deck(bench.dir, name, include, deck=DECK)
+    cpu = spice.cpu_seconds() - start
+    iterations, points = counts(text)
+    path = os.path.join(bench.dir, name + ".txt")
+    shutil.move(os.path.join(bench.dir, DECK + ".txt"), path)
+    d = spice.read_wrdata(path)
+    return dict(t=d["time"] + early, bus=d["v(sbus_p)"] - d["v(sbus_n)"], pad=d["v(pad_p)"] - d["v(pad_n)"],
+                cm=0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"]), cpu=cpu, iterations=iterations, points=points)
+
+
+def window(s):
+    """From the first bit's arrival through the T lines to a picosecond before the deck's stop,
+    which its rounding in the include may move."""
+    return T_TX0 + channel.line_delay(s.version), s.t_stop - 1e-12
+
+
+def report(tag, run):
+    print(f"{tag}_cpu_s = {run['cpu']:.1f}")
+    print(f"{tag}_iterations = {run['iterations']}")
+    print(f"{tag}_timepoints = {run['points']}")
+
+
+def response(s, run):
+    """The bus fitted as a symbol response, as lane.step_full_swing fits it: h(t) over the fitted
+    cursors."""
+    ac = s.ac.codes[s.code]
+    fit = full_swing_response(run["t"], run["bus"], 2 * s.bits - 1, T_TX0, s.lo, lane.FIT_BITS, s.lo, s.hi,
+                              ac["t"], ac["h"], s.delay, s.ac.corners)
+    h = fit.response
+    keep = (h.t >= s.lo * lane.UI) & (h.t <= (s.hi + 1) * lane.UI)
+    return h.t[keep], h.h[keep]
+
+
+def compare(s, tag, a, b):
+    """Bus, pads and the bus's common mode, largest and rms over the window, and the fitted
+    response's largest difference."""
+    start, stop = window(s)
+    for wave in ("bus", "pad", "cm"):
+        x = largest_difference(a["t"], a[wave], b["t"], b[wave], start, stop)
+        print(f"{tag}_{wave}_max_mv = {x * 1e3:.4f}")
+        if wave != "cm":
+            x = rms_difference(a["t"], a[wave], b["t"], b[wave], start, stop)
+            print(f"{tag}_{wave}_rms_mv = {x * 1e3:.4f}")
+    (ta, ha), (tb, hb) = response(s, a), response(s, b)
+    if not np.array_equal(ta, tb):
+        raise TimestepError("the two fitted responses lie on different grids")
+    print(f"{tag}_response_max_mv = {np.max(np.abs(ha - hb)) * 1e3:.4f}")
+
+
+def ladder(s, old, new):
+    """The old and new netlists at both step limits, each against itself and against the other."""
+    start, stop = window(s)
+    runs = {}
+    for which, path in (("old", old), ("new", new)):
+        for tmax in LIMITS:
+            tag = f"{which}_{tmax * 1e12:.0f}p"
+            runs[which, tmax] = run_case(s, tag, path, tmax=tmax)
+            report(tag, runs[which, tmax])
+    fine, coarse = LIMITS
+    for which in ("old", "new"):
+        a, b = runs[which, fine], runs[which, coarse]
+        for wave in ("bus", "pad"):
+            print(f"{which}_{wave}_step_mv = {largest_difference(a['t'], a[wave], b['t'], b[wave], start, stop) * 1e3:.3f}")
+    for tmax in LIMITS:
+        a, b = runs["new", tmax], runs["old", tmax]
+        tag = f"new_old_{tmax * 1e12:.0f}p"
+        for wave in ("bus", "pad"):
+            print(f"{tag}_{wave}_mv = {largest_difference(a['t'], a[wave], b['t'], b[wave], start, stop) * 1e3:.3f}")
+            shift, rms = best_shift(a["t"], a[wave], b["t"], b[wave], start + SHIFT_SPAN, stop - SHIFT_SPAN)
+            print(f"{tag}_{wave}_shift_ps = {shift * 1e12:.1f}")
+            print(f"{tag}_{wave}_rms_shifted_mv = {rms * 1e3:.3f}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--old", required=True, help="commit whose benches/gen/channel16.sp is the old channel")
-    ap.add_argument("--code", type=int, default=6, help="CTLE boost code")
+    ap.add_argument("--channel", type=int, choices=sorted(channel.VERSIONS), default=16)
+    ap.add_argument("--early", type=float, action="append", default=[],
+                    help="a shortened delay (s) to compare with the full one; may be repeated")
+    ap.add_argument("--plain", type=float, action="append", default=[],
+                    help="the same with the line simply shorter, both directions cut")
+    ap.add_argument("--base", help="commit whose netlist the full-delay run is compared with")
+    ap.add_argument("--old", help="commit whose netlist (the ladder) is compared at both step limits")
     args = ap.parse_args(argv)
     need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [n for n in need if not os.environ.get(n)]
     if missing:
         print("channel_timestep: needs " + ", ".join(missing) + " (run it through signoff)", file=sys.stderr)
         return 2
-    ctx = lane.Ctx()
-    ctx.dir = os.environ["SIGNOFF_DIR"]
-    ctx.header = os.environ["SIGNOFF_HEADER"]
-    ctx.netlist = os.environ["SIGNOFF_NETLIST"]
-    ctx.corner = os.environ["SIGNOFF_CORNER"]
-    ctx.vdd = float(os.environ["SIGNOFF_VDD"])
-    ctx.circuits = os.path.join(ROOT, "circuits")
-    ctx.c_strongarm, ctx.c_mux, ctx.c_demux = 0.0, C_MUX, C_DEMUX
+    if not (args.early or args.plain or args.base or args.old):
+        print("channel_timestep: nothing to compare (--early, --plain, --base or --old)", file=sys.stderr)
+        return 2
+    bench = lane.Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       "channel_timestep", os.path.join(ROOT, "circuits"))
+    spice.LOG = open(os.path.join(bench.dir, "bench.log"), "w")
+    new = channel.netlist_path(args.channel)
     try:
-        lane.spiceinit(ctx.dir)
-        channels = {"old": old_netlist(args.old, ctx.dir), "new": os.path.join(ROOT, "benches", "gen", "channel16.sp")}
-        # the clocks start about where the first bit arrives, as in the lane
-        placement = T_TX0 + 9.5e-9
-        t_stop = T_TX0 + 10e-9 + BITS * lane.UI
-        start, stop = T_TX0 + 9e-9, t_stop
-        runs = {}
-        for which, path in channels.items():
-            for tmax in LIMITS:
-                name = f"{which}_{tmax * 1e12:.0f}p"
-                runs[which, tmax] = run_deck(ctx, name, path, tmax, t_stop, placement, args.code)
-                r = runs[which, tmax]
-                print(f"{name}_cpu_s = {r['cpu']:.1f}")
-                print(f"{name}_iterations = {r['iterations']}")
-                print(f"{name}_timepoints = {r['points']}")
-        fine, coarse = LIMITS
-        # The bus also moves with the step while the StrongARMs take their first clock edges, so
-        # its difference is given again from the clocks' third cycle.
-        clocked = placement + 2 * lane.TCK
-        for which in channels:
-            a, b = runs[which, fine], runs[which, coarse]
-            for wave in ("bus", "pad"):
-                diff = largest_difference(a["t"], a[wave], b["t"], b[wave], start, stop)
-                print(f"{which}_{wave}_step_mv = {diff * 1e3:.3f}")
-            diff = largest_difference(a["t"], a["bus"], b["t"], b["bus"], clocked, stop)
-            print(f"{which}_bus_step_clocked_mv = {diff * 1e3:.3f}")
-        for tmax in LIMITS:
-            a, b = runs["new", tmax], runs["old", tmax]
-            tag = f"new_old_{tmax * 1e12:.0f}p"
-            for wave in ("bus", "pad"):
-                print(f"{tag}_{wave}_mv = {largest_difference(a['t'], a[wave], b['t'], b[wave], start, stop) * 1e3:.3f}")
-                shift, rms = best_shift(a["t"], a[wave], b["t"], b[wave], start + SHIFT_SPAN, stop - SHIFT_SPAN)
-                print(f"{tag}_{wave}_shift_ps = {shift * 1e12:.1f}")
-                print(f"{tag}_{wave}_rms_shifted_mv = {rms * 1e3:.3f}")
-    except (TimestepError, lane.BenchError) as e:
+        for early in args.early + args.plain:
+            channel.check_early(args.channel, early)
+        check_deck()
+        spice.spiceinit(bench.dir)
+        spice.write_corner(bench.dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bench.circuits,
+                           new, f"channel{args.channel}")
+        s = setting(bench, args.channel)
+        print(f"code = {s.code}")
+        print(f"window_start_ns = {window(s)[0] * 1e9:.3f}")
+        print(f"window_stop_ns = {window(s)[1] * 1e9:.3f}")
+        full = run_case(s, "full", new)
+        report("full", full)
+        for early in args.early:
+            tag = f"early_{early * 1e12:.0f}ps"
+            run = run_case(s, tag, new, early)
+            report(tag, run)
+            compare(s, tag, full, run)
+        for early in args.plain:
+            tag = f"plain_{early * 1e12:.0f}ps"
+            run = run_case(s, tag, plain_cut(args.channel, bench.dir), early)
+            report(tag, run)
+            compare(s, tag, full, run)
+        if args.base:
+            run = run_case(s, "base", netlist_at(args.base, args.channel, bench.dir))
+            report("base", run)
+            compare(s, "base", full, run)
+        if args.old:
+            ladder(s, netlist_at(args.old, args.channel, bench.dir), new)
+    except (TimestepError, spice.BenchError, ValueError) as e:
         print(f"channel_timestep: {e}", file=sys.stderr)
         return 1
     return 0

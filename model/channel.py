@@ -61,6 +61,9 @@ LINE = dict(
     h_pairs=8,  # complex pole pairs of the same, 0.5 to 20 GHz
     pole_limit=1e11,  # Hz: a spare pole may not run off to act as a constant
     state_ohms=1e3,  # resistance of a filter state node, far below the decks' 10 Gohm rshunt
+    # The forward T lines keep this much delay in all at the largest `early`, so that the first
+    # run's line stays fifteen of the decks' 20 ps steps long.
+    kept=1e-9,
 )
 
 
@@ -255,24 +258,42 @@ def line_delay(version):
     return sum(fit_propagation(run)[0] for run in runs(version))
 
 
-def abcd_run(f, length):
-    """ABCD of a written run: cosh and sinh of gamma len are (1 + P^2) / 2P and (1 - P^2) / 2P."""
+def early_limit(version):
+    """The largest `early` the netlist accepts (s)."""
+    return line_delay(version) - LINE["kept"]
+
+
+def check_early(version, early):
+    if not 0 <= early <= early_limit(version):
+        raise ValueError(f"early {early:.4g} s lies outside 0 to {early_limit(version):.4g} s for "
+                         f"{VERSIONS[version].name}")
+    return early / line_delay(version)
+
+
+def abcd_run(f, length, cut=0.0):
+    """ABCD of a written run: cosh and sinh of gamma len are (1 + P^2) / 2P and (1 - P^2) / 2P.
+
+    With the share CUT of the delay T moved from the forward wave to the backward one, the forward
+    P is P exp(s cut T) and the backward P exp(-s cut T), and every entry takes the factor
+    exp(-s cut T). The round trip keeps its P^2, so the run reflects exactly as before."""
     zc = fit_impedance()(f)
     delay, h = fit_propagation(length)
     p = h(f) * np.exp(-2j * np.pi * f * delay)
     ch, sh = (1 + p * p) / (2 * p), (1 - p * p) / (2 * p)
-    return np.array([[ch, zc * sh], [sh / zc, ch]])
+    return np.array([[ch, zc * sh], [sh / zc, ch]]) * np.exp(-2j * np.pi * f * cut * delay)
 
 
-def line_s21(f, version=16):
-    """S21 of one leg of the written network between 50 ohm ports, from its fitted functions. The
-    channel bench's AC analysis of the netlist gives the same."""
+def line_s21(f, version=16, early=0.0):
+    """S21 of one leg of the written network between 50 ohm ports, from its fitted functions, with
+    the netlist's parameter EARLY (s). The channel bench's AC analysis of the netlist gives the
+    same."""
+    cut = check_early(version, early)
     f = np.atleast_1d(np.asarray(f, dtype=float))
     out = np.zeros(f.shape, dtype=complex)
     ok = f <= F_MAX
     fo = np.maximum(f[ok], 1.0)
     first, second = runs(version)
-    out[ok] = s21_from_abcd(cascade(abcd_run(fo, first), abcd_connector(fo), abcd_run(fo, second)))
+    out[ok] = s21_from_abcd(cascade(abcd_run(fo, first, cut), abcd_connector(fo), abcd_run(fo, second, cut)))
     return out
 
 
@@ -312,7 +333,9 @@ def _states(end, name, fit, control, scale, total):
 def run_subckt(name, length):
     """One run as a subcircuit with ports p1 and p2. At each end the port current I flows through
     Zc's constant part d into a source that gives the rest of Zc I, from states driven by d I,
-    plus the wave arriving through H.
+    plus the wave arriving through H. Each direction has a T line of its own, matched at both ends,
+    so that the parameter CUT can take a share of the delay from the forward wave and give it to the
+    backward one.
 
     Keep large conductances away from the sources' branch currents. A 0.3 uF capacitor's companion
     conductance at a 10 ps step (6e4 S) leaves rounding noise of about 1e-11 A in the current of a
@@ -322,21 +345,22 @@ def run_subckt(name, length):
     zc = fit_impedance()
     if zc.constant <= 0:
         raise ValueError("the fit of Zc has no positive constant for its series resistor")
-    lines = [f".subckt {name} p1 p2"]
+    lines = [f".subckt {name} p1 p2 cut=0"]
     for end in (1, 2):
         port = f"p{end}"
         lines.append(f"* end {end}: Zc, then the wave from the other end through H")
         lines += [f"R{end}d {port} m{end} {_v(zc.constant)}",
                   f"E{end}m m{end} q{end} z{end} 0 1", f"E{end}q q{end} 0 w{end} 0 1"]
         lines += _states(end, "zc", zc, f"{port} m{end}", zc.constant, "z")
-        # launched: V + Zc I = 2 V - w, into the T line's end t
+        # launched: V + Zc I = 2 V - w, into the T line leaving this end at t
         lines += [f"E{end}u u{end} v{end} {port} 0 1", f"E{end}v v{end} 0 {port} w{end} 1",
                   f"R{end}t u{end} t{end} {_v(Z_REF)}"]
-        # arriving: 2 V(t) less what this end launches
-        lines += [f"E{end}a a{end} b{end} t{end} 0 1", f"E{end}b b{end} 0 t{end} u{end} 1"]
+        # arriving: twice the voltage at r, the matched end of the T line coming in
+        lines += [f"R{end}r r{end} 0 {_v(Z_REF)}", f"E{end}a a{end} 0 r{end} 0 2"]
         lines += _states(end, "h", h, f"a{end} 0", 1.0, "w")
     # rel=10 sets no breakpoints at the delayed corners of the waves
-    lines += [f"T1 t1 0 t2 0 z0={_v(Z_REF)} td={_v(delay)} rel=10", ".ends"]
+    lines += [f"Tf t1 0 r2 0 z0={_v(Z_REF)} td={{{_v(delay)}*(1-cut)}} rel=10",
+              f"Tb t2 0 r1 0 z0={_v(Z_REF)} td={{{_v(delay)}*(1+cut)}} rel=10", ".ends"]
     return lines
 
 
@@ -356,24 +380,30 @@ def netlist(version):
         f"through Zc ({len(fit_impedance().poles)} poles, states zc) into a source that adds the wave "
         f"arriving from the other end through H, the run's propagation function less its delay "
         f"({orders} poles, states h). The delay, {LINE['delay'] * 1e9:.2f} ns/m or "
-        f"{line_delay(version) * 1e9:.3f} ns in all, is one lossless T line a run, carrying both waves. "
-        f"Ports: a = transmitter end, b = receiver end.")
+        f"{line_delay(version) * 1e9:.3f} ns in all, is a lossless T line a run in each direction. "
+        f"Ports: a = transmitter end, b = receiver end. The parameter early (s, default 0, at most "
+        f"{early_limit(version) * 1e9:.3f} ns) moves that much of the delay from the waves towards the "
+        f"receiver to the waves back, shared between the runs in proportion to their delays. The receiver "
+        f"then sees every wave early by that much, and each round trip, so each reflection, keeps its "
+        f"time. An early outside that range divides by zero, which ngspice refuses.")
     lines = ["* GENERATED by `python3 model/channel.py --write` from model/channel.py: do not edit by hand."]
     lines += ["* " + line for line in textwrap.wrap(about, 98)] + [""]
     for k, run in enumerate((first, second), 1):
         lines += run_subckt(f"{n}_run{k}", run) + [""]
+    written = sum(float(_v(fit_propagation(run)[0])) for run in (first, second))
+    cut = f"{{early/(early>=0&&early<={early_limit(version):.9g})/{written:.9g}}}"
     lines += [
-        f".subckt {n}_leg a b",
-        f"Xrun1 a ca {n}_run1",
+        f".subckt {n}_leg a b cut=0",
+        f"Xrun1 a ca {n}_run1 cut={{cut}}",
         f"Lc1 ca cm {_v(CONN_L)}",
         f"Cc cm 0 {_v(CONN_C)}",
         f"Lc2 cm cb {_v(CONN_L)}",
-        f"Xrun2 cb b {n}_run2",
+        f"Xrun2 cb b {n}_run2 cut={{cut}}",
         ".ends",
         "",
-        f".subckt {n} a_p a_n b_p b_n",
-        f"Xp a_p b_p {n}_leg",
-        f"Xn a_n b_n {n}_leg",
+        f".subckt {n} a_p a_n b_p b_n early=0",
+        f"Xp a_p b_p {n}_leg cut={cut}",
+        f"Xn a_n b_n {n}_leg cut={cut}",
         ".ends",
         "",
     ]
