@@ -275,8 +275,9 @@ def main(argv=None):
         print(f"code = {s.code}")
         print(f"window_start_ns = {window(s)[0] * 1e9:.3f}")
         print(f"window_stop_ns = {window(s)[1] * 1e9:.3f}")
-        full = run_case(s, "full", new)
-        report("full", full)
+        if args.early or args.plain or args.base:
+            full = run_case(s, "full", new)
+            report("full", full)
         for early in args.early:
             tag = f"early_{early * 1e12:.0f}ps"
             run = run_case(s, tag, new, early)

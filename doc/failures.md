@@ -50,6 +50,14 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    part of the impedance is now a resistor, and the rest a source driven by filter states from the
    voltage across it, so no source current passes a large conductance. The channel alone takes 2
    iterations a time point again.
+11. **A plain shorter line moved the waves at the receiver.** The first `early` took its delay from
+   the T lines, which carry the waves both ways. Below about 20 MHz Zc departs from 50 ohm (60 ohm
+   at 10 MHz) while the line's loss is small, so its ends reflect, and on the shorter line those
+   echoes came back sooner. A scratch deck of the channel alone between 50 ohm ends moved the far
+   end by 0.65 mV with 2 ns taken and by 1.7 mV with 8 ns, and in the full-swing deck 8 ns moved the
+   pads by 1.6 mV. Each run now has a T line for each direction, and `early` moves delay from the
+   forward one to the backward one, so every round trip keeps its time. The same deck then moves
+   the pads by 0.2 mV, as a changed time grid alone does (`runs/channel_timestep.txt`).
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 

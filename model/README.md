@@ -90,20 +90,36 @@ currents flowing into the run,
     V1 = Zc I1 + P (V2 + Zc I2)        V2 = Zc I2 + P (V1 + Zc I1)
 
 where Zc is the characteristic impedance and P = exp(-gamma len) = exp(-s T) H(s). The delay T, at
-6.30 ns/m, is one lossless T line a run, which carries the waves both ways. Zc (14 poles) and H (26
-poles) are vector fits, written as filter states, resistors and controlled sources. Every port
-presents Zc, so what the transmitter, the pads and the connector reflect travels the runs as it
-would on the board.
+6.30 ns/m, is a lossless T line a run in each direction. Zc (14 poles) and H (26 poles) are vector
+fits, written as filter states, resistors and controlled sources. Every port presents Zc, so what
+the transmitter, the pads and the connector reflect travels the runs as it would on the board.
 
 | figure | 16 dB | 19 dB |
 |---|---|---|
 | SDD21 at 1.2 GHz, model and netlist | 16.20 dB | 19.20 dB |
 | group delay at 1.2 GHz | 9.50 ns | 11.25 ns |
 | held by the T lines | 9.18 ns | 10.88 ns |
+| largest `early` | 8.18 ns | 9.88 ns |
 | largest error of the netlist's S21, 1 kHz to 3 GHz | 2.4e-4 | 3.0e-4 |
 
 At low frequency a run's series impedance comes from the small difference 1 - H, so H is fitted to
 a relative error in 1 - H. The lane's AC sweeps from 1 kHz see the board coupling through it.
+
+A deck spends its first 9 to 11 ns while the first bits cross the line, and the subcircuit's
+parameter `early` (seconds, default 0) cuts that short. It takes that much delay from the T lines
+towards the receiver, shared between the two runs in proportion to their delays, and adds it to the
+T lines back. Every round trip keeps its time, so the transmitter end is unchanged and the receiver
+end sees exactly the full line's waves, reflections included, `early` sooner. The transfer is the
+full one times exp(j 2 pi f early) (`tests/test_channel.py`), and the bench must start the receiver's
+clocks and stop the run `early` sooner too. ngspice refuses an `early` below 0 or above the table's
+limit, at which the forward T lines keep 1 ns.
+
+A line that is simply shorter would not do. Below about 20 MHz the line's loss is small and Zc
+departs from 50 ohm (60 ohm at 10 MHz, 119 ohm at 1 MHz), so both ends reflect, and on a shorter
+line those echoes return sooner. With 8 ns taken from both directions the transfer moved by 1.6 %
+at 10 MHz and the full-swing deck's pads by up to 1.6 mV. With `early` = 8 ns the pads move by
+0.2 mV and the bus by 0.1 mV rms, less than with 2 ns, because only the time grid moves them
+(`runs/channel_timestep.txt`). The benches may take 8 ns on both channels.
 
 The channel used to be an RLGC ladder of 360 to 430 L-C sections a leg. Under the trapezoidal rule
 a lumped section's delay grows with the time step, and the lane's slicer bus moved 28 mV at its
