@@ -38,6 +38,10 @@ TX_RISE = 60e-12           # 20-80 %
 THR_CM = 0.6875            # slicer_dac output common mode, in vdd
 SPINE = 50e-15             # clock spine wire estimate, lane_core
 TMAX = 20e-12              # time-step limit of the decks on the line
+# The line's delay is shortened by this much in every deck, so that no deck idles while the first
+# bits cross it. The receiver sees the same waves sooner, echoes included (runs/channel_timestep.txt),
+# and every instant the bench reports is that much earlier than on the whole line.
+EARLY = 8e-9
 
 # lane deck
 PREAMBLE = 8               # bits before the compared ones, the clocks running for the last four
@@ -252,6 +256,9 @@ def step_full_swing(bench, ac, pins, bus_ic):
     t_tx0 = 0.2e-9
     main = int(np.floor(delay / UI))
     lo, hi = main - FIT_PRE, main + FIT_POST
+    if lo < 1:
+        fail(f"full swing: the main cursor {delay * 1e12:.0f} ps after the transmitter leaves no room for "
+             f"{FIT_PRE} cursors before it")
     bits = 2 * prbs7(FIT_BITS + hi + 4) - 1
     placement = t_tx0 + delay - (pins.delay + 15e-12) + 4 * UI * (max(lo - 8, 0) // 4)
     t_stop = t_tx0 + (lo + FIT_BITS) * UI + 0.1e-9
@@ -905,7 +912,8 @@ def main(argv=None):
     try:
         spice.spiceinit(bench.dir)
         spice.write_corner(bench.dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bench.circuits,
-                           os.path.join(ROOT, "benches", "gen", f"channel{args.channel}.sp"), f"channel{args.channel}")
+                           os.path.join(ROOT, "benches", "gen", f"channel{args.channel}.sp"), f"channel{args.channel}",
+                           EARLY)
         start = cpu_seconds()
         log(f"{name} at {bench.corner}, vdd {bench.vdd} V, channel channel{args.channel}")
         ac = steps("ac", step_ac, bench)
