@@ -283,7 +283,7 @@ def step_full_swing(bench, ac, pins, bus_ic):
 
 # sampling instant and aperture
 
-APERTURE_STEP = 3e-12
+APERTURE_STEP = 4e-12
 APERTURE_AMPLITUDE = 0.05
 
 
@@ -297,7 +297,7 @@ class Aperture:
 def step_aperture(bench, full, pins, dac, width=True):
     """Slicer pairs at code 0 on copies of the phase clock, each through clk_buf with the rest of a
     phase's load, at the in-lane bus common mode. Each input is a step from +A to -A (50 mV, 3 ps
-    edges, through 50 ohm a side) that comes 3 ps later every clock cycle, plus its own offset d.
+    edges, through 50 ohm a side) that comes 4 ps later every clock cycle, plus its own offset d.
     The decision is one while the step comes after the sampling function's share F = (1 + d / A) / 2
     of weight has passed. Offset 0 gives the sampling instant (F = 0.5) after the bench edge. With
     WIDTH two more pairs at +0.6 A and -0.6 A give the 20 % and 80 % points, whose span is the

@@ -1,4 +1,4 @@
-* anirx model step aperture: the DFE slicers' sampling instant and aperture, on a step that comes 3 ps later each cycle
+* anirx model step aperture: the DFE slicers' sampling instant and aperture, on a step that comes 4 ps later each cycle
 .include corner.inc
 .include aperture.inc
 

@@ -1,4 +1,4 @@
-* anirx lane step instant: the DFE slicers' sampling instant, on a step that comes 3 ps later each cycle
+* anirx lane step instant: the DFE slicers' sampling instant, on a step that comes 4 ps later each cycle
 .include corner.inc
 .include instant.inc
 
