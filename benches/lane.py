@@ -375,7 +375,7 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
     # phase -> (kind, k, code, decision node, previous bit) for segments 0, 1, 2
     plan = {0: [("plus", 1, plus[0], "xp0.qpb", 1), ("minus", 1, minus[0], "xp0.qmb", 0), ("error", 2, err[0], "e0_n", 1)],
             2: [("plus", 1, plus[1], "xp2.qpb", 1), ("minus", 1, minus[1], "xp2.qmb", 0), ("error", 2, err[1], "e2_n", 0)]}
-    cycles = 1 + SERVO_CYCLES
+    cycles = SERVO_CYCLES
     first = 2e-9
     edges = first + np.arange(1 + 3 * cycles + 1) * TCK
 
@@ -406,7 +406,7 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
             sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
             gain = []
             for m in range(SERVO_CYCLES):
-                tm = edges[2 + s * cycles + m] + k * UI + pins.delay
+                tm = edges[1 + s * cycles + m] + k * UI + pins.delay
                 gain += [(tm + 2.8 * UI, first_step * SERVO_RATIO ** m / UI), (tm + 3.8 * UI, 0.0)]
             lines.append(smooth_steps(f"sel{i}", f"sel{i} 0", 1.0 if s == 0 else 0.0, sel, 10e-12))
             lines.append(smooth_steps(f"g{i}", f"g{i} 0", 0.0, gain, 5e-12))
