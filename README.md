@@ -110,6 +110,24 @@ fault draws the +h1 StrongARM's out_p to its latch the long way on Metal4. The f
 LVS, and the resolve row catches it. There was no wire estimate inside the pair to remove. The
 estimates outside it (clock spines, the bus, the decisions' routes to the demux) stay.
 
+### The model and lane benches
+
+`benches/lane.py` measures the lane's blocks at one corner, fits the model, trains the real logic on
+it and, in lane mode, runs the whole transistor lane on the codes it found. Each measurement is a
+plain ngspice deck in `benches/decks/` (`ac`, `dac`, `clocks`, `settle`, `full_swing`, `aperture` or
+`instant`, `thresholds`, `probes`, `sensitivity`, `demux`, `lane`). The driver copies the deck into
+the run folder beside the include file it writes (parameters as `.param` lines and the generated
+stimuli) and `corner.inc` (the corner's models, the cells, the levels, the bench parts of
+`decks/parts.sp`, the line), so the deck that made a figure can be opened and rerun there with
+`ngspice -b NAME.sp`. Steps hand their results on by name, and the arithmetic lives in `model/`.
+
+The slicer decks hold the drawn slicer pair's extraction with each DAC at a fixed code standing as its
+Thevenin divider and MIMs (`slicer_pair_static`, written by `benches/spice.py` from the netlist the
+bench is given), because a static DAC's 112 transistors would double those decks' time. The DAC
+tables come from `slicer_dac` at fourteen codes and the bits' weights. Every deck on the line takes it
+with its lossless delay 8 ns shorter, which moves the bus by less than 0.5 mV
+(`runs/channel_timestep.txt`), so no deck idles while the first bits cross the line.
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on this machine, `signoff help`). It is the
@@ -142,7 +160,7 @@ Other targets: `make layout` (the slicer pair's GDS and extraction, which every 
 first), `make layout-png` (its plot), `make model` (the model bench at the typical corner), `make sweep` (the lane at every
 corner, one at a time, results recorded in `runs/`), `make crossed` (each block's shortest bench and the
 model at the four crossed corners, recorded in `runs/crossed.txt`), `make channel` (regenerate the
-channel ladders), `make plots`, `make drift` (the lane at ss_hot and ff_cold on the codes found at tt,
+channel netlists), `make plots`, `make drift` (the lane at ss_hot and ff_cold on the codes found at tt,
 recorded in `runs/drift.txt`), `make flow` (the logic's OpenROAD flow, writing its record to `runs/flow.txt`) and
 `make datasheet`.
 
@@ -152,8 +170,8 @@ recorded in `runs/drift.txt`), `make flow` (the logic's OpenROAD flow, writing i
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices: `rx_term`, `ctle_stage`, `bus_couple`, `lane_bias`, `clk_buf`, `strongarm`, `sr_latch`, `slicer_dac`, `dfe_mux`, `demux`; levels `ctle`, `slicer_pair`, `err_slicer`, `lane_front`, `lane_core`, `lane` |
 | `layout/` | the slicer pair's layout script (`slicer_pair.py`, with `--png`) and `combine.py`, which merges the extraction's parallel fingers |
-| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`, `slicer_path` with its post script), the slicer trim bench `slicer_trim.py`, the model and lane benches `lane.py` (`--mode model`, `--mode lane`), the logic's bench in `logic/`, the generated channel ladders in `gen/` |
-| `model/` | the channel model and ladder generator, and the lane's model: pulse response and tail, CTLE fit, slicer tables, PDA, statistical eye, budgets, the bit-level plant (`model/README.md`) |
+| `benches/` | ngspice decks (`channel`, `ctle_ac`, `slicer_regen`, `slicer_path` with its post script), the slicer trim bench `slicer_trim.py`, the model and lane benches `lane.py` (`--mode model`, `--mode lane`) with a deck a step in `decks/` and the deck runner `spice.py`, the logic's bench in `logic/`, the generated channel netlists in `gen/`, the channel's time-step comparison `channel_timestep.py` (outside CI) |
+| `model/` | the channel model and the generator of its netlists, and the lane's model: pulse response and tail, CTLE fit, cursor fit, slicer tables, PDA, statistical eye, budgets, the bit-level plant (`model/README.md`) |
 | `rtl/` | the logic in SystemVerilog: deserialiser, PRBS7, sequencer, APB registers, top (`rtl/README.md`) |
 | `flow/` | the logic's OpenROAD flow: `run.sh`, `config.mk`, the SDC, its Tcl hooks and `figures.py`, which reads the routed slack and violations |
 | `signoff/` | the configuration `anirx.toml`, the locked limits, the pending list; `crossed/` the crossed corners (outside CI) |
