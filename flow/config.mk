@@ -12,6 +12,14 @@ export VERILOG_FILES = $(RTL_DIR)/rx_pkg.sv $(RTL_DIR)/rx_sync.sv $(RTL_DIR)/rx_
 export SDC_FILE      = $(FLOW_DIR)/rx_logic.sdc
 export RX_LOGIC_SDC  = $(FLOW_DIR)/rx_logic.sdc
 
+# Synthesis. abc's buffers are removed in the floorplan instead of a timing repair there, which
+# works on wire-load estimates that the placed design replaces anyway.
+export REMOVE_ABC_BUFFERS = 1
+
+# The stock flow's per-stage timing reports (report_metrics) are skipped: they cost about a fifth
+# of the CPU time before routing, and flow/figures.py times the routed layout itself.
+export SKIP_REPORT_METRICS = 1
+
 # Corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -37,6 +45,7 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
-# The access points found before global routing are kept in the database, so the detailed
-# router reuses them instead of repeating pin access
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# The detailed router finds its own pin access again (tens of seconds with the padding). Reusing the
+# stored access points (-no_pin_access) broke the stock antenna repair after routing: the diodes it
+# adds have no access points, and the router's second run stopped (doc/failures.md).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
