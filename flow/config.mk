@@ -19,6 +19,9 @@ export REMOVE_ABC_BUFFERS = 1
 # The stock flow's per-stage timing reports (report_metrics) are skipped: they cost about a fifth
 # of the CPU time before routing, and flow/figures.py times the routed layout itself.
 export SKIP_REPORT_METRICS = 1
+# No IR-drop analysis in the final report either
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # Corners
 export CORNERS        = slow fast
@@ -44,6 +47,7 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
 # The detailed router finds its own pin access again (tens of seconds with the padding). Reusing the
 # stored access points (-no_pin_access) broke the stock antenna repair after routing: the diodes it

@@ -1,0 +1,11 @@
+# After the stock antenna repair of global routing. Diodes count as loads in the fanout check, and
+# the repair can put six on one net, so a net taken past Liberty's limit of 8 is buffered and the
+# global routes are brought up to date.
+report_check_types -max_fanout -violators
+if { [sta::max_fanout_violation_count] > 0 } {
+  global_route -start_incremental
+  repair_design_helper
+  detailed_placement
+  global_route -end_incremental
+  check_placement -verbose
+}

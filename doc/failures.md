@@ -314,3 +314,18 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    router, and two threads spent about a third more CPU time on it than one. With the padding
    no cells abut and pin access takes 18 s, the detailed router reuses the stored access points
    (`-no_pin_access`), and the flow runs on one thread. The whole flow takes 21 CPU-minutes.
+3. **The router's second run after the antenna repair stopped the flow** (DRT-0218, and once an
+   assertion in its pin access) in two of three runs. The stock flow checks antennas after detailed
+   routing, and where a net breaks the rule it adds diodes and runs the router again. The router had
+   been told to reuse the access points stored before global routing (`-no_pin_access`), and the new
+   diodes had none. The fix was to let the router find its pin access itself again, which costs
+   tens of seconds.
+4. **The clock tree builder crashed after synthesis with ABC_AREA** (signal 11 in
+   `sta::Sta::checkFanoutPreamble`). abc's area script drew `clk_word`'s AND gate as a nand2 and an
+   inverter, so the generated clock sat on an inverter, the likely cause (not traced further). The
+   flow keeps the stock speed script.
+5. **One fanout violation (11 loads against 8) after the flow's own repairs.** The stock antenna repair
+   after global routing put six diodes on one net of a placement buffer that already drove five
+   cells, and diodes count as loads in the fanout check; no repair step comes after it. The fix is
+   `flow/post_grt.tcl`: it checks the fanout limit after that repair and, where it is broken, buffers
+   the net and brings the global routes up to date.

@@ -44,7 +44,7 @@ and the parameter registers refuse writes until it is acknowledged. Status, code
 PRBS count come back as repeated snapshots, one read-only register at a time: on each request the
 word side copies the register that `pclk` asks for into a one-word holding register, and `pclk`
 copies that into its own registers once the ack has returned and asks for the next. A round takes
-the nine registers from STATUS to PRBS_ERRORS in turn (about 50 `pclk` cycles), and STATUS, fetched
+the nine registers from STATUS to PRBS_ERRORS in turn (about 60 `pclk` cycles), and STATUS, fetched
 first, is shown only at the round's end, so a register read after a state is at least as new as
 that state. `line_idle`
 and the two abort flags are single bits and cross through `rx_sync`. The flow must declare the clocks
