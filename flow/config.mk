@@ -49,7 +49,10 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
-# The detailed router finds its own pin access again (tens of seconds with the padding). Reusing the
-# stored access points (-no_pin_access) broke the stock antenna repair after routing: the diodes it
-# adds have no access points, and the router's second run stopped (doc/failures.md).
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+# The access points found before global routing are kept in the database, so the detailed
+# router reuses them instead of repeating pin access (its first pass is also a fifth shorter). The
+# stock antenna repair after routing would run the router again the same way, and the diodes it adds
+# have no access points (doc/failures.md), so flow/post_drt.tcl does that repair instead.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/post_drt.tcl

@@ -318,8 +318,10 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    assertion in its pin access) in two of three runs. The stock flow checks antennas after detailed
    routing, and where a net breaks the rule it adds diodes and runs the router again. The router had
    been told to reuse the access points stored before global routing (`-no_pin_access`), and the new
-   diodes had none. The fix was to let the router find its pin access itself again, which costs
-   tens of seconds.
+   diodes had none. Letting the router find its pin access itself in both runs worked but cost about
+   three CPU-minutes (pin access, and a first pass a fifth longer). The fix kept is to skip the stock
+   repair after routing and run it in `flow/post_drt.tcl`, whose second router run finds pin access
+   itself, after a repair with a 50 % margin after global routing that makes it rarer.
 4. **The clock tree builder crashed after synthesis with ABC_AREA** (signal 11 in
    `sta::Sta::checkFanoutPreamble`). abc's area script drew `clk_word`'s AND gate as a nand2 and an
    inverter, so the generated clock sat on an inverter, the likely cause (not traced further). The
