@@ -38,6 +38,7 @@ export PLACE_DENSITY    = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/fanout.tcl
 
 # Clock tree. Liberty's fanout limit of 8 holds for the tree too.
 export CTS_CLUSTER_SIZE       = 8
