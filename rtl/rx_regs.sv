@@ -1,9 +1,8 @@
 // APB3 registers in pclk and the crossings to clk_word. Start carries the parameter registers
 // across by a toggle req/ack handshake, and they refuse writes until it is acknowledged. Status comes
-// back into a pclk copy by repeated snapshots, one read-only register a handshake in rounds of nine.
-// A watchdog on the busy states and a detector of the clk_word heartbeat raise FAIL in pclk, so a
-// stopped word clock is still reported; the failure is also sent to the sequencer, which reports the
-// same cause once its clock runs again.
+// back by repeated snapshots into a pclk copy. A watchdog on the busy states and a detector of the
+// clk_word heartbeat raise FAIL in pclk, so a stopped word clock is still reported; the failure is
+// also sent to the sequencer, which reports the same cause once its clock runs again.
 module rx_regs
   import rx_pkg::*;
 (
@@ -74,24 +73,6 @@ module rx_regs
     return {value[30:24], value[22:16], value[14:8], value[6:0]};
   endfunction
 
-  // One read-only register of the status as it reads (STATUS without its pclk fields), by its
-  // index in the snapshot round: 0 STATUS, then TRIM_CP to PRBS_ERRORS in address order
-  localparam logic [3:0] SNAP_LAST = 4'd8;
-
-  function automatic logic [31:0] status_register(input status_t value, input logic [3:0] index);
-    case (index)
-      4'd0:    return {18'd0, value.prbs_lock, value.trim_done, value.slicer, value.cause, value.state};
-      4'd1:    return pack_codes(value.trim[3:0]);
-      4'd2:    return pack_codes(value.trim[7:4]);
-      4'd3:    return pack_codes(value.cp);
-      4'd4:    return pack_codes(value.cm);
-      4'd5:    return {8'd0, value.h1_code, 1'b0, value.trim[8], 1'b0, value.ce};
-      4'd6:    return {16'd0, value.h1_estimate};
-      4'd7:    return {value.level01, value.level11};
-      default: return {8'd0, value.prbs_errors};
-    endcase
-  endfunction
-
   // pclk side
 
   logic        line_idle_reg;
@@ -101,8 +82,6 @@ module rx_regs
   logic        start_ack_sync;
   logic        snap_req;
   logic        snap_ack_sync;
-  logic [3:0]  snap_index;
-  logic [13:0] status_fetched;
   logic        heartbeat_sync;
   logic        heartbeat_seen;
   logic        armed;
@@ -124,7 +103,7 @@ module rx_regs
   logic        snap_ack;
   logic        heartbeat;
   logic [2:0]  heartbeat_count;
-  logic [31:0] snap_word;
+  status_t     status_hold;
 
   assign failed       = failed_no_clock || failed_timeout;
   assign failed_cause = cause_t'(failed_no_clock ? CAUSE_NO_CLOCK :
@@ -271,8 +250,6 @@ module rx_regs
       busy_cycles    <= '0;
       last_state     <= ST_RESET;
       shown          <= '0;
-      snap_index     <= '0;
-      status_fetched <= '0;
     end else if (soft_reset) begin
       // The clk_word side is held in reset, with both acks low
       start_req      <= 1'b0;
@@ -284,8 +261,6 @@ module rx_regs
       busy_cycles    <= '0;
       last_state     <= ST_RESET;
       shown          <= '0;
-      snap_index     <= '0;
-      status_fetched <= '0;
       heartbeat_seen <= heartbeat_sync;
     end else begin
       if (start_write && !start_refused) begin
@@ -293,28 +268,10 @@ module rx_regs
         armed     <= 1'b1;
       end
 
-      // Snapshot: the register asked for is steady in snap_word whenever the ack has caught up.
-      // STATUS comes first in a round and is shown only at its end, so every other register
-      // read after a state is at least as new as that state.
+      // Snapshot: the held status is steady whenever the ack has caught up
       if (snap_req == snap_ack_sync) begin
-        case (snap_index)
-          4'd0: status_fetched <= snap_word[13:0];
-          4'd1: shown.trim[3:0] <= unpack_codes(snap_word);
-          4'd2: shown.trim[7:4] <= unpack_codes(snap_word);
-          4'd3: shown.cp <= unpack_codes(snap_word);
-          4'd4: shown.cm <= unpack_codes(snap_word);
-          4'd5: {shown.h1_code, shown.trim[8], shown.ce} <=
-                  {snap_word[23:16], snap_word[14:8], snap_word[6:0]};
-          4'd6: shown.h1_estimate <= snap_word[15:0];
-          4'd7: {shown.level01, shown.level11} <= snap_word;
-          default: begin
-            shown.prbs_errors <= snap_word[23:0];
-            {shown.prbs_lock, shown.trim_done, shown.slicer, shown.cause, shown.state} <=
-              status_fetched;
-          end
-        endcase
-        snap_index <= snap_index == SNAP_LAST ? 4'd0 : snap_index + 4'd1;
-        snap_req   <= ~snap_req;
+        shown    <= status_hold;
+        snap_req <= ~snap_req;
       end
 
       heartbeat_seen <= heartbeat_sync;
@@ -400,22 +357,18 @@ module rx_regs
 
   assign start = start_req_sync != start_ack;
 
-  // The register asked for. snap_index changes with snap_req only, so it is steady here.
-  logic [31:0] snap_source;
-  assign snap_source = status_register(status, snap_index);
-
   always_ff @(posedge clk_word or negedge wrst_n)
     if (!wrst_n) begin
       start_ack       <= 1'b0;
       snap_ack        <= 1'b0;
       heartbeat       <= 1'b0;
       heartbeat_count <= '0;
-      snap_word       <= '0;
+      status_hold     <= '0;
     end else begin
       start_ack <= start_req_sync;
       if (snap_req_sync != snap_ack) begin
-        snap_word <= snap_source;
-        snap_ack  <= snap_req_sync;
+        status_hold <= status;
+        snap_ack    <= snap_req_sync;
       end
       heartbeat_count <= heartbeat_count + 3'd1;
       if (heartbeat_count == 3'd7)

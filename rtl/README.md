@@ -41,12 +41,8 @@ is low, before any clock has run: codes 0, `cal_short` 0, `frc_en` 0, boost 0.
 
 Start and the calibration parameters cross from `pclk` to `clk_word` by a toggle req/ack handshake,
 and the parameter registers refuse writes until it is acknowledged. Status, codes, levels and the
-PRBS count come back as repeated snapshots, one read-only register at a time: on each request the
-word side copies the register that `pclk` asks for into a one-word holding register, and `pclk`
-copies that into its own registers once the ack has returned and asks for the next. A round takes
-the nine registers from STATUS to PRBS_ERRORS in turn (about 60 `pclk` cycles), and STATUS, fetched
-first, is shown only at the round's end, so a register read after a state is at least as new as
-that state. `line_idle`
+PRBS count come back as repeated snapshots: the word side copies them into a holding register on
+each request, and `pclk` copies that into its own registers once the ack has returned. `line_idle`
 and the two abort flags are single bits and cross through `rx_sync`. The flow must declare the clocks
 asynchronous and bound the delay into each `rx_sync` and into the snapshot and parameter buses.
 
