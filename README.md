@@ -51,16 +51,20 @@ the RTL with `read_slang`, and the flow repairs and times the slow and fast cell
 derate. clk300 runs at 300 MHz, clk_word is a generated clock on the gate after its divider, and pclk
 is taken at 100 MHz. The clocks are asynchronous to each other, and every crossing keeps a bounded
 delay. Every cell pin is reached through a Metal2 stub, so the cells are spread to 35 % and padded by
-a site, which lets the router finish clean in four passes.
+a site, which lets the router finish clean in four passes. The stock per-stage timing reports are
+skipped, the repairs keep nets to 7 loads so that a diode added after routing stays within the
+limit of 8 (`flow/fanout.tcl`, `flow/post_grt.tcl`), and the antenna repair after routing runs in
+`flow/post_drt.tcl` (doc/failures.md, Logic layout). `make flow` reuses `build/flow`: remove it
+first to run the flow afresh.
 
-| figure (routed logic, `signoff sim signoff/anirx.toml flow` at commit 7271fbe) | value |
+| figure (routed logic, `signoff sim signoff/anirx.toml flow` at commit 2830661) | value |
 |---|---|
-| Standard cells, fill excluded | 12,513 (1,495 flip-flops after synthesis) |
-| Cell area / core area / utilisation | 193,762 um^2 / 496,768 um^2 / 39.0 % |
-| Worst setup slack, slow and fast corners, 5 % derate | +0.178 ns |
-| Worst hold slack, slow and fast corners, 5 % derate | +0.066 ns |
+| Standard cells, fill excluded | 12,865 (1,495 flip-flops) |
+| Cell area / core area / utilisation | 200,856 um^2 / 496,768 um^2 / 40.4 % |
+| Worst setup slack, slow and fast corners, 5 % derate | +0.188 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | +0.091 ns |
 | Routing DRC, antenna, unrouted, slew, capacitance and fanout violations | 0 |
-| CPU time of the whole flow | 21 minutes, on one thread |
+| CPU time of the whole flow | 34 minutes on one thread, the machine shared (`runs/flow_attempts.txt`) |
 
 ### Release
 
@@ -133,7 +137,7 @@ allows. The CPU time of a run grows when every core is busy. The lane at tt took
 time (commit 7826ad1, 198 CPU-minutes in 51 minutes without the flow) and 834 s at four, of which
 about 50 s went with the steps that now run in the model bench alone. The five lanes (760 to 929 s of CPU each), the
 19 dB lane, the ten model runs of the model bench and the slicer DAC fault, the thirty trim samples and
-the flow (21 minutes on one thread) are its longest parts. The lane deck costs about 2.2 s of CPU a
+the flow (21 CPU-minutes on one thread then, 34 now with its fixes, `runs/flow_attempts.txt`) are its longest parts. The lane deck costs about 2.2 s of CPU a
 bit simulated (290 bits, 254 of them compared).
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the

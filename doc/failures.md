@@ -321,13 +321,16 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    diodes had none. Letting the router find its pin access itself in both runs worked but cost about
    three CPU-minutes (pin access, and a first pass a fifth longer). The fix kept is to skip the stock
    repair after routing and run it in `flow/post_drt.tcl`, whose second router run finds pin access
-   itself, after a repair with a 50 % margin after global routing that makes it rarer.
+   itself. The cause of the violations is not fixed: a repair with a 50 % margin after global routing
+   finds no net near the limit, yet two or three nets break it once routed, and the second run costs
+   about 7 CPU-minutes.
 4. **The clock tree builder crashed after synthesis with ABC_AREA** (signal 11 in
    `sta::Sta::checkFanoutPreamble`). abc's area script drew `clk_word`'s AND gate as a nand2 and an
    inverter, so the generated clock sat on an inverter, the likely cause (not traced further). The
    flow keeps the stock speed script.
 5. **One fanout violation (11 loads against 8) after the flow's own repairs.** The stock antenna repair
    after global routing put six diodes on one net of a placement buffer that already drove five
-   cells, and diodes count as loads in the fanout check; no repair step comes after it. The fix is
-   `flow/post_grt.tcl`: it checks the fanout limit after that repair and, where it is broken, buffers
-   the net and brings the global routes up to date.
+   cells, and diodes count as loads in the fanout check; no repair step comes after it. A diode added
+   after detailed routing did the same once (9 loads). The fix is `flow/post_grt.tcl`, which checks
+   the fanout limit after that repair and buffers a net that breaks it, and `flow/fanout.tcl`, which
+   holds the flow's repairs to 7 loads so that a diode added after routing stays within 8.
