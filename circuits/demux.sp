@@ -37,12 +37,11 @@ XPO q sb vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 * demux_div
 * The divide-by-two flop. It is demux_dff with pull-up-only keepers, so a latch node holds a 1
 * statically and a 0 only dynamically, refreshed every half ck3 period (833 ps). The ff_hot runs
-* show no upset. With the clocks static the loop then has a single DC solution, at the rails, and
-* the divider needs neither a reset nor an .ic: ngspice cannot park it at a mid-rail metastable
-* point, and ck3 low at the operating point gives s = 1 (clk300 high), ck3 high gives m = 1
-* (clk300 low). The start phase is the same at every corner (ck3 low at t = 0, so clk300 starts
-* high and falls at the first ck3 rising edge).
-.subckt demux_div d q cp cn vdd vss
+* show no upset. With the clocks stopped low (stopn low) the slave's keeper is preset, so the
+* operating point has a single solution, s = 1, and the divider needs neither a reset nor an .ic.
+* The start phase is the same at every corner (ck3 low at t = 0, so clk300 starts high and falls
+* at the first ck3 rising edge).
+.subckt demux_div d q cp cn stopn vdd vss
 XNI x1 d vss vss sg13_lv_nmos w=0.5u l=0.13u
 XPI x1 d vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XNTM m cn x1 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -59,6 +58,12 @@ XPS sb s vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 * slave half keeper (pull-up), on while cp low
 XPKS1 kq1 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XPKS2 s cp kq1 vdd sg13_lv_pmos w=0.3u l=0.13u
+* keeper preset while the clocks are stopped
+* Without it a 0 on s is held by about 1 pA of leakage at ss_cold, and the whole lane's operating
+* point did not converge there without rshunt (which held that 0 instead, so clk300 started low at
+* tt, ss_cold and ff_cold). It sits on kq1 rather than s, so s carries no extra load while the
+* slave is open (clk300 edges within 1 ps, scratch runs at three corners).
+XPR kq1 stopn vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * output inverter: the clk300 buses' first inverter and the feedback inverter
 XNO q sb vss vss sg13_lv_nmos w=1.0u l=0.13u
 XPO q sb vdd vdd sg13_lv_pmos w=2.0u l=0.13u
@@ -112,9 +117,20 @@ XA2 r2 a2 c1p c1n vdd vss demux_dff
 * clk300 toggles at ck3 rising, so its edges fall 2 UI after the ck1 edges that launch the quad,
 * in the middle of the quad's 4 UI window. The divider is deliberately not on ck1, the clock that
 * launches the data it times (L1).
-XDIV divd divq c3p c3n vdd vss demux_div
+XDIV divd divq c3p c3n stopn vdd vss demux_div
 XDF divd divq vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDFP divd divq vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+* clocks stopped: stopn = NAND of the four ckn
+* It is low only while all four phases are low. While they run one phase is always mid-pulse, so
+* stopn stays within 30 mV of vdd (scratch, tt, ss_cold, ff_hot). Minimum devices on the ckn buses.
+XSN0 stopn c0n sn0 vss sg13_lv_nmos w=0.15u l=0.13u
+XSN1 sn0 c1n sn1 vss sg13_lv_nmos w=0.15u l=0.13u
+XSN2 sn1 c2n sn2 vss sg13_lv_nmos w=0.15u l=0.13u
+XSN3 sn2 c3n vss vss sg13_lv_nmos w=0.15u l=0.13u
+XSP0 stopn c0n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XSP1 stopn c1n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XSP2 stopn c2n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XSP3 stopn c3n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * clk300 buses: hn = not clk300, hp = clk300, each loading 15 flops (about 40 fF)
 XHN1 hn divq vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XHP1 hn divq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2

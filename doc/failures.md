@@ -70,6 +70,16 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
 4. **The first demux bench saved every node** (620 MB, over 10 minutes). It now saves the probed nodes
    only, with a 5 ps step and 136 bits. The flop characterisation uses `method=gear`, because it
    stopped with "timestep too small" under the default method.
+5. **The whole lane's operating point failed at ss_cold without a shunt on every node.** With the
+   clocks stopped, a 0 on the divider's slave node is held by about 1 pA of leakage only, and Newton
+   steps through that state stalled gmin and source stepping alike (the log blamed the CTLE's
+   feedback resistor and `iref`). A 10 Gohm resistor on that node alone was enough. The lane bench's
+   `.option rshunt=1e10` held the 0 instead, so clk300 started low at tt, ss_cold and ff_cold and
+   high at the hot corners. A NAND of the four ckn now presets the slave's keeper while every phase
+   is low. The lane's operating point converges without the shunt at the five corners and the four
+   crossed ones, and clk300 starts high at all of them. With the shunt still in the bench, only the
+   demux's margins move, the divider's hold by 2.3 ps at most (`runs/rshunt.txt`). The bench keeps
+   the shunt until three of its own parts no longer need it (same record).
 
 ## Lane bench (`benches/lane.py`, levels)
 
