@@ -60,7 +60,7 @@ LINE = dict(
     h_real=10,  # real poles of the propagation function without its delay
     h_pairs=8,  # complex pole pairs of the same, 0.5 to 20 GHz
     pole_limit=1e11,  # Hz: a spare pole may not run off to act as a constant
-    state_ohms=1e3,  # resistance of a filter state node, far below the decks' 10 Gohm rshunt
+    state_ohms=1e3,  # resistance of a filter state node
     # The forward T lines keep this much delay in all at the largest `early`, so that the first
     # run's line stays fifteen of the decks' 20 ps steps long.
     kept=1e-9,

@@ -103,8 +103,11 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    high at the hot corners. A NAND of the four ckn now presets the slave's keeper while every phase
    is low. The lane's operating point converges without the shunt at the five corners and the four
    crossed ones, and clk300 starts high at all of them. With the shunt still in the bench, only the
-   demux's margins move, the divider's hold by 2.3 ps at most (`runs/rshunt.txt`). The bench keeps
-   the shunt until three of its own parts no longer need it (same record).
+   demux's margins move, the divider's hold by 2.3 ps at most (`runs/rshunt.txt`). The old bench
+   still needed the shunt for three of its own parts (same record): a reference current into decks
+   with no bias circuit, the threshold servo's selector nodes and the servo's start. The decks of
+   `benches/decks/` carry no reference where no `lane_bias` is, and the servo's offsets are linear
+   controlled sources from nodes of their own, so no deck sets `rshunt`.
 
 ## Lane bench (`benches/lane.py`, levels)
 
