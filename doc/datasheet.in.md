@@ -186,4 +186,5 @@ for the eye at the hot slow corner, though not for the link to carry data there.
 Noise is not simulated in transient, because ngspice's devices are silent there. The model's 1 mV
 rms is an assumption. No low error rate is measured on transistors: 254 bits a corner show none, and
 the model's rates are estimates. Every block but the slicer pair is schematic. The model's slicer
-tables (thresholds, aperture, sensitivity, clock pins) are still measured on the schematic slicers.
+tables (thresholds, aperture, sensitivity, clock pins) are measured on the slicer pair's extraction,
+with each static DAC replaced by the Thevenin divider of its code (doc/failures.md, slicer pair note 15).
