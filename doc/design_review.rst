@@ -350,4 +350,6 @@ and the IIR tap are answered in the plan and get their rows with those parts.
        runs a shorter preamble and trailer; the line carries its delay in ``T`` lines; the trim
        bench, the flow and the faults are cheaper.
      - ``runs/ci_budget.txt``: each bench's CPU seconds at each corner and sample, the faults', the
-       sum and the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone.
+       sum and the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone. Open: 189
+       CPU-minutes and 1 h 55 min at dcb092b against 140 and 100 (``ci-budget`` and the ``budget-``
+       items in ``signoff/pending``).

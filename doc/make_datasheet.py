@@ -22,6 +22,8 @@ ROWS = {
     "anirx": {
         # name: (label, source, bench, decimals)
         "lane_errors": ("Bit errors, PRBS7 through the 16 dB channel (bits)", PAIR, "lane", 0),
+        "lane_errors_tt": ("Bit errors, PRBS7 through the 16 dB channel, typical corner (bits)", PAIR,
+                           "lane", 0),
         "lane_bits": ("Bits compared (bits)", PAIR, "lane", 0),
         "eye_height": ("Inner conditional eye height at the slicer bus (mV)", PAIR, "lane", 0),
         "eye_width": ("Inner conditional eye width (UI)", PAIR, "lane", 2),
@@ -33,7 +35,7 @@ ROWS = {
         "model_h1_error": ("h1 applied by the logic against the pulse's (mV)", "model", "model", 1),
         "model_hold_margin": ("Hold margin, DFE latches, retimers and demux (ps)",
                               "model and schematic", "model", 0),
-        "threshold_in_lane": ("In-lane threshold against its DAC, worst slicer (%)", "schematic",
+        "threshold_in_lane": ("In-lane threshold against its DAC, worst slicer (%)", PAIR,
                               "model", 1),
         "ctle_boost_top": ("CTLE boost at 1.2 GHz, top code (dB)", "schematic", "ctle_ac", 1),
         "ctle_boost_low": ("CTLE boost at 1.2 GHz, lowest code (dB)", "schematic", "ctle_ac", 2),
@@ -50,7 +52,7 @@ ROWS = {
                          "channel", 2),
         "channel_loss_19db": ("Channel loss at 1.2 GHz, 19 dB version (dB)", "channel model",
                               "channel", 2),
-        "channel_pulse": ("Ladder's pulse response against the model's S21 (% of peak)",
+        "channel_pulse": ("Channel netlist's pulse response against the model's S21 (% of peak)",
                           "channel model", "channel", 2),
         "logic_failures": ("Logic bench, failed cases", "RTL simulation", "logic", 0),
         "logic_cases": ("Logic bench, cases run", "RTL simulation", "logic", 0),

@@ -8,7 +8,7 @@ to eight bits at 300 MHz. The logic (`rtl/`) takes them to 32-bit words, trains 
 trim, then the DFE tap by sign-sign LMS on the error slicer) and checks PRBS7.
 
 ```
- bench TX        channel (RLGC ladder, 1 connector)      anirx lane (IHP SG13G2, 1.2 V)
+ bench TX        channel (fitted RLGC, 1 connector)      anirx lane (IHP SG13G2, 1.2 V)
  0.9 Vppd  200fF ======================================= 200fF
  50R/side  |                                             |  rx_term -> ctle_stage -> ctle_stage -> bus_couple --+-- sbus (9 slicers)
                                                          |  100R rppd   Gm(N+P)+TIA  Gm(N+P)+TIA   (AC, 0.7 vdd) |
@@ -36,10 +36,10 @@ tables and plots. The slicer pair of every phase is drawn and simulated from its
 error slicer, the front end, the clocks and the demux are schematic. The model's slicer tables are
 measured on the drawn pair's extraction too.
 
-In short, in the CI run of 6751e81 (`runs/ci_signoff_run.txt`) the lane carries PRBS7 through the
+In short, in the CI run of dcb092b (`runs/ci_signoff_run.txt`) the lane carries PRBS7 through the
 16 dB channel on the codes the logic trained, with no error in 254 bits at each of the five corners
-and an inner eye of at least 219 mV (ss_cold, schematic with the extracted slicer pair). Energy is
-4.9 pJ/bit at tt against the specification's 12. The model's margins are positive at every corner,
+and an inner eye of at least 235 mV (ss_cold, schematic with the extracted slicer pair). Energy is
+4.9 pJ/bit at tt against the specification's 12. The model's margins are positive at every corner (the timing margin least at ss_cold, 0.36 UI),
 the 19 dB channel also runs without error at tt, and the routed logic meets timing at the slow and
 fast corners with no violation.
 
@@ -64,7 +64,7 @@ first to run the flow afresh.
 | Worst setup slack, slow and fast corners, 5 % derate | +0.188 ns |
 | Worst hold slack, slow and fast corners, 5 % derate | +0.091 ns |
 | Routing DRC, antenna, unrouted, slew, capacitance and fanout violations | 0 |
-| CPU time of the whole flow | 34 minutes on one thread, the machine shared (`runs/flow_attempts.txt`) |
+| CPU time of the whole flow | 30 minutes on one thread in the CI run of dcb092b (`runs/ci_budget.txt`) |
 
 ### Release
 
@@ -76,7 +76,7 @@ commit. What still blocks a release is listed in
 
 | open item | why it is open |
 |---|---|
-| `threshold_in_lane` (ss_hot, ss_cold) | 14.7 % at ss_hot and 9.6 % at ss_cold against the plan's 10 %, with the slicer tables taken on the drawn pair; three attempts are recorded, and the row is the project's own |
+| `threshold_in_lane` (ss_hot) | 14.7 % at ss_hot against the plan's 10 % (9.6 % at ss_cold), with the slicer tables taken on the drawn pair; three attempts are recorded, and the row is the project's own |
 | `crossed-ff_cold_wcs` | at one crossed corner outside CI the lane does not train, because the CTLE's gain follows its passives |
 
 ## Layout
@@ -147,15 +147,17 @@ and Python 3.11:
     make lane      # sets up .venv from requirements.txt, draws and extracts the slicer pair, runs the lane at tt
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
-`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`, which runs four
-simulations at a time. On this machine (8 cores, alone) the whole of it took 1 h 13 min of wall time
-and 185 CPU-minutes at commit 6751e81 (`runs/ci_signoff_run.txt`), under the 200 CPU-minutes that CI
-allows. The CPU time of a run grows when every core is busy. The lane at tt took 1016 s at eight at a
-time (commit 7826ad1, 198 CPU-minutes in 51 minutes without the flow) and 834 s at four, of which
-about 50 s went with the steps that now run in the model bench alone. The five lanes (760 to 929 s of CPU each), the
-19 dB lane, the ten model runs of the model bench and the slicer DAC fault, the thirty trim samples and
-the flow (21 CPU-minutes on one thread then, 34 now with its fixes, `runs/flow_attempts.txt`) are its longest parts. The lane deck costs about 2.2 s of CPU a
-bit simulated (290 bits, 254 of them compared).
+`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`, which runs as many
+simulations at a time as there are cores, up to four. On two cores of this machine (`taskset -c 0,1`
+on a clean clone with an empty HOME; the machine was otherwise idle but for 23 minutes of two
+single-thread runs on other cores) the whole of it took 1 h 55 min of
+wall time and 189 CPU-minutes at commit dcb092b (`runs/ci_budget.txt`). That is inside CI's 120
+minutes but over the plan's 100 minutes and 140 CPU-minutes, and each bench's overrun is an open item
+in `signoff/pending`. The five lanes (593 to 928 s of CPU each for the transistor deck, 171 to 238 s for
+the model steps they repeat), the 19 dB lane (632 s), the model bench (151 to 216 s a corner), the
+thirty trim samples (986 s), the flow (1772 s, 1516 of them in detailed routing on one thread) and the
+slicer DAC fault (the model bench again at five corners, one at a time) are its longest parts. CPU
+seconds on this machine vary by run: the same AC deck took 9 to 18 s within that one run.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.

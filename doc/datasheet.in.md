@@ -30,7 +30,7 @@ Every figure in this datasheet names its source and its run. The sources are:
 - **schematic, extracted slicer pair**, a transistor run in which the slicer pair of every phase is
   the drawn block's extraction (Magic, capacitance only) and every other block is schematic;
 - **extracted layout**, the drawn slicer pair alone;
-- **channel model**, the project's RLGC channel and its ngspice ladder;
+- **channel model**, the project's RLGC channel and its ngspice netlist, a fitted network with its delay in T lines;
 - **RTL simulation**, the logic in Icarus closed around the model's bit-level plant;
 - **routed logic**, the logic after the kit's OpenROAD flow.
 
@@ -98,16 +98,18 @@ Rows that are not met, not measured or stretch:
 {{open_anirx}}
 
 The in-lane threshold row is the project's own. The plan holds every slicer's threshold, measured in
-the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. It
-is met at four corners and not at ss_cold, where it came out at 6.1 % (`runs/model_five_corners.txt`,
-commit 2df9ade), 9.6 % (`runs/lane_ss_cold.txt`, commit ab0f440) and 10.2 % in this run. The worst
-slicer there sits at code +5, where 1 mV is 7 % of its threshold, and the DFE table's gain is 1.05 to
-1.07. The analysis and the three attempts to close it are in `runs/threshold_in_lane.txt`.
+the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. With
+the slicer tables now taken on the drawn pair's extraction it is met at four corners, at ss_cold
+by 0.4 points (9.6 %, where the CI run of 6751e81 on the schematic slicers gave 10.2 %), and not at
+ss_hot (14.7 %). At
+ss_hot the worst slicer sits at code +5 and lies 2.0 mV from its DAC, where 1 mV is 7 % of its
+threshold; at ss_cold the DFE table's gain is 1.08. The analysis and the three attempts to close it are in `runs/threshold_in_lane.txt`.
 
-The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow in this run. It
-holds 12,513 standard cells (193,762 um^2) in a core of 496,768 um^2, 39 % used, because the cells are
-spread and padded by a site so that the router finishes clean. The flow took 21 CPU-minutes on one
-thread (`runs/flow_attempts.txt`, commit 7271fbe).
+The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow in this run.
+With the same flow (`runs/flow_attempts.txt`, attempt 13, commit 2830661) it holds 12,865 standard
+cells (200,856 um^2, fill excluded) in a core of 496,768 um^2, 40 % used, because the cells are spread
+and padded by a site so that the router finishes clean. The flow took 30 CPU-minutes on one thread in
+this run (`runs/ci_budget.txt`).
 
 The voltage budget subtracts the specification's 12 mV for the trimmed offset, which the trim bench
 holds for every one of its 30 mismatch samples. The random-data PDA eye is negative at every corner,
@@ -174,7 +176,7 @@ for the eye at the hot slow corner, though not for the link to carry data there.
 
 | plot | what it shows | made by |
 |---|---|---|
-| `doc/plots/channel_loss.png` | SDD21 of the 16 dB and 19 dB channels, model and ngspice ladder (channel model) | `make plots` (`model/channel.py --plot`), commit d87872e |
+| `doc/plots/channel_loss.png` | SDD21 of the 16 dB and 19 dB channels, model and ngspice netlist (channel model) | `make plots` (`model/channel.py --plot`), commit 8c2b059 |
 | `doc/plots/eye_tt.png` | the lane's bus less the applied threshold, after a one and after a zero, at tt (schematic, extracted slicer pair) | copied from `build/signoff/anirx/spec/lane/tt/eye.png` of the run `{{run}}` by `doc/make_datasheet.py --take` |
 | `doc/plots/eye_ss_cold.png` | the same at ss_cold (schematic, extracted slicer pair) | copied from `build/signoff/anirx/spec/lane/ss_cold/eye.png` of the same run |
 | `doc/plots/bathtub_ss_cold.png` | the model's statistical eye at ss_cold, random data, 1 mV rms noise and 3 ps rms RJ (model) | copied from `build/signoff/anirx/spec/model/ss_cold/bathtub.png` of the same run |

@@ -321,6 +321,13 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    model spun against the other runs. Every bench process now runs numpy on one thread.
 10. **`wrdata ... all` wrote the names without v() and repeated the time column.** The demux deck
     lists its probes, and the bench checks that every flop's nets are in its file.
+11. **The cheaper decks left CI over its budget.** On two cores CI took 189 CPU-minutes and 1 h 55
+    min at dcb092b (`runs/ci_budget.txt`) against 140 and 100. The model steps fell by 62 % on one
+    core, but the lane deck by 5 % (`runs/lane_deck_same_core.txt`): its cost is the devices'
+    evaluation at each Newton iteration, and the items of the plan (no idle stretch, a shorter
+    preamble and trailer, the dummies' shared DAC) cut iterations, not devices. The flow's detailed
+    routing on one thread and the DAC fault's five model runs, which signoff runs one at a time, are
+    the longest serial parts of the wall time. Not fixed; open in `signoff/pending`.
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
@@ -371,8 +378,8 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
 11. **Holding the drawn pair in the model bench's slicer decks cost six to ten times their CPU.** The
     pair's 203 transistors are evaluated at every step, 112 of them in its two static DACs, where the
     decks had stood a divider in for each DAC. Its thresholds deck also stopped on a time step at one
-    servo node. The conversion was not merged, and the model keeps the schematic slicers
-    (`signoff/pending`, `model-extracted-slicers`).
+    servo node. The conversion was not merged then, and the model kept the schematic slicers
+    (`model-extracted-slicers`, closed by note 15).
 12. **The slicer DAC fault went uncaught in the first CI with the drawn pair.** The model bench listed
     `slicer_pair` among its cells, though none of its decks holds it. In the fault's copy signoff
     found the pair's extraction no longer matching the patched `slicer_dac` schematic, so the five
@@ -380,9 +387,9 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
 13. **Holding the corrected drawn pair in the model bench still cost about twice the bench's CPU**
     (550 s against 271 s at tt, three attempts in `runs/model_extracted_attempts.txt`). Three quarters
     of the time is PSP103 evaluation. The pair adds 203 transistors a deck, 112 of them in its static
-    DACs, while the time points and Newton iterations stay as in the schematic decks. There is no fix
-    within CI's budget, and the model keeps the schematic slicers (`model-extracted-slicers` in
-    `signoff/pending`).
+    DACs, while the time points and Newton iterations stay as in the schematic decks. No fix was
+    found within CI's budget then, and the model kept the schematic slicers (`model-extracted-slicers`,
+    closed by note 15).
 14. **The thresholds deck with the drawn pairs stopped on a time step after phase 2's segment switch**
     at tt, at ss_cold and in the DAC fault's copy. After the switch the drawn +h1 slicers decide a one
     every cycle, and the Newton iterations a point roughly triple. The cause was not found. A 50 ohm
