@@ -39,9 +39,9 @@ measured on the drawn pair's extraction too.
 In short, in the CI run of dcb092b (`runs/ci_signoff_run.txt`) the lane carries PRBS7 through the
 16 dB channel on the codes the logic trained, with no error in 254 bits at each of the five corners
 and an inner eye of at least 235 mV (ss_cold, schematic with the extracted slicer pair). Energy is
-4.9 pJ/bit at tt against the specification's 12. The model's margins are positive at every corner (the timing margin least at ss_cold, 0.36 UI),
-the 19 dB channel also runs without error at tt, and the routed logic meets timing at the slow and
-fast corners with no violation.
+4.9 pJ/bit at tt against the specification's 12. The model's margins are positive at every
+corner (the timing margin is least at ss_cold, 0.36 UI). The 19 dB channel also runs without error
+at tt, and the routed logic meets timing at the slow and fast corners with no violation.
 
 ### The logic's flow
 
@@ -147,17 +147,13 @@ and Python 3.11:
     make lane      # sets up .venv from requirements.txt, draws and extracts the slicer pair, runs the lane at tt
     make check     # sets up the same, then the tests: pytest, signoff run on each configuration, the pending list
 
-`bash .ci/run` is what CI runs: it installs what it needs and calls `make check`, which runs as many
+`bash .ci/run` is what CI runs. It installs what it needs and calls `make check`, which runs as many
 simulations at a time as there are cores, up to four. On two cores of this machine (`taskset -c 0,1`
-on a clean clone with an empty HOME; the machine was otherwise idle but for 23 minutes of two
-single-thread runs on other cores) the whole of it took 1 h 55 min of
-wall time and 189 CPU-minutes at commit dcb092b (`runs/ci_budget.txt`). That is inside CI's 120
-minutes but over the plan's 100 minutes and 140 CPU-minutes, and each bench's overrun is an open item
-in `signoff/pending`. The five lanes (593 to 928 s of CPU each for the transistor deck, 171 to 238 s for
-the model steps they repeat), the 19 dB lane (632 s), the model bench (151 to 216 s a corner), the
-thirty trim samples (986 s), the flow (1772 s, 1516 of them in detailed routing on one thread) and the
-slicer DAC fault (the model bench again at five corners, one at a time) are its longest parts. CPU
-seconds on this machine vary by run: the same AC deck took 9 to 18 s within that one run.
+on a clean clone with an empty HOME) the whole of it took 1 h 55 min of wall time and 189
+CPU-minutes at commit dcb092b. That is inside CI's 120 minutes but over the plan's 100 minutes and
+140 CPU-minutes. Each bench's share is in `runs/ci_budget.txt`, and each overrun is an open item in
+`signoff/pending`. The five lanes, the model bench, the trim samples, the flow and the slicer DAC
+fault are the longest parts.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.

@@ -30,7 +30,8 @@ Every figure in this datasheet names its source and its run. The sources are:
 - **schematic, extracted slicer pair**, a transistor run in which the slicer pair of every phase is
   the drawn block's extraction (Magic, capacitance only) and every other block is schematic;
 - **extracted layout**, the drawn slicer pair alone;
-- **channel model**, the project's RLGC channel and its ngspice netlist, a fitted network with its delay in T lines;
+- **channel model**, the project's RLGC channel and its ngspice netlist (a fitted network with its
+  delay in T lines);
 - **RTL simulation**, the logic in Icarus closed around the model's bit-level plant;
 - **routed logic**, the logic after the kit's OpenROAD flow.
 
@@ -98,12 +99,12 @@ Rows that are not met, not measured or stretch:
 {{open_anirx}}
 
 The in-lane threshold row is the project's own. The plan holds every slicer's threshold, measured in
-the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value. With
-the slicer tables now taken on the drawn pair's extraction it is met at four corners, at ss_cold
-by 0.4 points (9.6 %, where the CI run of 6751e81 on the schematic slicers gave 10.2 %), and not at
-ss_hot (14.7 %). At
-ss_hot the worst slicer sits at code +5 and lies 2.0 mV from its DAC, where 1 mV is 7 % of its
-threshold; at ss_cold the DFE table's gain is 1.08. The analysis and the three attempts to close it are in `runs/threshold_in_lane.txt`.
+the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value.
+With the slicer tables taken on the drawn pair's extraction it is met at four corners and not at
+ss_hot. At ss_cold it holds by 0.4 points, where the CI run of 6751e81 on the schematic slicers gave
+10.2 % and the DFE table's gain is now 1.08. At ss_hot the worst slicer sits at code +5 and lies 2.0 mV
+from its DAC, and 1 mV there is 7 % of its threshold. The analysis and the three attempts to close it
+are in `runs/threshold_in_lane.txt`.
 
 The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow in this run.
 With the same flow (`runs/flow_attempts.txt`, attempt 13, commit 2830661) it holds 12,865 standard

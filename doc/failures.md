@@ -321,13 +321,12 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    model spun against the other runs. Every bench process now runs numpy on one thread.
 10. **`wrdata ... all` wrote the names without v() and repeated the time column.** The demux deck
     lists its probes, and the bench checks that every flop's nets are in its file.
-11. **The cheaper decks left CI over its budget.** On two cores CI took 189 CPU-minutes and 1 h 55
-    min at dcb092b (`runs/ci_budget.txt`) against 140 and 100. The model steps fell by 62 % on one
-    core, but the lane deck by 5 % (`runs/lane_deck_same_core.txt`): its cost is the devices'
-    evaluation at each Newton iteration, and the items of the plan (no idle stretch, a shorter
-    preamble and trailer, the dummies' shared DAC) cut iterations, not devices. The flow's detailed
-    routing on one thread and the DAC fault's five model runs, which signoff runs one at a time, are
-    the longest serial parts of the wall time. Not fixed; open in `signoff/pending`.
+11. **The cheaper decks left CI over its budget** (`runs/ci_budget.txt`). The model steps fell by
+    62 % on one core but the lane deck by 5 % (`runs/lane_deck_same_core.txt`), because the deck's
+    cost is the devices' evaluation at each Newton iteration. No idle stretch, a shorter preamble and
+    trailer and the dummies' shared DAC cut iterations, not devices. The flow's detailed routing on
+    one thread and the DAC fault's five model runs, which signoff runs one at a time, are the longest
+    serial parts of the wall time. Not fixed, and open in `signoff/pending`.
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
