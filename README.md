@@ -131,6 +131,15 @@ tables come from `slicer_dac` at fourteen codes and the bits' weights. Every dec
 with its lossless delay 8 ns shorter, which moves the bus by less than 0.5 mV
 (`runs/channel_timestep.txt`), so no deck idles while the first bits cross the line.
 
+The model, lane and lane19 benches run the same decks up to the training. Before ngspice starts,
+`benches/spice.py` takes a SHA-256 digest of everything the run will read: the deck, its include, and
+every file that these include in turn (comment lines left out), `.spiceinit` with the device models it
+loads, and the ngspice program. When `build/spice_runs/DIGEST/` holds the outputs of an earlier run with
+that digest, the driver copies them into the run folder and logs "inputs identical to an earlier run's".
+Within one CI run, whichever of the model and lane benches runs second at a corner takes the first
+one's decks that way. A changed cell, corner, parameter or program gives a new digest, and the deck
+runs again. To time a bench afresh, remove `build/spice_runs` first.
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on this machine, `signoff help`). It is the
