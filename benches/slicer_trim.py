@@ -22,7 +22,9 @@ BENCH_EDGE = 30e-12
 # Every transient starts at an operating point with ck high, so that its first decision follows a
 # full reset half-period as every later one does. Started in reset, the first StrongARM decision
 # came out wrong by more than 0.6 mV, because the tail node had settled higher during the long reset.
-RESET_EDGE = 0.1e-9
+# The reset edge begins at t = 0, since nothing moves while the operating point is held. A lead of
+# 85 ps before it cost about a tenth of each search step's Newton iterations.
+RESET_EDGE = BENCH_EDGE / 2
 FIRST_EDGE = RESET_EDGE + TCK / 2
 READ_DELAY = TCK / 2 - 50e-12  # bench edge to reading a decision, with ck still high at the mux
 STOP_AFTER_READ = 20e-12
@@ -39,6 +41,8 @@ REGEN_LEVELS = (0.05, 0.4)    # StrongARM output differential through which rege
 INSTANT = 1e-12               # spacing of the instants at which it is read
 SETTLED = "settled.ic"
 CODE_INVERTER = re.compile(r"(^|[._])c\d[bh]$")   # slicer_dac's cNb and cNh
+# the CTLE and bus coupler's nodes, the kit's resistor thermal nodes and MIM inner plates
+UNSET = re.compile(r"^xfront\.(xctle|xbus)\.|\.dt$|\.x[^.]+\.1$")
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp"]
 STDCELL = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
@@ -322,6 +326,11 @@ def netlist(vdd):
     return "\n".join(lines)
 
 
+def held_nodes(text):
+    """The nodes that the deck's voltage sources hold against ground."""
+    return {m.group(1).lower() for m in re.finditer(r"^v\w* (\S+) 0 ", text, re.M | re.I)}
+
+
 def code_sources():
     return [f"{prefix}{i} {prefix[1:]}{i} 0 DC 0" for _, prefix, _, _ in SLICERS for i in range(7)]
 
@@ -496,11 +505,27 @@ def settle_control():
     return "\n".join([".control", "op", "rusage totiter", f"wrnodev {SETTLED}", ".endc"])
 
 
-def read_nodesets(path):
+def check_operating_points(text):
+    """Every operating point of the trim run must converge from its nodesets. Gmin or source
+    stepping from scratch can settle a latch in the other state than the settling run did."""
+    m = re.search(r"^.*\b(gmin|source) stepping\b.*$", text, re.M | re.I)
+    if m:
+        raise BenchError(f"an operating point of the trim run did not converge from its nodesets "
+                         f"({m.group(0).strip()})")
+
+
+def read_nodesets(path, held=()):
     """The settling run's operating point as nodesets for every operating point of the trim run,
     less the DACs' code inverters. Each search step starts from it in a few Newton iterations where
     gmin stepping took some 165. The inverters' outputs swing rail to rail with the code, and a
-    nodeset on the wrong rail kept Newton from converging at every step."""
+    nodeset on the wrong rail kept Newton from converging at every step.
+
+    Each nodeset costs every operating point about 0.8 ms of CPU, because ngspice clears its row
+    against every node of the deck in each iteration that holds it. So the CTLE and the bus
+    coupler, which Newton settles from the bias in as few iterations, the kit's inner nodes and the
+    nodes that a source holds get none. The slicers, the bias block and the termination keep
+    theirs: without the nodesets of any one of them, the operating point fell back to gmin
+    stepping."""
     try:
         text = open(path).read()
     except OSError:
@@ -516,8 +541,9 @@ def read_nodesets(path):
             value = float("nan")
         if not np.isfinite(value):
             raise BenchError(f"{path}: unreadable line {line!r}")
-        if not CODE_INVERTER.search(m.group(1)):
-            lines.append(f".nodeset v({m.group(1)})={m.group(2)}")
+        node = m.group(1)
+        if not (CODE_INVERTER.search(node) or UNSET.search(node) or node in held):
+            lines.append(f".nodeset v({node})={m.group(2)}")
     if not lines:
         raise BenchError(f"{path} holds no node voltages")
     return lines
@@ -548,8 +574,9 @@ def main():
                 raise BenchError(f"missing {path}")
         spiceinit(ctx.dir)
         run_spice(ctx.dir, "settle", deck(ctx, settle_control()))
-        nodesets = read_nodesets(os.path.join(ctx.dir, SETTLED))
+        nodesets = read_nodesets(os.path.join(ctx.dir, SETTLED), held_nodes(netlist(ctx.vdd)))
         text = run_spice(ctx.dir, "trim", deck(ctx, control(ctx.vdd), nodesets))
+        check_operating_points(text)
 
         records, final, tried = parse_search(text)
         codes = {}

@@ -261,6 +261,34 @@ def test_nodesets_from_the_settling_run_leave_out_the_code_inverters(tmp_path):
                                            ".nodeset v(xe.xd.vc)=0.712", ".nodeset v(xt.xsap_cs)=3.1e-05"]
 
 
+def test_nodesets_leave_out_the_ctle_the_bus_the_kit_inner_nodes_and_held_nodes(tmp_path):
+    path = tmp_path / "settled.ic"
+    path.write_text(".ic v(vdd) = 1.2\n.ic v(cp3) = 1.2\n.ic v(sbus_p) = 0.843\n"
+                    ".ic v(xfront.xctle.x1.pb) = 0.549\n.ic v(xfront.xbus.u1) = 1.08\n"
+                    ".ic v(xfront.xbias.pb) = 0.571\n.ic v(xfront.xterm.ctap) = 0.6\n"
+                    ".ic v(xt.xdp_pl) = 0.539\n.ic v(xt.xrb.dt) = 0\n.ic v(xe.xd.xcp.1) = 0.83\n"
+                    ".ic v(xe.xd.s1) = 0.33\n")
+    assert st.read_nodesets(str(path), {"vdd", "cp3"}) == [
+        ".nodeset v(sbus_p)=0.843", ".nodeset v(xfront.xbias.pb)=0.571",
+        ".nodeset v(xfront.xterm.ctap)=0.6", ".nodeset v(xt.xdp_pl)=0.539", ".nodeset v(xe.xd.s1)=0.33"]
+    assert len(st.read_nodesets(str(path))) == 7
+
+
+def test_held_nodes_are_those_of_sources_to_ground():
+    held = st.held_nodes(st.netlist(1.2))
+    assert {"vdd", "cks", "line", "cal_short", "sel", "cp0", "cm6", "ce3"} <= held
+    assert not held & {"in_p", "in_n", "sbus_p", "sbus_n", "ck", "iref", "iunit", "d", "e"}
+    assert st.held_nodes("Vrp in_p sbus_p PWL(0 0 1 0)\nvx x 0 DC 1\n* V y 0 DC 1\n") == {"x"}
+
+
+def test_operating_points_must_converge_from_their_nodesets():
+    st.check_operating_points("Doing analysis at TEMP = 27.000000\nTotal iterations = 13\n")
+    for note in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                 "Warning: Dynamic gmin stepping failed"):
+        with pytest.raises(st.BenchError):
+            st.check_operating_points(f"Doing analysis at TEMP = 27.000000\n{note}\ntrim_final plus 3\n")
+
+
 def test_nodesets_fail_on_a_missing_or_garbled_file(tmp_path):
     path = tmp_path / "settled.ic"
     with pytest.raises(st.BenchError):
