@@ -247,6 +247,16 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    above the bracket the search finds (sample 26, 10.2 mV against an 8.2 mV step). The window is
    laid out 3 mV past the step again, and the ramp ends at the first cycle where all three slicers
    decide a one.
+9. **A 200 ps time-step limit moved a threshold by 1.4 mV** (sample 2's error slicer) and saved only
+   3 % of the iterations. As after item 5, the limit stays 50 ps.
+10. **Source stepping settled a latch in the other state.** In the settling run it converged in 111
+    to 168 iterations, where gmin stepping takes 165 to 338, but on samples 3 and 4 the error
+    slicer's and the -h1 slicer's latches came out at the other rail. The settling run keeps gmin
+    stepping, and the trim run now fails a sample whose operating point falls back to either.
+11. **Ending a search step at its formed decisions cost more than it saved.** Stops on the StrongARM
+    outputs, latches and d ended each step 555 to 633 ps after the clock edge instead of at the
+    783 ps read, ten time points earlier, but sample 1's search took 2729 Newton iterations instead
+    of 2499. The latches settle late, so the read leaves little to cut, and the bench reads at 783 ps.
 
 ## Model library (`model/`)
 
