@@ -1,5 +1,6 @@
 """The statistical eye of the one-tap DFE: error rate and vertical margin with noise and jitter."""
 
+import functools
 from dataclasses import dataclass
 
 import numpy as np
@@ -53,10 +54,9 @@ def isi_cdf(cursors, noise_rms, half_span=None, dx=None, resolution=1e-6):
     period = n * unit
     turns = np.outer(m[used], quanta) % period
     half_turns = turns % (period // 2)
-    nearest = np.minimum(half_turns, period // 2 - half_turns) / period
-    with np.errstate(divide="ignore"):
-        log_magnitude = np.log1p(-2 * np.sin(np.pi * nearest) ** 2) @ counts
-    negative = (((4 * turns > period) & (4 * turns < 3 * period)).astype(np.int64) @ counts) % 2
+    log_magnitude = _log_cos(period)[np.minimum(half_turns, period // 2 - half_turns)] @ counts
+    quarter = 4 * turns
+    negative = (((quarter > period) & (quarter < 3 * period)).astype(np.int64) @ counts) % 2
     phi = np.zeros(w.size)
     phi[used] = np.where(negative == 1, -1.0, 1.0) * np.exp(log_magnitude - 0.5 * (noise_rms * w[used]) ** 2)
 
@@ -68,6 +68,15 @@ def isi_cdf(cursors, noise_rms, half_span=None, dx=None, resolution=1e-6):
     cdf = np.arange(n) / n + (n / length) * np.fft.irfft(-1j * sine, n)
     x = -length / 2 + np.arange(n) * dx
     return x[:half + 1], np.clip(cdf[:half + 1], 0.0, 0.5)
+
+
+@functools.lru_cache(maxsize=4)
+def _log_cos(period):
+    """log |cos(2 pi j / period)| as log1p(-2 sin^2(pi j / period)) for j = 0 .. period / 4, the only
+    distances from a multiple of pi that isi_cdf meets; one table serves every instant of an eye."""
+    nearest = np.arange(period // 4 + 1) / period
+    with np.errstate(divide="ignore"):
+        return np.log1p(-2 * np.sin(np.pi * nearest) ** 2)
 
 
 def gaussian_weights(rms, step, sigmas=8):

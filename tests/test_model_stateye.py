@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 from model_signals import UI, trapezoid, triangles
-from model.stateye import isi_cdf, plot_bathtub, statistical_eye
+from model.stateye import _log_cos, isi_cdf, plot_bathtub, statistical_eye
 
 MV = 1e-3
 PS = 1e-12
@@ -96,3 +96,13 @@ def test_bathtub_plot(tmp_path):
     eye = statistical_eye(response, (0.0, 0.0), PEAK, offsets=np.arange(-210, 211, 2) * PS, step=2 * PS)
     path = plot_bathtub(tmp_path / "bathtub.png", eye)
     assert matplotlib.image.imread(path).shape[:2] == (400, 600)
+
+
+def test_log_cos_table_is_log_abs_cos_and_kept():
+    period = 4000
+    j = np.arange(period // 4 + 1)
+    table = _log_cos(period)
+    assert table.shape == (period // 4 + 1,)
+    assert np.allclose(table[:-1], np.log(np.abs(np.cos(2 * np.pi * j[:-1] / period))), rtol=0, atol=1e-9)
+    assert table[-1] < -30
+    assert _log_cos(period) is table

@@ -36,6 +36,9 @@ Xsa9 sbus_p sbus_n 0 o9_p o9_n thr_p thr_n vdd 0 strongarm
 Xsa10 sbus_p sbus_n 0 o10_p o10_n thr_p thr_n vdd 0 strongarm
 Xsa11 sbus_p sbus_n 0 o11_p o11_n thr_p thr_n vdd 0 strongarm
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,6 +36,9 @@ Cd0 d0 0 20f
 Cd1 d1 0 20f
 Cd2 d2 0 20f
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .tran 1p {t_stop} 0 20p
 .control
 set wr_singlescale

@@ -29,6 +29,9 @@ Xdm pin_dm dm_p dm_n vdd 0 demux_ckin
 Cdmp dm_p 0 10f
 Cdmn dm_n 0 15f
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,8 @@ Xdac2 c0 c1 c2 c3 c4 c5 c6 d2_p d2_n iunit vdd 0 slicer_dac k=2
 * Codes as 7-bit words (64 is -64): zero, each bit alone, and five more that check that the bits'
 * weights add up. Every operating point here needs gmin stepping or the transient op, because the
 * code inverters on vc stall Newton, so a sweep of all 128 codes costs as much as 128 of them.
+* Newton's direct attempt is skipped, since it never converges here and took a quarter of the deck.
+.option noopiter
 .control
 foreach word 0 1 2 4 8 16 32 64 127 63 95 31 85 42
   let b0 = vddc * ($word % 2)

@@ -40,6 +40,9 @@ Cqe0 qe0 0 10f
 Cqe1 qe1 0 10f
 Cclk300 clk300 0 50f
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .tran 1p {t_stop} 0 20p
 .control
 set wr_singlescale

@@ -20,6 +20,9 @@ Rn0 en0 in0_n 50
 X0 in0_p in0_n ckb 0 0 0 d0 vdd 0 slicer_pair_static apc={zp} anc={zn} apm={zp} anm={zn}
 Cd0 d0 0 20f
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .tran 1p {t_stop} 0 20p
 .control
 set wr_singlescale

@@ -22,6 +22,9 @@ Vmxa mxa 0 DC {vdd}
 Xmxp 0 mxa dsel 0 0 ckbp dmx vdd 0 dfe_mux
 Cwdmx dmx 0 20f
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .tran 1p {t_stop} 0 20p
 .control
 set wr_singlescale

@@ -32,6 +32,9 @@ Clc ckbc 0 {cload_capture}
 Xckin ckbc cp cn vdd 0 demux_ckin
 Crq rq 0 5f
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .tran 1p {t_stop} 0 20p
 .control
 set wr_singlescale

@@ -71,6 +71,9 @@ Xs30 in3_p in3_n ckb3 o30_p o30_n t30_p t30_n vdd 0 strongarm
 Xs31 in3_p in3_n ckb3 o31_p o31_n t31_p t31_n vdd 0 strongarm
 Xs32 in3_p in3_n ckb3 o32_p o32_n t32_p t32_n vdd 0 strongarm
 
+* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
+* stepping.
+.option noopiter
 .ic v(sbus_p)={bus_ic} v(sbus_n)={bus_ic} v(xfront.xbus.vb)={bus_rest}
 .tran 1p {t_stop} 0 20p
 .control
