@@ -285,9 +285,6 @@ def step_full_swing(bench, ac, pins, bus_ic):
 
 APERTURE_STEP = 4e-12
 APERTURE_AMPLITUDE = 0.05
-APERTURE_CYCLES = 12       # a pair's sweep, 48 ps
-APERTURE_WIDE = 20         # the sweep once more after a miss, 80 ps
-APERTURE_SPREAD = 12e-12   # the 80 and 20 % points' sweeps, before and after the instant's
 
 
 @dataclass(frozen=True)
@@ -297,38 +294,47 @@ class Aperture:
     ck_delay: float         # bench edge to clk_buf's output in this deck, s
 
 
-class SweepMiss(BenchError):
-    pass
-
-
-def aperture_sweeps(centre, pairs, cycles=APERTURE_CYCLES):
-    """The step's place after the bench edge in each clock cycle, for each of PAIRS pairs: the
-    instant's pair about CENTRE, the +0.6 A pair (80 % point) APERTURE_SPREAD before it and the
-    -0.6 A pair (20 %) as far after, all on one APERTURE_STEP grid."""
-    k = np.arange(cycles) - cycles // 2
-    return [centre + shift + k * APERTURE_STEP for shift in (0.0, -APERTURE_SPREAD, APERTURE_SPREAD)[:pairs]]
-
-
 def step_aperture(bench, full, pins, dac, width=True):
     """Slicer pairs at code 0 on copies of the phase clock, each through clk_buf with the rest of a
     phase's load, at the in-lane bus common mode. Each input is a step from +A to -A (50 mV, 3 ps
     edges, through 50 ohm a side) that comes 4 ps later every clock cycle, plus its own offset d.
     The decision is one while the step comes after the sampling function's share F = (1 + d / A) / 2
     of weight has passed. Offset 0 gives the sampling instant (F = 0.5) after the bench edge. With
-    WIDTH two more pairs at +0.6 A and -0.6 A give the 80 % and 20 % points, whose span is the
+    WIDTH two more pairs at +0.6 A and -0.6 A give the 20 % and 80 % points, whose span is the
     aperture (the `aperture` deck); the lane takes the instant alone (the `instant` deck). The
-    offsets are on the inputs: a threshold from the DAC weighs differently while the input moves.
-    Each pair sweeps only about its own point, and a sweep that misses it runs once more, wider."""
+    offsets are on the inputs: a threshold from the DAC weighs differently while the input moves."""
+    vdd, a = bench.vdd, APERTURE_AMPLITUDE
     # The instant lies about 0.16 of clk_buf's own delay after its output (+40 ps at tt, +57 ps at
     # ss_cold on the drawn pair), and the 20 and 80 % points 10 to 18 ps either side of it.
     centre = 1.16 * pins.delay
-    offsets = (0.0, 0.6 * APERTURE_AMPLITUDE, -0.6 * APERTURE_AMPLITUDE) if width else (0.0,)
-    try:
-        flips, ck_delay = aperture_run(bench, full, pins, dac, offsets, aperture_sweeps(centre, len(offsets)))
-    except SweepMiss as e:
-        log(f"{e}; the sweeps run again over {APERTURE_WIDE} cycles")
-        flips, ck_delay = aperture_run(bench, full, pins, dac, offsets,
-                                       aperture_sweeps(centre, len(offsets), APERTURE_WIDE))
+    x = np.arange(centre - 40e-12, centre + 40e-12, APERTURE_STEP)
+    first = 2e-9
+    edges = first + np.arange(len(x) + 1) * TCK
+    offsets = (0.0, 0.6 * a, -0.6 * a) if width else (0.0,)
+    zp, zn = np.array(dac.volts[1][0]) / vdd
+    lines = [params(first=first, cload_one=pins.load(pair=True), cload_two=pins.load(pair=True) - pins.pair,
+                    bus_cm=full.bus_cm, t_stop=edges[-1], zp=zp, zn=zn)]
+    for j, off in enumerate(offsets):
+        steps = []
+        for m, xm in enumerate(x):
+            steps += [(edges[m] + xm, -a + off), (edges[m] + xm + 2 * UI, a + off)]
+        lines.append(smooth_steps(f"in{j}", f"vi{j} 0", a + off, steps, 3e-12))
+    deck = "aperture" if width else "instant"
+    run(bench, deck, "\n".join(lines))
+    d = wave(bench, deck)
+    t = d["time"]
+    flips = []
+    for j in range(len(offsets)):
+        both = []
+        for side in ("qpb", "qmb"):
+            dec = np.interp(edges[:-1] + 3 * UI, t, d[f"v(x{j}.{side})"]) < vdd / 2
+            try:
+                both.append(slicer.threshold_from_ramp(x, dec))
+            except ValueError as e:
+                fail(f"aperture: the decisions at offset {offsets[j] * 1e3:+.0f} mV over {x[0] * 1e12:.0f} to "
+                     f"{x[-1] * 1e12:.0f} ps: {e}")
+        flips.append(np.mean(both))
+    ck_delay = float(np.nanmedian(crossing_delays(t, d["v(ckb)"], vdd / 2, True, edges[:-1])))
     tau0 = flips[0]
     span = flips[2] - flips[1] if width else None
     if width and span <= 0:
@@ -337,39 +343,6 @@ def step_aperture(bench, full, pins, dac, width=True):
         f"clk_buf's output)" + (f"; aperture (20 to 80 %) {span * 1e12:.1f} ps" if width else "")
         + f" at {full.bus_cm:.3f} V common mode")
     return Aperture(float(tau0), span, ck_delay)
-
-
-def aperture_run(bench, full, pins, dac, offsets, sweeps):
-    """The aperture or instant deck with pair j's input OFFSETS[j] and its step at SWEEPS[j] after
-    each bench edge. Returns each pair's flip and clk_buf's delay."""
-    vdd, a = bench.vdd, APERTURE_AMPLITUDE
-    first = 2e-9
-    cycles = len(sweeps[0])
-    edges = first + np.arange(cycles + 1) * TCK
-    zp, zn = np.array(dac.volts[1][0]) / vdd
-    lines = [params(first=first, cload_one=pins.load(pair=True), cload_two=pins.load(pair=True) - pins.pair,
-                    bus_cm=full.bus_cm, t_stop=edges[-1], zp=zp, zn=zn)]
-    for j, (off, x) in enumerate(zip(offsets, sweeps)):
-        steps = []
-        for m, xm in enumerate(x):
-            steps += [(edges[m] + xm, -a + off), (edges[m] + xm + 2 * UI, a + off)]
-        lines.append(smooth_steps(f"in{j}", f"vi{j} 0", a + off, steps, 3e-12))
-    deck = "aperture" if len(offsets) > 1 else "instant"
-    run(bench, deck, "\n".join(lines))
-    d = wave(bench, deck)
-    t = d["time"]
-    flips = []
-    for j, x in enumerate(sweeps):
-        both = []
-        for side in ("qpb", "qmb"):
-            dec = np.interp(edges[:-1] + 3 * UI, t, d[f"v(x{j}.{side})"]) < vdd / 2
-            try:
-                both.append(slicer.threshold_from_ramp(x, dec))
-            except ValueError as e:
-                raise SweepMiss(f"aperture: the decisions at offset {offsets[j] * 1e3:+.0f} mV over {x[0] * 1e12:.0f} to "
-                                f"{x[-1] * 1e12:.0f} ps: {e}")
-        flips.append(np.mean(both))
-    return flips, float(np.nanmedian(crossing_delays(t, d["v(ckb)"], vdd / 2, True, edges[:-1])))
 
 
 # in-lane thresholds

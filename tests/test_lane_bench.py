@@ -4,7 +4,6 @@ import json
 import os
 import re
 import sys
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -455,50 +454,6 @@ def test_check_settled_within_and_beyond_either_side():
     for bad in (0.8392 + 6e-3, 0.8392 - 6e-3):
         with pytest.raises(spice.BenchError):
             lane.check_settled("deck", bad, 0.8392)
-
-
-def test_aperture_sweeps_share_one_grid_about_each_point():
-    instant, early, late = lane.aperture_sweeps(290e-12, 3)
-    assert len(instant) == lane.APERTURE_CYCLES
-    assert instant[0] == pytest.approx(266e-12) and instant[-1] == pytest.approx(310e-12)
-    assert np.allclose(np.diff(instant), lane.APERTURE_STEP)
-    assert np.allclose(early, instant - 12e-12) and np.allclose(late, instant + 12e-12)
-    (alone,) = lane.aperture_sweeps(290e-12, 1)
-    assert np.allclose(alone, instant)
-    (wide,) = lane.aperture_sweeps(290e-12, 1, lane.APERTURE_WIDE)
-    assert wide[0] == pytest.approx(250e-12) and wide[-1] == pytest.approx(326e-12)
-
-
-def test_aperture_runs_once_more_wider_after_a_miss(monkeypatch, tmp_path):
-    bench = lane.Bench(str(tmp_path), "tt", 1.2, "model", "")
-    pins = lane.Pins(70e-15, 20e-15, 10e-15, 7e-15, 250e-12)
-    calls = []
-
-    def miss_then(flips):
-        def fake(bench, full, pins, dac, offsets, sweeps):
-            calls.append(len(sweeps[0]))
-            if len(calls) == 1:
-                raise lane.SweepMiss("aperture: no turn")
-            return flips, 250e-12
-        return fake
-
-    monkeypatch.setattr(lane, "aperture_run", miss_then([291e-12, 281e-12, 301e-12]))
-    got = lane.step_aperture(bench, SimpleNamespace(bus_cm=0.84), pins, None)
-    assert calls == [lane.APERTURE_CYCLES, lane.APERTURE_WIDE]
-    assert got.tau0 == pytest.approx(291e-12) and got.width == pytest.approx(20e-12)
-
-    # the 20 % point before the 80 % point is refused
-    calls.clear()
-    monkeypatch.setattr(lane, "aperture_run", miss_then([291e-12, 301e-12, 281e-12]))
-    with pytest.raises(spice.BenchError):
-        lane.step_aperture(bench, SimpleNamespace(bus_cm=0.84), pins, None)
-
-    # a second miss fails the bench
-    def always(*args):
-        raise lane.SweepMiss("aperture: no turn")
-    monkeypatch.setattr(lane, "aperture_run", always)
-    with pytest.raises(spice.BenchError):
-        lane.step_aperture(bench, SimpleNamespace(bus_cm=0.84), pins, None)
 
 
 def test_settle_moves_the_start_by_the_shift_over_the_slope(monkeypatch, tmp_path):
