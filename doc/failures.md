@@ -327,6 +327,19 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
     trailer and the dummies' shared DAC cut iterations, not devices. The flow's detailed routing on
     one thread and the DAC fault's five model runs, which signoff runs one at a time, are the longest
     serial parts of the wall time. Not fixed, and open in `signoff/pending`.
+12. **Cheaper slicer decks moved the figures they quantise or servo.** A 40 ps step limit in place
+    of 20 ps took a quarter of the aperture deck's iterations, but its aperture moved by one 4 ps
+    grid step (20 to 24 ps) at tt. In the probes deck the dfe_mux latch's hold moved from -161 to
+    -191 ps. In the thresholds deck 12 % of the iterations went, and the error slicer's offset moved
+    by 2.7 mV and the worst threshold from 5.5 to 6.3 %. In the settle deck the bus's start moved by
+    0.2 mV, and that alone moved the error slicer's offset by 1.8 mV and its code by one. Sweeping
+    each aperture pair only about its own point, 12 cycles in place of 20, gave every figure at tt
+    unchanged, but the instant moved from 372.6 to 368.6 ps at ss_hot and from 227.6 to 219.6 ps at
+    ff_cold. A decision a grid step from the flip follows the sweep's earlier cycles, so a shorter
+    sweep reads another step. The AC sweep's grid cannot be coarser either. At 25 MHz the screened
+    eyes moved by 3.5 to 17 mV, and codes 6 and 7 lie 0.3 mV apart at tt. All of these were undone.
+    The decks now only stop after their last read, and the operating points skip Newton's direct
+    attempt (`runs/model_steps_tt.txt`).
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
