@@ -20,9 +20,6 @@ Vcal cal_short 0 DC 0
 Xfront pad_p pad_n iref boost0 boost1 boost2 cal_short sbus_p sbus_n iunit vdd 0 lane_front
 Xload sbus_p sbus_n vdd vddb 0 bench_bus_load first={first} cload={cload}
 
-* Newton's direct attempt at the operating point never converges here, so the op starts with gmin
-* stepping.
-.option noopiter
 .ic v(sbus_p)={bus_ic} v(sbus_n)={bus_ic} v(xfront.xbus.vb)={bus_rest}
 .tran 1p {t_stop} 0 {tmax}
 
