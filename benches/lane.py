@@ -313,7 +313,7 @@ def step_aperture(bench, full, pins, dac, width=True):
     offsets = (0.0, 0.6 * a, -0.6 * a) if width else (0.0,)
     zp, zn = np.array(dac.volts[1][0]) / vdd
     lines = [params(first=first, cload_one=pins.load(pair=True), cload_two=pins.load(pair=True) - pins.pair,
-                    bus_cm=full.bus_cm, t_stop=edges[-1] + 2 * UI, zp=zp, zn=zn)]
+                    bus_cm=full.bus_cm, t_stop=edges[-1], zp=zp, zn=zn)]
     for j, off in enumerate(offsets):
         steps = []
         for m, xm in enumerate(x):
@@ -385,7 +385,8 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
         return edges[1 + s * cycles] + phase * UI + aperture.tau0 - 1.5 * UI
 
     lines = [params(**spice.boost_params(full.code), first=first, cload_measured=pins.load(strongarms=1, pair=True),
-                    cload_context=pins.load(strongarms=3), bus_ic=bus_ic, bus_rest=ac.bus_rest, t_stop=edges[-1] + TCK)]
+                    cload_context=pins.load(strongarms=3), bus_ic=bus_ic, bus_rest=ac.bus_rest,
+                    t_stop=edges[3 * cycles] + 6 * UI + pins.delay)]
     for k in (1, 3):
         measured = (k + 1) % 4
         level = [0.15 if plan[measured][s][4] else -0.15 for s in range(3)]
@@ -481,7 +482,7 @@ def step_probes(bench, pins):
     vdd = bench.vdd
     first = 2e-9
     edges = first + np.arange(PROBE_CYCLES + 2) * TCK
-    lines = [params(first=first, cload=pins.load(mux=True, demux=True), t_stop=edges[-1] + TCK)]
+    lines = [params(first=first, cload=pins.load(mux=True, demux=True), t_stop=edges[PROBE_CYCLES])]
     for name, (offsets, base) in probe_sweeps(pins.delay, PROBE_CYCLES).items():
         steps = [(edges[m] + base + z, vdd * (m % 2)) for m, z in enumerate(offsets)]
         lines.append(smooth_steps(f"pr{name}", f"src_{name} 0", vdd, steps, 12e-12))
@@ -513,7 +514,8 @@ def step_sensitivity(bench, full, aperture, pins, dac, probes):
     others = [f for f in flops if f["clock"] == (f"ck{phase_c}", edge_c) and f is not retimer]
     zp, zn = np.array(dac.volts[1][0]) / vdd
     lines = [params(first=first, first_capture=first + phase_c * UI, cload_slicer=pins.load(strongarms=1, pair=True),
-                    cload_capture=pins.load(demux=True), bus_cm=full.bus_cm, t_stop=edges[-1] + TCK, zp=zp, zn=zn),
+                    cload_capture=pins.load(demux=True), bus_cm=full.bus_cm, t_stop=edges[n - 1] + (phase_c + 4) * UI,
+                    zp=zp, zn=zn),
              smooth_steps("in", "vin 0", levels[0],
                           [(edges[m] + aperture.tau0 - 2 * UI, levels[m]) for m in range(1, n)], 12e-12),
              f"Xret d rq {clk_pins} vdd 0 demux_dff"]
