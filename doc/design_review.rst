@@ -347,9 +347,10 @@ and the IIR tap are answered in the plan and get their rows with those parts.
      - A budget for every bench, kept measured on two cores at every issue. The model steps measure
        only what training, the budgets and the model's eye take, each a plain deck; the slicer decks
        hold the drawn pair with its DACs at a fixed code as their Thevenin equivalent; the lane deck
-       runs a shorter preamble and trailer; the line carries its delay in ``T`` lines; the trim
-       bench, the flow and the faults are cheaper.
+       runs a shorter preamble and trailer; the line carries its delay in ``T`` lines; a deck whose
+       inputs are identical to an earlier run's takes its outputs; the trim bench, the flow and the
+       faults are cheaper.
      - ``runs/ci_budget.txt``: each bench's CPU seconds at each corner and sample, the faults', the
-       sum and the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone. Open: 189
-       CPU-minutes and 1 h 55 min at dcb092b against 140 and 100 (``ci-budget`` and the ``budget-``
+       sum and the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone. Open: 182
+       CPU-minutes and 1 h 48 min at df6d10f against 140 and 100 (``ci-budget`` and the ``budget-``
        items in ``signoff/pending``).

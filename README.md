@@ -36,7 +36,7 @@ tables and plots. The slicer pair of every phase is drawn and simulated from its
 error slicer, the front end, the clocks and the demux are schematic. The model's slicer tables are
 measured on the drawn pair's extraction too.
 
-In short, in the CI run of dcb092b (`runs/ci_signoff_run.txt`) the lane carries PRBS7 through the
+In short, in the CI run of df6d10f (`runs/ci_signoff_run.txt`) the lane carries PRBS7 through the
 16 dB channel on the codes the logic trained, with no error in 254 bits at each of the five corners
 and an inner eye of at least 235 mV (ss_cold, schematic with the extracted slicer pair). Energy is
 4.9 pJ/bit at tt against the specification's 12. The model's margins are positive at every
@@ -64,7 +64,7 @@ first to run the flow afresh.
 | Worst setup slack, slow and fast corners, 5 % derate | +0.188 ns |
 | Worst hold slack, slow and fast corners, 5 % derate | +0.091 ns |
 | Routing DRC, antenna, unrouted, slew, capacitance and fanout violations | 0 |
-| CPU time of the whole flow | 30 minutes on one thread in the CI run of dcb092b (`runs/ci_budget.txt`) |
+| CPU time of the whole flow | 32 minutes on one thread in the CI run of df6d10f (`runs/ci_budget.txt`) |
 
 ### Release
 
@@ -158,11 +158,11 @@ and Python 3.11:
 
 `bash .ci/run` is what CI runs. It installs what it needs and calls `make check`, which runs as many
 simulations at a time as there are cores, up to four. On two cores of this machine (`taskset -c 0,1`
-on a clean clone with an empty HOME) the whole of it took 1 h 55 min of wall time and 189
-CPU-minutes at commit dcb092b. That is inside CI's 120 minutes but over the plan's 100 minutes and
+on a clean clone with an empty HOME) the whole of it took 1 h 48 min of wall time and 182
+CPU-minutes at commit df6d10f. That is inside CI's 120 minutes but over the plan's 100 minutes and
 140 CPU-minutes. Each bench's share is in `runs/ci_budget.txt`, and each overrun is an open item in
-`signoff/pending`. The five lanes, the model bench, the trim samples, the flow and the slicer DAC
-fault are the longest parts.
+`signoff/pending`. The five lanes, the flow, the trim samples and the slicer DAC fault are the
+longest parts.
 One bench at one corner is `make sim BENCH=ctle_ac CORNER=ss_cold`. A bare `signoff sim ...` line works
 only with the venv's Python first on the path (`. .venv/bin/activate` after `make setup`), because the
 benches' scripts import numpy and scipy.

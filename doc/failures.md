@@ -350,6 +350,16 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
     eyes moved by 3.5 to 17 mV, and codes 6 and 7 lie 0.3 mV apart at tt. All of these were undone.
     The decks now only stop after their last read, and the operating points skip Newton's direct
     attempt (`runs/model_steps_tt.txt`).
+13. **A reused deck run brought another bench's log with it.** The first version of the reuse in
+    `benches/spice.py` stored every file of the run folder that changed between the start of the
+    ngspice run and the end of the step. That included `bench.log`, which the driver writes after the
+    run, and the lane at tt then took the model bench's log over its own open file. The outputs are
+    now the files that changed while ngspice ran, less the folder's own logs (`bench.log`,
+    `command.log`), and a test holds it.
+14. **Looser simulator tolerances on the lane deck moved the bus beyond 2 mV at ff_cold.** With the
+    channel's delay in T lines, trtol 10 or reltol 2e-3 took 4 to 15 % of the deck's iterations, but
+    the bus at a clock edge moved by up to 2.7 mV at ff_cold, and a 30 ps step limit stopped the tt
+    deck at the bias input (`runs/lane_deck_options.txt`). The deck keeps ngspice's defaults.
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 

@@ -10,8 +10,8 @@
 | Inner conditional eye width at the CTLE output (slicer input), transistors, extracted slicers | at least 0.35 | 0.80475 | UI | ss_cold | 0.80475 | 0.85311 | met on the schematic |
 | CTLE boost at 1.2 GHz over DC, top code, schematic | at least 12 | 14.941 | dB | ss_hot | 14.941 | 18.233 | met on the schematic |
 | CTLE boost at 1.2 GHz over DC, lowest code, schematic | at most 3 | 0.42755 | dB | ss_hot | 0.17797 | 0.42755 | met on the schematic |
-| Residual slicer offset after trim, input-referred, worst sample of the mismatch run | at most 12 | 10.15 | mV | tt sample 26 | 1.625 | 10.15 | met on the schematic |
-| Slicer offset sigma before trim, input-referred (reported) | no limit | 11.193 | mV | tt, sigma of 30 samples | 11.193 | 11.193 | measured on the schematic (stretch) |
+| Residual slicer offset after trim, input-referred, worst sample of the mismatch run | at most 12 | 10.15 | mV | tt sample 26 | 1.5015 | 10.15 | met on the schematic |
+| Slicer offset sigma before trim, input-referred (reported) | no limit | 11.171 | mV | tt, sigma of 30 samples | 11.171 | 11.171 | measured on the schematic (stretch) |
 | Time for a 20 mV differential input to resolve to rail, extracted slicer | at most 700 | 368.62 | ps | ss_cold | 319.9 | 368.62 | met on the schematic |
 | Analog energy per bit, clock buffers included | at most 12 | 4.8938 | pJ/bit | tt | 4.8938 | 4.8938 | met on the schematic |
 | Model against transistors on inner eye height, same PRBS7 pattern | at most 20 | 10.343 | % | ss_cold | 3.8773 | 10.343 | met on the schematic |
