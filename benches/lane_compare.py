@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice import BenchError, fail, read_wrdata  # noqa: E402
+from model.timing import crossings  # noqa: E402
 
 BUS = ("v(xlane.sbus_p)", "v(xlane.sbus_n)")
 CLOCKS = [f"v(xlane.xcore.ckb{k})" for k in range(4)]
@@ -29,18 +30,13 @@ def window(inc_path):
     return tuple(float(m.group(1)) for m in found)
 
 
-def rising_edges(t, v, level):
-    i = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
-    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
-
-
 def compare(a, b, start, stop, vdd=1.2):
     """(worst, rms) of the bus's difference at A's clock edges, and the worst on a 1 ps grid, in V."""
     for d in (a, b):
         missing = [n for n in ("time",) + BUS + tuple(CLOCKS) if n not in d]
         if missing:
             fail("lane waveforms without " + ", ".join(missing))
-    edges = np.sort(np.concatenate([rising_edges(a["time"], a[c], vdd / 2) for c in CLOCKS]))
+    edges = np.sort(np.concatenate([crossings(a["time"], a[c], vdd / 2) for c in CLOCKS]))
     edges = edges[(edges > start) & (edges < stop)]
     if len(edges) < 4:
         fail(f"{len(edges)} clock edges in the window")
