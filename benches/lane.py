@@ -780,6 +780,7 @@ class Lane:
     thresholds: tuple
     phase_offsets: list
     plot: tuple             # t, v, bits, t_tx0, instant
+    deck: tuple             # MOS, Newton iterations, ngspice's CPU s
 
 
 def step_lane(bench, ac, full, aperture, pins, table, dac, codes, bus_ic):
@@ -800,7 +801,16 @@ def step_lane(bench, ac, full, aperture, pins, table, dac, codes, bus_ic):
         lines.append(spice.code_sources([f"cp{k}_{i}" for i in range(7)], codes["cp"][k], vdd))
         lines.append(spice.code_sources([f"cm{k}_{i}" for i in range(7)], codes["cm"][k], vdd))
     lines.append(spice.code_sources([f"ce{i}" for i in range(7)], codes["ce"], vdd))
+    start = cpu_seconds()
     text = run(bench, "lane", "\n".join(lines))
+    deck_cpu = cpu_seconds() - start
+    iterations = re.search(r"Total iterations\s*=\s*(\d+)", text)
+    if not iterations:
+        fail("lane: ngspice printed no iteration count")
+    mos = spice.mos_count(os.path.join(bench.dir, "lane.sp"))
+    deck = (mos, int(iterations.group(1)), deck_cpu)
+    log(f"lane deck: {mos} MOS, {deck[1]} Newton iterations, {deck_cpu:.0f} s of CPU, "
+        f"{deck_cpu / (mos * deck[1]) * 1e6:.2f} us a MOS and iteration")
     supply = -spice.meas_value(text, "ivdd_avg")
     d = wave(bench, "lane")
     t = d["time"]
@@ -841,7 +851,7 @@ def step_lane(bench, ac, full, aperture, pins, table, dac, codes, bus_ic):
     phase_offsets = [sampled_where(t, d[f"v(xlane.xcore.ckb{k})"], vdd / 2, t_first + k * UI, (t_meas0, t_meas1))
                      - aperture.ck_delay for k in range(4)]
     return Lane(errors, compared, latch_errors, lane_eye, model_height, vdd * supply * UI * 1e12, supply, thr,
-                phase_offsets, (t, v, bits, t_tx0, full.instant))
+                phase_offsets, (t, v, bits, t_tx0, full.instant), deck)
 
 
 def lane_figures(lane):
@@ -854,6 +864,9 @@ def lane_figures(lane):
            ("thr_plus_h1_mv", lane.thresholds[0] * 1e3), ("thr_minus_h1_mv", lane.thresholds[1] * 1e3)]
     # phase k's clock delay at the slicers in the lane against the aperture step's
     out += [(f"phase{k}_offset_ps", x * 1e12) for k, x in enumerate(lane.phase_offsets)]
+    mos, iterations, cpu = lane.deck
+    out += [("deck_mos", mos), ("deck_iterations", iterations), ("deck_cpu_s", cpu),
+            ("deck_us_per_mos_iteration", cpu / (mos * iterations) * 1e6)]
     return out
 
 

@@ -1,10 +1,8 @@
 """Running the benches' ngspice decks and reading what they write."""
 
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -20,9 +18,6 @@ LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp", "lane_c
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 LOG = None
-
-# Earlier runs' outputs, each under the digest of everything its deck read
-REUSE = os.path.join(ROOT, "build", "spice_runs")
 
 
 class BenchError(Exception):
@@ -111,16 +106,6 @@ def run_deck(workdir, name, include, deck=None, timeout=3600):
     logf = os.path.join(workdir, name + ".log")
     errf = os.path.join(workdir, name + ".err")
     start = cpu_seconds()
-    key = input_digest(workdir, name + ".sp")
-    stored = os.path.join(REUSE, key)
-    if os.path.isfile(os.path.join(stored, name + ".log")):
-        for f in os.listdir(stored):
-            shutil.copy2(os.path.join(stored, f), os.path.join(workdir, f))
-        text = open(logf, errors="replace").read()
-        log(f"ngspice {name}: inputs identical to an earlier run's ({key[:12]}), its outputs taken, "
-            f"{cpu_seconds() - start:.1f} s of CPU")
-        return text
-    before = snapshot(workdir)
     # Standard error goes to its own file, so that its notes cannot split a printed line.
     with open(logf, "w") as out, open(errf, "w") as err:
         try:
@@ -128,7 +113,6 @@ def run_deck(workdir, name, include, deck=None, timeout=3600):
                                  timeout=timeout)
         except subprocess.TimeoutExpired:
             fail(f"ngspice {name} ran past {timeout} s")
-    after = snapshot(workdir)
     text = open(logf, errors="replace").read()
     errs = open(errf, errors="replace").read()
     bad = [line for line in (text + "\n" + errs).splitlines()
@@ -142,92 +126,96 @@ def run_deck(workdir, name, include, deck=None, timeout=3600):
     log(f"ngspice {name}: {cpu_seconds() - start:.1f} s of CPU"
         + (f", {iterations.group(1)} iterations" if iterations else "")
         + (f", {points.group(1)} time points" if points and points.group(1) != "0" else ""))
-    store(workdir, before, after, key, skip=(name + ".sp", name + ".inc"))
     return text
 
 
-_DIGESTS = {}
-INCLUDE = re.compile(r"^([ \t]*\.(?:include|inc)[ \t]+|[ \t]*\.lib[ \t]+(?=\S+[ \t]+\S))(\S+)", re.I | re.M)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_PASSIVES = ("rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "dantenna", "dpantenna")
 
 
-def file_digest(path):
-    """sha256 of a file's bytes, once a process for each unchanged file."""
-    st = os.stat(path)
-    stamp = (path, st.st_mtime_ns, st.st_size)
-    if stamp not in _DIGESTS:
-        h = hashlib.sha256()
-        with open(path, "rb") as f:
-            for block in iter(lambda: f.read(1 << 20), b""):
-                h.update(block)
-        _DIGESTS[stamp] = h.hexdigest()
-    return _DIGESTS[stamp]
-
-
-def deck_digest(path, within=()):
-    """sha256 of a netlist file without its comment lines, and with each file that it includes
-    (.include, or .lib with a section) replaced by that file's own digest, so that the digest
-    follows what is read and not where."""
+def netlist_lines(path, seen=()):
+    """The lines of a netlist and of every file it .includes, continuation lines joined, comments,
+    .control blocks and .lib sections (the kit's models) left out."""
     path = os.path.abspath(path)
     if not os.path.isfile(path):
         fail(f"missing {path}")
-    if path in within:
+    if path in seen:
         fail(f"{path} includes itself")
-    text = open(path, errors="replace").read()
-    here = os.path.dirname(path)
-
-    def inner(m):
-        name = m.group(2).strip("'\"")
-        return m.group(1) + deck_digest(name if os.path.isabs(name) else os.path.join(here, name), within + (path,))
-
-    # comment lines (a bench's cells carry its name in one) read nothing
-    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-    return hashlib.sha256(INCLUDE.sub(inner, text).encode()).hexdigest()
-
-
-def input_digest(workdir, deck):
-    """Everything that a run of DECK in WORKDIR reads: the deck and its included files, .spiceinit
-    and the device models that it loads, and the ngspice program."""
-    parts = [deck, deck_digest(os.path.join(workdir, deck))]
-    init = os.path.join(workdir, ".spiceinit")
-    if os.path.exists(init):
-        parts.append(file_digest(init))
-        for line in open(init):
-            if line.startswith("osdi "):
-                model = line.split(None, 1)[1].strip()
-                if not os.path.isfile(model):
-                    fail(f"missing device model {model}")
-                parts.append(file_digest(model))
-    program = shutil.which("ngspice")
-    if not program:
-        fail("ngspice is not on PATH")
-    parts.append(file_digest(os.path.realpath(program)))
-    return hashlib.sha256(" ".join(parts).encode()).hexdigest()
+    joined = []
+    for raw in open(path, errors="replace").read().splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:]
+        else:
+            joined.append(raw)
+    out, control = [], False
+    for line in joined:
+        line = re.split(r"\s[;$]\s", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control or word.startswith(".lib"):
+            continue
+        elif word in (".include", ".inc"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            out += netlist_lines(name if os.path.isabs(name) else os.path.join(os.path.dirname(path), name),
+                                 seen + (path,))
+        else:
+            out.append(line)
+    return out
 
 
-def snapshot(workdir):
-    return {f: os.stat(os.path.join(workdir, f)).st_mtime_ns for f in os.listdir(workdir)
-            if os.path.isfile(os.path.join(workdir, f))}
+def mos_count(path):
+    """Kit MOS instances in the flattened deck at PATH: every transistor that ngspice evaluates at
+    each Newton iteration, whatever its multiplier. A subcircuit's first definition counts, as in
+    ngspice, and an instance of a subcircuit that is neither defined nor a kit device fails."""
+    subckts, top, body = {}, [], None
+    for line in netlist_lines(path):
+        tok = line.split()
+        word = tok[0].lower()
+        if word == ".subckt":
+            if len(tok) < 2:
+                fail(f"{path}: .subckt without a name")
+            body = subckts.setdefault(tok[1].lower(), []) if tok[1].lower() not in subckts else []
+        elif word.startswith(".ends"):
+            body = None
+        elif body is not None:
+            body.append(tok)
+        else:
+            top.append(tok)
+    counted = {}
 
+    def count(lines, stack):
+        n = 0
+        for tok in lines:
+            kind = tok[0][0].lower()
+            if kind == "m":
+                n += 1
+            elif kind == "x":
+                plain = []
+                for t in tok[1:]:
+                    if "=" in t:
+                        break
+                    plain.append(t)
+                if not plain:
+                    fail(f"{path}: instance {tok[0]} names no subcircuit")
+                model = plain[-1].lower()
+                if model in MOS_MODELS:
+                    n += 1
+                elif model in subckts:
+                    if model in stack:
+                        fail(f"{path}: subcircuit {model} instantiates itself")
+                    if model not in counted:
+                        counted[model] = count(subckts[model], stack + (model,))
+                    n += counted[model]
+                elif model not in KIT_PASSIVES:
+                    fail(f"{path}: instance {tok[0]} of {model}, which is neither defined nor a kit device")
+        return n
 
-# the run folder's own logs, which the bench and signoff write while a deck runs
-OWN_LOGS = ("bench.log", "command.log", "command.log.cmd")
-
-
-def store(workdir, before, after, key, skip):
-    """The files that a run wrote, under its inputs' digest. Another run that wrote them first wins."""
-    wrote = [f for f, t in after.items() if before.get(f) != t and f not in skip + OWN_LOGS]
-    os.makedirs(REUSE, exist_ok=True)
-    final = os.path.join(REUSE, key)
-    if os.path.isdir(final):
-        return
-    temp = f"{final}.{os.getpid()}"
-    os.makedirs(temp)
-    for f in wrote:
-        shutil.copy2(os.path.join(workdir, f), os.path.join(temp, f))
-    try:
-        os.rename(temp, final)
-    except OSError:
-        shutil.rmtree(temp, ignore_errors=True)
+    return count(top, ())
 
 
 def read_wrdata(path):

@@ -360,6 +360,12 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
     channel's delay in T lines, trtol 10 or reltol 2e-3 took 4 to 15 % of the deck's iterations, but
     the bus at a clock edge moved by up to 2.7 mV at ff_cold, and a 30 ps step limit stopped the tt
     deck at the bias input (`runs/lane_deck_options.txt`). The deck keeps ngspice's defaults.
+15. **Which bench paid for a deck depended on the run order.** The reuse of note 13 let the model
+    bench take the lane's decks at the same corner whenever the lane had run first, so the model bench
+    met its CPU line at three corners only through the lane's runs (732 CPU s in all, 947 without),
+    and a bench's cost changed with signoff's queue. The store under `build/spice_runs` was removed:
+    every deck runs in its own bench's folder from nothing, and `tests/test_spice_run.py` holds that
+    a second run with identical inputs runs ngspice again and leaves nothing outside its folder.
 
 ## Slicer path bench (`benches/slicer_path.sp`)
 
