@@ -9,10 +9,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spice import BenchError, read_wrdata  # noqa: E402
+from model.rate import TCK, UI  # noqa: E402
 from model.timing import crossings, flop_timing  # noqa: E402
 
-UI = 1.0 / 2.4e9
-TCK = 4 * UI
 T0 = 2e-9                  # phase 0's first bench edge (the deck's t0)
 CYCLES = 19
 MEASURED = range(2, 18)    # the first two decisions start the latches; the +h1 slicer to 9, then the -h1

@@ -14,10 +14,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from spice import fold  # noqa: E402
+from model.rate import TCK  # noqa: E402
 from model.slicer import threshold_from_ramp  # noqa: E402
 
-UI = 1.0 / 2.4e9
-TCK = 4 * UI
 BENCH_EDGE = 30e-12
 # Every transient starts at an operating point with ck high, so that its first decision follows a
 # full reset half-period as every later one does. Started in reset, the first StrongARM decision

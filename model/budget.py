@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.response import UI
+from model.rate import UI
 
 UI_PS = UI * 1e12
 

@@ -17,7 +17,7 @@ from model import vectfit  # noqa: E402
 C_LIGHT = 299792458.0  # m/s
 Z_REF = 50.0  # ohm, single-ended port impedance (100 ohm differential)
 F0 = 1.2e9  # Hz, Nyquist frequency of 2.4 Gb/s: where the loss is specified
-UI = 1 / 2.4e9  # s
+from model.rate import UI  # noqa: E402
 
 # The stripline, per metre
 # 100 um (4 mil) wide, 17.5 um (0.5 oz) copper, between planes in an FR-4 class laminate.

@@ -7,7 +7,8 @@ from scipy.integrate import cumulative_trapezoid
 from scipy.optimize import least_squares
 from scipy.signal import lfilter
 
-from model.response import UI, SymbolResponse, finite_array
+from model.rate import UI
+from model.response import SymbolResponse, finite_array
 
 SYMBOL_EMF = 0.9  # V, differential EMF of a +1 symbol: 1.8 Vppd behind 50 ohm a side
 TX_EDGE = 100e-12  # s, 0-100 % linear edge of the bench transmitter (60 ps 20-80 %)

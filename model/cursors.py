@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.ctle import apply_couplings, remove_couplings, with_tail
-from model.response import UI, SymbolResponse
+from model.rate import UI
+from model.response import SymbolResponse
 
 TAU_STEP = 2e-12
 TAIL_END = 20e-6

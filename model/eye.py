@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.response import UI, finite_array
+from model.rate import UI
+from model.response import finite_array
 
 
 def best_index(curve, tolerance=1e-12):

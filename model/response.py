@@ -5,7 +5,7 @@ from functools import cached_property
 
 import numpy as np
 
-UI = 1 / 2.4e9  # s
+from model.rate import UI
 
 
 def finite_array(name, values, length=None, minimum=1):

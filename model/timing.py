@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.response import UI
+from model.rate import UI
 
 TCK = 4 * UI
 

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.response import UI, SymbolResponse  # noqa: E402
+from model.rate import UI  # noqa: E402
+from model.response import SymbolResponse  # noqa: E402
 
 DT = 1e-12
 

@@ -45,6 +45,7 @@ Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE
 | `channel.py` | the board route's RLGC model and S21, and the netlists the decks use (`benches/gen/`) |
 | `vectfit.py` | vector fitting of a sampled response by poles and residues, for the channel's netlists |
 | `plant.py` | the bit-level lane for the logic bench: each slicer's decision from the sampled bus, its in-lane threshold, offset and seeded noise, late decisions below the sensitivity; the codes the logic trained |
+| `rate.py` | the bit rate, the UI and the phase clocks' period |
 | `prbs.py` | `prbs7`, the transmitter's and the checker's x^7 + x^6 + 1 |
 | `response.py` | `SymbolResponse`: the response at any time, its cursors at any instant |
 | `ctle.py` | the symbol response from a full-swing transient or from an AC sweep, the CTLE's pole-zero fit, the couplings' corners, their forward and inverse filters and the long tail, the AC screen's one-tap eye and the cal_short gain |
