@@ -15,11 +15,11 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import lane  # noqa: E402
+import bus_steps  # noqa: E402
 import spice  # noqa: E402
 from model import channel  # noqa: E402
 from model.cursors import full_swing_response  # noqa: E402
-from model.prbs import prbs7  # noqa: E402
+from model.rate import UI  # noqa: E402
 
 DECK = "full_swing_pads"
 LIMITS = (10e-12, 20e-12)
@@ -134,40 +134,28 @@ class Setting:
     ac: object
     pins: object
     bus_ic: float
-    code: int
-    delay: float
-    lo: int
-    hi: int
-    placement: float
-    t_stop: float
-    bits: np.ndarray
+    plan: object            # bus_steps.FullSwingPlan
 
 
 def setting(bench, version):
-    """The AC, clock-pin and settle steps of the model bench, and the full-swing deck's clock
-    placement, stop and bits as lane.step_full_swing computes them."""
-    ac = lane.step_ac(bench)
-    pins = lane.step_clocks(bench)
-    bus_ic = lane.step_settle(bench, ac, pins)
-    delay = ac.codes[ac.pick]["instant"]
-    main = int(np.floor(delay / lane.UI))
-    lo, hi = main - lane.FIT_PRE, main + lane.FIT_POST
-    bits = prbs7(lane.FIT_BITS + hi + 4)
-    placement = T_TX0 + delay - (pins.delay + 15e-12) + 4 * lane.UI * (max(lo - 8, 0) // 4)
-    t_stop = T_TX0 + (lo + lane.FIT_BITS) * lane.UI + 0.1e-9
-    return Setting(bench, version, ac, pins, bus_ic, ac.pick, delay, lo, hi, placement, t_stop, bits)
+    """The AC, clock-pin and settle steps of the model bench, and the full-swing deck's code, clock
+    placement, stop and bits."""
+    ac = bus_steps.step_ac(bench)
+    pins = bus_steps.step_clocks(bench)
+    bus_ic = bus_steps.step_settle(bench, ac, pins)
+    return Setting(bench, version, ac, pins, bus_ic, bus_steps.full_swing_plan(ac, pins, T_TX0))
 
 
-def run_case(s, name, netlist, early=0.0, tmax=lane.TMAX):
+def run_case(s, name, netlist, early=0.0, tmax=bus_steps.TMAX):
     """The deck with NETLIST as the line, its delay shortened by EARLY, the clocks and the stop
     moved as early. Returns the waves on the original's time axis."""
     bench = s.bench
     spice.write_corner(bench.dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bench.circuits,
                        netlist, f"channel{s.version}", early)
     include = "\n".join([
-        spice.params(**spice.boost_params(s.code), first=s.placement - early, cload=s.pins.load(strongarms=3),
-                     bus_ic=s.bus_ic, bus_rest=s.ac.bus_rest, t_stop=s.t_stop - early, tmax=tmax),
-        spice.nrz_sources(s.bits, T_TX0, tx_swing=lane.TX_SWING, rise=lane.TX_RISE, ui=lane.UI)])
+        spice.params(**spice.boost_params(s.plan.code), first=s.plan.placement - early, cload=s.pins.load(strongarms=3),
+                     bus_ic=s.bus_ic, bus_rest=s.ac.bus_rest, t_stop=s.plan.t_stop - early, tmax=tmax),
+        spice.nrz_sources(s.plan.bits, T_TX0)])
     start = spice.cpu_seconds()
     text = spice.run_deck(bench.dir, name, include, deck=DECK)
     cpu = spice.cpu_seconds() - start
@@ -182,7 +170,7 @@ def run_case(s, name, netlist, early=0.0, tmax=lane.TMAX):
 def window(s):
     """From the first bit's arrival through the T lines to a picosecond before the deck's stop,
     which its rounding in the include may move."""
-    return T_TX0 + channel.line_delay(s.version), s.t_stop - 1e-12
+    return T_TX0 + channel.line_delay(s.version), s.plan.t_stop - 1e-12
 
 
 def report(tag, run):
@@ -194,11 +182,12 @@ def report(tag, run):
 def response(s, run):
     """The bus fitted as a symbol response, as lane.step_full_swing fits it: h(t) over the fitted
     cursors."""
-    ac = s.ac.codes[s.code]
-    fit = full_swing_response(run["t"], run["bus"], 2 * s.bits - 1, T_TX0, s.lo, lane.FIT_BITS, s.lo, s.hi,
-                              ac["t"], ac["h"], s.delay, s.ac.corners)
+    plan = s.plan
+    ac = s.ac.codes[plan.code]
+    fit = full_swing_response(run["t"], run["bus"], 2 * plan.bits - 1, T_TX0, plan.lo, bus_steps.FIT_BITS, plan.lo,
+                              plan.hi, ac["t"], ac["h"], plan.delay, s.ac.corners)
     h = fit.response
-    keep = (h.t >= s.lo * lane.UI) & (h.t <= (s.hi + 1) * lane.UI)
+    keep = (h.t >= plan.lo * UI) & (h.t <= (plan.hi + 1) * UI)
     return h.t[keep], h.h[keep]
 
 
@@ -260,7 +249,7 @@ def main(argv=None):
     if not (args.early or args.plain or args.base or args.old):
         print("channel_timestep: nothing to compare (--early, --plain, --base or --old)", file=sys.stderr)
         return 2
-    bench = lane.Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+    bench = spice.Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                        "channel_timestep", os.path.join(ROOT, "circuits"))
     spice.LOG = open(os.path.join(bench.dir, "bench.log"), "w")
     new = channel.netlist_path(args.channel)
@@ -272,7 +261,7 @@ def main(argv=None):
         spice.write_corner(bench.dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bench.circuits,
                            new, f"channel{args.channel}")
         s = setting(bench, args.channel)
-        print(f"code = {s.code}")
+        print(f"code = {s.plan.code}")
         print(f"window_start_ns = {window(s)[0] * 1e9:.3f}")
         print(f"window_stop_ns = {window(s)[1] * 1e9:.3f}")
         if args.early or args.plain or args.base:

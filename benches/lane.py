@@ -21,23 +21,19 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import spice  # noqa: E402
-from spice import (BenchError, cpu_seconds, fail, fold, log, params, parse_demux, read_wrdata, retimer_of,  # noqa: E402
-                   run_deck, smooth_steps)
+from spice import (BenchError, Bench, cpu_seconds, fail, fold, log, params, parse_demux, retimer_of, run,  # noqa: E402
+                   smooth_steps, wave)
+from bus_steps import (FIT_BITS, TMAX, check_settled, full_swing_plan, step_ac, step_clocks,  # noqa: E402
+                       step_settle)
 from model import budget, ctle, eye, pda, slicer, stateye  # noqa: E402
 from model.cursors import full_swing_response  # noqa: E402
 from model.link import compare, demux_stream  # noqa: E402
 from model.plant import check_params, read_codes  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
-from model.timing import (capture_slacks, crossing_delays, crossing_times_after, crossings,  # noqa: E402
-                          flop_timing, mux_hold_time, sampled_where)
+from model.rate import TCK, UI  # noqa: E402
+from model.timing import (capture_slacks, crossing_delays, crossing_times_after, flop_timing,  # noqa: E402
+                          mux_hold_time, sampled_where)
 
-UI = 1.0 / 2.4e9
-TCK = 4 * UI
-TX_SWING = 0.45            # V of EMF per side, 0.9 Vppd into a matched 100 ohm load
-TX_RISE = 60e-12           # 20-80 %
-THR_CM = 0.6875            # slicer_dac output common mode, in vdd
-SPINE = 50e-15             # clock spine wire estimate, lane_core
-TMAX = 20e-12              # time-step limit of the decks on the line
 # The line's delay is shortened by this much in every deck, so that no deck idles while the first
 # bits cross it. The receiver sees the same waves sooner, echoes included (runs/channel_timestep.txt),
 # and every instant the bench reports is that much earlier than on the whole line.
@@ -56,64 +52,7 @@ DRIFT = 3e-3               # after a 27 C calibration, measured by the drift tar
 TRIMMED_OFFSET = 12e-3     # the specification's limit, held by slicer_trim for every mismatch sample
 
 
-@dataclass(frozen=True)
-class Bench:
-    """Where and at what this run is."""
-    dir: str
-    corner: str
-    vdd: float
-    name: str
-    circuits: str
-
-
-def run(bench, name, include="", deck=None):
-    return run_deck(bench.dir, name, include, deck)
-
-
-def wave(bench, name):
-    return read_wrdata(os.path.join(bench.dir, name + ".txt"))
-
-
-# front end: AC at every code
-
-@dataclass(frozen=True)
-class Ac:
-    bus_rest: float         # bus common mode at the operating point, V
-    corners: tuple          # couplings' corners, Hz
-    codes: dict             # code -> t, h, f, H, Hpad, eye, h0, h1, instant
-    cal_gain: float
-    pick: int               # the boost code with the widest one-tap eye
-
-
-def step_ac(bench):
-    """Transfer from the transmitter's EMF to the slicer bus at every boost code, the bus loaded by
-    twelve StrongARMs in reset. The AC symbol response reads the eye 15 to 20 % above the
-    transistors at full swing; it ranks the codes, fits the front end's poles and zeros and gives
-    the couplings' corners."""
-    text = run(bench, "ac")
-    rest = spice.echoed(text, "acop").get("bus_cm")
-    if rest is None:
-        fail("the AC deck printed no bus common mode")
-    d = wave(bench, "aclf")
-    corners = ctle.coupling_corners(d["frequency"], d["br"] + 1j * d["bi"])
-    codes = {}
-    for code in range(8):
-        d = wave(bench, f"ac_c{code}")
-        f, H = d["frequency"], d["br"] + 1j * d["bi"]
-        t, h = ctle.mid_band_response(f, H, corners)
-        screen = ctle.screen_eye(t, h)
-        codes[code] = dict(t=t, h=h, f=f, H=H, Hpad=d["padr"] + 1j * d["padi"], **screen)
-        log(f"boost {code} (AC): h0 {screen['h0'] * 1e3:.1f} mV, h1 {screen['h1'] * 1e3:+.1f} mV, one-tap eye "
-            f"{screen['eye'] * 1e3:.1f} mV at {screen['instant'] * 1e12:.0f} ps")
-    d = wave(bench, "accal")
-    cal = ctle.cal_short_gain(codes[7]["f"], codes[7]["H"], d["frequency"], d["br"] + 1j * d["bi"])
-    pick = max(range(8), key=lambda c: codes[c]["eye"])
-    log(f"bus common mode at rest {rest:.3f} V; coupling corners " + ", ".join(f"{x / 1e3:.0f}" for x in corners)
-        + f" kHz; cal_short gain {cal:.3f}; boost code {pick}")
-    return Ac(rest, corners, codes, cal, pick)
-
-
-# DAC tables and clock pins
+# DAC tables
 
 @dataclass(frozen=True)
 class Dac:
@@ -154,87 +93,7 @@ def step_dac(bench):
     return Dac(volts, dc, step)
 
 
-@dataclass(frozen=True)
-class Pins:
-    pair: float             # a slicer pair's clock pin, F
-    strongarm: float        # a StrongARM's
-    mux: float              # a dfe_mux's
-    demux: float            # the demux's clock input
-    delay: float            # bench edge to clk_buf's output, s
-
-    def load(self, strongarms=0, pair=False, mux=False, demux=False):
-        """The rest of a phase clock's load in lane_core (a slicer pair, the error slicer's StrongARM,
-        the demux's pin and the spine), for a deck that holds STRONGARMS StrongARMs standing for the
-        error slicer's or the pair's, the PAIR itself, a lone dfe_mux (MUX) or the DEMUX's pin."""
-        c = SPINE + self.strongarm * (1 - strongarms)
-        c += 0 if pair else self.pair - (self.mux if mux else 0)
-        c += 0 if demux else self.demux
-        if c < SPINE:
-            fail(f"clock load {c * 1e15:.1f} fF below the spine's")
-        return c
-
-
-def step_clocks(bench):
-    """One phase clock through its driver and clk_buf into a slicer pair, the error slicer's
-    StrongARM, a lone dfe_mux and the demux's clock input, each behind a 0 V meter. The charge each pin takes on
-    the rising edge gives its capacitance, which stands for the pins that a deck leaves out."""
-    run(bench, "clocks")
-    c = wave(bench, "clocks")
-    t = c["time"]
-    edge = 0.6e-9
-    window = (t > edge - 0.1e-9) & (t < edge + 0.4e-9)
-    pins = {}
-    for name, vec in (("pair", "i(vmpr)"), ("strongarm", "i(vmsa)"), ("mux", "i(vmmx)"), ("demux", "i(vmdm)")):
-        if vec not in c:
-            fail(f"clock pin current {vec} missing")
-        pins[name] = float(np.trapezoid(c[vec][window], t[window]) / bench.vdd)
-    if min(pins.values()) <= 0:
-        fail(f"clock pin charge with the wrong sign: {pins}")
-    delay = crossing_delays(t, c["v(ckb)"], bench.vdd / 2, rising=True, reference=[edge])[0]
-    log(f"clock pins: slicer pair {pins['pair'] * 1e15:.1f} fF, StrongARM {pins['strongarm'] * 1e15:.1f} fF, "
-        f"dfe_mux {pins['mux'] * 1e15:.1f} fF, demux {pins['demux'] * 1e15:.1f} fF; bench edge to clk_buf output "
-        f"{delay * 1e12:.1f} ps")
-    return Pins(pins["pair"], pins["strongarm"], pins["mux"], pins["demux"], float(delay))
-
-
-# the bus's clocked steady state
-
-SETTLE_CYCLES = 4          # clock cycles averaged for the bus's common mode
-SETTLE_TOL = 5e-3          # largest common-mode shift a deck on the real bus may show
-SETTLE_SLOPE = 0.93        # the clocked mean's change for a change of the starting value
-
-
-def step_settle(bench, ac, pins):
-    """The bus's starting value for every deck on the real bus. Clocked, the StrongARMs draw a
-    different gate charge on average than at the operating point, and bus_couple's 300 kohm
-    recharges the difference over about a microsecond, far longer than any deck. One short run on
-    an idle line, started at rest, measures the bus's mean after the first cycle, and the starting
-    value is moved by the shift over SETTLE_SLOPE, so that the mean sits at rest as in a lane that
-    has run for a while. The slope's spread over the corners (0.92 to 0.95) leaves under 1 mV,
-    and every deck that starts there checks its own mean against SETTLE_TOL."""
-    first = 0.5e-9
-    include = params(**spice.boost_params(ac.pick), first=first, cload=pins.load(strongarms=3), bus_ic=ac.bus_rest,
-                     bus_rest=ac.bus_rest, t_from=first + TCK, t_stop=first + (1 + SETTLE_CYCLES) * TCK)
-    mean = spice.meas_value(run(bench, "settle", include), "bus_mean")
-    start = ac.bus_rest + (ac.bus_rest - mean) / SETTLE_SLOPE
-    log(f"settle: clocked mean {mean:.4f} V from rest at {ac.bus_rest:.4f} V; decks start the bus at {start:.4f} V")
-    return start
-
-
-def check_settled(name, bus_cm, rest):
-    shift = bus_cm - rest
-    if abs(shift) > SETTLE_TOL:
-        fail(f"{name}: the bus's mean common mode {bus_cm:.4f} V lies {shift * 1e3:+.1f} mV from rest "
-             f"({rest:.4f} V); the deck does not start at the bus's steady state")
-    return abs(shift)
-
-
 # full-swing symbol response
-
-FIT_BITS = 48              # bus samples that fit the cursors, per sampling offset
-FIT_PRE = 3                # cursors fitted before the main one
-FIT_POST = 10              # and after it; the later ones come from the AC response and the couplings
-
 
 @dataclass(frozen=True)
 class Full:
@@ -251,20 +110,13 @@ def step_full_swing(bench, ac, pins, bus_ic):
     """PRBS7 from the transmitter, resting at its mid level before, through the line and the front
     end at the AC screen's code, with twelve StrongARMs clocked as in the lane. The bus is fitted
     as a symbol response (model/cursors.py)."""
-    code = ac.pick
-    delay = ac.codes[code]["instant"]
     t_tx0 = 0.2e-9
-    main = int(np.floor(delay / UI))
-    lo, hi = main - FIT_PRE, main + FIT_POST
-    if lo < 1:
-        fail(f"full swing: the main cursor {delay * 1e12:.0f} ps after the transmitter leaves no room for "
-             f"{FIT_PRE} cursors before it")
-    bits = 2 * prbs7(FIT_BITS + hi + 4) - 1
-    placement = t_tx0 + delay - (pins.delay + 15e-12) + 4 * UI * (max(lo - 8, 0) // 4)
-    t_stop = t_tx0 + (lo + FIT_BITS) * UI + 0.1e-9
+    plan = full_swing_plan(ac, pins, t_tx0)
+    code, delay, lo, hi, placement, t_stop = plan.code, plan.delay, plan.lo, plan.hi, plan.placement, plan.t_stop
+    bits = 2 * plan.bits - 1
     include = "\n".join([params(**spice.boost_params(code), first=placement, cload=pins.load(strongarms=3), bus_ic=bus_ic,
                                 bus_rest=ac.bus_rest, t_stop=t_stop, tmax=TMAX),
-                         spice.nrz_sources((bits > 0).astype(int), t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)])
+                         spice.nrz_sources(plan.bits, t_tx0)])
     run(bench, "full_swing", include)
     d = wave(bench, "full_swing")
     t, vp, vn = d["time"], d["v(sbus_p)"], d["v(sbus_n)"]
@@ -795,7 +647,7 @@ def step_lane(bench, ac, full, aperture, pins, table, dac, codes, bus_ic):
     t_meas0 = t_bit0 + PREAMBLE * UI
     t_meas1 = t_meas0 + (COMPARED // 4) * TCK
     lines = [params(**spice.boost_params(full.code), first=t_first, bus_ic=bus_ic, bus_rest=ac.bus_rest,
-                    t_stop=t_bit0 + len(bits) * UI, t_meas0=t_meas0, t_meas1=t_meas1), spice.nrz_sources(bits, t_tx0, tx_swing=TX_SWING, rise=TX_RISE, ui=UI)]
+                    t_stop=t_bit0 + len(bits) * UI, t_meas0=t_meas0, t_meas1=t_meas1), spice.nrz_sources(bits, t_tx0)]
     for k in range(4):
         lines.append(spice.code_sources([f"cp{k}_{i}" for i in range(7)], codes["cp"][k], vdd))
         lines.append(spice.code_sources([f"cm{k}_{i}" for i in range(7)], codes["cm"][k], vdd))

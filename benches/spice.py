@@ -8,16 +8,21 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
+from model.rate import UI  # noqa: E402
 from model.slicer import bits_of_code  # noqa: E402
+
 DECKS = os.path.join(ROOT, "benches", "decks")
 LEVELS = ["ctle.sp", "slicer_pair.sp", "err_slicer.sp", "lane_front.sp", "lane_core.sp", "lane.sp"]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+TX_SWING = 0.45            # V of EMF per side, 0.9 Vppd into a matched 100 ohm load
+TX_RISE = 60e-12           # 20-80 %
 
 LOG = None
 
@@ -27,6 +32,16 @@ REUSE = os.path.join(ROOT, "build", "spice_runs")
 
 class BenchError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    """Where and at what this run is."""
+    dir: str
+    corner: str
+    vdd: float
+    name: str
+    circuits: str
 
 
 def fail(msg):
@@ -89,6 +104,16 @@ def params(**values):
         else:
             out.append(f".param {name} = {float(value):.9g}")
     return "\n".join(out)
+
+
+def run(bench, name, include="", deck=None):
+    """run_deck in the bench's folder."""
+    return run_deck(bench.dir, name, include, deck)
+
+
+def wave(bench, name):
+    """The waves that the deck NAME wrote to NAME.txt in the bench's folder."""
+    return read_wrdata(os.path.join(bench.dir, name + ".txt"))
 
 
 def run_deck(workdir, name, include, deck=None, timeout=3600):
@@ -343,7 +368,7 @@ def boost_params(code):
     return dict(b0=b[0], b1=b[1], b2=b[2])
 
 
-def nrz_sources(bits, t0, vcm=0.6, tx_swing=0.45, rise=60e-12, ui=1 / 2.4e9):
+def nrz_sources(bits, t0, vcm=0.6, tx_swing=TX_SWING, rise=TX_RISE, ui=UI):
     """The transmitter's EMF, Btxp and Btxn: bit n from t0 + n ui, resting at its mid level before
     the first bit, so that the operating point charges the couplings to the data's mean as on a link
     that has run for a while. Resting at one bit's level would leave a step that decays only with

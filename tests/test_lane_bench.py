@@ -1,5 +1,5 @@
-"""The model and lane benches' own arithmetic (benches/lane.py, benches/spice.py and the model's
-measurements they call), on signals with known answers. No simulation runs."""
+"""The model and lane benches' own arithmetic (benches/lane.py, benches/bus_steps.py, benches/spice.py
+and the model's measurements they call), on signals with known answers. No simulation runs."""
 import json
 import os
 import re
@@ -9,12 +9,13 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import bus_steps  # noqa: E402
 import lane  # noqa: E402
 import spice  # noqa: E402
 from model import ctle, cursors, link, plant, slicer, timing  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
+from model.rate import TCK, UI  # noqa: E402
 
-UI, TCK = lane.UI, lane.TCK
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
@@ -449,33 +450,33 @@ def test_threshold_codes_span_both_sides():
 # the bus's steady state
 
 def test_check_settled_within_and_beyond_either_side():
-    assert lane.check_settled("deck", 0.8392 + 4e-3, 0.8392) == pytest.approx(4e-3)
-    assert lane.check_settled("deck", 0.8392 - 4e-3, 0.8392) == pytest.approx(4e-3)
+    assert bus_steps.check_settled("deck", 0.8392 + 4e-3, 0.8392) == pytest.approx(4e-3)
+    assert bus_steps.check_settled("deck", 0.8392 - 4e-3, 0.8392) == pytest.approx(4e-3)
     for bad in (0.8392 + 6e-3, 0.8392 - 6e-3):
         with pytest.raises(spice.BenchError):
-            lane.check_settled("deck", bad, 0.8392)
+            bus_steps.check_settled("deck", bad, 0.8392)
 
 
 def test_settle_moves_the_start_by_the_shift_over_the_slope(monkeypatch, tmp_path):
-    bench = lane.Bench(str(tmp_path), "tt", 1.2, "model", "")
-    ac = lane.Ac(0.84, (), {}, 0.95, 6)
-    pins = lane.Pins(50e-15, 20e-15, 10e-15, 7e-15, 250e-12)
-    monkeypatch.setattr(lane, "run", lambda *args: "bus_mean = 8.1e-01\n")
-    start = lane.step_settle(bench, ac, pins)
-    assert start == pytest.approx(0.84 + 0.03 / lane.SETTLE_SLOPE)
-    monkeypatch.setattr(lane, "run", lambda *args: "no measure\n")
+    bench = spice.Bench(str(tmp_path), "tt", 1.2, "model", "")
+    ac = bus_steps.Ac(0.84, (), {}, 0.95, 6)
+    pins = bus_steps.Pins(50e-15, 20e-15, 10e-15, 7e-15, 250e-12)
+    monkeypatch.setattr(bus_steps, "run", lambda *args: "bus_mean = 8.1e-01\n")
+    start = bus_steps.step_settle(bench, ac, pins)
+    assert start == pytest.approx(0.84 + 0.03 / bus_steps.SETTLE_SLOPE)
+    monkeypatch.setattr(bus_steps, "run", lambda *args: "no measure\n")
     with pytest.raises(spice.BenchError):
-        lane.step_settle(bench, ac, pins)
+        bus_steps.step_settle(bench, ac, pins)
 
 
 def test_phase_load_counts_what_a_deck_holds():
-    pins = lane.Pins(pair=50e-15, strongarm=20e-15, mux=10e-15, demux=7e-15, delay=250e-12)
-    assert pins.load() == pytest.approx(lane.SPINE + 50e-15 + 20e-15 + 7e-15)
-    assert pins.load(strongarms=3) == pytest.approx(lane.SPINE + 50e-15 - 40e-15 + 7e-15)
-    assert pins.load(strongarms=1, pair=True) == pytest.approx(lane.SPINE + 7e-15)
-    assert pins.load(mux=True, demux=True) == pytest.approx(lane.SPINE + 20e-15 + 40e-15)
+    pins = bus_steps.Pins(pair=50e-15, strongarm=20e-15, mux=10e-15, demux=7e-15, delay=250e-12)
+    assert pins.load() == pytest.approx(bus_steps.SPINE + 50e-15 + 20e-15 + 7e-15)
+    assert pins.load(strongarms=3) == pytest.approx(bus_steps.SPINE + 50e-15 - 40e-15 + 7e-15)
+    assert pins.load(strongarms=1, pair=True) == pytest.approx(bus_steps.SPINE + 7e-15)
+    assert pins.load(mux=True, demux=True) == pytest.approx(bus_steps.SPINE + 20e-15 + 40e-15)
     with pytest.raises(spice.BenchError):
-        lane.Pins(pair=10e-15, strongarm=80e-15, mux=1e-15, demux=7e-15, delay=0).load(strongarms=3, pair=True)
+        bus_steps.Pins(pair=10e-15, strongarm=80e-15, mux=1e-15, demux=7e-15, delay=0).load(strongarms=3, pair=True)
 
 
 # deck parts
@@ -489,8 +490,8 @@ def test_nrz_sources_rest_mid_then_swing():
         return eval(expr.replace("time", repr(t)).replace("tanh", "np.tanh"))
 
     assert value(0.5e-9) == pytest.approx(0.6)
-    assert value(1e-9 + UI / 2) == pytest.approx(0.6 + lane.TX_SWING, abs=1e-3)
-    assert value(1e-9 + 1.5 * UI) == pytest.approx(0.6 - lane.TX_SWING, abs=1e-3)
+    assert value(1e-9 + UI / 2) == pytest.approx(0.6 + spice.TX_SWING, abs=1e-3)
+    assert value(1e-9 + 1.5 * UI) == pytest.approx(0.6 - spice.TX_SWING, abs=1e-3)
     assert "txe_n" in n
 
 
