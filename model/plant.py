@@ -5,25 +5,14 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.prbs import PRBS7_PERIOD, prbs7
+
 WORD_BITS = 32
 PHASES = 4
 ROWS = WORD_BITS // PHASES          # samples of one phase in a word
 SLICERS = 9                         # 0..3 +h1 of phases 0..3, 4..7 -h1, 8 the error slicer
 CODES = 128                         # two's complement codes -64..63
 NOISE_BLOCK = 2048                  # words of noise drawn at once
-
-
-def prbs7(count, seed=0x7F):
-    """x^7 + x^6 + 1, new bit = s6 xor s5 of the last seven (s0 the latest)."""
-    state = seed & 0x7F
-    if state == 0:
-        raise ValueError("a PRBS7 seed must not be zero")
-    bits = np.empty(count, dtype=np.int8)
-    for n in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        bits[n] = bit
-        state = ((state << 1) | bit) & 0x7F
-    return bits
 
 
 def _number(value, name):
@@ -104,7 +93,7 @@ class Plant:
         self.sensitivity = self.params["sensitivity_mv"]
         self.leak = self.params["cal_short_gain"]
         self.rng = np.random.default_rng(self.params["seed"])
-        self.sequence = prbs7(127)
+        self.sequence = prbs7(PRBS7_PERIOD)
         self.position = 0
         self.transmitting = False
         self.flip_next = False
@@ -118,10 +107,6 @@ class Plant:
         self.noise = None
         self.noise_row = NOISE_BLOCK
 
-    @classmethod
-    def from_file(cls, path):
-        return cls(read_params(path))
-
     # Transmitter
     def set_transmitter(self, on):
         self.transmitting = bool(on)
@@ -133,9 +118,9 @@ class Plant:
     def _symbols(self, count):
         if not self.transmitting:
             return np.zeros(count)
-        index = (self.position + np.arange(count)) % 127
+        index = (self.position + np.arange(count)) % PRBS7_PERIOD
         bits = self.sequence[index].astype(np.int64)
-        self.position = (self.position + count) % 127
+        self.position = (self.position + count) % PRBS7_PERIOD
         self.sent.extend(bits.tolist())
         if self.flip_next:
             bits[0] ^= 1

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import plant  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 
 STEP = 3.0
 
@@ -37,15 +38,8 @@ def test_one_cursor_channel_gives_the_bits_back_in_order():
     lane.set_transmitter(True)
     bits, _ = received(lane, plant.Codes(), 8)
     assert np.array_equal(bits, np.array(lane.sent))
-    assert np.array_equal(bits[:127], plant.prbs7(127))
+    assert np.array_equal(bits[:127], prbs7(127))
     assert bits.sum() == 128                      # 64 ones in each 127 bits, and one more
-
-
-def test_prbs7_is_maximal_length():
-    bits = plant.prbs7(254)
-    assert np.array_equal(bits[:127], bits[127:])
-    assert bits[:127].sum() == 64
-    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 254))
 
 
 def test_precursor_and_main_cursor_land_on_their_bits():
