@@ -14,71 +14,11 @@ SYMBOL_EMF = 0.9  # V, differential EMF of a +1 symbol: 1.8 Vppd behind 50 ohm a
 TX_EDGE = 100e-12  # s, 0-100 % linear edge of the bench transmitter (60 ps 20-80 %)
 
 
-def symbol_response_from_transient(t, v_pulse, v_reference, t_edge, dt=1e-12, ui=UI):
-    """The symbol response from a full-swing transient, resampled every dt from the edge at t_edge:
-
-        h(t - t_edge) = (v_pulse(t) - v_reference(t)) / 2
-
-    v_pulse is the bus with one symbol sent at t_edge, v_reference the same run with that symbol
-    flipped. Either a one-UI pulse of +1 and one of -1 from an idle line, or a lone one in a run of
-    zeros and the all-zeros level (a scalar is taken as constant). Flipping one symbol moves the
-    bus by two symbol responses, hence the half.
-    """
-    t = finite_array("transient t", t, minimum=2)
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("transient t: not strictly increasing")
-    v_pulse = finite_array("transient v_pulse", v_pulse, length=t.size)
-    if np.ndim(v_reference) == 0:
-        v_reference = np.full(t.size, float(v_reference))
-    v_reference = finite_array("transient v_reference", v_reference, length=t.size)
-    if not (np.isfinite(t_edge) and t[0] <= t_edge < t[-1]):
-        raise ValueError(f"transient: edge at {t_edge} s outside the run")
-    if not dt > 0:
-        raise ValueError(f"transient: step {dt} s")
-
-    first = int(np.ceil((t[0] - t_edge) / dt - 1e-9))
-    last = int(np.floor((t[-1] - t_edge) / dt + 1e-9))
-    grid = np.arange(first, last + 1) * dt
-    h = 0.5 * (v_pulse - v_reference)
-    return SymbolResponse(grid, np.interp(grid + t_edge, t, h), ui=ui)
-
-
 def transmitted_symbol(t, t_edge, symbol_emf=SYMBOL_EMF, edge=TX_EDGE, ui=UI):
     """One UI of a +1 symbol with linear edges of `edge` (0-100 %), centred on t_edge and t_edge + UI."""
     rise = (t - (t_edge - edge / 2)) / edge
     fall = ((t_edge + ui + edge / 2) - t) / edge
     return symbol_emf * np.clip(np.minimum(rise, fall), 0, 1)
-
-
-def symbol_response_from_ac(f, gain, symbol_emf=SYMBOL_EMF, edge=TX_EDGE, ui=UI, dt=1e-12, lead=1e-9):
-    """The symbol response from a small-signal sweep, by inverse FFT:
-
-        h = IFFT( H(f) X(f) ),   X = FFT of one UI of the transmitted symbol
-
-    f must be the linear grid k df (k = 1, 2, ...), which sets the window 1 / df; H(0) is taken as 0
-    (the link is AC-coupled) and H = 0 above the sweep. gain is the complex transfer from the
-    transmitter's differential EMF to the bus. The symbol's edge is placed `lead` after the window's
-    start. With H(0) = 0 the couplings' wander is spread evenly over the window, so the far cursors
-    are not the lane's. This response also misses the CTLE's compression at full swing (it reads h0
-    7 to 13 % high), so the eye is taken from the transient and this one is kept for the datasheet only.
-    """
-    f = finite_array("ac f", f, minimum=4)
-    gain = np.asarray(gain, dtype=complex)
-    if gain.shape != f.shape or not np.all(np.isfinite(gain)):
-        raise ValueError("ac gain: must be finite and match f")
-    df = f[1] - f[0]
-    steps = f / df if df > 0 else f
-    if df <= 0 or not np.allclose(steps, np.arange(steps.size) + round(steps[0]), rtol=0, atol=1e-6) \
-            or round(steps[0]) > 1:
-        raise ValueError("ac f: not the linear grid df, 2 df, 3 df, ...")
-
-    n = int(round(1 / (df * dt)))
-    grid_f = np.fft.rfftfreq(n, dt)
-    h_f = np.interp(grid_f, f, gain.real, left=0, right=0) + 1j * np.interp(grid_f, f, gain.imag, left=0, right=0)
-    t = np.arange(n) * dt
-    x = transmitted_symbol(t, lead, symbol_emf, edge, ui)
-    h = np.fft.irfft(h_f * np.fft.rfft(x), n)
-    return SymbolResponse(t - lead, h, ui=ui)
 
 
 @dataclass(frozen=True)
@@ -98,10 +38,6 @@ class PoleZeroFit:
         for fp in self.poles_hz:
             out = out / (1 + jf / fp)
         return out
-
-    def boost_db(self, f=1.2e9):
-        """20 log10 |H(f)| / gain: the boost over the plateau."""
-        return float(20 * np.log10(abs(self(f)) / self.plateau_gain))
 
     def figures(self, prefix="ctle"):
         out = {f"{prefix}_plateau_gain_db": 20 * np.log10(self.plateau_gain)}
@@ -281,8 +217,7 @@ def with_tail(response, corners_hz, t_end=20e-6):
 def mid_band_response(f_ac, H_ac, corners, dt=1e-12):
     """The symbol response from the AC sweep (F_AC the linear grid df, 2 df, ...) with the couplings
     (CORNERS) divided out and the DC bin at the plateau's gain, so that no droop wraps round the
-    inverse FFT's window. Returns (t from the symbol's leading edge, h). symbol_response_from_ac
-    keeps the couplings and serves the pole-zero fit."""
+    inverse FFT's window. Returns (t from the symbol's leading edge, h)."""
     df = f_ac[0]
     n = int(round(1 / (df * dt)))
     f = np.fft.rfftfreq(n, dt)

@@ -94,14 +94,6 @@ def bit_weights(outputs):
     return BitWeights(float(coef[0]), tuple(float(x) for x in coef[1:]), residual)
 
 
-def nearest_code(table, threshold):
-    """The code whose threshold lies nearest to the one asked for."""
-    table = dac_table(table)
-    if not np.isfinite(threshold):
-        raise ValueError("nearest code: threshold is not finite")
-    return int(DAC_CODES[int(np.argmin(np.abs(table - threshold)))])
-
-
 def check_decisions(name, decisions, length):
     decisions = np.asarray(decisions)
     if decisions.shape != (length,):
@@ -134,51 +126,6 @@ def threshold_from_ramp(vin, decisions):
     if split == 0 or split == vin.size:
         raise ValueError("ramp: the decisions never turn from zeros to ones")
     return float(0.5 * (vin[split - 1] + vin[split]))
-
-
-def best_split(signal, decisions):
-    """The largest share of decisions explained by "one where the signal lies above some threshold"."""
-    signal = finite_array("split signal", signal, minimum=1)
-    ones = check_decisions("split decisions", decisions, signal.size)[np.argsort(signal)].astype(int)
-    zeros_below = np.concatenate(([0], np.cumsum(1 - ones)))
-    ones_above = np.concatenate((np.cumsum(ones[::-1])[::-1], [0]))
-    return float(np.max(zeros_below + ones_above)) / ones.size
-
-
-def sampling_instant_from_vernier(edges, decisions, t_sine, period, step=0.25e-12, min_agreement=0.95):
-    """The slicer's sampling instant tau after its clock's bench edge, from a sine vernier.
-
-    The input is sin(2 pi (t - t_sine) / period) with a period slightly longer than the clock's
-    spacing, so successive edges sample it at slipping phases. For each tau in one period, the
-    decisions are split by the best threshold on the sampled sine
-
-        agreement(tau) = best_split( sin(2 pi (edges + tau - t_sine) / period), decisions ),
-
-    which leaves the slicer's threshold at speed free. tau is the centre of the plateau of best
-    agreement (on the circle of one period). Returns (tau, agreement) with 0 <= tau < period.
-    """
-    edges = finite_array("vernier edges", edges, minimum=8)
-    decisions = check_decisions("vernier decisions", decisions, edges.size)
-    if not (np.isfinite(period) and period > 0 and np.isfinite(t_sine)):
-        raise ValueError("vernier: period and t_sine must be finite, the period positive")
-    if decisions.all() or not decisions.any():
-        raise ValueError("vernier: the decisions never change")
-
-    taus = np.arange(0, period, step)
-    agreement = np.array([best_split(np.sin(2 * np.pi * (edges + tau - t_sine) / period), decisions)
-                          for tau in taus])
-    best = int(np.argmax(agreement))
-    if agreement[best] < min_agreement:
-        raise ValueError(f"vernier: no sampling instant explains the decisions "
-                         f"(best agreement {agreement[best]:.2f})")
-    top = agreement >= agreement[best] - 1e-9
-    lo, hi = best, best
-    while top[(lo - 1) % taus.size] and (best - lo) < taus.size - 1:
-        lo -= 1
-    while top[(hi + 1) % taus.size] and (hi - lo) < taus.size - 1:
-        hi += 1
-    tau = (0.5 * (lo + hi) * step) % period
-    return float(tau), float(agreement[best])
 
 
 def sensitivity(inputs, arrivals, available):

@@ -121,10 +121,6 @@ class StatEye:
     noise_rms: float
     rj_rms: float
 
-    def margin_at(self, offset=0.0):
-        """The vertical margin at the scanned offset nearest to the one asked for (0 is `instant`)."""
-        return float(self.margins[int(np.argmin(np.abs(self.offsets - offset)))])
-
     def figures(self, prefix="stateye"):
         tag = f"1e{-np.log10(self.target):.0f}"
         return {

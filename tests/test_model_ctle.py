@@ -1,64 +1,12 @@
-"""Front-end responses: transient and AC symbol responses, the pole-zero fit, the couplings' tail."""
+"""Front-end responses: the pole-zero fit, the couplings' corners and their tail."""
 
 import numpy as np
 import pytest
 
 from model_signals import UI, SymbolResponse
-from model.ctle import (highpass_corners, highpass_response, pole_zero_fit, symbol_response_from_ac,
-                        symbol_response_from_transient, with_tail)
+from model.ctle import highpass_corners, highpass_response, pole_zero_fit, with_tail
 
-MV = 1e-3
 NS = 1e-9
-
-
-def bump(t):
-    return np.where(t > 0, np.exp(-t / (0.2 * NS)) - np.exp(-t / (0.1 * NS)), 0.0)
-
-
-def test_transient_from_all_zeros_level():
-    t = np.arange(0, 20 * NS, 2.5e-12)
-    base = -0.12
-    response = symbol_response_from_transient(t, base + 2 * bump(t - 5 * NS), base, 5 * NS)
-    assert response.t[0] == pytest.approx(-5 * NS, abs=1e-12)
-    assert np.allclose(response.h, bump(response.t), atol=1e-4)
-    assert np.max(response.h) > 0
-
-
-def test_transient_from_plus_and_minus_pulses():
-    t = np.arange(0, 20 * NS, 2.5e-12)
-    wander = 0.01 * np.sin(t / (3 * NS))
-    response = symbol_response_from_transient(t, wander + bump(t - 5 * NS), wander - bump(t - 5 * NS), 5 * NS)
-    assert np.allclose(response.h, bump(response.t), atol=1e-4)
-
-
-def test_transient_garbled():
-    t = np.arange(0, 20 * NS, 2.5e-12)
-    v = bump(t - 5 * NS)
-    with pytest.raises(ValueError):
-        symbol_response_from_transient(t, v[:-1], 0.0, 5 * NS)
-    with pytest.raises(ValueError):
-        symbol_response_from_transient(t, np.where(t > 10 * NS, np.nan, v), 0.0, 5 * NS)
-    with pytest.raises(ValueError):
-        symbol_response_from_transient(t, v, 0.0, 30 * NS)
-    with pytest.raises(ValueError):
-        symbol_response_from_transient(t[::-1], v, 0.0, 5 * NS)
-
-
-def test_ac_symbol_of_a_delay():
-    # H = exp(-j w 200 ps): the transmitted symbol, 0.9 V for one UI, 200 ps later, less its mean
-    # over the 80 ns window (H(0) = 0)
-    df = 12.5e6
-    f = df * np.arange(1, 2049)
-    response = symbol_response_from_ac(f, np.exp(-2j * np.pi * f * 200e-12))
-    mean = 0.9 * UI * df
-    assert response(200e-12 + UI / 2) == pytest.approx(0.9 - mean, abs=2 * MV)
-    assert response(200e-12) == pytest.approx(0.45 - mean, abs=2 * MV)
-    assert response(200e-12 + UI) == pytest.approx(0.45 - mean, abs=2 * MV)
-    assert response(0.0) == pytest.approx(-mean, abs=2 * MV)
-    with pytest.raises(ValueError):
-        symbol_response_from_ac(np.geomspace(1e6, 1e10, 100), np.ones(100))
-    with pytest.raises(ValueError):
-        symbol_response_from_ac(f, np.ones(f.size - 1))
 
 
 def test_pole_zero_fit():
@@ -69,8 +17,9 @@ def test_pole_zero_fit():
     assert fit.zeros_hz[0] == pytest.approx(300e6, rel=0.01)
     assert fit.poles_hz[0] == pytest.approx(1.5e9, rel=0.02)
     assert fit.poles_hz[1] == pytest.approx(4e9, rel=0.02)
-    expected = 20 * np.log10(abs(gain[np.argmin(abs(f - 1.2e9))]) / 0.3)
-    assert fit.boost_db(f[np.argmin(abs(f - 1.2e9))]) == pytest.approx(expected, abs=0.05)
+    near = np.argmin(abs(f - 1.2e9))
+    expected = 20 * np.log10(abs(gain[near]) / 0.3)
+    assert 20 * np.log10(abs(fit(f[near])) / fit.plateau_gain) == pytest.approx(expected, abs=0.05)
     channel = np.exp(-np.sqrt(f / 1.2e9) * 1.5 - f / 1.2e9 * 0.35)
     with pytest.raises(ValueError):
         pole_zero_fit(f, gain * channel)

@@ -1,11 +1,9 @@
-"""Slicer fits: the DAC table, the ramp threshold, the vernier instant and the sensitivity."""
+"""Slicer fits: the DAC table, the ramp threshold and the sensitivity."""
 
 import numpy as np
 import pytest
 
-from model_signals import UI
-from model.slicer import (DAC_CODES, best_split, dac_linearity, dac_table, nearest_code, sampling_instant_from_vernier,
-                          sensitivity, threshold_from_ramp)
+from model.slicer import DAC_CODES, dac_linearity, dac_table, sensitivity, threshold_from_ramp
 
 MV = 1e-3
 PS = 1e-12
@@ -21,8 +19,6 @@ def test_dac_table_step_offset_inl():
     bumped[10 + 64] += 2.9 * MV
     fit = dac_linearity(bumped, -16, 16)
     assert 0.9 < fit.inl_lsb < 1.0
-    assert nearest_code(linear, 30 * MV) == -10
-    assert nearest_code(linear, -30 * MV) == 11
 
 
 def test_dac_table_garbled():
@@ -65,48 +61,6 @@ def test_ramp_garbled():
         threshold_from_ramp(np.where(vin > 0.02, np.nan, vin), vin > 0)
     with pytest.raises(ValueError):
         threshold_from_ramp([], [])
-
-
-def test_best_split():
-    s = np.sin(np.linspace(0, 4 * np.pi, 200))
-    assert best_split(s, s > 0.3) == 1.0
-    assert best_split(s, s < 0.3) < 0.8
-
-
-def vernier(tau, offset=20 * MV, cycles=60):
-    period = UI + 2 * PS
-    t_sine = 3e-9
-    edges = 1e-9 + np.arange(2, cycles) * 4 * UI
-    decisions = 0.1 * np.sin(2 * np.pi * (edges + tau - t_sine) / period) > offset
-    return edges, decisions, t_sine, period
-
-
-@pytest.mark.parametrize("tau", [123 * PS, 300 * PS])
-def test_vernier_finds_the_instant(tau):
-    edges, decisions, t_sine, period = vernier(tau)
-    found, agreement = sampling_instant_from_vernier(edges, decisions, t_sine, period)
-    assert agreement == 1.0
-    assert found == pytest.approx(tau, abs=5 * PS)
-
-
-def test_vernier_across_the_period_wrap():
-    edges, decisions, t_sine, period = vernier(period_end := UI + 1 * PS)
-    found, _ = sampling_instant_from_vernier(edges, decisions, t_sine, period)
-    error = (found - period_end + period / 2) % period - period / 2
-    assert abs(error) < 5 * PS
-
-
-def test_vernier_garbled():
-    edges, decisions, t_sine, period = vernier(123 * PS)
-    with pytest.raises(ValueError):
-        sampling_instant_from_vernier(edges, np.zeros_like(decisions), t_sine, period)
-    noise = np.random.default_rng(1).integers(0, 2, decisions.size)
-    with pytest.raises(ValueError):
-        sampling_instant_from_vernier(edges, noise, t_sine, period)
-    with pytest.raises(ValueError):
-        sampling_instant_from_vernier(edges[:-1], decisions, t_sine, period)
-    with pytest.raises(ValueError):
-        sampling_instant_from_vernier(edges, decisions, t_sine, np.nan)
 
 
 def arrival(a, late=0.0):

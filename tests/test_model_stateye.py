@@ -44,8 +44,9 @@ def test_margin_of_a_flat_eye(rj):
     response = trapezoid({0: 50 * MV, 2: 10 * MV}, flat=0.25 * UI, slope=0.25 * UI, peak=PEAK)
     eye = statistical_eye(response, (0.0, 0.0), PEAK, rj_rms=rj)
     assert eye.vmargin == pytest.approx(flat_margin(50 * MV, 10 * MV, 0.0), abs=0.02 * MV)
-    assert eye.margin_at(0.0) == pytest.approx(eye.vmargin, abs=0.02 * MV)
-    assert eye.margin_at(0.45 * UI) < eye.vmargin - 10 * MV
+    at = lambda offset: eye.margins[np.argmin(np.abs(eye.offsets - offset))]  # noqa: E731
+    assert at(0.0) == pytest.approx(eye.vmargin, abs=0.02 * MV)
+    assert at(0.45 * UI) < eye.vmargin - 10 * MV
     flat = np.abs(eye.offsets) < 0.2 * UI
     assert eye.error_rate[flat].max() < 1e-15
 

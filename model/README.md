@@ -48,9 +48,9 @@ Cursor k of a sampling instant t is h(t + k UI), and k = 1 is the cursor the DFE
 | `rate.py` | the bit rate, the UI and the phase clocks' period |
 | `prbs.py` | `prbs7`, the transmitter's and the checker's x^7 + x^6 + 1 |
 | `response.py` | `SymbolResponse`: the response at any time, its cursors at any instant |
-| `ctle.py` | the symbol response from a full-swing transient or from an AC sweep, the CTLE's pole-zero fit, the couplings' corners, their forward and inverse filters and the long tail, the AC screen's one-tap eye and the cal_short gain |
+| `ctle.py` | the mid-band symbol response from an AC sweep, the CTLE's pole-zero fit, the couplings' corners, their forward and inverse filters and the long tail, the AC screen's one-tap eye and the cal_short gain |
 | `cursors.py` | the least-squares cursors of a transistor run of PRBS7 and the full-swing symbol response built on them |
-| `slicer.py` | a DAC table's step, offset and INL, its bits' weights, the threshold from a ramp, the in-lane threshold table, the sampling instant from a sine vernier, the sensitivity and the arrival at d |
+| `slicer.py` | a DAC table's step, offset and INL, its bits' weights, the threshold from a ramp, the in-lane threshold table, the sensitivity and the arrival at d |
 | `timing.py` | crossings and delays of waveforms, a flop's setup and hold and the mux latch's hold from their probes, capture slacks |
 | `link.py` | the demux's words as one stream, aligned once to the bits sent and compared |
 | `pda.py` | the one-tap eye by peak distortion, for PRBS7 and for random data |
