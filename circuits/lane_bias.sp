@@ -1,4 +1,5 @@
 * lane_bias: CTLE bias currents and the slicer DACs' unit current
+.include rppd_fit.inc
 .subckt lane_bias iref ib1 ib2 iunit vdd vss
 * reference mirror
 * The 50 uA reference flows into iref and its own diode. Long L for accurate 1:1 copies.
@@ -44,7 +45,7 @@ xmvi2 iunit vg  vdd vdd sg13_lv_pmos w=1u l=1u m=2
 * R_ref = 16.1 kohm. rppd w = 1u is R = 256.9 ohm/um x l + 70.2 ohm, as in slicer_dac's
 * dividers, so Rth / R_ref is a ratio of lengths of one material. The first cut's 15.6 k gave a
 * step of 3.09 mV at tt and 3.30 mV at ff_hot, at the edge of +-10 %.
-xrref vr   vss  vss rppd w=1u l={(16100-70.2)/256.9*1e-6}
+xrref vr   vss  vss rppd w=1u l={(16100-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 * iunit diode
 * 64 DAC units (0.5u/4u) carry (vdd/4) / R_ref, 18.6 uA at tt, so each DAC unit sinks
 * Iu = vdd / (4 x 64 x R_ref) = 0.291 uA at tt (1.2 V). With the DAC's Thevenin Rth = k x 5 kohm

@@ -1,4 +1,5 @@
 * lane_core: slicer bus to the demux outputs, with the clock buffers and every slicer
+.include rppd_fit.inc
 .subckt lane_core sbus_p sbus_n ck0 ck1 ck2 ck3 frc_en frc_sel cp0_0 cp0_1 cp0_2 cp0_3 cp0_4
 + cp0_5 cp0_6 cm0_0 cm0_1 cm0_2 cm0_3 cm0_4 cm0_5 cm0_6 cp1_0 cp1_1 cp1_2 cp1_3 cp1_4 cp1_5
 + cp1_6 cm1_0 cm1_1 cm1_2 cm1_3 cm1_4 cm1_5 cm1_6 cp2_0 cp2_1 cp2_2 cp2_3 cp2_4 cp2_5 cp2_6
@@ -45,10 +46,10 @@ Cw_d3 d3 vss 20f
 * no load on the clock, and its 56 static transistors cost the lane deck 3 % of its time.
 xes sbus_p sbus_n ckb0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 e0 iunit vdd vss err_slicer
 * dividers, 14.5 k and 32 k
-xdr1p vdd    dthr_p vss rppd w=1u l={(10000/0.6875-70.2)/256.9*1e-6}
-xdr2p dthr_p vss    vss rppd w=1u l={(10000/0.3125-70.2)/256.9*1e-6}
-xdr1n vdd    dthr_n vss rppd w=1u l={(10000/0.6875-70.2)/256.9*1e-6}
-xdr2n dthr_n vss    vss rppd w=1u l={(10000/0.3125-70.2)/256.9*1e-6}
+xdr1p vdd    dthr_p vss rppd w=1u l={(10000/0.6875-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xdr2p dthr_p vss    vss rppd w=1u l={(10000/0.3125-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xdr1n vdd    dthr_n vss rppd w=1u l={(10000/0.6875-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xdr2n dthr_n vss    vss rppd w=1u l={(10000/0.3125-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 * kickback decoupling, 15u x 15u as in slicer_dac
 xdcp dthr_p vss    cap_cmim w=15u l=15u
 xdcn dthr_n vss    cap_cmim w=15u l=15u

@@ -1,4 +1,5 @@
 * slicer_dac: 7-bit two's-complement threshold DAC for one StrongARM's threshold pair
+.include rppd_fit.inc
 .subckt slicer_dac c0 c1 c2 c3 c4 c5 c6 thr_p thr_n iunit vdd vss k=1
 * Code K = -64 c6 + sum(ci 2^i, i < 6) sets thr_p - thr_n = K x step, and the StrongARM's
 * threshold pair makes that the slicer's threshold. The step is 3 mV x k x (vdd/1.2): k = 1 for the
@@ -24,8 +25,8 @@
 * bench, bus at its clocked steady state). At the bus's level during evaluation it is 1.8 to 4.4 %
 * over the five corners.
 .param acm = '0.6875 + 0.0776*k'
-.param lr1 = '(rth/acm - 70.2)/256.9*1e-6'
-.param lr2 = '(rth/(1-acm) - 70.2)/256.9*1e-6'
+.param lr1 = '(rth/acm - rppd_ohm_heads)/rppd_ohm_um*1e-6'
+.param lr2 = '(rth/(1-acm) - rppd_ohm_heads)/rppd_ohm_um*1e-6'
 * load dividers (k = 1: R1 6.41 k, R2 22.7 k; k = 2: R1 11.6 k, R2 71.4 k)
 xr1p vdd   thr_p vss rppd w=1u l={lr1}
 xr2p thr_p vss   vss rppd w=1u l={lr2}

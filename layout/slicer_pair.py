@@ -604,12 +604,13 @@ def draw_sr_latch(d):
 
 # ---- slicer_dac ----
 
-# divider lengths, from the schematic's parameters at k = 1
+# divider lengths, from the schematic's parameters at k = 1 and the rppd fit of circuits/rppd_fit.inc
+RPPD_OHM_UM, RPPD_OHM_HEADS = 256.9, 70.2
 DAC_K = 1
 DAC_RTH = DAC_K * 5000.0
 DAC_ACM = 0.6875 + 0.0776 * DAC_K
-DAC_LR1 = round((DAC_RTH / DAC_ACM - 70.2) / 256.9 / 0.005) * 0.005
-DAC_LR2 = round((DAC_RTH / (1 - DAC_ACM) - 70.2) / 256.9 / 0.005) * 0.005
+DAC_LR1 = round((DAC_RTH / DAC_ACM - RPPD_OHM_HEADS) / RPPD_OHM_UM / 0.005) * 0.005
+DAC_LR2 = round((DAC_RTH / (1 - DAC_ACM) - RPPD_OHM_HEADS) / RPPD_OHM_UM / 0.005) * 0.005
 
 DAC_W = 84.8            # cell width, set by the R2 bodies
 DAC_XC = DAC_W / 2          # axis of the threshold pair

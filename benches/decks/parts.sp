@@ -1,14 +1,15 @@
 * anirx bench parts: threshold stand-in, clock and data drivers
+.include ../../circuits/rppd_fit.inc
 
 * threshold pair for a StrongARM whose code never changes in a deck
 * The DAC's measured DC output at its code (ap, an in vdd) behind the DAC's own Thevenin
 * resistance and decoupling MIMs. The sinks are static, so the StrongARM sees the same source, and
 * a DAC's 56 transistors would double a slicer deck's time.
 .subckt bench_thr thr_p thr_n vdd vss ap=0.6875 an=0.6875 rth=5000
-xr1p vdd thr_p vss rppd w=1u l={(rth/ap-70.2)/256.9*1e-6}
-xr2p thr_p vss vss rppd w=1u l={(rth/(1-ap)-70.2)/256.9*1e-6}
-xr1n vdd thr_n vss rppd w=1u l={(rth/an-70.2)/256.9*1e-6}
-xr2n thr_n vss vss rppd w=1u l={(rth/(1-an)-70.2)/256.9*1e-6}
+xr1p vdd thr_p vss rppd w=1u l={(rth/ap-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xr2p thr_p vss vss rppd w=1u l={(rth/(1-ap)-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xr1n vdd thr_n vss rppd w=1u l={(rth/an-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xr2n thr_n vss vss rppd w=1u l={(rth/(1-an)-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 xcp thr_p vss cap_cmim w=15u l=15u
 xcn thr_n vss cap_cmim w=15u l=15u
 xcd thr_p thr_n cap_cmim w=15u l=15u
