@@ -104,6 +104,18 @@ def test_bench_clock_places_its_first_edge():
     assert "vddb" in body and " vdd " not in body
 
 
+def test_bench_clocks_place_phase_k_k_ui_after_first():
+    text = open(os.path.join(spice.DECKS, "parts.sp")).read()
+    body = text.split(".subckt bench_clocks")[1].split(".ends")[0]
+    first = 1e-9
+    placed = {}
+    for line in body.splitlines()[1:]:
+        m = re.fullmatch(r"xck(\d) ck(\d) vddb vss bench_clock first=\{(.+)\}", line.strip())
+        assert m and m.group(1) == m.group(2), line
+        placed[int(m.group(1))] = eval(m.group(3), {"first": first})
+    assert placed == {k: pytest.approx(first + k * UI, abs=1e-18) for k in range(4)}
+
+
 def test_smooth_steps_reach_each_level():
     line = spice.smooth_steps("x", "n 0", 0.0, [(1e-9, 0.45), (2e-9, -0.45), (3e-9, -0.45)], 60e-12)
     expr = line.replace("\n+", " ").split("V = ")[1]

@@ -23,10 +23,7 @@ Vfe frc_en 0 DC 0
 Vfs frc_sel 0 DC 0
 
 * four bench clock phases, phase 0 placed at the model's sampling instant
-Xck0 ck0 vddb 0 bench_clock first={first}
-Xck1 ck1 vddb 0 bench_clock first={first + 1/2.4e9}
-Xck2 ck2 vddb 0 bench_clock first={first + 2/2.4e9}
-Xck3 ck3 vddb 0 bench_clock first={first + 3/2.4e9}
+Xck ck0 ck1 ck2 ck3 vddb 0 bench_clocks first={first}
 
 Xlane pad_p pad_n ck0 ck1 ck2 ck3 iref boost0 boost1 boost2 cal_short frc_en frc_sel cp0_0 cp0_1
 + cp0_2 cp0_3 cp0_4 cp0_5 cp0_6 cm0_0 cm0_1 cm0_2 cm0_3 cm0_4 cm0_5 cm0_6 cp1_0 cp1_1 cp1_2 cp1_3

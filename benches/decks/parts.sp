@@ -28,6 +28,14 @@ xdrvp out src vddb vddb sg13_lv_pmos w=9u l=0.13u
 cdrv out vss 20f
 .ends bench_clock
 
+* the four bench clock phases, phase k rising k UI after FIRST
+.subckt bench_clocks ck0 ck1 ck2 ck3 vddb vss first=1n
+xck0 ck0 vddb vss bench_clock first={first}
+xck1 ck1 vddb vss bench_clock first={first + 1/2.4e9}
+xck2 ck2 vddb vss bench_clock first={first + 2/2.4e9}
+xck3 ck3 vddb vss bench_clock first={first + 3/2.4e9}
+.ends bench_clocks
+
 * logic level into a block, through a kit inverter (the source is inverted) and 20 fF of wire
 .subckt bench_data src out vddb vss
 xdn out src vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -57,10 +65,7 @@ cpadn pad_n vss 200f
 * are left off, because an SR input adds only about 1.5 fF to an output that regenerates after the
 * decision.
 .subckt bench_bus_load in_p in_n vdd vddb vss first=1n cload=100f
-xck0 ck0 vddb vss bench_clock first={first}
-xck1 ck1 vddb vss bench_clock first={first + 1/2.4e9}
-xck2 ck2 vddb vss bench_clock first={first + 2/2.4e9}
-xck3 ck3 vddb vss bench_clock first={first + 3/2.4e9}
+xck ck0 ck1 ck2 ck3 vddb vss bench_clocks first={first}
 xcb0 ck0 ckb0 vdd vss clk_buf
 xcb1 ck1 ckb1 vdd vss clk_buf
 xcb2 ck2 ckb2 vdd vss clk_buf

@@ -19,10 +19,7 @@ Vcal cal_short 0 DC 0
 Xfront pad_p pad_n iref boost0 boost1 boost2 cal_short sbus_p sbus_n iunit vdd 0 lane_front
 
 * four phases
-Xck0 ck0 vddb 0 bench_clock first={first}
-Xck1 ck1 vddb 0 bench_clock first={first + 1/2.4e9}
-Xck2 ck2 vddb 0 bench_clock first={first + 2/2.4e9}
-Xck3 ck3 vddb 0 bench_clock first={first + 3/2.4e9}
+Xck ck0 ck1 ck2 ck3 vddb 0 bench_clocks first={first}
 Xcb0 ck0 ckb0 vdd 0 clk_buf
 Xcb1 ck1 ckb1 vdd 0 clk_buf
 Xcb2 ck2 ckb2 vdd 0 clk_buf
