@@ -2,8 +2,7 @@
 .subckt bus_couple in_p in_n out_p out_n vdd vss
 * coupling caps
 * 4.0 pF MIM, 51.6 x 51.6 um. The bus load is twelve clocked StrongARMs plus 80 fF of wire, about
-* 350 fF a side at tt, so the loss is 4.0 / 4.35 (-0.7 dB, limit 1 dB). The first cut's 2 pF was
-* sized for nine gates taken as 150 fF and lost 1.4 dB.
+* 350 fF a side at tt, so the loss is 4.0 / 4.35 (-0.7 dB, limit 1 dB).
 XCC_P in_p out_p cap_cmim w=51.6u l=51.6u
 XCC_N in_n out_n cap_cmim w=51.6u l=51.6u
 
@@ -14,9 +13,9 @@ XRB_P vb out_p vss rhigh w=0.5u l=92u
 XRB_N vb out_n vss rhigh w=0.5u l=92u
 
 * 0.7 x vdd divider
-* The bus sits at 0.84 V at 1.2 V, the common mode the NMOS-input StrongARMs want (F7). Ten equal
-* rhigh units (0.5 x 20 um, 65 kohm), three above and seven below, so the ratio is set by matching
-* and not by the sheet resistance or its corner. Static current 2.2 uA.
+* The bus sits at 0.84 V at 1.2 V (0.80 V at 1.14 V), high enough for the NMOS-input StrongARMs'
+* overdrive. Ten equal rhigh units (0.5 x 20 um, 65 kohm), three above and seven below, so the
+* ratio is set by matching and not by the sheet resistance or its corner. Static current 2.2 uA.
 XRU1 vdd u1 vss rhigh w=0.5u l=20u
 XRU2 u1 u2 vss rhigh w=0.5u l=20u
 XRU3 u2 vb vss rhigh w=0.5u l=20u

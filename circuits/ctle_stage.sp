@@ -59,10 +59,10 @@ XI2P    b2n boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * NMOS degeneration bank, sn_p to sn_n at 0.25 V
 * The degenerated Gm is gm / (1 + gm Z/2) with Z = RS || 1/(s CS), a zero at 1/(2 pi RS CS) and a
 * pole (1 + gm RS/2) times higher. A higher code switches rppd branches out and MIM branches in, so
-* RS and CS rise together and the boost at 1.2 GHz rises monotonically (0.2 dB at code 0 to
-* 17.7 dB at code 7 for two stages, ctle_ac at tt). Each branch is split in halves with its switch
-* in the middle, at the AC virtual ground, so switch parasitics load both sides alike. The NMOS
-* switches have 0.95 V of gate drive at 0.25 V.
+* RS and CS rise together and the boost at 1.2 GHz rises monotonically (0.3 dB at code 0 to 17.8 dB
+* at code 7 for two stages at tt, sign-off run of df6d10f in runs/signoff/anirx). Each branch is
+* split in halves with its switch in the middle, at the AC virtual ground, so switch parasitics load
+* both sides alike. The NMOS switches have 0.95 V of gate drive at 0.25 V.
 * fixed RS0 = 2.4 kohm (2 x 1.2k), the whole RS at code 7
 XRN0A   sn_p rn0 vss rppd w=1u l=4.62u
 XRN0B   rn0 sn_n vss rppd w=1u l=4.62u
@@ -131,11 +131,10 @@ XBPC2B  cpc2b sp_n vss rhigh w=0.5u l=36.8u
 
 * TIA per side
 * Inverter with 500 ohm rppd feedback (2 x 3.85 um). 40/80 um keeps the transimpedance near RF and
-* node a low-impedance even at ss_cold, where mid-rail devices are weakest (F2). 24/48 um lost
-* 4.3 dB of plateau gain from tt to ss_cold, 40/80 um loses 1.8 dB (ctle_ac, scratch runs). The DC
-* point is the trip point (~0.6 V), and the next stage and bus_couple are AC-coupled. The
-* inverters' crowbar current sets the stage's 2.99 mA at tt (1.24 mA ss_cold, 6.7 mA ff_hot,
-* ctle_ac).
+* node a low-impedance even at ss_cold, where mid-rail devices are weakest. The DC point is the
+* trip point (~0.6 V), and the next stage and bus_couple are AC-coupled. The inverters' crowbar
+* current sets the stage's 2.99 mA at tt (1.24 mA ss_cold, 6.7 mA ff_hot, ctle_ac in
+* runs/benches_quick.txt).
 XTN_P   out_p a_p vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 XTP_P   out_p a_p vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XRF_P   a_p out_p vss rppd w=2u l=3.85u

@@ -36,11 +36,11 @@ XPO q sb vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 
 * demux_div
 * The divide-by-two flop. It is demux_dff with pull-up-only keepers, so a latch node holds a 1
-* statically and a 0 only dynamically, refreshed every half ck3 period (833 ps). The ff_hot runs
-* show no upset. With the clocks stopped low (stopn low) the slave's keeper is preset, so the
-* operating point has a single solution, s = 1, and the divider needs neither a reset nor an .ic.
-* The start phase is the same at every corner (ck3 low at t = 0, so clk300 starts high and falls
-* at the first ck3 rising edge).
+* statically and a 0 only dynamically, refreshed every half ck3 period (833 ps). The lane at ff_hot
+* makes no error (sign-off run of df6d10f, runs/signoff/anirx). With the clocks stopped low (stopn
+* low) the slave's keeper is preset, so the operating point has a single solution, s = 1, and the
+* divider needs neither a reset nor an .ic. The start phase is the same at every corner (ck3 low
+* at t = 0, so clk300 starts high and falls at the first ck3 rising edge).
 .subckt demux_div d q cp cn stopn vdd vss
 XNI x1 d vss vss sg13_lv_nmos w=0.5u l=0.13u
 XPI x1 d vdd vdd sg13_lv_pmos w=1.0u l=0.13u
@@ -59,10 +59,9 @@ XPS sb s vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XPKS1 kq1 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XPKS2 s cp kq1 vdd sg13_lv_pmos w=0.3u l=0.13u
 * keeper preset while the clocks are stopped
-* Without it a 0 on s is held by about 1 pA of leakage at ss_cold, and the whole lane's operating
-* point did not converge there without rshunt (which held that 0 instead, so clk300 started low at
-* tt, ss_cold and ff_cold). It sits on kq1 rather than s, so s carries no extra load while the
-* slave is open (clk300 edges within 1 ps, scratch runs at three corners).
+* Without it a 0 on s would rest on about 1 pA of leakage at ss_cold, and the lane's operating point
+* does not converge on that. It sits on kq1 rather than s, so s carries no extra load while the
+* slave is open (clk300 edges move under 1 ps, runs/rshunt.txt).
 XPR kq1 stopn vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * output inverter: the clk300 buses' first inverter and the feedback inverter
 XNO q sb vss vss sg13_lv_nmos w=1.0u l=0.13u
@@ -71,9 +70,8 @@ XPO q sb vdd vdd sg13_lv_pmos w=2.0u l=0.13u
 
 * demux_ckin
 * One per ck pin, the same for all four phases: each pin drives one input inverter whatever number
-* of flops its phase clocks, so the pins' capacitance is equal (F10). Estimated about 5 fF, measured
-* 7.18 fF each and equal to 0.01 fF (charge over swing on the rising edge, tt). ckn = not ck and
-* ckp = ck are the phase's local buses.
+* of flops its phase clocks, so the four phases see equal loads. ckn = not ck and ckp = ck are the
+* phase's local buses.
 .subckt demux_ckin ck ckp ckn vdd vss
 * 1.2/2.4 um for up to five flops on ckn (8 um of gate) and the second inverter
 XN1 ckn ck vss vss sg13_lv_nmos w=1.2u l=0.13u
@@ -89,7 +87,7 @@ XP2 ckp ckn vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
 * its own clock edge.
 
 * clock pins
-* identical input buffers (equal pin capacitance, F10)
+* identical input buffers, for equal pin capacitance
 XC0 ck0 c0p c0n vdd vss demux_ckin
 XC1 ck1 c1p c1n vdd vss demux_ckin
 XC2 ck2 c2p c2n vdd vss demux_ckin
@@ -116,13 +114,13 @@ XA2 r2 a2 c1p c1n vdd vss demux_dff
 * divide-by-two on ck3
 * clk300 toggles at ck3 rising, so its edges fall 2 UI after the ck1 edges that launch the quad,
 * in the middle of the quad's 4 UI window. The divider is deliberately not on ck1, the clock that
-* launches the data it times (L1).
+* launches the data it times, so no capture races its own edge.
 XDIV divd divq c3p c3n stopn vdd vss demux_div
 XDF divd divq vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDFP divd divq vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 * clocks stopped: stopn = NAND of the four ckn
 * It is low only while all four phases are low. While they run one phase is always mid-pulse, so
-* stopn stays within 30 mV of vdd (scratch, tt, ss_cold, ff_hot). Minimum devices on the ckn buses.
+* stopn stays within 30 mV of vdd (runs/rshunt.txt). Minimum devices on the ckn buses.
 XSN0 stopn c0n sn0 vss sg13_lv_nmos w=0.15u l=0.13u
 XSN1 sn0 c1n sn1 vss sg13_lv_nmos w=0.15u l=0.13u
 XSN2 sn1 c2n sn2 vss sg13_lv_nmos w=0.15u l=0.13u
@@ -165,18 +163,3 @@ XQ6 a2 q6 hn hp vdd vss demux_dff
 XQ7 r3 q7 hn hp vdd vss demux_dff
 XQE1 ae qe1 hn hp vdd vss demux_dff
 .ends demux
-
-* measured
-* Scratch benches: four clk_buf with 115 fF each, ideal PRBS7 d_k and e0, 136 bits, d_k arriving
-* at t_k + 600 ps and again changing at t_k + 0 (exactly t_k + 4 UI of the previous bit). 0 errors
-* at all five corners, 140-150 bits compared each. A margin is the slack at the flop's d pin less
-* the flop's own setup or hold time at that corner, taken at 10 % clock-to-q push-out (setup / hold
-* tt 128 / -82 ps, ss 184 / -113 ps, ff 91 / -55 ps).
-*   corner    least setup margin (ps)        least hold margin (ps)   I(vdd)
-*   tt        A2 200, R2 224, R0 230         DIV 226, A0 577, R3 771    0.264 mA
-*   ss_hot    A2 107, R2 214, R0 223         DIV 315, A0 641, R3 746    0.246 mA
-*   ss_cold   A2 109, R2 211, R0 219         DIV 306, A0 636, R3 753    0.246 mA
-*   ff_cold   R2 231, R0 236, A2 263         DIV 161, A0 530, R3 781    0.286 mA
-*   ff_hot    R2 229, R0 234, A2 251         DIV 172, A0 536, R3 774    0.295 mA
-* clk300 falls 310 ps (tt), 420-435 ps (ss) and 226-246 ps (ff) after the ck3 pin rises. At the
-* clk300 pin the logic sees q settle >= 1486 ps before and change >= 1715 ps after its rising edge.

@@ -1,4 +1,4 @@
-* dfe_mux: loop-unrolled DFE select and output latch for one phase (F8)
+* dfe_mux: loop-unrolled DFE select and output latch for one phase
 .subckt dfe_mux a b sel frc_en frc_sel ck d vdd vss
 * d follows not ((frc_en ? frc_sel : sel) ? a : b) while ck is high and holds while ck is low, so
 * a later decision cannot ripple into this bit before it is retimed. a and b are the q_n of the
@@ -41,10 +41,9 @@ xeb_n2 neb sb  vss vss sg13_lv_nmos w=1u l=0.13u
 xebi_p eb  ebn vdd vdd sg13_lv_pmos w=2u l=0.13u
 xebi_n eb  ebn vss vss sg13_lv_nmos w=1u l=0.13u
 * tristate inverters onto d
-* One gate from the latch's q_n to d. The first cut went through a transmission gate, a clocked
-* inverter and an output inverter from the SR latch's q (three gates after a NOR), and at ss_cold
-* a one after a zero at +-3 mV settled on d 115 ps into the retimer's setup time. 5u/2.5u for d's
-* 20 fF wire, the next phase's select and the retimer.
+* One gate from the latch's q_n to d, because the decision of a +-3 mV input reaches the latch late
+* at ss_cold and leaves no time for more. 5u/2.5u for d's 20 fF wire, the next phase's select and
+* the retimer.
 xta_p1 na1 a   vdd vdd sg13_lv_pmos w=5u   l=0.13u
 xta_p2 d   ean na1 vdd sg13_lv_pmos w=5u   l=0.13u
 xta_n2 d   ea  na2 vss sg13_lv_nmos w=2.5u l=0.13u

@@ -25,16 +25,15 @@ xrd4  vref vss  vss rhigh w=1u l=30u
 * Stage 2 is an NMOS common source at the load's current density, so o1 sits at the diode's
 * voltage and the stage adds no systematic offset, with a PMOS unit load driving vg. o1 up takes
 * vg down and raises the current in mvi and vr, so vr goes to the inverting (output-side) input.
-* A first cut with a single 5T stage had a loop gain of ~15 at ff (vg pushed the pair out of
-* saturation), and vr came out 2-5 % off vref. The DC loop gain here is ~5000.
+* Two stages keep the loop gain high at ff, where vg swings far enough to push a single stage's
+* pair out of saturation.
 xmoa  oa   vref ot  vdd sg13_lv_pmos w=8u l=1u
 xmob  o1   vr   ot  vdd sg13_lv_pmos w=8u l=1u
 xmla  oa   oa   vss vss sg13_lv_nmos w=4u l=2u
 xmlb  o1   oa   vss vss sg13_lv_nmos w=4u l=2u
 xmcs  vg   o1   vss vss sg13_lv_nmos w=8u l=2u
 xmpl  vg   pb   vdd vdd sg13_lv_pmos w=4u l=1u m=1
-* Miller compensation, 18u x 18u MIM (about 0.5 pF)
-* Unity gain is ~70 MHz, with the vg and vr poles above 300 MHz.
+* Miller compensation, 18u x 18u MIM (about 0.5 pF), for a unity gain well under the vg and vr poles
 xcc   vg   o1   cap_cmim w=18u l=18u
 
 * V-to-I
@@ -42,16 +41,18 @@ xcc   vg   o1   cap_cmim w=18u l=18u
 * current into the iunit diode.
 xmvi  vr   vg   vdd vdd sg13_lv_pmos w=1u l=1u m=2
 xmvi2 iunit vg  vdd vdd sg13_lv_pmos w=1u l=1u m=2
-* R_ref = 16.1 kohm. rppd w = 1u is R = 256.9 ohm/um x l + 70.2 ohm, as in slicer_dac's
-* dividers, so Rth / R_ref is a ratio of lengths of one material. The first cut's 15.6 k gave a
-* step of 3.09 mV at tt and 3.30 mV at ff_hot, at the edge of +-10 %.
+* R_ref = 16.1 kohm, its length from the rppd fit (rppd_fit.inc) as slicer_dac's dividers, so
+* Rth / R_ref is a ratio of lengths of one material. It is 16.1 k rather than the 15.6 k that a 3 mV
+* DC step needs, because the StrongARM's kickback adds about 3 % of gain and the step's spread over
+* the corners must sit inside +-10 %.
 xrref vr   vss  vss rppd w=1u l={(16100-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 * iunit diode
 * 64 DAC units (0.5u/4u) carry (vdd/4) / R_ref, 18.6 uA at tt, so each DAC unit sinks
 * Iu = vdd / (4 x 64 x R_ref) = 0.291 uA at tt (1.2 V). With the DAC's Thevenin Rth = k x 5 kohm
 * the DC step is 2 Rth Iu = 2.91 mV x k x vdd/1.2 at every corner, a ratio of rppd resistors times
-* a fraction of vdd (F1). The StrongARM's kickback on the thr nodes adds ~3 % of gain, so the step
-* at the slicer input is ~3.0 mV at tt. Nine DACs share iunit and draw no current from it.
+* a fraction of vdd, so the step holds over the corners. The StrongARM's kickback on the thr nodes
+* adds ~3 % of gain, so the step at the slicer input is ~3.0 mV at tt (runs/model_steps_tt.txt).
+* Nine DACs share iunit and draw no current from it.
 xmnu  iunit iunit vss vss sg13_lv_nmos w=0.5u l=4u m=64
 * iunit filter: 20u x 20u MIM (about 600 fF) against coupling onto the shared gate line
 xcu   iunit vss cap_cmim w=20u l=20u

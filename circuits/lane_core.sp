@@ -8,9 +8,10 @@
 + qe1 clk300 iunit vdd vss
 
 * clock buffers
-* Phase k rises k UI after phase 0. Every phase drives the same load (F10): its slicer pair, one
-* error-slicer copy (the real one on phase 0, dummies on 1 to 3), one demux clock pin and its
-* spine. The wire loads in this file are the estimates of the architecture (section 2).
+* Phase k rises k UI after phase 0. Every phase drives the same load, so the four clk_buf delays
+* match: its slicer pair, one error-slicer copy (the real one on phase 0, dummies on 1 to 3), one
+* demux clock pin and its spine. The wire loads in this file are the estimates of the anirx
+* architecture, section 2.
 xcb0 ck0 ckb0 vdd vss clk_buf
 xcb1 ck1 ckb1 vdd vss clk_buf
 xcb2 ck2 ckb2 vdd vss clk_buf
@@ -23,8 +24,9 @@ Cw_ck3 ckb3 vss 50f
 
 * loop-unrolled DFE
 * Phase k selects with the latched decision of phase k-1 (phase 0 with phase 3's, one UI earlier).
-* d_k is transparent while ckb_k is high and held while it is low (F8). cpK_* is the +h1 slicer's
-* code of phase K and cmK_* the -h1 slicer's, 7-bit two's complement with bit 6 the sign.
+* d_k is transparent while ckb_k is high and held while it is low, so a later decision cannot ripple
+* into a bit before it is retimed. cpK_* is the +h1 slicer's code of phase K and cmK_* the -h1
+* slicer's, 7-bit two's complement with bit 6 the sign.
 xsp0 sbus_p sbus_n ckb0 d3 frc_en frc_sel cp0_0 cp0_1 cp0_2 cp0_3 cp0_4 cp0_5 cp0_6 cm0_0 cm0_1
 + cm0_2 cm0_3 cm0_4 cm0_5 cm0_6 d0 iunit vdd vss slicer_pair
 xsp1 sbus_p sbus_n ckb1 d0 frc_en frc_sel cp1_0 cp1_1 cp1_2 cp1_3 cp1_4 cp1_5 cp1_6 cm1_0 cm1_1
@@ -40,12 +42,13 @@ Cw_d2 d2 vss 20f
 Cw_d3 d3 vss 20f
 
 * error slicer and dummies
-* Phases 1 to 3 carry dummies of the error slicer's clock and bus load (F10), the same StrongARM
-* and SR latch with unused outputs. Their shared threshold pair is the error slicer's DAC at code
-* 0 without its sinks: the same 10 kohm Thevenin at 0.6875 vdd and the same three MIMs. A DAC puts
-* no load on the clock, and its 56 static transistors cost the lane deck 3 % of its time.
+* Phases 1 to 3 carry dummies of the error slicer's clock and bus load, the same StrongARM and SR
+* latch with unused outputs, so the four phases load the clocks and the bus alike. Their shared
+* threshold pair is the error slicer's DAC at code 0 without its sinks: the same 10 kohm Thevenin
+* at 0.6875 vdd and the same three MIMs. A DAC puts no load on the clock, so the dummies do without
+* its 56 static transistors, which would only add to the lane deck's time.
 xes sbus_p sbus_n ckb0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 e0 iunit vdd vss err_slicer
-* dividers, 14.5 k and 32 k
+* dividers, 14.5 k and 32 k, from the rppd fit
 xdr1p vdd    dthr_p vss rppd w=1u l={(10000/0.6875-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 xdr2p dthr_p vss    vss rppd w=1u l={(10000/0.3125-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 xdr1n vdd    dthr_n vss rppd w=1u l={(10000/0.6875-rppd_ohm_heads)/rppd_ohm_um*1e-6}

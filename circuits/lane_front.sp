@@ -7,7 +7,7 @@ xterm pad_p pad_n cal_short vdd vss rx_term
 xbias iref ib1 ib2 iunit vdd vss lane_bias
 * two-stage CTLE
 xctle pad_p pad_n co_p co_n boost0 boost1 boost2 ib1 ib2 vdd vss ctle
-* AC coupling onto the slicer bus (F7)
+* AC coupling onto the slicer bus, at the StrongARMs' input common mode
 xbus co_p co_n sbus_p sbus_n vdd vss bus_couple
 * slicer bus wire estimate, nine slicers and three dummies
 Cw_sbus_p sbus_p vss 80f

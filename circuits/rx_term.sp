@@ -1,7 +1,6 @@
 * rx_term: 100 ohm differential termination with a calibration short
 .subckt rx_term pad_p pad_n cal_short vdd vss
-* The pads sit behind the board's 100 nF coupling capacitors. Differential impedance 99.7 ohm tt,
-* 108.9 ohm ss (rppd wcs), 91.3 ohm ff (bcs), scratch runs.
+* The pads sit behind the board's 100 nF coupling capacitors.
 
 * 2 x 50 ohm
 * rppd 10 um wide and 1.65 um long, 0.165 sq x 260 ohm plus the contact heads, 50 ohm at tt. The
@@ -11,8 +10,8 @@ XRT_N pad_n ctap vss rppd w=10u l=1.65u
 
 * centre tap at vdd/2
 * The first CTLE stage is AC-coupled but still needs a defined common mode. Two equal 16 kohm rppd
-* (1 um x 61.5 um) set the ratio by matching. The divider is the only static current, 37.8 uA at
-* tt and 44.5 uA at ff_cold (limit 50 uA).
+* (1 um x 61.5 um) set the ratio by matching. The divider is the only static current, 1.2 V over
+* 32 kohm at tt, under the 50 uA budget.
 XRD_T vdd ctap vss rppd w=1u l=61.5u
 XRD_B ctap vss vss rppd w=1u l=61.5u
 * tap decoupling
@@ -24,10 +23,9 @@ XCD2 ctap vss cap_cmim w=40u l=40u
 * cal_short
 * A transmission gate across the pads, 1 = short them for the offset trim. It is small on purpose,
 * because it only has to null an idle line (the SoC holds the transmitter in electrical idle during
-* trim, F6) and its off state must not load the line. Open, the pads' differential impedance is
-* 99.7 ohm at both 1 MHz and 1.2 GHz (tt). Closed, it is about 1.1 kohm across the pads at the
-* 0.6 V tap (tt) and takes a residual differential input down by 0.8 dB only, so trim relies on the
-* idle line.
+* trim) and its off state must not load the line. Closed, it leaves 0.95 of a residual differential
+* input at the bus (cal_short_gain, model bench at tt, runs/model_steps_tt.txt), so trim relies on
+* the idle line.
 XSW_N pad_p cal_short pad_n vss sg13_lv_nmos w=4u l=0.13u ng=1
 XSW_P pad_p cal_n pad_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * local inverter for the PMOS gate

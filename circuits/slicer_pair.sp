@@ -2,10 +2,8 @@
 .subckt slicer_pair in_p in_n ck sel frc_en frc_sel cp0 cp1 cp2 cp3 cp4 cp5 cp6
 + cm0 cm1 cm2 cm3 cm4 cm5 cm6 d iunit vdd vss
 * The +h1 slicer (code cp) is used after a one and the -h1 slicer (code cm) after a zero. dfe_mux
-* takes the +h1 decision when sel, the previous phase's d, is 1 and latches it on ck. Budget
-* 0.45 mA at tt, two DACs at ~125 uA (static) plus the StrongARMs, latches and mux at 600 MHz. A
-* scratch deck measured 416 uA (tt, +-25 mV input toggling), before R_ref went 15.6 -> 16.1 k and
-* before the slicer path was reworked for speed.
+* takes the +h1 decision when sel, the previous phase's d, is 1 and latches it on ck. Its current
+* is mostly the two DACs' ~125 uA each (static), plus the StrongARMs, latches and mux at 600 MHz.
 
 * +h1 slicer
 xsap in_p in_n ck op_p op_n tp_p tp_n vdd vss strongarm

@@ -1,18 +1,15 @@
-* sr_latch: set-reset latch after the StrongARM (L3)
+* sr_latch: set-reset latch after the StrongARM's active-low outputs
 .subckt sr_latch s_n r_n q q_n vdd vss
 * s_n (StrongARM out_p) low sets q = 1, a one, and r_n (out_n) low resets it. Both high, the
 * StrongARM in reset, holds the last decision through the reset half of the clock.
 
 * input inverters
 * They give the StrongARM two equal loads whatever the stored state, because both sit at input
-* high and output low through reset and the common-mode discharge. The first cut fed the StrongARM
-* straight into a NAND latch, whose input next to a conducting stack loads its output more than
-* the one next to an off stack. The stored state then biased the next decision, and the slicer
-* repeated q = 1 for a -20 mV input (a hysteresis over 20 mV).
+* high and output low through reset and the common-mode discharge. A latch gate on the StrongARM
+* outputs would load them by the stored state and bias the next decision.
 * The inverters trip low, near 0.45 V at ss_cold, with the NMOS at twice the usual ratio. For a
-* small input both StrongARM outputs first fall together to about vdd/2 (0.57 V at ss_cold for
-* 3 mV) and only the winner goes on to the rail. An input that tripped near vdd/2 set both sides
-* at once, and the latch kept whichever came first.
+* small input both StrongARM outputs first fall together to about vdd/2 before the winner goes on
+* to the rail, and an inverter tripping near vdd/2 would set both sides at once.
 xis_p s   s_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xis_n s   s_n vss vss sg13_lv_nmos w=1.6u l=0.13u
 xir_p r   r_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
