@@ -12,8 +12,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.rate import BIT_RATE  # noqa: E402
+
 CONFIGS = {"anirx": "signoff/anirx.toml", "slicer_pair": "signoff/slicer_pair.toml"}
-RATE_BPS = 2.4e9
 
 # Where each sign-off row comes from. signoff labels every row of a models configuration "on the
 # schematic", including the benches that simulate the drawn pair's extraction, so we keep our own.
@@ -360,7 +362,7 @@ def lane_lines(path, corners):
 def supply_current_line(path, corners, vdd):
     energy = {c: float(v) for f, c, v in read_csv(path, ["figure", "corner", "value"])
               if f == "energy_pj_per_bit"}
-    cells = [fmt(energy[c] * 1e-12 * RATE_BPS / vdd[c] * 1e3, 2) for c in corners]
+    cells = [fmt(energy[c] * 1e-12 * BIT_RATE / vdd[c] * 1e3, 2) for c in corners]
     return "| Lane supply current, from the energy (mA) | " + " | ".join(cells) + f" | {PAIR} |"
 
 
