@@ -1,14 +1,15 @@
 * anirx bench parts: threshold stand-in, clock and data drivers
+.include ../../circuits/rppd_fit.inc
 
 * threshold pair for a StrongARM whose code never changes in a deck
 * The DAC's measured DC output at its code (ap, an in vdd) behind the DAC's own Thevenin
 * resistance and decoupling MIMs. The sinks are static, so the StrongARM sees the same source, and
 * a DAC's 56 transistors would double a slicer deck's time.
 .subckt bench_thr thr_p thr_n vdd vss ap=0.6875 an=0.6875 rth=5000
-xr1p vdd thr_p vss rppd w=1u l={(rth/ap-70.2)/256.9*1e-6}
-xr2p thr_p vss vss rppd w=1u l={(rth/(1-ap)-70.2)/256.9*1e-6}
-xr1n vdd thr_n vss rppd w=1u l={(rth/an-70.2)/256.9*1e-6}
-xr2n thr_n vss vss rppd w=1u l={(rth/(1-an)-70.2)/256.9*1e-6}
+xr1p vdd thr_p vss rppd w=1u l={(rth/ap-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xr2p thr_p vss vss rppd w=1u l={(rth/(1-ap)-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xr1n vdd thr_n vss rppd w=1u l={(rth/an-rppd_ohm_heads)/rppd_ohm_um*1e-6}
+xr2n thr_n vss vss rppd w=1u l={(rth/(1-an)-rppd_ohm_heads)/rppd_ohm_um*1e-6}
 xcp thr_p vss cap_cmim w=15u l=15u
 xcn thr_n vss cap_cmim w=15u l=15u
 xcd thr_p thr_n cap_cmim w=15u l=15u
@@ -26,6 +27,14 @@ xdrvn out src vss vss sg13_lv_nmos w=4u l=0.13u
 xdrvp out src vddb vddb sg13_lv_pmos w=9u l=0.13u
 cdrv out vss 20f
 .ends bench_clock
+
+* the four bench clock phases, phase k rising k UI after FIRST
+.subckt bench_clocks ck0 ck1 ck2 ck3 vddb vss first=1n
+xck0 ck0 vddb vss bench_clock first={first}
+xck1 ck1 vddb vss bench_clock first={first + 1/2.4e9}
+xck2 ck2 vddb vss bench_clock first={first + 2/2.4e9}
+xck3 ck3 vddb vss bench_clock first={first + 3/2.4e9}
+.ends bench_clocks
 
 * logic level into a block, through a kit inverter (the source is inverted) and 20 fF of wire
 .subckt bench_data src out vddb vss
@@ -56,10 +65,7 @@ cpadn pad_n vss 200f
 * are left off, because an SR input adds only about 1.5 fF to an output that regenerates after the
 * decision.
 .subckt bench_bus_load in_p in_n vdd vddb vss first=1n cload=100f
-xck0 ck0 vddb vss bench_clock first={first}
-xck1 ck1 vddb vss bench_clock first={first + 1/2.4e9}
-xck2 ck2 vddb vss bench_clock first={first + 2/2.4e9}
-xck3 ck3 vddb vss bench_clock first={first + 3/2.4e9}
+xck ck0 ck1 ck2 ck3 vddb vss bench_clocks first={first}
 xcb0 ck0 ckb0 vdd vss clk_buf
 xcb1 ck1 ckb1 vdd vss clk_buf
 xcb2 ck2 ckb2 vdd vss clk_buf
