@@ -1,6 +1,5 @@
 """The logic bench's own arithmetic: the case generator, the case checks and the results reader.
 No simulation runs here."""
-import json
 import os
 import sys
 
