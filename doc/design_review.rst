@@ -350,3 +350,62 @@ and the IIR tap are answered in the plan and get their rows with those parts.
      - ``runs/ci_budget.txt``: each bench's CPU seconds at each corner and sample, the faults', the
        sum and the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone, on the machine and
        on the reference scale. What is over its line is kept in ``signoff/pending``.
+
+Review of the cost work
+-----------------------
+
+Held on the tree after the first cost work landed: the changed decks, the channel's fitted network,
+the pending list and the CI records read as a designer would, a clean-clone CI on two cores, and
+scratch runs of the model bench and the thresholds deck. T2 (the CDR slicer's kick on phase 2) and T7
+(the DACs' static code inverters) are taken up with the CDR slicer and the new DACs. T8 found that
+half the logic's flip-flops are second copies of parameters and status, and showed that both copies
+are needed, so they stay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The thresholds deck held a live error StrongARM at +171 mV on phase 2, where the lane holds a
+       code-0 dummy, so ``threshold_in_lane`` read that context: 14.7 % at ss_hot was a steady 2.0 mV,
+       not scatter.
+     - medium
+     - THRESHOLDS_FIX
+     - THRESHOLDS_COVER
+   * - T3
+     - Benches shared deck outputs through a store kept between runs (``build/spice_runs``), so the
+       model bench met its CPU line at three corners only by taking the lane's decks (732 CPU s
+       against 947), and a bench's cost depended on the run order.
+     - medium
+     - The store went. Every deck runs in its own bench's folder from nothing.
+     - ``tests/test_spice_run.py::test_identical_inputs_run_again``; the model bench at full cost in
+       ``runs/ci_budget.txt``.
+   * - T4
+     - The written channel network's DC series resistance was 10.2 ohm a leg against the line's
+       14.6 ohm, and the passivity test could not see it; a run's mode admittance dipped to
+       -1.0e-11 S at 45 Hz.
+     - low
+     - CHANNEL_FIX
+     - CHANNEL_COVER
+   * - T5
+     - signoff's queue left a core idle: the flow started 53 minutes in and ran alone for 16
+       minutes, and the DAC fault's five serial model runs left a core idle for 15.
+     - medium
+     - The locked limits list the longest runs first, and the DAC fault is aimed at the project's
+       row ``model_h1_error_ss_hot``, one model run.
+     - Fault ``slicer_dac_bit4_weight`` caught by ``model_h1_error_ss_hot``; the two-core wall time in
+       ``runs/ci_budget.txt``.
+   * - T6
+     - CPU seconds do not carry between machines: the same tt lane deck took 654 CPU s on one and
+       288 s on another.
+     - medium
+     - Budgets on a reference scale, 12.4 us a MOS and Newton iteration on the tt lane deck. The lane
+       bench prints its deck's MOS count, iterations and CPU (``deck_mos``,
+       ``deck_us_per_mos_iteration``).
+     - ``tests/test_mos_count.py``; ``runs/ci_budget.txt`` with the machine's scale, each bench's CPU
+       and the two-core wall time, measured and scaled.
