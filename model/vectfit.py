@@ -75,16 +75,31 @@ def _solve(a, b):
     return np.linalg.lstsq(a / norm, b, rcond=None)[0] / norm
 
 
+def _solve_pinned(a, b, row, value):
+    """Least squares as `_solve`, held exactly to row . x = value. With the columns scaled, x is a
+    particular solution along the row plus any mix of an orthonormal basis of the row's null space."""
+    norm = np.linalg.norm(a, axis=0)
+    norm[norm == 0] = 1.0
+    row = row / norm
+    if not np.any(row):
+        raise ValueError("fit: no pole or constant can set the value at DC")
+    base = row * value / (row @ row)
+    null = np.linalg.svd(row[None, :])[2][1:].T
+    mix = np.linalg.lstsq((a / norm) @ null, b - (a / norm) @ base, rcond=None)[0]
+    return (base + null @ mix) / norm
+
+
 def _stack(m):
     return np.vstack([m.real, m.imag])
 
 
-def fit(f, data, weight, start, constant=True, iterations=30, limit=np.inf):
+def fit(f, data, weight, start, constant=True, iterations=30, limit=np.inf, dc=None):
     """Fit DATA(f) (complex, f in Hz) by a Rational with len(START) poles, minimising the weighted
     error |weight (F - data)| over f. Relaxed vector fitting: each pass fits sigma(s) F(s) and
     sigma(s), with sigma = d + sum c_k / (s - p_k), and moves the poles to the zeros of sigma.
     Unstable poles are reflected into the left half-plane, and poles beyond LIMIT (Hz) brought back
-    to it. The residues come from a last linear fit with the poles fixed."""
+    to it. The residues come from a last linear fit with the poles fixed, which holds F(0) = DC
+    exactly when DC is given."""
     f = np.asarray(f, dtype=float)
     data = np.asarray(data, dtype=complex)
     weight = np.asarray(weight, dtype=float)
@@ -92,6 +107,8 @@ def fit(f, data, weight, start, constant=True, iterations=30, limit=np.inf):
         raise ValueError(f"fit: {f.shape} frequencies, {data.shape} samples and {weight.shape} weights")
     if not (np.all(np.isfinite(data)) and np.all(np.isfinite(weight)) and np.all(f > 0) and np.all(weight >= 0)):
         raise ValueError("fit: frequencies must be positive, samples finite and weights finite, not negative")
+    if dc is not None and not np.isfinite(dc):
+        raise ValueError(f"fit: the value at DC must be finite, not {dc}")
     if 2 * len(f) < len(start) + 2:
         raise ValueError(f"fit: {len(f)} samples cannot fix {len(start)} poles")
     s = 2j * np.pi * f
@@ -113,7 +130,13 @@ def fit(f, data, weight, start, constant=True, iterations=30, limit=np.inf):
         a, b = _state_space(poles)
         poles = _paired(np.linalg.eigvals(a - np.outer(b, c) / d), limit)
     basis = np.column_stack([_columns(s, poles)] + one)
-    x = _solve(_stack(basis * weight[:, None]), np.concatenate([(data * weight).real, (data * weight).imag]))
+    rows = _stack(basis * weight[:, None])
+    rhs = np.concatenate([(data * weight).real, (data * weight).imag])
+    if dc is None:
+        x = _solve(rows, rhs)
+    else:
+        at_dc = np.column_stack([_columns(np.zeros(1), poles)] + ([np.ones(1)] if constant else []))[0].real
+        x = _solve_pinned(rows, rhs, at_dc, dc)
     residues, i = [], 0
     for p in poles:
         if p.imag == 0:

@@ -234,6 +234,25 @@ def test_vectfit_recovers_known_rational():
     assert np.max(np.abs(fitted(g) - known(g))) < 1e-6
 
 
+def test_vectfit_holds_the_dc_value():
+    """Held to its own DC value, the fit is as good as a free one, with or without a constant. Held
+    to another value, it lands on that exactly."""
+    known = vectfit.Rational(np.array([-2 * np.pi * 1e6, -2 * np.pi * 1e9]), np.array([3e6, -2e9]), 0.5)
+    at_dc = known(0.0)[0].real
+    f = np.logspace(2, 10, 300)
+    start = vectfit.start_poles(real=[1e4, 1e8])
+    for constant in (True, False):
+        target = at_dc if constant else at_dc - 0.5
+        data = known(f) - (0 if constant else 0.5)
+        fitted = vectfit.fit(f, data, np.ones_like(f), start, constant=constant, dc=target)
+        assert fitted(0.0)[0].real == pytest.approx(target, rel=1e-12)
+        assert np.max(np.abs(fitted(f) - data)) < 1e-6
+    fitted = vectfit.fit(f, known(f), np.ones_like(f), start, dc=at_dc + 0.1)
+    assert fitted(0.0)[0].real == pytest.approx(at_dc + 0.1, rel=1e-12)
+    with pytest.raises(ValueError):
+        vectfit.fit(f, known(f), np.ones_like(f), start, dc=np.nan)
+
+
 def test_vectfit_refuses_bad_input():
     f = np.logspace(4, 10, 50)
     start = vectfit.start_poles(real=[1e5, 1e8])
