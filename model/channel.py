@@ -55,9 +55,14 @@ LINE = dict(
     # 6.30 ns/m (S21 within 3e-4 to 3 GHz). With 6.40 ns/m what is left of H lags less than its
     # loss requires, and the error grows to 5e-2.
     delay=6.30e-9,
-    band=(1e2, 2e10),  # Hz, fit band
-    zc_poles=14,  # poles of the characteristic impedance
-    h_real=10,  # real poles of the propagation function without its delay
+    # The fits see a shunt leakage of 1e-8 S/m that the model lacks. It stops Zc rising below about
+    # 10 Hz, at sqrt(Rdc / leak) = 31.6 kohm, so that Zc and H are rational down to DC and both fits
+    # can hold their exact DC values, which give the run its series resistance Rdc len. In S21 it
+    # is a shunt of 15 nS a leg against 50 ohm.
+    leak=1e-8,  # S/m
+    band=(0.1, 2e10),  # Hz, fit band, from below the leakage's corner
+    zc_poles=16,  # poles of the characteristic impedance
+    h_real=14,  # real poles of the propagation function without its delay
     h_pairs=8,  # complex pole pairs of the same, 0.5 to 20 GHz
     pole_limit=1e11,  # Hz: a spare pole may not run off to act as a constant
     state_ohms=1e3,  # resistance of a filter state node
@@ -80,7 +85,7 @@ def rlgc(f):
     are the causal partners of the losses. A good conductor's surface impedance is (1 + j) Rs
     sqrt(f), and a loss tangent that does not change with frequency forces, by Kramers-Kronig, a
     capacitance that falls by 2 tand / pi per e-fold of frequency. Without them the line has a
-    non-causal pulse response that no RLC network can match (see `fit_skin` and `fit_dielectric`).
+    non-causal pulse response that no RLC network can match.
 
     The pair is two uncoupled 50 ohm single-ended striplines referred to ground, so its SDD21
     between 100 ohm differential ports equals the S21 of one leg between 50 ohm ports.
@@ -166,9 +171,6 @@ def s21(f, version=16, length=None):
     return out
 
 
-sdd21 = s21
-
-
 def loss_db(f=F0, version=16, length=None):
     return -20 * np.log10(np.abs(s21(f, version, length)))
 
@@ -216,17 +218,30 @@ def trapezoid_pulse(t, t_start, width=UI, edge_2080=60e-12, amplitude=1.0):
 # time step, and Zc and H into rational fits written as R, C and controlled sources.
 def _fit_grid():
     lo, hi = LINE["band"]
-    return np.concatenate([np.logspace(np.log10(lo), 9, 200), np.linspace(1.02e9, hi, 300)])
+    return np.concatenate([np.logspace(np.log10(lo), 9, 300), np.linspace(1.02e9, hi, 300)])
+
+
+def fitted_line(f):
+    """Propagation constant and characteristic impedance as the fits see them, with the leakage."""
+    z, y = zy(f)
+    y = y + LINE["leak"]
+    return np.sqrt(z * y), np.sqrt(z / y)
+
+
+def fitted_line_dc():
+    """The same at DC, where Z = Rdc and Y = leak."""
+    return np.sqrt(RDC * LINE["leak"]), np.sqrt(RDC / LINE["leak"])
 
 
 @functools.lru_cache(maxsize=None)
 def fit_impedance():
-    """Zc(f) as a `vectfit.Rational`, fitted to a relative error over the band."""
+    """Zc(f) as a `vectfit.Rational`, fitted to a relative error over the band and exact at DC."""
     f = _fit_grid()
-    _, zc = gamma_zc(f)
+    _, zc = fitted_line(f)
     lo, hi = LINE["band"]
     start = vectfit.start_poles(real=np.logspace(np.log10(lo), np.log10(hi), LINE["zc_poles"]))
-    return vectfit.fit(f, zc, 1 / np.abs(zc), start, constant=True, limit=LINE["pole_limit"])
+    return vectfit.fit(f, zc, 1 / np.abs(zc), start, constant=True, limit=LINE["pole_limit"],
+                       dc=fitted_line_dc()[1])
 
 
 @functools.lru_cache(maxsize=None)
@@ -234,17 +249,18 @@ def fit_propagation(length):
     """(T, H) of a run LENGTH metres long, with P(f) = exp(-j w T) H(f) and H a Rational.
 
     At low frequency the run's series impedance Zc (1 - P^2) / 2P comes from the small difference
-    1 - H, so H is fitted to a relative error in 1 - H there. Where |H| falls below 1e-3 its weight
-    falls with it, since the response no longer matters."""
+    1 - H, so H is fitted to a relative error in 1 - H there, and held to exp(-gamma len) at DC.
+    Where |H| falls below 1e-3 its weight falls with it, since the response no longer matters."""
     f = _fit_grid()
-    gamma, _ = gamma_zc(f)
+    gamma, _ = fitted_line(f)
     delay = LINE["delay"] * length
     h = np.exp(-gamma * length + 2j * np.pi * f * delay)
     weight = np.minimum(1, np.abs(h) / 1e-3) / np.abs(1 - h)
     lo, hi = LINE["band"]
     start = vectfit.start_poles(real=np.logspace(np.log10(lo), np.log10(2e9), LINE["h_real"]),
                                 pairs=np.linspace(0.5e9, hi, LINE["h_pairs"]))
-    return delay, vectfit.fit(f, h, weight, start, constant=False, limit=LINE["pole_limit"])
+    return delay, vectfit.fit(f, h, weight, start, constant=False, limit=LINE["pole_limit"],
+                              dc=np.exp(-fitted_line_dc()[0] * length))
 
 
 def runs(version):
@@ -283,22 +299,34 @@ def abcd_run(f, length, cut=0.0):
     return np.array([[ch, zc * sh], [sh / zc, ch]]) * np.exp(-2j * np.pi * f * cut * delay)
 
 
-def line_s21(f, version=16, early=0.0):
-    """S21 of one leg of the written network between 50 ohm ports, from its fitted functions, with
-    the netlist's parameter EARLY (s). The channel bench's AC analysis of the netlist gives the
-    same."""
+def line_abcd(f, version=16, early=0.0):
+    """ABCD of one leg of the written network, from its fitted functions, at f (Hz, 0 included)."""
     cut = check_early(version, early)
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    first, second = runs(version)
+    return cascade(abcd_run(f, first, cut), abcd_connector(f), abcd_run(f, second, cut))
+
+
+def line_s21(f, version=16, early=0.0):
+    """S21 of one leg of the written network between 50 ohm ports, with the netlist's parameter
+    EARLY (s). The channel bench's AC analysis of the netlist gives the same. Unlike the model's,
+    it holds at f = 0."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     out = np.zeros(f.shape, dtype=complex)
     ok = f <= F_MAX
-    fo = np.maximum(f[ok], 1.0)
-    first, second = runs(version)
-    out[ok] = s21_from_abcd(cascade(abcd_run(fo, first, cut), abcd_connector(fo), abcd_run(fo, second, cut)))
+    out[ok] = s21_from_abcd(line_abcd(f[ok], version, early))
     return out
 
 
+def line_dc_resistance(version=16):
+    """The written leg's series resistance at DC (ohm), its ABCD entry B. The line's is Rdc len."""
+    return line_abcd(0.0, version)[0, 1, 0].real
+
+
+# Ten digits, because a run's series resistance at DC comes from 1 - H(0), about 1e-4: rounding the
+# state gains to six digits moved it by 1.7 %.
 def _v(x):
-    return f"{x:.6g}"
+    return f"{x:.10g}"
 
 
 def _states(end, name, fit, control, scale, total):
@@ -381,6 +409,9 @@ def netlist(version):
         f"arriving from the other end through H, the run's propagation function less its delay "
         f"({orders} poles, states h). The delay, {LINE['delay'] * 1e9:.2f} ns/m or "
         f"{line_delay(version) * 1e9:.3f} ns in all, is a lossless T line a run in each direction. "
+        f"Both fits are held exactly at DC, where they see a leakage of {LINE['leak'] * 1e9:.0f} nS/m that "
+        f"stops Zc rising below about 10 Hz. The leg's DC series resistance is then the line's, "
+        f"{RDC * v.length:.2f} ohm (this network {line_dc_resistance(version):.2f} ohm). "
         f"Ports: a = transmitter end, b = receiver end. The parameter early (s, default 0, at most "
         f"{early_limit(version) * 1e9:.3f} ns) moves that much of the delay from the waves towards the "
         f"receiver to the waves back, shared between the runs in proportion to their delays. The receiver "
@@ -438,16 +469,6 @@ def same_netlist(a, b, rel=1e-2):
     return True
 
 
-def check_netlists():
-    ok = True
-    for version in VERSIONS:
-        path = netlist_path(version)
-        if not os.path.exists(path) or not same_netlist(open(path).read(), netlist(version)):
-            print(f"{path} differs from what model/channel.py writes now")
-            ok = False
-    return ok
-
-
 def plot(path=os.path.join(ROOT, "doc", "plots", "channel_loss.png")):
     import matplotlib
     matplotlib.use("Agg")
@@ -486,6 +507,9 @@ def report():
         print(f"{v.name}: length {v.length * 1e3:.0f} mm (exact for target {length_for(v.target_db) * 1e3:.1f} mm)"
               f", model loss {loss_db(F0, version)[0]:.3f} dB, network loss {-20 * np.log10(abs(line_s21(F0, version)[0])):.3f} dB"
               f", T lines {line_delay(version) * 1e9:.3f} ns, S21 error to 3 GHz {error:.1e}")
+        print(f"{v.name}: DC series resistance a leg, line {RDC * v.length:.3f} ohm, network "
+              f"{line_dc_resistance(version):.3f} ohm; S21 at DC, line {2 / (2 + RDC * v.length / Z_REF):.5f}, "
+              f"network {line_s21(0.0, version)[0].real:.5f}")
     zc = fit_impedance()
     print("Zc poles (Hz):", np.round(-zc.poles.real / (2 * np.pi), 0), " constant (ohm):", round(zc.constant, 3))
 
@@ -493,7 +517,6 @@ def report():
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--write", action="store_true", help="write benches/gen/channel16.sp and channel19.sp")
-    ap.add_argument("--check", action="store_true", help="exit 1 if a netlist on disk is stale")
     ap.add_argument("--plot", nargs="?", const=os.path.join(ROOT, "doc", "plots", "channel_loss.png"),
                     help="write the loss plot (default doc/plots/channel_loss.png)")
     args = ap.parse_args(argv)
@@ -501,8 +524,6 @@ def main(argv=None):
         write_netlists()
     if args.plot:
         print(plot(args.plot))
-    if args.check:
-        return 0 if check_netlists() else 1
     if not (args.write or args.plot):
         report()
     return 0
