@@ -195,6 +195,184 @@ def test_early_limit():
     assert channel.check_early(16, channel.early_limit(16)) == pytest.approx(1 - 1e-9 / channel.line_delay(16))
 
 
+# the runs' passivity and the DC point
+
+MODES = ("even at end 1", "even at end 2", "odd at end 1", "odd at end 2")
+MODE_SWEEP = "dec 100 1e-3 1e12"  # 1 mHz to 1 THz, 1,501 points, 2.3 % apart at every frequency
+MODE_POINTS = 1501
+
+
+def run_ngspice(folder, deck):
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
+    res = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    out = res.stdout + res.stderr
+    if res.returncode != 0 or "error" in out.lower() or "could not find" in out.lower():
+        raise RuntimeError(out)
+
+
+def mode_deck(netlist, subckt):
+    """Each mode's sources drive their own copy of SUBCKT (ports p1 p2). An admittance is the current
+    into a port over its voltage: -i(V) at +1 V, i(V) at -1 V."""
+    values = ["let ye1 = -i(ve1)", "let ye2 = -i(ve2)", "let yo1 = -i(vo1)", "let yo2 = i(vo2)"]
+    return "\n".join([
+        f"* mode admittances of {subckt}",
+        f".include {netlist}",
+        "Ve1 e1 0 DC 1 AC 1", "Ve2 e2 0 DC 1 AC 1", f"Xe e1 e2 {subckt}",
+        "Vo1 o1 0 DC 1 AC 1", "Vo2 o2 0 DC -1 AC 1 180", f"Xo o1 o2 {subckt}",
+        ".control", "op", *values, "wrdata op.txt ye1 ye2 yo1 yo2",
+        f"ac {MODE_SWEEP}", *values, "wrdata ac.txt ye1 ye2 yo1 yo2", ".endc", ".end", ""])
+
+
+def read_modes(folder):
+    """(f, Re Y) from the deck's outputs: f with 0 first, Re Y a column for each of MODES. wrdata
+    writes the scale before every vector, a real one at the operating point and a complex one in AC."""
+    try:
+        op = np.loadtxt(folder / "op.txt", ndmin=2)
+        ac = np.loadtxt(folder / "ac.txt", ndmin=2)
+    except (OSError, ValueError) as e:
+        raise ValueError(f"mode admittances: {e}") from e
+    if op.shape != (1, 8) or ac.shape != (MODE_POINTS, 12):
+        raise ValueError(f"mode admittances: {op.shape} at DC and {ac.shape} in AC")
+    f = ac[:, 0]
+    if not (np.all(np.isfinite(op)) and np.all(np.isfinite(ac)) and f[0] > 0 and np.all(np.diff(f) > 0)
+            and all(np.array_equal(ac[:, 3 * k], f) for k in range(4))):
+        raise ValueError("mode admittances: non-finite values or a broken frequency column")
+    real = np.vstack([op[0, 1::2], ac[:, 1::3]])
+    return np.concatenate([[0.0], f]), real
+
+
+def mode_admittance(folder, netlist, subckt):
+    """The real part of the even- and odd-mode admittance at each end of SUBCKT in NETLIST, by
+    ngspice: at DC from the operating point, then from MODE_SWEEP. For a symmetric reciprocal run
+    even is Y11 + Y12 and odd Y11 - Y12. A run's parameter cut keeps them, so it stays at 0: it
+    moves only the phases of Y12 and Y21, and the eigenvalues of Y + Y^H with them."""
+    run_ngspice(folder, mode_deck(netlist, subckt))
+    return read_modes(folder)
+
+
+def least(f, real):
+    """(least real part, its frequency, its mode)."""
+    i, k = np.unravel_index(np.argmin(real), real.shape)
+    return real[i, k], f[i], MODES[k]
+
+
+@pytest.mark.parametrize("version", [16, 19])
+def test_runs_are_passive(version, tmp_path):
+    """Every run of the written netlist absorbs power in either mode, from DC to 1 THz. Near DC the
+    real part of the even mode is the line's dielectric loss, 2 % of its susceptance, so a fit that
+    misses the susceptance's phase by that much below its band goes negative there."""
+    for run in (1, 2):
+        name = f"channel{version}_run{run}"
+        f, real = mode_admittance(tmp_path, channel.netlist_path(version), name)
+        value, at, mode = least(f, real)
+        print(f"{name}: least real part {value:.4g} S, {mode}, at {at:.4g} Hz")
+        assert value >= 0, f"{name}: {value:.3g} S {mode} at {at:.4g} Hz"
+
+
+PI_TWO_PORT = """.subckt pi p1 p2
+Rs p1 p2 10
+Rg1 p1 0 {g1}
+Rg2 p2 0 {g2}
+C1 p1 0 1p
+.ends
+"""
+
+
+def test_mode_admittance_known_answer(tmp_path):
+    """A pi of 10 ohm with 1 kohm and 2 kohm to ground: even 1/Rg, odd 1/Rg + 2/Rs, at every
+    frequency, the capacitor notwithstanding. The least is the same with the ends swapped."""
+    for g1, g2 in ((1e3, 2e3), (2e3, 1e3)):
+        (tmp_path / "pi.sp").write_text(PI_TWO_PORT.format(g1=g1, g2=g2))
+        f, real = mode_admittance(tmp_path, tmp_path / "pi.sp", "pi")
+        assert len(f) == MODE_POINTS + 1 and f[0] == 0 and f[-1] == pytest.approx(1e12)
+        expected = [1 / g1, 1 / g2, 1 / g1 + 0.2, 1 / g2 + 0.2]
+        for k in range(4):
+            assert real[:, k] == pytest.approx(expected[k], rel=1e-9)
+        value, _, mode = least(f, real)
+        assert value == pytest.approx(5e-4, rel=1e-9)
+        assert mode == ("even at end 2" if g2 > g1 else "even at end 1")
+
+
+def test_mode_admittance_finds_a_narrow_dip(tmp_path):
+    """A 1 Mohm shunt beside a series -100 ohm, 100 H and 125 nF, which resonate at 45 Hz. The real
+    part is 1e-6 S at DC and far from 45 Hz, and below zero only within about 20 % of it."""
+    (tmp_path / "dip.sp").write_text(".subckt dip p1 p2\nRs p1 p2 10\nRp p1 0 1e6\nRn p1 x -100\n"
+                                     "Ln x y 100\nCn y 0 1.25e-7\n.ends\n")
+    f, real = mode_admittance(tmp_path, tmp_path / "dip.sp", "dip")
+    value, at, mode = least(f, real)
+    assert value < -1e-4 and 40 < at < 50 and mode == "even at end 1"
+    assert real[0, 0] == pytest.approx(1e-6, rel=1e-6)
+    assert np.all(real[(f < 30) | (f > 70), 0] > 0)
+
+
+def test_mode_admittance_refuses_bad_input(tmp_path):
+    with pytest.raises(RuntimeError):
+        mode_admittance(tmp_path, tmp_path / "missing.sp", "pi")
+    (tmp_path / "pi.sp").write_text(PI_TWO_PORT.format(g1=1e3, g2=1e3))
+    with pytest.raises(RuntimeError):
+        mode_admittance(tmp_path, tmp_path / "pi.sp", "no_such_run")
+    mode_admittance(tmp_path, tmp_path / "pi.sp", "pi")
+    lines = (tmp_path / "ac.txt").read_text().splitlines()
+    (tmp_path / "ac.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError):
+        read_modes(tmp_path)
+    lines[7] = lines[7].replace("e", "x", 1)
+    (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        read_modes(tmp_path)
+    (tmp_path / "op.txt").unlink()
+    with pytest.raises(ValueError):
+        read_modes(tmp_path)
+
+
+def dc_series_resistance(folder, netlist, subckt):
+    """The series resistance (ohm) at DC of the two-port SUBCKT (ports a b), by ngspice's operating
+    point: 1 V at a, b held at 0 V, and the current that b takes. It is the ABCD entry B, which shunt
+    paths at either port leave alone."""
+    run_ngspice(folder, "\n".join([
+        f"* DC series resistance of {subckt}", f".include {netlist}",
+        "Va a 0 DC 1", "Vb b 0 DC 0", f"X a b {subckt}",
+        ".control", "op", "let ib = i(vb)", "wrdata op.txt ib", ".endc", ".end", ""]))
+    try:
+        current = np.loadtxt(folder / "op.txt", ndmin=2)
+    except (OSError, ValueError) as e:
+        raise ValueError(f"DC series resistance: {e}") from e
+    if current.shape != (1, 2) or not np.isfinite(current[0, 1]) or current[0, 1] <= 0:
+        raise ValueError(f"DC series resistance: no current through {subckt} ({current.ravel()})")
+    return 1 / current[0, 1]
+
+
+@pytest.mark.parametrize("version", [16, 19])
+def test_dc_series_resistance(version, tmp_path):
+    """The written leg, and the fits it is written from, hold the line's Rdc len within 1 %."""
+    line = channel.RDC * channel.VERSIONS[version].length
+    written = dc_series_resistance(tmp_path, channel.netlist_path(version), f"channel{version}_leg")
+    print(f"channel{version}_leg: DC series resistance {written:.4f} ohm, line {line:.4f} ohm")
+    assert written == pytest.approx(line, rel=1e-2)
+    assert channel.line_dc_resistance(version) == pytest.approx(line, rel=1e-2)
+    assert channel.line_s21(0.0, version)[0] == pytest.approx(2 / (2 + line / channel.Z_REF), rel=2e-3)
+
+
+def test_dc_series_resistance_known_answer(tmp_path):
+    """10 ohm between 100 ohm shunts reads 10 ohm, not the 9.09 ohm that b's short alone would give."""
+    (tmp_path / "two.sp").write_text(".subckt pi a b\nRs a b 10\nRga a 0 100\nRgb b 0 100\n.ends\n"
+                                     ".subckt plain a b\nR a b 14.57\n.ends\n")
+    assert dc_series_resistance(tmp_path, tmp_path / "two.sp", "pi") == pytest.approx(10.0, rel=1e-9)
+    assert dc_series_resistance(tmp_path, tmp_path / "two.sp", "plain") == pytest.approx(14.57, rel=1e-9)
+
+
+def test_dc_series_resistance_refuses_bad_input(tmp_path):
+    with pytest.raises(RuntimeError):
+        dc_series_resistance(tmp_path, tmp_path / "missing.sp", "plain")
+    (tmp_path / "open.sp").write_text(".subckt open a b\nRa a 0 100\nRb b 0 100\n.ends\n")
+    with pytest.raises(ValueError):
+        dc_series_resistance(tmp_path, tmp_path / "open.sp", "open")
+    (tmp_path / "minus.sp").write_text(".subckt minus a b\nE b2 0 a 0 -1\nR b2 b 10\n.ends\n")
+    with pytest.raises(ValueError):
+        dc_series_resistance(tmp_path, tmp_path / "minus.sp", "minus")
+
+
 # the netlists on disk
 
 def test_same_netlist():
