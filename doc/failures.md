@@ -58,6 +58,18 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
    pads by 1.6 mV. Each run now has a T line for each direction, and `early` moves delay from the
    forward one to the backward one, so every round trip keeps its time. The same deck then moves
    the pads by 0.2 mV, as a changed time grid alone does (`runs/channel_timestep.txt`).
+12. **The fitted network missed the line's DC resistance and made energy near 45 Hz.** The fits of
+   Zc and H started at 100 Hz, and below it each went its own way. A leg of channel16 had 10.2 ohm
+   in series at DC (ngspice operating point) against the line's 14.6 ohm, so S21 at DC was 0.908
+   against 0.873, and the real part of a run's even-mode admittance fell to -1.1e-10 S at 47 Hz
+   (-2.6e-11 S in channel19). The true line's real part there is its dielectric loss, 2 % of the
+   susceptance, so a small error in phase below the band turns it negative. The test of |H| < 1 and
+   Re Zc > 0 could not see either, and the board's 100 nF coupling hid both from the lane. The fits
+   now run from 0.1 Hz and see a leakage of 10 nS/m, which stops Zc rising below about 10 Hz, and
+   both hold their exact DC values. The netlists carry ten digits, because 1 - H(0) is about 1e-4
+   and six digits left the DC resistance 1.7 % off. Each leg now reads the line's resistance within
+   2e-6, and the tests hold every run's mode conductances at or above zero from DC to 1 THz
+   (`runs/channel_dc.txt`).
 
 ## Front end (`rx_term`, `ctle_stage`, `bus_couple`)
 
