@@ -91,8 +91,11 @@ currents flowing into the run,
     V1 = Zc I1 + P (V2 + Zc I2)        V2 = Zc I2 + P (V1 + Zc I1)
 
 where Zc is the characteristic impedance and P = exp(-gamma len) = exp(-s T) H(s). The delay T, at
-6.30 ns/m, is a lossless T line a run in each direction. Zc (14 poles) and H (26 poles) are vector
-fits, written as filter states, resistors and controlled sources. Every port presents Zc, so what
+6.30 ns/m, is a lossless T line a run in each direction. Zc (16 poles) and H (30 poles) are vector
+fits, written as filter states, resistors and controlled sources. Both fits are held exactly at DC,
+where they see a shunt leakage of 10 nS/m that stops Zc rising below about 10 Hz, so each leg's DC
+series resistance is the line's (14.57 ohm for 16 dB, 17.27 ohm for 19 dB), and the tests check
+every run's even- and odd-mode conductance from DC to 1 THz in ngspice. Every port presents Zc, so what
 the transmitter, the pads and the connector reflect travels the runs as it would on the board.
 
 | figure | 16 dB | 19 dB |
