@@ -347,37 +347,70 @@ def step_aperture(bench, full, pins, dac, width=True):
 
 # in-lane thresholds
 
-SERVO_CYCLES = 8
-SERVO_RATIO = 0.55
-SERVO_READ = 7             # decisions a threshold is read from
+SERVO_CYCLES = 7           # decisions a segment
+SERVO_RATIO = 0.6          # the servo's step shrinks by this a cycle; its later steps add up to 1.4
+                           # times its first, so that it can walk back past its starting point
+SERVO_FIRST = 10e-3        # the servo's first step, V, or SERVO_FIRST_SHARE of the DAC's value if larger
+SERVO_FIRST_SHARE = 0.12
+WARMUP = 1                 # clock cycles before the first segment
+CLOCK_START = 0.5e-9       # the bench clocks' first edge
+JAM = 0.02                 # S, moving the servo's node or the error slicer's threshold pair in reset
+# The lane's phase 0 holds the error slicer, phases 1 to 3 its dummies (lane_core). The deck
+# measures phases 0 and 2, and phases 1 and 3 take phase 2's table, which holds a dummy as they do.
+TABLE_OF_PHASE = (0, 2, 2, 2)
+# Phases whose offsets differ by no more than this share one table. It is the deck's resolution:
+# the largest change of a DFE slicer's threshold between this servo and one of ten decisions a
+# segment on the same deck, over the five corners (ss_hot, phase 2; runs/threshold_in_lane.txt).
+THRESHOLD_RESOLUTION = 1.0e-3
 
 
-def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
+def threshold_plan(plus, minus, err):
+    """What the thresholds deck measures: for phases 0 and 2, one (kind, DAC k, code, decision node,
+    previous bit) a segment. Both slicer pairs hold the same +h1 and -h1 codes P and M (pair_codes)
+    throughout, so that the phases compare at equal codes. Phase 0 gives its +h1 slicer after a one,
+    its -h1 slicer after a zero, and its error slicer at the levels of a one after a one (L11) and
+    after a zero (L01); phase 2 its +h1 and -h1 slicers after each previous bit, which gives its
+    gain with the DAC at two codes."""
+    p, m = slicer.pair_codes(plus, minus)
+    return {0: [("plus", 1, p, "xp0.qpb", 1), ("minus", 1, m, "xp0.qmb", 0),
+                ("error", 2, err[0], "e0_n", 1), ("error", 2, err[1], "e0_n", 0)],
+            2: [("plus", 1, p, "xp2.qpb", 1), ("minus", 1, m, "xp2.qmb", 0),
+                ("minus", 1, m, "xp2.qmb", 1), ("plus", 1, p, "xp2.qpb", 0)]}
+
+
+def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic, plan=None):
     """In-lane thresholds, with lane_front at the boost code, the line idle and four phases
-    clocked. Phases 0 and 2 each hold a slicer pair at the codes measured and the error slicer's
-    StrongARM with its latch; phases 1 and 3 hold the StrongARMs that decide the previous bit for
-    phases 2 and 0.
+    clocked, each phase's third StrongARM as in the lane: phase 0 holds a slicer pair and the
+    error slicer, phase 2 a slicer pair and the error slicer's dummy, and phases 1 and 3 the
+    StrongARMs that decide the previous bit for phases 2 and 0, one of them the dummy.
 
     A measured phase's slicers share one input, the bus plus an offset from the bench's servo, as
     they share the bus in the lane: each one's kick on the bus is set by the input it sees. The
     servo integrates one slicer's latched decision from 2.8 to 3.8 UI after its clock's edge, while
     every slicer on that input is in reset and the other measured phase's decision has formed: an
     input step kicks the bus through the slicers' gates, and a window opening at 2.2 UI biased the
-    other phase's regenerating slicers by about a millivolt. Its step shrinks by SERVO_RATIO a
-    cycle. In each
-    of three segments it walks onto one slicer's threshold (+h1 after a one, -h1 after a zero, the
-    error slicer after a one in phase 0 for L11 and after a zero in phase 2 for L01), while the other
-    two decide as they would at that input. The threshold is the input at the sampling instant that
-    splits the last SERVO_READ decisions."""
+    other phase's regenerating slicers by about a millivolt. Its step shrinks every cycle. In each
+    segment of the plan (threshold_plan) it walks onto one slicer's threshold while the others on
+    that input decide as they would there. The threshold is read from the segment's decisions and
+    their inputs at the sampling instant (slicer.threshold_from_servo): at ss_hot a slicer at code
+    +-5 on phase 2 decides with a threshold that follows its own previous decision by up to 3 mV,
+    and the reading is the middle of that band.
+
+    The table (slicer.fit_inlane) has one gain and an offset a phase and previous bit, one table
+    for both measured phases where their offsets differ by no more than THRESHOLD_RESOLUTION."""
     vdd = bench.vdd
     plus, minus, err = slicer.threshold_codes(full.pda.h0, full.pda.h1, dac.step,
                                               (dac.dc[2][63] - dac.dc[2][-64]) / 127)
-    # phase -> (kind, k, code, decision node, previous bit) for segments 0, 1, 2
-    plan = {0: [("plus", 1, plus[0], "xp0.qpb", 1), ("minus", 1, minus[0], "xp0.qmb", 0), ("error", 2, err[0], "e0_n", 1)],
-            2: [("plus", 1, plus[1], "xp2.qpb", 1), ("minus", 1, minus[1], "xp2.qmb", 0), ("error", 2, err[1], "e2_n", 0)]}
+    plan = plan or threshold_plan(plus, minus, err)
+    segments = len(plan[0])
+    if sorted(plan) != [0, 2] or len(plan[2]) != segments:
+        fail(f"thresholds: a plan for phases 0 and 2 with as many segments each, not {plan}")
     cycles = SERVO_CYCLES
-    first = 2e-9
-    edges = first + np.arange(1 + 3 * cycles + 1) * TCK
+    # The clocks start WARMUP cycles before the first segment, at CLOCK_START: the deck's first
+    # 1.5 ns were idle before. After the operating point the threshold pairs' MIMs still lack the
+    # kicks' average that they carry (5 to 10 ns), which the first segment's first decision shows.
+    first = CLOCK_START
+    edges = first + (WARMUP - 1 + np.arange(1 + segments * cycles + 1)) * TCK
 
     def switch(phase, s):
         """Before PHASE's first sample of segment S, while it is in reset, and midway between the
@@ -386,60 +419,116 @@ def step_thresholds(bench, ac, dac, full, aperture, pins, bus_ic):
 
     lines = [params(**spice.boost_params(full.code), first=first, cload_measured=pins.load(strongarms=1, pair=True),
                     cload_context=pins.load(strongarms=3), bus_ic=bus_ic, bus_rest=ac.bus_rest,
-                    t_stop=edges[3 * cycles] + 6 * UI + pins.delay)]
+                    t_stop=edges[segments * cycles] + 6 * UI + pins.delay)]
     for k in (1, 3):
         measured = (k + 1) % 4
-        level = [0.15 if plan[measured][s][4] else -0.15 for s in range(3)]
+        level = [0.15 if plan[measured][s][4] else -0.15 for s in range(segments)]
         lines.append(smooth_steps(f"ctx{k}", f"ctx{k} 0", level[0],
-                                  [(switch(measured, s) - UI, level[s]) for s in (1, 2)], 10e-12))
+                                  [(switch(measured, s) - UI, level[s]) for s in range(1, segments)], 10e-12))
     for k, targets in plan.items():
-        (pp, pn), (mp, mn), (ep, en) = [dac.volts[dk][code] for _, dk, code, _, _ in targets]
-        lines.append(params(**{f"pp{k}": pp / vdd, f"pn{k}": pn / vdd, f"mp{k}": mp / vdd, f"mn{k}": mn / vdd,
-                               f"ep{k}": ep / vdd, f"en{k}": en / vdd}))
+        # a slicer pair holds one code a slicer through the deck
+        held = {}
+        for kind, dk, code, _, _ in targets:
+            if kind != "error" and held.setdefault(kind, code) != code:
+                fail(f"thresholds: phase {k}'s {kind} slicer at codes {held[kind]} and {code} in one deck")
+        if sorted(held) != ["minus", "plus"]:
+            fail(f"thresholds: phase {k}'s plan measures no {'plus' if 'plus' not in held else 'minus'} slicer")
+        (pp, pn), (mp, mn) = dac.volts[1][held["plus"]], dac.volts[1][held["minus"]]
+        lines.append(params(**{f"pp{k}": pp / vdd, f"pn{k}": pn / vdd, f"mp{k}": mp / vdd, f"mn{k}": mn / vdd}))
+        # The servo's node off_k starts each segment at that segment's DAC value (dc_k, pulled
+        # there by jm_k in the reset before the segment, 50 ps a time constant) and walks on 1 pF:
+        # dv/dt = -g_k,s for a one (its latch's q_n low) and +g_k,s for a zero, g_k,s nonzero only
+        # in segment s's windows. One node a phase, and no product of a selector and a node in the
+        # offset: a node that a selector had switched off was left floating, and its voltage ran to
+        # hundreds of volts and stopped the deck on a time step (doc/failures.md).
+        dcs = [dac.dc[dk][code] for _, dk, code, _, _ in targets]
+        lines.append(smooth_steps(f"dc{k}", f"dc{k} 0", dcs[0], [(switch(k, s), dcs[s]) for s in range(1, segments)],
+                                  10e-12))
+        jam = []
+        for s in range(1, segments):
+            jam += [(switch(k, s), JAM), (switch(k, s) + UI, 0.0)]
+        lines.append(smooth_steps(f"jm{k}", f"jm{k} 0", 0.0, jam, 20e-12))
         terms = []
         for s, (kind, dk, code, node, _) in enumerate(targets):
-            i = f"{k}{s}"
-            dc = dac.dc[dk][code]
-            # The first step is wide, because the context slicers held on one side shift the bus's
-            # differential through bus_couple's 300 kohm by up to 40 mV (ff_hot), and it reaches
-            # 10 % of the DAC's value more for the gain.
-            first_step = max(20e-3, 0.3 * abs(dc))
-            sel = [(switch(k, s2), 1.0 if s2 == s else 0.0) for s2 in (1, 2)]
+            # The first step covers the distance from the DAC's value to the threshold, which the
+            # bus's differential at the sampling instant (-15 to +10 mV, moving with the segment's
+            # inputs) and the gain make up to 10 mV for the DFE slicers and 25 mV for the error
+            # slicer.
+            first_step = max(SERVO_FIRST, SERVO_FIRST_SHARE * abs(dcs[s]))
             gain = []
-            for m in range(SERVO_CYCLES):
+            # Decision m sets the input of decision m + 1, so the last one moves nothing.
+            for m in range(cycles - 1):
                 tm = edges[1 + s * cycles + m] + k * UI + pins.delay
                 gain += [(tm + 2.8 * UI, first_step * SERVO_RATIO ** m / UI), (tm + 3.8 * UI, 0.0)]
-            lines.append(smooth_steps(f"sel{i}", f"sel{i} 0", 1.0 if s == 0 else 0.0, sel, 10e-12))
-            lines.append(smooth_steps(f"g{i}", f"g{i} 0", 0.0, gain, 5e-12))
-            # dv/dt = -g on 1 pF for a one (its latch's q_n low), from the DAC's DC value
-            lines.append(f"Bsv{i} 0 sv{i} I = -1e-12*v(g{i})*({vdd} - 2*v({node}))/{vdd}")
-            lines.append(f"Csv{i} sv{i} 0 1p\nVsv{i} svi{i} 0 DC {dc:.6f}\nRsv{i} svi{i} sv{i} 1e9")
-            terms.append(f"v(sel{i})*v(sv{i})")
-        lines.append(fold(f"Boff{k} off{k} 0 V = " + " + ".join(terms)))
+            lines.append(smooth_steps(f"g{k}{s}", f"g{k}{s} 0", 0.0, gain, 5e-12))
+            terms.append(f"v(g{k}{s})*({vdd} - 2*v({node}))")
+        lines.append(fold(f"Bsv{k} 0 off{k} I = -1e-12*(" + " + ".join(terms) + f")/{vdd}"))
+        lines.append(f"Csv{k} off{k} 0 1p\nRsv{k} dc{k} off{k} 1e9")
+        lines.append(f"Bsj{k} off{k} 0 I = v(jm{k})*(v(off{k}) - v(dc{k}))")
+    # Phase 0's error slicer holds each error segment's code from that segment on (the first one's
+    # before). At a change its Thevenin source steps, and in the reset before the segment the
+    # difference of its threshold nodes is moved by that step from where it was (he0, tracking it
+    # until then), their common mode left free. The MIMs alone would take 10 ns a time constant.
+    # Pulled onto the code's DC value, the nodes lost the kicks' average that they carry, and held
+    # through the reset, the common-mode rise of every reset; either took 2 to 10 mV off the
+    # next decisions, settling over the whole segment.
+    if any(kind == "error" for kind, *_ in plan[2]):
+        fail("thresholds: the error slicer is phase 0's")
+    error_code = [next((code for kind, _, code, _, _ in plan[0] if kind == "error"), err[0])] * segments
+    for s, (kind, _, code, _, _) in enumerate(plan[0]):
+        if kind == "error":
+            error_code[s:] = [code] * (segments - s)
+    changes = [s for s in range(1, segments) if error_code[s] != error_code[s - 1]]
+    for side, name in ((0, "p"), (1, "n")):
+        level = [dac.volts[2][c][side] for c in error_code]
+        lines.append(smooth_steps(f"te0s{name}", f"te0s_{name} 0", level[0],
+                                  [(switch(0, s), level[s]) for s in changes], 20e-12))
+    step, jam, track = [], [], []
+    for s in changes:
+        delta = dac.dc[2][error_code[s]] - dac.dc[2][error_code[s - 1]]
+        step += [(switch(0, s) - 0.4 * UI, delta), (switch(0, s) + 0.9 * UI, 0.0)]
+        jam += [(switch(0, s) - 0.4 * UI, JAM), (switch(0, s) + 0.75 * UI, 0.0)]
+        track += [(switch(0, s) - 0.6 * UI, 0.0), (switch(0, s) + 0.9 * UI, JAM)]
+    lines.append(smooth_steps("dte0", "dte0 0", 0.0, step, 20e-12))
+    lines.append(smooth_steps("jam0", "jam0 0", 0.0, jam, 20e-12))
+    lines.append(smooth_steps("trk0", "trk0 0", JAM, track, 20e-12))
     run(bench, "thresholds", "\n".join(lines))
     d = wave(bench, "thresholds")
     t = d["time"]
     shift = check_settled("thresholds", float(np.mean(0.5 * (d["v(sbus_p)"] + d["v(sbus_n)"])[t > edges[1]])),
                           ac.bus_rest)
+    # the error slicer's threshold pair moved by its code's step in each jam
+    for s in changes:
+        moved = np.diff(np.interp([switch(0, s) - 0.6 * UI, switch(0, s) + 0.65 * UI], t,
+                                  d["v(te0_p)"] - d["v(te0_n)"]))[0]
+        step = dac.dc[2][error_code[s]] - dac.dc[2][error_code[s - 1]]
+        if abs(moved - step) > 0.05e-3:
+            fail(f"thresholds: the error slicer's threshold pair moved {moved * 1e3:+.3f} mV from code "
+                 f"{error_code[s - 1]} to {error_code[s]} ({step * 1e3:+.3f} mV)")
     bus = d["v(sbus_p)"] - d["v(sbus_n)"]
     rows = []
     for k, targets in plan.items():
         for s, (kind, dk, code, node, previous) in enumerate(targets):
-            last = edges[(s + 1) * cycles + 1 - SERVO_READ:(s + 1) * cycles + 1] + k * UI
-            x = np.interp(last + aperture.tau0, t, bus + d[f"v(off{k})"])
-            dec = np.interp(last + pins.delay + 3 * UI, t, d[f"v({node})"]) < vdd / 2
+            at = edges[1 + s * cycles:1 + (s + 1) * cycles] + k * UI
+            x = np.interp(at + aperture.tau0, t, bus + d[f"v(off{k})"])
+            dec = np.interp(at + pins.delay + 3 * UI, t, d[f"v({node})"]) < vdd / 2
             try:
-                thr = slicer.threshold_from_ramp(x, dec)
+                thr = slicer.threshold_from_servo(x, dec)
             except ValueError as e:
                 fail(f"in-lane threshold of the {kind} slicer at code {code}: {e} (inputs {x.min() * 1e3:.1f} "
                      f"to {x.max() * 1e3:.1f} mV)")
-            rows.append(("dfe" if dk == 1 else "error", dac.dc[dk][code], thr, previous))
+            rows.append(("dfe" if dk == 1 else "error", k, dac.dc[dk][code], thr, previous))
             log(f"in-lane threshold, {kind} slicer (phase {k}, after a {'one' if previous else 'zero'}) at code "
                 f"{code:+d}: {thr * 1e3:+.2f} mV, DAC DC {dac.dc[dk][code] * 1e3:+.2f} mV")
-    table = slicer.fit_inlane(rows)
-    log(f"in-lane DFE table: gain {table.gain:.4f}, offset {table.offset_one * 1e3:+.2f} mV after a one, "
-        f"{table.offset_zero * 1e3:+.2f} mV after a zero; error table: gain {table.gain_err:.4f}, offset "
-        f"{table.offset_err * 1e3:+.2f} mV; worst threshold against its DAC {table.error_pct:.1f} %")
+    table = slicer.fit_inlane(rows, TABLE_OF_PHASE, THRESHOLD_RESOLUTION)
+    kind, k, dc, thr, previous = table.worst
+    offsets = "; ".join(f"phase {p}: {table.offsets[p][0] * 1e3:+.2f} / {table.offsets[p][1] * 1e3:+.2f} mV"
+                        for p in sorted(set(TABLE_OF_PHASE)))
+    log(f"in-lane DFE table: gain {table.gain:.4f}, offsets after a one / a zero "
+        + ("(phases alike) " if table.shared() else "") + f"{offsets}; error table: gain {table.gain_err:.4f}, "
+        f"offset {table.offset_err * 1e3:+.2f} mV; worst threshold against its DAC {table.error_pct:.1f} % "
+        f"({kind} slicer, phase {k}, after a {'one' if previous else 'zero'}: {thr * 1e3:+.2f} against "
+        f"{dc * 1e3:+.2f} mV)")
     return table, shift
 
 
@@ -623,8 +712,9 @@ def plant_parameters(bench, full, table, dac, sense, ac):
         "main_index": int(np.flatnonzero(k == 0)[0]),
         "dac_dfe_mv": [round(table.gain * dac.dc[1][c] * 1e3, 4) for c in codes],
         "dac_err_mv": [round(table.gain_err * dac.dc[2][c] * 1e3, 4) for c in codes],
-        "offsets_mv": [round(table.offset_one * 1e3, 4)] * 4 + [round(table.offset_zero * 1e3, 4)] * 4
-                      + [round(table.offset_err * 1e3, 4)],
+        # +h1 slicers of phases 0..3 (used after a one), then the -h1 slicers, then the error slicer
+        "offsets_mv": [round(table.offsets[k][0] * 1e3, 4) for k in range(4)]
+                      + [round(table.offsets[k][1] * 1e3, 4) for k in range(4)] + [round(table.offset_err * 1e3, 4)],
         "noise_mv_rms": NOISE_RMS * 1e3,
         "sensitivity_mv": round(sense.sensitivity * 1e3, 4),
         "cal_short_gain": round(ac.cal_gain, 5),
@@ -669,8 +759,9 @@ def step_train(bench, plant, frozen=""):
 # the model's eyes and budgets
 
 def applied_thresholds(table, dac, codes):
-    """Each phase's (+h1, -h1) in-lane thresholds at the codes the logic found."""
-    return [(table.dfe(dac.dc[1][codes["cp"][k]], 1), table.dfe(dac.dc[1][codes["cm"][k]], 0)) for k in range(4)]
+    """Each phase's (+h1, -h1) in-lane thresholds at the codes the logic found, from its own table."""
+    return [(table.dfe(dac.dc[1][codes["cp"][k]], 1, k), table.dfe(dac.dc[1][codes["cm"][k]], 0, k))
+            for k in range(4)]
 
 
 def pda_scan(response, instant, thr, data, instants):
@@ -753,9 +844,11 @@ def block_figures(ac, dac, pins, full, aperture, table, sense, codes, shifts):
     out += [(f"trim_{i}", c) for i, c in enumerate(codes["trim"])]
     out += [("dac_step_mv", table.gain * dac.step * 1e3), ("dac_step_dc_mv", dac.step * 1e3),
             ("threshold_error_pct", table.error_pct), ("inlane_gain", table.gain),
-            ("inlane_offset_after_one_mv", table.offset_one * 1e3),
-            ("inlane_offset_after_zero_mv", table.offset_zero * 1e3),
-            ("inlane_gain_error_slicer", table.gain_err), ("inlane_offset_error_slicer_mv", table.offset_err * 1e3),
+            ("inlane_phase_tables", len(set(table.offsets)))]
+    for k in sorted(set(TABLE_OF_PHASE)):
+        out += [(f"inlane_offset_after_one_phase{k}_mv", table.offsets[k][0] * 1e3),
+                (f"inlane_offset_after_zero_phase{k}_mv", table.offsets[k][1] * 1e3)]
+    out += [("inlane_gain_error_slicer", table.gain_err), ("inlane_offset_error_slicer_mv", table.offset_err * 1e3),
             ("sensitivity_mv", sense.sensitivity * 1e3),
             ("sample_delay_ps", aperture.tau0 * 1e12), ("h0_mv", full.pda.h0 * 1e3),
             ("sampling_instant_ps", full.instant * 1e12), ("fit_residual_mv", full.residual * 1e3),

@@ -136,6 +136,23 @@ def threshold_from_ramp(vin, decisions):
     return float(0.5 * (vin[split - 1] + vin[split]))
 
 
+def threshold_from_servo(vin, decisions):
+    """The input-referred threshold (V) from a servo's decisions: the middle between the highest
+    input decided a zero and the lowest decided a one,
+
+        threshold = ( max{vin_i : d_i = 0} + min{vin_i : d_i = 1} ) / 2.
+
+    Where the decisions agree with one threshold, this is the middle of the gap that brackets it.
+    Where a slicer's threshold follows its own previous decision, the two overlap, and this is the
+    middle of that band. Decisions that never give both a zero and a one raise ValueError.
+    """
+    vin = finite_array("servo vin", vin, minimum=2)
+    decisions = check_decisions("servo decisions", decisions, vin.size)
+    if decisions.all() or not decisions.any():
+        raise ValueError("servo: the decisions never give both a zero and a one")
+    return float(0.5 * (vin[~decisions].max() + vin[decisions].min()))
+
+
 def best_split(signal, decisions):
     """The largest share of decisions explained by "one where the signal lies above some threshold"."""
     signal = finite_array("split signal", signal, minimum=1)
@@ -222,45 +239,80 @@ def sensitivity(inputs, arrivals, available):
 
 @dataclass(frozen=True)
 class InlaneTable:
-    """In-lane threshold = gain x DAC DC value + offset: one gain for the DFE slicers with an offset
-    after a one and one after a zero, and one gain and offset for the error slicer. error_pct is
-    the worst measured threshold's distance from its DAC's DC value, in per cent of that value."""
+    """In-lane thresholds against the DACs' DC values:
+
+        T_k(c, b) = g DAC(c) + o_k,b        DFE slicers of phase k, used after previous bit b
+        T_e(c)    = g_e DAC_e(c) + o_e      the error slicer
+
+    One gain g for every DFE slicer, and offsets o_k,b for each phase k = 0..3 (offsets[k] is
+    (o_k,1, o_k,0)). error_pct is the worst measured threshold's distance from its DAC's DC value,
+    in per cent of that value, and worst is that row."""
 
     gain: float
-    offset_one: float
-    offset_zero: float
+    offsets: tuple
     gain_err: float
     offset_err: float
     error_pct: float
+    worst: tuple
 
-    def dfe(self, dc, previous):
-        return self.gain * dc + (self.offset_one if previous else self.offset_zero)
+    def dfe(self, dc, previous, phase):
+        return self.gain * dc + self.offsets[phase][0 if previous else 1]
 
     def error(self, dc):
         return self.gain_err * dc + self.offset_err
 
+    def shared(self):
+        """True when every phase takes the same offsets."""
+        return len(set(self.offsets)) == 1
 
-def fit_inlane(rows):
-    """The InlaneTable from measured rows, each (kind, dc, threshold, previous) with kind "dfe" or
-    "error", by least squares. The DFE rows need both previous bits and two DAC values, the error
-    rows two DAC values."""
+
+def fit_inlane(rows, table_of_phase, resolution):
+    """The InlaneTable from measured rows, each (kind, phase, dc, threshold, previous) with kind
+    "dfe" or "error". TABLE_OF_PHASE names, for each of the four phases, the measured phase whose
+    offsets it takes. By least squares,
+
+        T = g DAC + o_k,b   over the DFE rows, one o_k,b a measured phase k and previous bit b,
+        T = g_e DAC_e + o_e over the error rows.
+
+    The DFE rows need both previous bits on every measured phase, and two DAC values after one
+    previous bit on one phase; the error rows two DAC values. Where the measured phases' offsets lie
+    within RESOLUTION (V) of each other for both previous bits, the phases do not differ by more
+    than the measurement tells, and one offset a previous bit is fitted over all of them."""
     dfe = [r for r in rows if r[0] == "dfe"]
     err = [r for r in rows if r[0] == "error"]
     if len(dfe) + len(err) != len(rows):
         raise ValueError("in-lane table: a row is neither dfe nor error")
-    if len({r[1] for r in dfe}) < 2 or {bool(r[3]) for r in dfe} != {True, False} or len({r[1] for r in err}) < 2:
-        raise ValueError("in-lane table: the rows do not determine every gain and offset")
-    finite_array("in-lane thresholds", [r[2] for r in rows] + [r[1] for r in rows])
-    if any(r[1] == 0 for r in rows):
+    finite_array("in-lane thresholds", [r[3] for r in rows] + [r[2] for r in rows])
+    if any(r[2] == 0 for r in rows):
         raise ValueError("in-lane table: a DAC value of zero has no relative error")
-    a = np.array([[r[1], bool(r[3]), not r[3]] for r in dfe], dtype=float)
-    ae = np.array([[r[1], 1.0] for r in err])
-    if np.linalg.matrix_rank(a) < 3 or np.linalg.matrix_rank(ae) < 2:
-        raise ValueError("in-lane table: the rows do not determine every gain and offset")
-    (g, o_one, o_zero), *_ = np.linalg.lstsq(a, np.array([r[2] for r in dfe]), rcond=None)
-    (ge, oe), *_ = np.linalg.lstsq(ae, np.array([r[2] for r in err]), rcond=None)
-    error = max(abs(r[2] - r[1]) / abs(r[1]) for r in rows) * 100
-    return InlaneTable(float(g), float(o_one), float(o_zero), float(ge), float(oe), float(error))
+    phases = sorted({r[1] for r in dfe})
+    if len(table_of_phase) != 4 or any(p not in phases for p in table_of_phase):
+        raise ValueError(f"in-lane table: phases {list(table_of_phase)} take tables of phases not measured "
+                         f"({phases})")
+    if any({bool(r[4]) for r in dfe if r[1] == p} != {True, False} for p in phases):
+        raise ValueError("in-lane table: a measured phase lacks a previous bit")
+
+    def solve(groups):
+        keys = sorted({groups(r) for r in dfe})
+        a = np.array([[r[2]] + [float(groups(r) == key) for key in keys] for r in dfe])
+        if np.linalg.matrix_rank(a) < a.shape[1]:
+            raise ValueError("in-lane table: the rows do not determine the gain and every offset")
+        (g, *o), *_ = np.linalg.lstsq(a, np.array([r[3] for r in dfe]), rcond=None)
+        return float(g), {key: float(x) for key, x in zip(keys, o)}
+
+    g, own = solve(lambda r: (r[1], bool(r[4])))
+    if all(abs(own[(p, b)] - own[(q, b)]) <= resolution for p in phases for q in phases for b in (True, False)):
+        g, common = solve(lambda r: bool(r[4]))
+        own = {(p, b): common[b] for p in phases for b in (True, False)}
+    offsets = tuple((own[(p, True)], own[(p, False)]) for p in table_of_phase)
+
+    ae = np.array([[r[2], 1.0] for r in err])
+    if len(err) < 2 or np.linalg.matrix_rank(ae) < 2:
+        raise ValueError("in-lane table: the error rows do not determine its gain and offset")
+    (ge, oe), *_ = np.linalg.lstsq(ae, np.array([r[3] for r in err]), rcond=None)
+    worst = max(rows, key=lambda r: abs(r[3] - r[2]) / abs(r[2]))
+    error = abs(worst[3] - worst[2]) / abs(worst[2]) * 100
+    return InlaneTable(g, offsets, float(ge), float(oe), float(error), tuple(worst))
 
 
 def arrival_at(curve, amplitude, column):
@@ -311,3 +363,16 @@ def threshold_codes(h0, h1, step, step_err):
         if len(group) < 2:
             raise ValueError(f"threshold codes {group}: two different codes are needed for a gain")
     return plus, minus, err
+
+
+def pair_codes(plus, minus, least_span=10):
+    """The +h1 and -h1 codes (P, M) that a slicer pair holds while its thresholds are measured after
+    either previous bit, from the codes PLUS and MINUS of threshold_codes: of the pairs at least
+    LEAST_SPAN codes apart, so that the two give a gain, the one nearest zero (smallest
+    max(|P|, |M|), then smallest |P| + |M|)."""
+    pairs = [(int(p), int(m)) for p in plus for m in minus if abs(p - m) >= least_span]
+    if not pairs:
+        raise ValueError(f"pair codes: no +h1 code of {list(plus)} lies {least_span} codes from a -h1 code of "
+                         f"{list(minus)}")
+    return min(pairs, key=lambda pm: (max(abs(pm[0]), abs(pm[1])), abs(pm[0]) + abs(pm[1])))
+

@@ -253,37 +253,126 @@ def test_coupling_corners_spreads_a_repeated_corner():
 
 # thresholds
 
-def test_fit_inlane_known_gain_and_offsets():
+TABLE_OF_PHASE = (0, 2, 2, 2)
+
+
+def inlane_rows(gain=1.1, offsets=None, codes=(-5, 5)):
+    """Rows as the thresholds deck gives them: phase 0's +h1 slicer after a one and -h1 slicer after
+    a zero, phase 2's both after either bit, and the error slicer at two levels."""
+    offsets = offsets or {0: (2e-3, -1e-3), 2: (0.5e-3, 0.2e-3)}
     rows = []
-    for code, prev in ((-22, 1), (-10, 1), (10, 0), (22, 0)):
-        dc = 2.9e-3 * code
-        rows.append(("dfe", dc, 1.1 * dc + (2e-3 if prev else -1e-3), prev))
-    for code in (20, 37):
+    plan = {0: [(codes[0], 1), (codes[1], 0)], 2: [(codes[0], 1), (codes[1], 0), (codes[1], 1), (codes[0], 0)]}
+    for k, targets in plan.items():
+        for code, prev in targets:
+            dc = 2.9e-3 * code
+            rows.append(("dfe", k, dc, gain * dc + offsets[k][0 if prev else 1], prev))
+    for code, prev in ((26, 1), (37, 0)):
         dc = 5.8e-3 * code
-        rows.append(("error", dc, 0.95 * dc + 0.5e-3, 1))
-    table = slicer.fit_inlane(rows)
+        rows.append(("error", 0, dc, 0.95 * dc + 0.5e-3, prev))
+    return rows
+
+
+def test_fit_inlane_a_table_a_phase_where_the_phases_differ():
+    rows = inlane_rows()
+    table = slicer.fit_inlane(rows, TABLE_OF_PHASE, 0.5e-3)
     assert table.gain == pytest.approx(1.1)
-    assert table.offset_one == pytest.approx(2e-3)
-    assert table.offset_zero == pytest.approx(-1e-3)
+    assert table.offsets[0] == pytest.approx((2e-3, -1e-3))
+    for k in (1, 2, 3):
+        assert table.offsets[k] == pytest.approx((0.5e-3, 0.2e-3))
+    assert not table.shared()
     assert table.gain_err == pytest.approx(0.95)
     assert table.offset_err == pytest.approx(0.5e-3)
-    worst = max(abs(r[2] - r[1]) / abs(r[1]) for r in rows) * 100
-    assert table.error_pct == pytest.approx(worst)
-    assert table.dfe(2.9e-3 * -16, 1) == pytest.approx(1.1 * 2.9e-3 * -16 + 2e-3)
-    assert table.dfe(2.9e-3 * 16, 0) == pytest.approx(1.1 * 2.9e-3 * 16 - 1e-3)
+    worst = max(rows, key=lambda r: abs(r[3] - r[2]) / abs(r[2]))
+    assert table.error_pct == pytest.approx(abs(worst[3] - worst[2]) / abs(worst[2]) * 100)
+    assert table.worst == worst
+    assert table.dfe(2.9e-3 * -16, 1, 0) == pytest.approx(1.1 * 2.9e-3 * -16 + 2e-3)
+    assert table.dfe(2.9e-3 * -16, 1, 3) == pytest.approx(1.1 * 2.9e-3 * -16 + 0.5e-3)
+    assert table.dfe(2.9e-3 * 16, 0, 1) == pytest.approx(1.1 * 2.9e-3 * 16 + 0.2e-3)
+
+
+def test_fit_inlane_one_table_where_the_phases_agree_within_the_resolution():
+    rows = inlane_rows(offsets={0: (1.0e-3, 0.3e-3), 2: (1.3e-3, 0.1e-3)})
+    table = slicer.fit_inlane(rows, TABLE_OF_PHASE, 0.5e-3)
+    assert table.shared()
+    # one offset a previous bit, between the phases' own
+    assert 1.0e-3 < table.offsets[0][0] < 1.3e-3 and 0.1e-3 < table.offsets[2][1] < 0.3e-3
+    assert slicer.fit_inlane(rows, TABLE_OF_PHASE, 0.1e-3).offsets[0] == pytest.approx((1.0e-3, 0.3e-3))
 
 
 def test_fit_inlane_refuses_what_it_cannot_fit():
-    dfe = [("dfe", -0.03, -0.031, 1), ("dfe", 0.03, 0.031, 0)]
-    err = [("error", 0.15, 0.155, 1), ("error", 0.22, 0.23, 0)]
+    rows = inlane_rows()
+    with pytest.raises(ValueError):                      # no gain: each phase and bit at one DAC value
+        slicer.fit_inlane([r for r in rows if not (r[1] == 2 and r[0] == "dfe" and r[2] * (1 if r[4] else -1) > 0)],
+                          TABLE_OF_PHASE, 0.5e-3)
+    with pytest.raises(ValueError):                      # phase 0 without a row after a zero
+        slicer.fit_inlane([r for r in rows if not (r[1] == 0 and r[0] == "dfe" and not r[4])], TABLE_OF_PHASE, 0.5e-3)
+    with pytest.raises(ValueError):                      # one error row
+        slicer.fit_inlane([r for r in rows if r[0] == "dfe"] + rows[-1:], TABLE_OF_PHASE, 0.5e-3)
     with pytest.raises(ValueError):
-        slicer.fit_inlane(dfe + err)                       # one DAC value a previous bit
+        slicer.fit_inlane(rows + [("dfe", 0, 0.05, float("nan"), 1)], TABLE_OF_PHASE, 0.5e-3)
     with pytest.raises(ValueError):
-        slicer.fit_inlane(dfe + [("dfe", 0.05, 0.052, 1)] + err[:1])
+        slicer.fit_inlane(rows + [("level", 0, 0.1, 0.1, 1)], TABLE_OF_PHASE, 0.5e-3)
+    with pytest.raises(ValueError):                      # phase 1 measured nowhere
+        slicer.fit_inlane(rows, (0, 1, 2, 2), 0.5e-3)
     with pytest.raises(ValueError):
-        slicer.fit_inlane(dfe + [("dfe", 0.05, float("nan"), 1)] + err)
+        slicer.fit_inlane(rows, (0, 2, 2), 0.5e-3)
+
+
+def test_threshold_from_servo_gap_and_band():
+    # consistent decisions: the middle of the gap between the highest zero and the lowest one
+    x = np.array([14.4, 6.4, 11.2, 14.1, 15.8, 14.9, 15.3]) * 1e-3
+    assert slicer.threshold_from_servo(x, x > 15.0e-3) == pytest.approx(15.1e-3)
+    # a threshold that follows the last decision: zeros up to 15.7, ones down to 12.6
+    x = np.array([15.74, 25.07, 19.56, 16.40, 14.18, 13.27, 12.62]) * 1e-3
+    dec = np.array([0, 1, 1, 1, 1, 1, 1])
+    assert slicer.threshold_from_servo(x, dec) == pytest.approx(0.5 * (15.74 + 12.62) * 1e-3)
     with pytest.raises(ValueError):
-        slicer.fit_inlane(dfe + [("dfe", 0.05, 0.052, 1), ("level", 0.1, 0.1, 1)] + err)
+        slicer.threshold_from_servo(x[1:], dec[1:])
+    with pytest.raises(ValueError):
+        slicer.threshold_from_servo(x, dec[:-1])
+    with pytest.raises(ValueError):
+        slicer.threshold_from_servo(np.full(7, np.nan), dec)
+
+
+def test_pair_codes_nearest_zero_and_apart():
+    assert slicer.pair_codes([-17, -5], [5, 17]) == (-5, 5)
+    assert slicer.pair_codes([-8, 5], [-5, 8]) == (5, -5)
+    assert slicer.pair_codes([-12, -5], [-5, 12]) == (-5, 12)
+    with pytest.raises(ValueError):
+        slicer.pair_codes([-5], [-5, 2])
+
+
+def test_threshold_plan_holds_one_code_a_slicer_and_both_levels_on_phase_0():
+    plan = lane.threshold_plan([-17, -5], [5, 17], [26, 37])
+    assert sorted(plan) == [0, 2] and len(plan[0]) == len(plan[2]) == 4
+    for k, targets in plan.items():
+        for kind, code in (("plus", -5), ("minus", 5)):
+            assert {c for kd, _, c, _, _ in targets if kd == kind} == {code}
+    assert [(kd, c, b) for kd, _, c, _, b in plan[0] if kd == "error"] == [("error", 26, 1), ("error", 37, 0)]
+    assert [(kd, b) for kd, _, _, _, b in plan[2]] == [("plus", 1), ("minus", 0), ("minus", 1), ("plus", 0)]
+    # each phase's slicers used as the lane uses them: +h1 after a one, -h1 after a zero
+    for k in (0, 2):
+        assert [(kd, b) for kd, _, _, _, b in plan[k][:2]] == [("plus", 1), ("minus", 0)]
+
+
+def test_applied_thresholds_and_plant_offsets_take_each_phase_s_table():
+    table = slicer.fit_inlane(inlane_rows(), TABLE_OF_PHASE, 0.5e-3)
+    dac = lane.Dac({}, {1: {c: 2.9e-3 * c for c in range(-64, 64)}, 2: {c: 5.8e-3 * c for c in range(-64, 64)}},
+                   2.9e-3)
+    codes = {"cp": [-10, -10, -10, -10], "cm": [10, 10, 10, 10]}
+    applied = lane.applied_thresholds(table, dac, codes)
+    assert applied[0] == pytest.approx((1.1 * -29e-3 + 2e-3, 1.1 * 29e-3 - 1e-3))
+    for k in (1, 2, 3):
+        assert applied[k] == pytest.approx((1.1 * -29e-3 + 0.5e-3, 1.1 * 29e-3 + 0.2e-3))
+    full = type("Full", (), {"response": type("R", (), {"cursors": lambda self, t: (np.array([0, 1]),
+                                                                                 np.array([0.18, -0.03]))})(),
+                             "instant": 0.0})()
+    sense = type("Sense", (), {"sensitivity": 0.5e-3})()
+    ac = lane.Ac(0.84, (), {}, 0.95, 6)
+    bench = lane.Bench("", "tt", 1.2, "model", "")
+    plant_params = lane.plant_parameters(bench, full, table, dac, sense, ac)
+    assert plant_params["offsets_mv"] == pytest.approx([2.0, 0.5, 0.5, 0.5, -1.0, 0.2, 0.2, 0.2, 0.5])
+    plant.check_params(plant_params)
 
 
 def test_bit_weights_known_dac_and_a_misfit():
