@@ -361,6 +361,40 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
     the bus at a clock edge moved by up to 2.7 mV at ff_cold, and a 30 ps step limit stopped the tt
     deck at the bias input (`runs/lane_deck_options.txt`). The deck keeps ngspice's defaults.
 
+15. **The thresholds deck with four segments stopped on a time step, its servo node at hundreds
+    of volts.** Each segment's servo was a 1 pF node entered in the offset as selector times node.
+    After its segment the selector fell to about 1e-16 and nothing else held the node but its
+    1 Gohm, and its voltage ran to -70 to +700 V between time points (sv20, tt, 6 and 8 decisions a
+    segment alike), until the step fell to 2.5e-23 s. At the operating point its capacitor is open,
+    so the solver probably took the node's pivot in the selector's row and kept it there. Each
+    measured phase now has one servo node, entered in the offset as it is, set to each segment's DAC
+    value by a 0.02 S pull in the reset before the segment. Slicer pair layout note 14 (iterations
+    tripled after a segment switch) may have had the same cause.
+16. **Moving the error slicer's threshold pair onto its second code took 2 to 10 mV off the next
+    decisions.** The MIMs behind 10 kohm take 10 ns to follow a code step, so the pair is moved in
+    the reset before the segment. Pulled onto the code's DC value, the nodes lost the kicks' average
+    that they carry (their mean came out 1.9 mV low and settled over the segment, tt); held through
+    the reset and moved by the step, they lost the 40 mV common-mode rise of every reset, and the
+    first decision at L01 came out 9 mV off. Only their difference is moved now, from where it was,
+    by the code's step (within 0.05 mV, checked each run); the common mode is left alone.
+17. **A servo whose step halved could not walk back past its start.** When the first decision of a
+    segment came on the wrong side, the later steps added up to less than the first and the
+    threshold stayed out of reach (tt L01, ss_hot +h1 slicer at code +5). The step now shrinks by
+    0.6 a cycle, so the later ones add up to 1.4 times the first.
+18. **Six decisions a segment read the phase-2 thresholds 1 to 2 mV apart from one servo path to
+    another at ss_hot.** With the error slicer's code-0 dummy on phase 2 (the lane's context), a
+    slicer at code +-5 there decides with a threshold that follows its own previous decision, by up
+    to 3.1 mV (ss_hot, its last segment); with a live StrongARM at +162 mV in the dummy's place the
+    same slicer's band was 0.05 mV wide (scratch decks, not kept). A servo then stops at whichever
+    edge of that band it reached, and a split of its last decisions could land far from both. The
+    deck takes seven decisions a segment, and the reading is the middle between
+    the highest input decided a zero and the lowest decided a one (`slicer.threshold_from_servo`).
+    Against ten decisions a segment it moves a threshold by at most 1.0 mV (ss_hot) and 0.8 mV at
+    the other corners, the deck's resolution (`runs/threshold_in_lane.txt`).
+19. **With the dummy's latch in the deck the operating point failed at ss_cold.** The dummy's
+    StrongARM is in reset and its threshold pair at code 0, so the deck is symmetric about its
+    latch, and gmin stepping stalled between its states. The latch starts at a zero (`.ic`).
+
 ## Slicer path bench (`benches/slicer_path.sp`)
 
 1. **The +-3 mV input came out as 0 and -5.5 mV.** The operating point charged bus_couple to the
