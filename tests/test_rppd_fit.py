@@ -29,7 +29,12 @@ def test_layout_takes_the_include_values():
 def test_every_user_includes_the_fit_and_none_retypes_it(path):
     text = open(path).read()
     assert "256.9" not in text and "70.2)" not in text
-    if "rppd_ohm_" in text:
+    if "rppd_ohm_" in text and re.search(r"^\.include corner\.inc$", text, re.M):
+        # a model step's deck runs in its bench's folder, where corner.inc includes
+        # benches/decks/parts.sp and with it the fit
+        parts = open(os.path.join(ROOT, "benches", "decks", "parts.sp")).read()
+        assert re.search(r"^\.include \S*rppd_fit\.inc$", parts, re.M)
+    elif "rppd_ohm_" in text:
         m = re.search(r"^\.include (\S*rppd_fit\.inc)$", text, re.M)
         assert m, f"{path} uses the rppd fit without including it"
         assert os.path.samefile(os.path.join(os.path.dirname(path), m.group(1)), INCLUDE)
