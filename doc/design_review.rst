@@ -375,8 +375,14 @@ are needed, so they stay.
        code-0 dummy, so ``threshold_in_lane`` read that context: 14.7 % at ss_hot was a steady 2.0 mV,
        not scatter.
      - medium
-     - THRESHOLDS_FIX
-     - THRESHOLDS_COVER
+     - The deck holds phase 2 as the lane does: the error slicer's code-0 dummy with its SR latch, on
+       the lane's divider and MIMs, shared with the context phases' third StrongARMs. Phase 0's error
+       slicer gives L11 and L01 in segments of their own, and the model takes a threshold table a
+       phase where the phases differ by more than the deck's 1.0 mV. At ss_hot phase 2 still reads
+       2.4 to 2.9 mV below phase 0, the kick that T2 puts on phase 2's third StrongARM.
+     - ``tests/test_thresholds_context.py`` (the deck's phase-2 context against ``lane_core``); row
+       ``threshold_in_lane`` at five corners (``runs/threshold_in_lane.txt``). It stays over at
+       ss_hot, and ``signoff/pending`` gives the measured cause.
    * - T3
      - Benches shared deck outputs through a store kept between runs (``build/spice_runs``), so the
        model bench met its CPU line at three corners only by taking the lane's decks (732 CPU s
@@ -390,8 +396,12 @@ are needed, so they stay.
        14.6 ohm, and the passivity test could not see it; a run's mode admittance dipped to
        -1.0e-11 S at 45 Hz.
      - low
-     - CHANNEL_FIX
-     - CHANNEL_COVER
+     - The fits of Zc and H are held to their exact values at DC, where they see a 10 nS/m leakage that
+       stops Zc rising below about 10 Hz, and the netlists carry ten digits. Each leg now reads the
+       line's 14.57 ohm (17.27 ohm for 19 dB), and the least mode conductance is +2.2e-9 S.
+     - ``tests/test_channel.py``: every run's even- and odd-mode conductance from DC to 1 THz and every
+       leg's DC resistance, both by ngspice on the committed netlists; the channel rows
+       (``runs/channel_dc.txt``).
    * - T5
      - signoff's queue left a core idle: the flow started 53 minutes in and ran alone for 16
        minutes, and the DAC fault's five serial model runs left a core idle for 15.
