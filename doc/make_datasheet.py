@@ -35,6 +35,8 @@ ROWS = {
         "model_voltage_margin": ("Voltage margin (mV)", "model", "model", 0),
         "model_timing_margin": ("Timing margin (UI)", "model", "model", 2),
         "model_h1_error": ("h1 applied by the logic against the pulse's (mV)", "model", "model", 1),
+        "model_h1_error_ss_hot": ("h1 applied by the logic against the pulse's, ss_hot alone (mV)", "model",
+                                  "model", 1),
         "model_hold_margin": ("Hold margin, DFE latches, retimers and demux (ps)",
                               "model and schematic", "model", 0),
         "threshold_in_lane": ("In-lane threshold against its DAC, worst slicer (%)", PAIR,

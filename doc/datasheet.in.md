@@ -31,7 +31,7 @@ Every figure in this datasheet names its source and its run. The sources are:
   the drawn block's extraction (Magic, capacitance only) and every other block is schematic;
 - **extracted layout**, the drawn slicer pair alone;
 - **channel model**, the project's RLGC channel and its ngspice netlist (a fitted network with its
-  delay in T lines);
+  delay in T lines, holding the line's DC resistance, 14.57 ohm a leg for 16 dB);
 - **RTL simulation**, the logic in Icarus closed around the model's bit-level plant;
 - **routed logic**, the logic after the kit's OpenROAD flow.
 
@@ -100,16 +100,16 @@ Rows that are not met, not measured or stretch:
 
 The in-lane threshold row is the project's own. The plan holds every slicer's threshold, measured in
 the lane with the bus driven by the CTLE and the slicers clocked, within 10 % of its DAC's value.
-With the slicer tables taken on the drawn pair's extraction it is met at four corners and not at
-ss_hot. At ss_cold it holds by 0.4 points, where the CI run of 6751e81 on the schematic slicers gave
-10.2 % and the DFE table's gain is now 1.08. At ss_hot the worst slicer sits at code +5 and lies 2.0 mV
-from its DAC, and 1 mV there is 7 % of its threshold. The analysis and the three attempts to close it
-are in `runs/threshold_in_lane.txt`.
+The thresholds deck holds each phase's slicers as the lane does, with phase 2's third StrongARM as
+the error slicer's code-0 dummy. The row is met at four corners and not at ss_hot, where the DFE
+codes sit near zero, so a measured code of +-5 is 13.8 mV and 1.4 mV is already 10 %. There phase 2
+reads 2.4 to 2.9 mV below phase 0 at the same codes, and the model takes a table a phase. The
+measured cause and the earlier attempts are in `runs/threshold_in_lane.txt`.
 
 The flow rows come from the logic placed and routed by the kit's stock OpenROAD flow in this run.
 With the same flow (`runs/flow_attempts.txt`, attempt 13, commit 2830661) it holds 12,865 standard
 cells (200,856 um^2, fill excluded) in a core of 496,768 um^2, 40 % used, because the cells are spread
-and padded by a site so that the router finishes clean. The flow took 30 CPU-minutes on one thread in
+and padded by a site so that the router finishes clean. The flow took 34 CPU-minutes on one thread in
 this run (`runs/ci_budget.txt`).
 
 The voltage budget subtracts the specification's 12 mV for the trimmed offset, which the trim bench
