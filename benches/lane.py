@@ -749,11 +749,11 @@ def step_lane(bench, ac, full, aperture, pins, table, dac, codes, bus_ic):
     start = cpu_seconds()
     text = run(bench, "lane", "\n".join(lines))
     deck_cpu = cpu_seconds() - start
-    iterations = re.search(r"Total iterations\s*=\s*(\d+)", text)
-    if not iterations:
+    iterations = spice.newton_iterations(text)
+    if iterations is None:
         fail("lane: ngspice printed no iteration count")
     mos = spice.mos_count(os.path.join(bench.dir, "lane.sp"))
-    deck = (mos, int(iterations.group(1)), deck_cpu)
+    deck = (mos, iterations, deck_cpu)
     log(f"lane deck: {mos} MOS, {deck[1]} Newton iterations, {deck_cpu:.0f} s of CPU, "
         f"{deck_cpu / (mos * deck[1]) * 1e6:.2f} us a MOS and iteration")
     supply = -spice.meas_value(text, "ivdd_avg")

@@ -111,6 +111,12 @@ def wave(bench, name):
     return read_wrdata(os.path.join(bench.dir, name + ".txt"))
 
 
+def newton_iterations(text):
+    """The Newton iterations that `rusage totiter` printed in an ngspice log, or None."""
+    m = re.search(r"Total iterations\s*=\s*(\d+)", text)
+    return int(m.group(1)) if m else None
+
+
 def run_deck(workdir, name, include, deck=None, timeout=3600):
     """Copy benches/decks/DECK.sp into the run folder as NAME.sp beside NAME.inc (INCLUDE, which the
     deck includes), run ngspice on it there and fail on any error. Returns the log's text."""
@@ -146,10 +152,10 @@ def run_deck(workdir, name, include, deck=None, timeout=3600):
            and "is not found, not saving" not in line]
     if res.returncode != 0 or bad:
         fail(f"ngspice {name} failed (rc {res.returncode}): " + "; ".join(bad[:5]))
-    iterations = re.search(r"Total iterations\s*=\s*(\d+)", text)
+    iterations = newton_iterations(text)
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
     log(f"ngspice {name}: {cpu_seconds() - start:.1f} s of CPU"
-        + (f", {iterations.group(1)} iterations" if iterations else "")
+        + (f", {iterations} iterations" if iterations is not None else "")
         + (f", {points.group(1)} time points" if points and points.group(1) != "0" else ""))
     return text
 
@@ -204,7 +210,9 @@ def mos_count(path):
         if word == ".subckt":
             if len(tok) < 2:
                 fail(f"{path}: .subckt without a name")
-            body = subckts.setdefault(tok[1].lower(), []) if tok[1].lower() not in subckts else []
+            # a later definition is read into a list that nothing keeps
+            body = []
+            subckts.setdefault(tok[1].lower(), body)
         elif word.startswith(".ends"):
             body = None
         elif body is not None:

@@ -80,3 +80,9 @@ def test_a_missing_deck_fails(runs):
 def test_a_failed_run_fails(runs):
     with pytest.raises(spice.BenchError, match="failed"):
         spice.run_deck(runs[0], "rc", ".param r = 1k\nR2 out 0 nosuchvalue")
+
+
+def test_newton_iterations():
+    assert spice.newton_iterations("Total iterations = 32578\nTransient timepoints = 7102\n") == 32578
+    assert spice.newton_iterations("Transient timepoints = 7102\n") is None
+    assert spice.newton_iterations("Total iterations = many\n") is None
