@@ -28,7 +28,7 @@ from bus_steps import (FIT_BITS, TMAX, check_settled, full_swing_plan, step_ac, 
 from model import budget, ctle, eye, pda, slicer, stateye  # noqa: E402
 from model.cursors import full_swing_response  # noqa: E402
 from model.link import compare, demux_stream  # noqa: E402
-from model.plant import check_params, read_codes  # noqa: E402
+from model.plant import check_params, read_codes, trim_code_error  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.rate import TCK, UI  # noqa: E402
 from model.timing import (capture_slacks, crossing_delays, crossing_times_after, flop_timing,  # noqa: E402
@@ -574,24 +574,31 @@ def plant_parameters(bench, full, table, dac, sense, ac):
     }
 
 
+def train_logic(bench, plant_path, out_name, folder_name, live=False):
+    """The real logic trained on PLANT_PATH in Icarus (benches/logic/run.py --train), its codes read from
+    OUT_NAME in the run folder. With LIVE the transmitter sends through the trim."""
+    out = os.path.join(bench.dir, out_name)
+    folder = os.path.join(bench.dir, folder_name)
+    os.makedirs(folder, exist_ok=True)
+    command = [sys.executable, os.path.join(ROOT, "benches", "logic", "run.py"), "--train", plant_path,
+               "--out", out, "--dir", folder] + (["--live"] if live else [])
+    with open(os.path.join(bench.dir, f"{folder_name}.log"), "w") as logf:
+        res = subprocess.run(command, cwd=ROOT, stdout=logf, stderr=subprocess.STDOUT)
+    if res.returncode != 0:
+        fail(f"the logic's training did not run (exit {res.returncode}); see {folder_name}.log")
+    return read_codes(out)
+
+
 def step_train(bench, plant, frozen=""):
-    """plant.json in the run folder, the real logic trained on it in Icarus (benches/logic/run.py
-    --train), and the codes it found. With FROZEN, the lane keeps the codes trained at another
-    corner, as it would if the temperature or supply moved after training with tracking stopped."""
+    """plant.json in the run folder, the real logic trained on it, and the codes it found. With FROZEN,
+    the lane keeps the codes trained at another corner, as it would if the temperature or supply moved
+    after training with tracking stopped."""
     check_params(plant)
     path = os.path.join(bench.dir, "plant.json")
     with open(path, "w") as f:
         json.dump(plant, f, indent=1)
         f.write("\n")
-    out = os.path.join(bench.dir, "codes.json")
-    folder = os.path.join(bench.dir, "train")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(bench.dir, "train.log"), "w") as logf:
-        res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic", "run.py"), "--train", path,
-                              "--out", out, "--dir", folder], cwd=ROOT, stdout=logf, stderr=subprocess.STDOUT)
-    if res.returncode != 0:
-        fail(f"the logic's training did not run (exit {res.returncode}); see train.log")
-    codes = read_codes(out)
+    codes = train_logic(bench, path, "codes.json", "train")
     if codes["state"] != "DONE" and not frozen:
         fail(f"training ended in {codes['state']}: {codes.get('cause', '')} (slicer {codes.get('slicer', -1)})")
     if codes["state"] == "DONE":
@@ -606,6 +613,24 @@ def step_train(bench, plant, frozen=""):
         log(f"codes frozen from {frozen}: cp {codes['cp']}, cm {codes['cm']}, ce {codes['ce']}, "
             f"trim {codes['trim']}, h1 {codes['h1_code']} codes")
     return codes
+
+
+def step_train_live(bench):
+    """The same plant trained again with the transmitter sending PRBS7 through the trim, so that the
+    line reaches the bus by cal_short_gain while the slicers are trimmed. Its trims against the
+    idle-line training's (codes.json): live_trim_code_error, printed only when both end in DONE."""
+    idle = read_codes(os.path.join(bench.dir, "codes.json"))
+    live = train_logic(bench, os.path.join(bench.dir, "plant.json"), "codes_live.json", "train_live", live=True)
+    out = [("live_training_done", int(live["state"] == "DONE"))]
+    if live["state"] != "DONE":
+        log(f"live-line training ended in {live['state']}: {live.get('cause', '')} (slicer {live.get('slicer', -1)}),"
+            " so it gives no live_trim_code_error")
+        return out
+    log(f"live-line training DONE after {live.get('words')} words: trim {live['trim']} (idle line {idle['trim']})")
+    if idle["state"] != "DONE":
+        log("the idle-line training did not end in DONE, so there is no live_trim_code_error")
+        return out
+    return out + [("live_trim_code_error", trim_code_error(idle, live))]
 
 
 # the model's eyes and budgets
@@ -853,7 +878,11 @@ def main(argv=None):
     ap.add_argument("--channel", choices=["16", "19"], default="16")
     ap.add_argument("--plot-bathtub", help="write the model's bathtub PNG here (default bathtub.png in the run folder)")
     ap.add_argument("--plot", help="lane mode: write the eye plot here (default eye.png in the run folder)")
+    ap.add_argument("--live-trim", action="store_true",
+                    help="lane mode: train again with the transmitter sending through the trim, and compare the trims")
     args = ap.parse_args(argv)
+    if args.live_trim and args.mode != "lane":
+        ap.error("--live-trim goes with --mode lane")
 
     need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [n for n in need if not os.environ.get(n)]
@@ -894,6 +923,8 @@ def main(argv=None):
             print_figures(steps("budget", step_budget, bench, full, thresholds, aperture, sense, margins,
                                 args.plot_bathtub or os.path.join(bench.dir, "bathtub.png")) + figures)
         else:
+            if args.live_trim:
+                figures += steps("train_live", step_train_live, bench)
             lane = steps("lane", step_lane, bench, ac, full, aperture, pins, table, dac, codes, bus_ic)
             print_figures(lane_figures(lane) + figures)
             plot_eye(bench, lane, args.plot or os.path.join(bench.dir, "eye.png"))

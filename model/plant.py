@@ -212,3 +212,16 @@ def read_codes(path):
         if not -64 <= c <= 63:
             raise ValueError(f"codes.json: code {c} outside -64..63")
     return codes
+
+
+def trim_code_error(idle, live):
+    """The largest difference in codes between two trainings' trims, slicer by slicer. Both must be
+    read_codes' result of a training that ended in DONE."""
+    for name, codes in (("idle", idle), ("live", live)):
+        if not isinstance(codes, dict) or codes.get("state") != "DONE":
+            raise ValueError(f"trim_code_error: the {name} training did not end in DONE")
+        trim = codes.get("trim")
+        if not isinstance(trim, list) or len(trim) != SLICERS \
+                or not all(isinstance(c, int) and not isinstance(c, bool) for c in trim):
+            raise ValueError(f"trim_code_error: the {name} training's trim is {trim!r}")
+    return max(abs(a - b) for a, b in zip(idle["trim"], live["trim"]))

@@ -124,3 +124,17 @@ def test_results_reader_fails_on_a_garbled_or_missing_file(tmp_path):
         run.read_results(path, ["nominal"])
     with pytest.raises(FileNotFoundError):
         run.read_results(tmp_path / "none.xml", ["nominal"])
+
+
+def test_training_sends_through_the_trim_only_when_asked(monkeypatch, tmp_path):
+    seen = []
+
+    def simulate(folder, cases, environment):
+        seen.append(environment["TRAIN_LIVE"])
+        (tmp_path / "codes.json").write_text('{"state": "DONE", "cause": "", "words": 1}')
+        return {"train": True}
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    run.train(tmp_path, tmp_path / "plant.json", tmp_path / "codes.json")
+    run.train(tmp_path, tmp_path / "plant.json", tmp_path / "codes.json", live=True)
+    assert seen == ["0", "1"]

@@ -180,3 +180,33 @@ def test_missing_key_fails():
     del raw["sensitivity_mv"]
     with pytest.raises(ValueError, match="sensitivity_mv"):
         plant.Plant(raw)
+
+
+def trained(trim, state="DONE"):
+    return {"state": state, "trim": list(trim)}
+
+
+def test_trim_code_error_is_the_largest_difference_either_way():
+    idle = trained([0, 1, -2, 3, 0, 0, 5, -1, 2])
+    assert plant.trim_code_error(idle, idle) == 0
+    live = trained([0, 1, -2, 3, 0, 0, 5, -1, 4])            # last slicer 2 codes up
+    assert plant.trim_code_error(idle, live) == 2
+    assert plant.trim_code_error(live, idle) == 2
+    live = trained([-3, 1, -2, 3, 0, 0, 5, -1, 3])           # first slicer 3 codes down, last 1 up
+    assert plant.trim_code_error(idle, live) == 3
+    assert plant.trim_code_error(live, idle) == 3
+
+
+@pytest.mark.parametrize("live", [
+    trained([0] * 9, state="FAIL"),
+    trained([0] * 8),
+    trained([0] * 8 + [1.0]),
+    trained([0] * 8 + [True]),
+    {"state": "DONE"},
+    None,
+])
+def test_trim_code_error_refuses_a_failed_or_garbled_training(live):
+    with pytest.raises(ValueError):
+        plant.trim_code_error(trained([0] * 9), live)
+    with pytest.raises(ValueError):
+        plant.trim_code_error(live, trained([0] * 9))

@@ -438,7 +438,8 @@ async def bit_error(dut):
 
 @cocotb.test()
 async def train(dut):
-    """Training on a given plant.json, for the model bench: codes or the failure, into CODES_OUT."""
+    """Training on a given plant.json, for the model and lane benches: codes or the failure, into
+    CODES_OUT. With TRAIN_LIVE=1 the transmitter sends from before start, through TRIM."""
     path = os.environ.get("PLANT_JSON")
     out = os.environ.get("CODES_OUT")
     if not path or not out:
@@ -447,6 +448,8 @@ async def train(dut):
     with open(path) as handle:
         bench = Bench(dut, json.load(handle))
     await bench.reset()
+    if os.environ.get("TRAIN_LIVE") == "1":
+        bench.plant.set_transmitter(True)
     status = await bench.calibrate()
     codes = await bench.codes()
     result = {"state": status["state"], "cause": status["cause"],

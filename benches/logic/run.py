@@ -196,12 +196,13 @@ def bench(folder, plot, cases):
     print(f"logic bench: {len(cases)} cases, {cpu_seconds():.0f} s of CPU, run folder {folder}")
 
 
-def train(folder, plant_json, out):
+def train(folder, plant_json, out, live=False):
     plant_json = Path(plant_json).resolve()
     out = Path(out).resolve()
     with contextlib.suppress(FileNotFoundError):
         out.unlink()
-    passed = simulate(folder, ["train"], {"PLANT_JSON": str(plant_json), "CODES_OUT": str(out)})
+    passed = simulate(folder, ["train"], {"PLANT_JSON": str(plant_json), "CODES_OUT": str(out),
+                                          "TRAIN_LIVE": "1" if live else "0"})
     if not passed["train"] or not out.exists():
         raise BenchError(f"training did not finish (see {folder / 'cocotb.log'})")
     result = json.loads(out.read_text())
@@ -214,17 +215,21 @@ def main():
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/logic)")
     parser.add_argument("--train", metavar="PLANT_JSON", help="train on this plant and stop")
     parser.add_argument("--out", metavar="CODES_JSON", help="codes found by --train")
+    parser.add_argument("--live", action="store_true",
+                        help="with --train, the transmitter sends PRBS7 from before start, through the trim")
     parser.add_argument("--plot", metavar="PNG", help="also plot the nominal case's training trace")
     parser.add_argument("--case", action="append", choices=CASES,
                         help="run only this case (repeatable), while working on the logic")
     args = parser.parse_args()
     if args.train and not (args.out and args.dir):
         parser.error("--train needs --out and --dir")
+    if args.live and not args.train:
+        parser.error("--live goes with --train")
 
     folder = run_folder(args.dir)
     try:
         if args.train:
-            train(folder, args.train, args.out)
+            train(folder, args.train, args.out, args.live)
         else:
             bench(folder, args.plot and Path(args.plot).resolve(), args.case or CASES)
     except BenchError as error:
