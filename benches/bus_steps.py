@@ -52,7 +52,7 @@ def step_ac(bench):
     cal = ctle.cal_short_gain(codes[7]["f"], codes[7]["H"], d["frequency"], d["br"] + 1j * d["bi"])
     pick = max(range(8), key=lambda c: codes[c]["eye"])
     log(f"bus common mode at rest {rest:.3f} V; coupling corners " + ", ".join(f"{x / 1e3:.0f}" for x in corners)
-        + f" kHz; cal_short gain {cal:.3f}; boost code {pick}")
+        + f" kHz; cal_short gain {cal:.3g}; boost code {pick}")
     return Ac(rest, corners, codes, cal, pick)
 
 

@@ -19,7 +19,7 @@ IB1_0 vdd ib1_0 50u
 IB2_0 vdd ib2_0 50u
 RSP0 in_p t0_p 25
 RSN0 in_n t0_n 25
-XCTLE0 t0_p t0_n o0_p o0_n 0 0 0 ib1_0 ib2_0 vdd 0 ctle
+XCTLE0 t0_p t0_n o0_p o0_n 0 0 0 0 ib1_0 ib2_0 vdd 0 ctle
 XBUS0 o0_p o0_n s0_p s0_n vdd 0 bus_couple
 CL0_P s0_p 0 350f
 CL0_N s0_n 0 350f
@@ -29,7 +29,7 @@ IB1_1 vdd ib1_1 50u
 IB2_1 vdd ib2_1 50u
 RSP1 in_p t1_p 25
 RSN1 in_n t1_n 25
-XCTLE1 t1_p t1_n o1_p o1_n vdd 0 0 ib1_1 ib2_1 vdd 0 ctle
+XCTLE1 t1_p t1_n o1_p o1_n vdd 0 0 0 ib1_1 ib2_1 vdd 0 ctle
 XBUS1 o1_p o1_n s1_p s1_n vdd 0 bus_couple
 CL1_P s1_p 0 350f
 CL1_N s1_n 0 350f
@@ -39,7 +39,7 @@ IB1_2 vdd ib1_2 50u
 IB2_2 vdd ib2_2 50u
 RSP2 in_p t2_p 25
 RSN2 in_n t2_n 25
-XCTLE2 t2_p t2_n o2_p o2_n 0 vdd 0 ib1_2 ib2_2 vdd 0 ctle
+XCTLE2 t2_p t2_n o2_p o2_n 0 vdd 0 0 ib1_2 ib2_2 vdd 0 ctle
 XBUS2 o2_p o2_n s2_p s2_n vdd 0 bus_couple
 CL2_P s2_p 0 350f
 CL2_N s2_n 0 350f
@@ -49,7 +49,7 @@ IB1_3 vdd ib1_3 50u
 IB2_3 vdd ib2_3 50u
 RSP3 in_p t3_p 25
 RSN3 in_n t3_n 25
-XCTLE3 t3_p t3_n o3_p o3_n vdd vdd 0 ib1_3 ib2_3 vdd 0 ctle
+XCTLE3 t3_p t3_n o3_p o3_n vdd vdd 0 0 ib1_3 ib2_3 vdd 0 ctle
 XBUS3 o3_p o3_n s3_p s3_n vdd 0 bus_couple
 CL3_P s3_p 0 350f
 CL3_N s3_n 0 350f
@@ -59,7 +59,7 @@ IB1_4 vdd ib1_4 50u
 IB2_4 vdd ib2_4 50u
 RSP4 in_p t4_p 25
 RSN4 in_n t4_n 25
-XCTLE4 t4_p t4_n o4_p o4_n 0 0 vdd ib1_4 ib2_4 vdd 0 ctle
+XCTLE4 t4_p t4_n o4_p o4_n 0 0 vdd 0 ib1_4 ib2_4 vdd 0 ctle
 XBUS4 o4_p o4_n s4_p s4_n vdd 0 bus_couple
 CL4_P s4_p 0 350f
 CL4_N s4_n 0 350f
@@ -69,7 +69,7 @@ IB1_5 vdd ib1_5 50u
 IB2_5 vdd ib2_5 50u
 RSP5 in_p t5_p 25
 RSN5 in_n t5_n 25
-XCTLE5 t5_p t5_n o5_p o5_n vdd 0 vdd ib1_5 ib2_5 vdd 0 ctle
+XCTLE5 t5_p t5_n o5_p o5_n vdd 0 vdd 0 ib1_5 ib2_5 vdd 0 ctle
 XBUS5 o5_p o5_n s5_p s5_n vdd 0 bus_couple
 CL5_P s5_p 0 350f
 CL5_N s5_n 0 350f
@@ -79,7 +79,7 @@ IB1_6 vdd ib1_6 50u
 IB2_6 vdd ib2_6 50u
 RSP6 in_p t6_p 25
 RSN6 in_n t6_n 25
-XCTLE6 t6_p t6_n o6_p o6_n 0 vdd vdd ib1_6 ib2_6 vdd 0 ctle
+XCTLE6 t6_p t6_n o6_p o6_n 0 vdd vdd 0 ib1_6 ib2_6 vdd 0 ctle
 XBUS6 o6_p o6_n s6_p s6_n vdd 0 bus_couple
 CL6_P s6_p 0 350f
 CL6_N s6_n 0 350f
@@ -89,7 +89,7 @@ IB1_7 vdd7 ib1_7 50u
 IB2_7 vdd7 ib2_7 50u
 RSP7 in_p t7_p 25
 RSN7 in_n t7_n 25
-XCTLE7 t7_p t7_n o7_p o7_n vdd7 vdd7 vdd7 ib1_7 ib2_7 vdd7 0 ctle
+XCTLE7 t7_p t7_n o7_p o7_n vdd7 vdd7 vdd7 0 ib1_7 ib2_7 vdd7 0 ctle
 XBUS7 o7_p o7_n s7_p s7_n vdd 0 bus_couple
 CL7_P s7_p 0 350f
 CL7_N s7_n 0 350f

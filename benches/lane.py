@@ -569,7 +569,7 @@ def plant_parameters(bench, full, table, dac, sense, ac):
                       + [round(table.offsets[k][1] * 1e3, 4) for k in range(4)] + [round(table.offset_err * 1e3, 4)],
         "noise_mv_rms": NOISE_RMS * 1e3,
         "sensitivity_mv": round(sense.sensitivity * 1e3, 4),
-        "cal_short_gain": round(ac.cal_gain, 5),
+        "cal_short_gain": float(f"{ac.cal_gain:.4g}"),
         "seed": 1,
     }
 

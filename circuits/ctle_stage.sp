@@ -1,5 +1,5 @@
 * ctle_stage: one Gm-TIA CTLE stage without inductor, non-inverting
-.subckt ctle_stage in_p in_n out_p out_n boost0 boost1 boost2 ibias vdd vss
+.subckt ctle_stage in_p in_n out_p out_n boost0 boost1 boost2 cal ibias vdd vss
 
 * bias
 * 50 uA flows into ibias and ends in the reference diode. Every mirror device has L = 0.5 um for
@@ -30,14 +30,39 @@ XMTP2   sp_n pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=8
 * 1.0 pF MIM (25.8 um square), large against the pair's gate, and 600 kohm rhigh (0.5 x 220 um)
 * to the replica bias. The replicas leave each tail about 0.25 V of drain headroom at 1.14 V.
 * Coupling corner 1 / (2 pi 600k x 1.05p) = 0.25 MHz.
-XCGN_P  in_p gn_p cap_cmim w=25.8u l=25.8u
+XCGN_P  in_p cn_p cap_cmim w=25.8u l=25.8u
 XRGN_P  vbn gn_p vss rhigh w=0.5u l=220u
-XCGN_N  in_n gn_n cap_cmim w=25.8u l=25.8u
+XCGN_N  in_n cn_n cap_cmim w=25.8u l=25.8u
 XRGN_N  vbn gn_n vss rhigh w=0.5u l=220u
-XCGP_P  in_p gp_p cap_cmim w=25.8u l=25.8u
+XCGP_P  in_p cp_p cap_cmim w=25.8u l=25.8u
 XRGP_P  vbp gp_p vss rhigh w=0.5u l=220u
-XCGP_N  in_n gp_n cap_cmim w=25.8u l=25.8u
+XCGP_N  in_n cp_n cap_cmim w=25.8u l=25.8u
 XRGP_N  vbp gp_n vss rhigh w=0.5u l=220u
+
+* input short for the offset trim
+* cal = 1 opens a series switch between each coupling cap and its gate and shorts the two gates of
+* each pair, so the pairs see no differential input while the line stays live. A short across the
+* pads would need well under 1 ohm against the line's 50 ohm. Here only the open switch's
+* capacitance reaches the gates, and the short holds them with a few hundred ohm, so about 0.07 %
+* of the line reaches the slicer bus (cal_short_gain, lane and model benches). The switches sit at
+* the gates' bias, near 1 V for the NMOS pair (PMOS switches) and near 0.25 V for the PMOS pair
+* (NMOS switches), so each has about 0.9 V of drive. Closed, a series switch is 200 to 320 ohm over
+* the corners. The switches of both stages cost about 4 % of h0 and 20 ps of delay at tt. The
+* second stage ties cal low.
+XSWN_P  cn_p cal gn_p vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XSWN_N  cn_n cal gn_n vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XSWP_P  cp_p cal_n gp_p vss sg13_lv_nmos w=6u l=0.13u ng=2
+XSWP_N  cp_n cal_n gp_n vss sg13_lv_nmos w=6u l=0.13u ng=2
+* wire estimate across each open switch, its two M1 leads side by side
+CFN_P   cn_p gn_p 1f
+CFN_N   cn_n gn_n 1f
+CFP_P   cp_p gp_p 1f
+CFP_N   cp_n gp_n 1f
+* gate shorts, 300 to 480 ohm
+XSHN    gn_p cal_n gn_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XSHP    gp_p cal gp_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XICN    cal_n cal vss vss sg13_lv_nmos w=0.5u l=0.13u
+XICP    cal_n cal vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * input pairs
 * Narrow on purpose (Vov about 0.3 V), so gm stays modest and the pair is linear over the line's
