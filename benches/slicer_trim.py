@@ -386,7 +386,7 @@ def control(vdd):
     # which is far more than one LSB at a code where the DAC's mismatch bunches up (the major carry),
     # so the ramp is laid out from RAMP_LOW to the largest such step and a margin. It runs a cycle
     # at a time, paused at each decision, and ends at the first cycle where every slicer decides a
-    # one.
+    # one, but not before the third, which the threshold's interpolation needs.
     c.append(f"let high = {RAMP_LOW}")
     for name, *_ in SLICERS:
         c += [f"let top = $dac_hi_{name} - $dac_lo_{name} + {RAMP_MARGIN}",
@@ -409,7 +409,7 @@ def control(vdd):
           f"tran 10p $&t_stop 0 {TMAX:.1e}",
           "let cycle = 0",
           "while cycle lt $ramp_cycles - 1",
-          f"  let ones = {ones}",
+          f"  let ones = {ones} * (cycle gt 1)",
           "  if ones gt 0",
           "    break",
           "  end",

@@ -349,6 +349,20 @@ def test_control_ramps_past_a_large_step_at_the_major_carry(tmp_path):
     assert st.parse_dac(text)["minus"] == pytest.approx(10e-3, abs=1e-6)
 
 
+def test_control_ramps_three_cycles_when_every_threshold_lies_in_the_first_step(tmp_path):
+    # trimmed at code 0 to thresholds of +0.3, +0.5 and +0.7 mV: every slicer decides a one at the
+    # ramp's second cycle (+1 mV), and the ramp still runs a third
+    offsets = {"plus": 0.3e-3, "minus": 0.5e-3, "error": 0.7e-3}
+    (records, final), text = run_stub(tmp_path, offsets)
+    assert final == {"plus": 0, "minus": 0, "error": 0}
+    window = st.parse_window(text)
+    assert window == (pytest.approx(-1e-3), pytest.approx(3e-3), 3)
+    vin, decisions, differentials = st.ramp_decisions(str(tmp_path / "ramp.txt"), 1.2, window)
+    for name, offset in offsets.items():
+        threshold = st.refined_threshold(vin, decisions[name], differentials[name])
+        assert threshold == pytest.approx(offset, abs=0.05e-3)
+
+
 def test_control_reaches_the_range_ends(tmp_path):
     (records, final), _ = run_stub(tmp_path, {"plus": 0.3, "minus": -0.3, "error": 0.0021})
     assert (final["plus"], final["minus"], final["error"]) == (-63, 64, 0)
