@@ -67,12 +67,11 @@ Review of the plan
      - Level checks and a loss-of-signal watch in DONE.
      - ``logic`` cases ``dead_channel`` and ``signal_lost`` (row ``logic_failures``).
    * - F6
-     - ``cal_short`` cannot null a transmitter that is still sending, and TRIM ran straight into ADAPT.
+     - ``cal_short`` left a live line at the slicers, and TRIM ran straight into ADAPT.
      - high
-     - TRIM waits for ``line_idle``; the S-curve width is checked; the plant leaks the line through
-       ``cal_short`` by its measured gain.
-     - ``logic`` case ``line_not_quiet`` (row ``logic_failures``);
-       ``tests/test_lane_bench.py::test_cal_short_gain_is_the_ratio_of_the_transfers``.
+     - ``cal_short`` opens the first CTLE stage's gates from the line and shorts them; TRIM waits
+       for ``line_idle``; S-curve width checked.
+     - Row ``live_trim``; ``logic`` case ``line_not_quiet``.
    * - F7
      - The slicers' input common mode was the TIA's trip point, where a StrongARM is slow.
      - high

@@ -1,8 +1,9 @@
 // Calibration sequencer, in clk_word. After start and the SoC's line_idle it trims the nine
-// slicers with the pads shorted (binary search to half ones, then an S-curve check), waits for data,
-// and adapts the error slicer's threshold by pattern-filtered sign-sign LMS to the level of a one
-// after a one and after a zero. h1 is their difference, and the DFE codes become trim +- h1. In DONE
-// the same loop keeps tracking h1 slowly and watches the levels for a loss of signal.
+// slicers with the CTLE input shorted (binary search to half ones, then an S-curve check), waits
+// for data, and adapts the error slicer's threshold by pattern-filtered sign-sign LMS to the level
+// of a one after a one and after a zero. h1 is their difference, and the DFE codes become
+// trim +- h1. In DONE the same loop keeps tracking h1 slowly and watches the levels for a loss of
+// signal.
 module rx_seq
   import rx_pkg::*;
 (

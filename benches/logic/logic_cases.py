@@ -190,7 +190,7 @@ class Bench:
                 "level11": signed(levels, 16) / 256, "level01": signed(levels >> 16, 16) / 256}
 
     async def start(self):
-        """Start with line_idle set, as the SoC does with its transmitter in electrical idle."""
+        """Start with line_idle set, as the SoC does before the trim."""
         await self.apb.write(WAIT, WAIT_TIMEOUT_WORDS)
         error = await self.apb.write(CTRL, 0b011)
         assert not error, "start refused"
@@ -333,7 +333,9 @@ async def trim_out_of_range(dut):
 
 @cocotb.test()
 async def line_not_quiet(dut):
-    bench = Bench(dut, case_parameters())
+    raw = case_parameters()
+    raw["cal_short_gain"] = 1.0
+    bench = Bench(dut, raw)
     await bench.reset()
     bench.plant.set_transmitter(True)
     status = await bench.calibrate()

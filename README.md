@@ -12,7 +12,7 @@ trim, then the DFE tap by sign-sign LMS on the error slicer) and checks PRBS7.
  0.9 Vppd  200fF ======================================= 200fF
  50R/side  |                                             |  rx_term -> ctle_stage -> ctle_stage -> bus_couple --+-- sbus (9 slicers)
                                                          |  100R rppd   Gm(N+P)+TIA  Gm(N+P)+TIA   (AC, 0.7 vdd) |
-  ck0..ck3 (600 MHz, bench) -> clk_buf x4 (equal loads)  cal_short                                               |
+  ck0..ck3 (600 MHz, bench) -> clk_buf x4 (equal loads)                cal_short                                 |
                                   |            +-----------------------------------------------------------------+
                                   v            v                 v                 v
                             slicer_pair[0]  slicer_pair[1]  slicer_pair[2]  slicer_pair[3]   err_slicer (phase 0)

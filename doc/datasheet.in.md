@@ -77,8 +77,11 @@ README (Registers).
 
 ## Training sequence
 
-The SoC writes the parameters, sets `line_idle` with its transmitter in electrical idle, and writes
-start. The sequencer then runs through these states, whose code is `STATUS[3:0]`:
+The SoC writes the parameters, sets `line_idle` and writes start. Its transmitter may be sending
+or in electrical idle: the trim is made behind `cal_short`, and the lane bench's row `live_trim`
+trains once on an idle line and once with PRBS7 sent through TRIM and compares the nine trims. The
+SoC clears `line_idle` once its transmitter sends. The sequencer runs through these states, whose
+code is `STATUS[3:0]`:
 
 {{states}}
 

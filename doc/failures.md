@@ -7,9 +7,9 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
 
 1. **A loss model with frequency-independent L and C could not be fitted.** R = Rdc + Rs sqrt(f) and
    G = w C tan(d) with constant L and C are not causal, and the branch fits missed the reactance by 4
-   to 20 %. We added the skin effect's internal inductance Rs sqrt(f) / w and a capacitance falling as
-   (f / 1.2 GHz)^(-2 d / pi), which a constant tan(d) requires. At 1.2 GHz the model equals the stated
-   equations.
+   to 20 %. The model now has the skin effect's internal inductance Rs sqrt(f) / w and a
+   capacitance falling as (f / 1.2 GHz)^(-2 d / pi), which a constant tan(d) requires. At 1.2 GHz
+   the model equals the stated equations.
 2. **A plain L-C ladder needed about 1,000 sections a leg.** The pulse error grows with the square of
    the section delay (2.6 % at 20 ps sections). Adjacent section inductors are now coupled with
    k = 0.1 and L / 1.2 a section, which cancels the second-order phase error.
@@ -76,8 +76,8 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
 1. **Switched-capacitor branch midpoints floated to a rail.** At the operating point the midpoints of
    the cap-switch-cap branches sat at 1.10 V (NMOS bank) and 0.06 V (PMOS bank), so the switches
    never turned on and code 6 gave 0.9 dB a stage. Two MIMs in series for the fixed cap also made a
-   singular matrix. We added 100 kohm rhigh bleeds from each midpoint to its source node and used a
-   single MIM for the fixed cap.
+   singular matrix. Each midpoint now has a 100 kohm rhigh bleed to its source node, and the fixed
+   cap is a single MIM.
 2. **The replica source resistor was about 5 x too small** (1 kohm for 5 kohm). The pair sources sat
    at 0.10 V and the tails lost headroom. It is now a 5 kohm rppd.
 3. **The first cut's gain was far too high.** The plateau was +7.4 dB at code 0, with an estimated
@@ -90,6 +90,19 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
 6. **Bench slips.** A measure reused the name of the code-3 gain vector, and the operating-point
    current was gone by the time the AC run printed it. The measure was renamed and the current is
    printed after the op.
+7. **`cal_short` left the line at the CTLE input.** It was a transmission gate (NMOS 4 um, PMOS
+   8 um) across the pads. At their 0.6 V common mode it is about 1 kohm beside the 100 ohm
+   termination, so the bus kept 0.90 (ff_hot) to 0.99 (ss_cold) of the line with `cal_short`
+   asserted (lane bench, schematic, commit 1c4e6d0). With PRBS7 sent through TRIM the trim followed
+   the live eye, and training ended in FAIL `line not quiet`, slicer 0, at all five corners, where
+   an idle line trained to DONE (`runs/live_trim.txt`). A gate at the pads small enough against
+   100 ohm would be millimetres wide: mid-rail, a kit transmission gate is about 74 kohm um at
+   ss_cold. The fix works behind the first stage's coupling capacitors, where each gate sits near a
+   rail and a switch has full drive: series switches open each gate from its capacitor, and a
+   switch shorts the two gates of each pair. 0.061 to 0.078 % of the line then reaches the bus, the
+   trims with PRBS7 sent lie within one code of the idle-line trims at every corner (row
+   `live_trim`), and the series switches cost about 4 % of h0 (the inner eye 8 to 14 mV at ss_hot
+   and ss_cold, lane bench at commit e07976e).
 
 ## Clocking and demux (`clk_buf`, `demux`)
 
@@ -269,6 +282,12 @@ showed them. A "scratch" run is a plain ngspice deck outside the committed bench
     outputs, latches and d ended each step 555 to 633 ps after the clock edge instead of at the
     783 ps read, ten time points earlier, but sample 1's search took 2729 Newton iterations instead
     of 2499. The latches settle late, so the read leaves little to cut, and the bench reads at 783 ps.
+
+12. **A ramp of two cycles failed the bench's own window.** With `cal_short` moved to the first CTLE
+    stage's gates the thresholds shifted by a fraction of a millivolt, and at tt mismatch samples 13
+    and 19 all three trimmed thresholds lay within the ramp's first step (-1 to +1 mV). The ramp
+    ended at its second cycle, and the window check, which the interpolation needs, rejected two
+    cycles. The ramp now runs at least three.
 
 ## Model library (`model/`)
 

@@ -48,8 +48,10 @@ asynchronous and bound the delay into each `rx_sync` and into the snapshot and p
 
 ## Calibration
 
-The SoC writes the parameters, sets `line_idle` with its transmitter in electrical idle, and writes
-start. The sequencer then runs through these states (the code is `STATUS[3:0]`):
+The SoC writes the parameters, sets `line_idle` and writes start. Its transmitter may be sending or
+in electrical idle, because `cal_short` opens the first CTLE stage's gates from the line for the trim.
+The SoC clears `line_idle` once its transmitter sends. The sequencer then runs through these states
+(the code is `STATUS[3:0]`):
 
 | code | state | what happens | next |
 |---|---|---|---|
@@ -71,8 +73,8 @@ slicers of a group are searched at once. A result of -63 or 64, or beyond the tr
 `trim out of range` with the slicer's index (0 to 3 the +h1 slicers of phases 0 to 3, 4 to 7 the
 -h1 slicers, 8 the error slicer). The S-curve is then checked k codes either side. At the code plus
 k at most `low` of the decisions may be ones, and at the code minus k at least `high`, else the
-result is FAIL `line not quiet` with the index. A live transmitter leaks through `cal_short`, and
-its eye makes the curve far wider than the noise does.
+result is FAIL `line not quiet` with the index: a short that lets the line through makes the curve
+as wide as the live eye, far wider than the noise does.
 
 **Waiting for data.** After TRIM the sequencer does not go straight to ADAPT. With h1 = 0 and an
 idle line the trimmed slicers turn noise into random bits, both levels would settle near 0 and the
@@ -182,7 +184,7 @@ code. Every case runs at `clk300` 3.334 ns and `pclk` 13.714 ns.
 | no_data | the SoC never clears `line_idle` | FAIL `no data` |
 | dead_channel | `line_idle` clears, no transmitter | FAIL `no signal` |
 | trim_out_of_range | slicer 6's offset at -1.1 x 64 steps | FAIL `trim out of range`, slicer 6 (`cal_fail_flagged`) |
-| line_not_quiet | the transmitter sends during trim | FAIL `line not quiet` |
+| line_not_quiet | the transmitter sends during trim through a short that passes the whole line (gain 1) | FAIL `line not quiet` |
 | clock_stop | `clk300` stops in ADAPT for 2,048 pclk cycles and restarts | FAIL `no clock` in STATUS while stopped and after; the sequencer in FAIL |
 | no_clock_at_start | start written before `clk300` runs | FAIL `no clock`, before and after the clock starts |
 | negative_h1 | the plant's h1 set to -55 mV | DONE with cp < cm in every phase, h1 within one step |
