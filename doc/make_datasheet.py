@@ -89,7 +89,8 @@ LANE_FIGURES = {
     "pda_random_eye_mv": ("PDA eye, random data (mV)", "model", 0),
     "dac_step_mv": ("DFE DAC step at the slicer input, in the lane (mV)", PAIR, 2),
     "sensitivity_mv": ("Smallest input retimed in time, 0.5 the least tried (mV)", PAIR, 2),
-    "sample_delay_ps": ("Sampling instant after the bench clock edge (ps)", PAIR, 0),
+    "sample_delay_ps": ("Sampling instant after the bench sine's rising mid-level crossing, "
+                        "two inverters before the ck pin (ps)", PAIR, 0),
     "front_end_plateau_gain_db": ("Front end fit at the chosen code, plateau gain (dB)", "model",
                                   1),
     "front_end_zero0_mhz": ("Front end fit, zero (MHz)", "model", 0),

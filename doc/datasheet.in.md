@@ -49,7 +49,7 @@ corner that matches it:
 | condition | value |
 |---|---|
 | Data rate | 2.4 Gb/s NRZ, UI 416.7 ps |
-| Clocks | four 600 MHz phases one UI apart, from the bench; clk300 out |
+| Clocks | four 600 MHz phases one UI apart, from the bench: each a 600 MHz sine that drives its `ck` pin through two kit inverters and 20 fF of wire; the sampling instant below is timed from the sine's rising mid-level crossing; clk300 out |
 | Reference | 50 uA into `iref` |
 | Channel | the project's 16 dB stripline and connector, 200 fF a pad side at both ends, 100 nF board coupling |
 

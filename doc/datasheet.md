@@ -56,7 +56,7 @@ corner that matches it:
 | condition | value |
 |---|---|
 | Data rate | 2.4 Gb/s NRZ, UI 416.7 ps |
-| Clocks | four 600 MHz phases one UI apart, from the bench; clk300 out |
+| Clocks | four 600 MHz phases one UI apart, from the bench: each a 600 MHz sine that drives its `ck` pin through two kit inverters and 20 fF of wire; the sampling instant below is timed from the sine's rising mid-level crossing; clk300 out |
 | Reference | 50 uA into `iref` |
 | Channel | the project's 16 dB stripline and connector, 200 fF a pad side at both ends, 100 nF board coupling |
 
@@ -246,7 +246,7 @@ chosen boost code.
 | PDA eye, random data (mV) | -184 | -238 | -167 | -46 | -84 | model |
 | DFE DAC step at the slicer input, in the lane (mV) | 2.99 | 2.87 | 2.87 | 3.05 | 3.07 | schematic, extracted slicer pair |
 | Smallest input retimed in time, 0.5 the least tried (mV) | 0.50 | 8.00 | 6.13 | 0.50 | 0.50 | schematic, extracted slicer pair |
-| Sampling instant after the bench clock edge (ps) | 292 | 373 | 388 | 228 | 226 | schematic, extracted slicer pair |
+| Sampling instant after the bench sine's rising mid-level crossing, two inverters before the ck pin (ps) | 292 | 373 | 388 | 228 | 226 | schematic, extracted slicer pair |
 | Front end fit at the chosen code, plateau gain (dB) | -7.0 | -6.7 | -9.3 | -10.0 | -10.1 | model |
 | Front end fit, zero (MHz) | 163 | 176 | 124 | 106 | 133 | model |
 | Front end fit, first pole (MHz) | 2114 | 1171 | 1571 | 2398 | 2067 | model |
