@@ -32,6 +32,8 @@ ROWS = {
         "energy": ("Analog energy, clock buffers included (pJ/bit)", PAIR, "lane", 2),
         "model_agreement": ("Model against transistors, inner eye height (%)",
                             "model and " + PAIR, "lane", 1),
+        "live_trim": ("Trims with PRBS7 sent through TRIM against an idle line's, largest "
+                      "difference (codes)", "logic on the model, from " + PAIR, "lane", 0),
         "model_voltage_margin": ("Voltage margin (mV)", "model", "model", 0),
         "model_timing_margin": ("Timing margin (UI)", "model", "model", 2),
         "model_h1_error": ("h1 applied by the logic against the pulse's (mV)", "model", "model", 1),

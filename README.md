@@ -25,7 +25,7 @@ trim, then the DFE tap by sign-sign LMS on the error slicer) and checks PRBS7.
 
 ## Results
 
-The figures below come from the CI run of 52bba51 (`bash .ci/run` on a clean clone, two cores,
+The figures below come from the CI run of 3a9157d (`bash .ci/run` on a clean clone, two cores,
 `runs/ci_signoff_run.txt`), and the datasheet (`doc/datasheet.md`) gives every figure with its
 source and run. "Schematic, extracted pair" means a transistor run in which the slicer pair of every
 phase is the drawn block's extraction and every other block is schematic. The lane carries PRBS7
@@ -35,22 +35,23 @@ each of the five corners.
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
 | Bit errors, PRBS7 through the 16 dB channel | 0 | 0 of 254 | every corner | schematic, extracted pair |
-| Inner conditional eye height at the slicer input | >= 40 mV | 236 mV | ss_cold | schematic, extracted pair |
+| Trims with PRBS7 sent through TRIM against an idle line's | <= 1 code | 1 code | ss_cold, ff_hot | RTL on the model, plant from schematic, extracted pair |
+| Inner conditional eye height at the slicer input | >= 40 mV | 223 mV | ss_cold | schematic, extracted pair |
 | Inner conditional eye width | >= 0.35 UI | 0.80 UI | ss_cold | schematic, extracted pair |
-| CTLE boost at 1.2 GHz, top code | >= 12 dB | 14.9 dB | ss_hot | schematic |
-| CTLE boost at 1.2 GHz, lowest code | <= 3 dB | 0.43 dB | ss_hot | schematic |
-| Residual slicer offset after trim, 30 mismatch samples | <= 12 mV | 10.2 mV (sigma before trim 11.2 mV) | tt, sample 26 | schematic, extracted pair |
+| CTLE boost at 1.2 GHz, top code | >= 12 dB | 15.0 dB | ss_hot | schematic |
+| CTLE boost at 1.2 GHz, lowest code | <= 3 dB | 0.41 dB | ss_hot | schematic |
+| Residual slicer offset after trim, 30 mismatch samples | <= 12 mV | 11.5 mV (sigma before trim 12.0 mV) | tt, sample 4 | schematic, extracted pair |
 | 20 mV resolved to rail | <= 700 ps | 369 ps | ss_cold | extracted pair |
-| Analog energy, clock buffers included | <= 12 pJ/bit | 4.89 pJ/bit | tt | schematic, extracted pair |
-| Model against transistors, inner eye height | <= 20 % | 9.9 % | ff_cold | model and schematic, extracted pair |
-| Model voltage margin / timing margin | >= 0 | 99.9 mV / 0.36 UI | ff_hot / ss_cold | model |
-| Applied h1 against the pulse's | <= 4 mV | 1.84 mV | tt | model |
+| Analog energy, clock buffers included | <= 12 pJ/bit | 4.90 pJ/bit | tt | schematic, extracted pair |
+| Model against transistors, inner eye height | <= 20 % | 7.2 % | ff_cold | model and schematic, extracted pair |
+| Model voltage margin / timing margin | >= 0 | 90.8 mV / 0.36 UI | ff_hot / ss_cold | model |
+| Applied h1 against the pulse's | <= 4 mV | 3.23 mV | ff_hot | model |
 | Hold margin of the DFE latches, retimer and demux | >= 0 | 158 ps | ff_cold | model |
 | Logic bench, failed cases / reset outputs X or Z | 0 / 0 | 0 of 12 / 0 | | RTL simulation |
 | Routed logic: setup / hold slack, violations | >= 0 / >= 0, 0 | +0.188 / +0.091 ns, 0 | slow and fast cells | routed logic |
 | Stretch: bit errors through the 19 dB channel | 0 | 0 of 254 | tt | schematic, extracted pair |
-| Stretch: vertical margin at 1e-12 | >= 15 mV | 86.7 mV | ff_hot | model |
-| In-lane threshold against its DAC (the project's own row) | <= 10 % | 12.9 % | ss_hot | schematic, extracted pair |
+| Stretch: vertical margin at 1e-12 | >= 15 mV | 81.2 mV | ff_hot | model |
+| In-lane threshold against its DAC (the project's own row) | <= 10 % | 12.3 % | ss_hot | schematic, extracted pair |
 
 Every row is met except the last, which is the project's own and stands in `signoff/pending` with its
 measured cause, so signoff's verdict is SIGNOFF OPEN and not a sign-off. The slicer pair's own
@@ -89,12 +90,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/
 prints), and that is not a sign-off. `signoff/slicer_pair.toml` holds the drawn slicer pair alone,
 with DRC, LVS and its resolve row.
 
-CI runs on two cores within 120 minutes. The CI run of 52bba51 took 1 h 27 min of wall time and 168
-CPU-minutes on two cores of a machine whose tt lane deck runs at 12.28 us a MOS and Newton iteration,
+CI runs on two cores within 120 minutes. The CI run of 3a9157d took 1 h 7 min of wall time and 129
+CPU-minutes on two cores of a machine whose tt lane deck runs at 9.43 us a MOS and Newton iteration,
 which is 88 minutes and 170 CPU-minutes on the reference scale of the architecture's cost plan
-(12.4 us, section 9.1). Each bench's share, measured and scaled, is in `runs/ci_budget.txt`. Three
-bench lines are over their budget (the model bench, the flow and the small benches), and each is an
-open item in `signoff/pending`.
+(12.4 us, section 9.1). Each bench's share, measured and scaled, is in `runs/ci_budget.txt`. Four
+bench lines are over their budget (slicer_trim, the model bench, the flow and the small benches), and
+each is an open item in `signoff/pending`.
 
 ## The model and lane benches
 
