@@ -119,7 +119,7 @@ LANE_PINS = {
     "iref": ("in", "50 uA reference current, flowing in"),
     "boost0..2": ("in", "CTLE boost code, 0 (least) to 7 (most)"),
     "cal_short": ("in", "1 opens the first CTLE stage's gates from the line and shorts each "
-                  "pair's gates together, for the offset trim; the line may be live"),
+                  "pair's gates together for the offset trim, which can then run on a live line"),
     "frc_en, frc_sel": ("in", "with frc_en at 1 every phase's DFE mux takes frc_sel in place of "
                         "the previous decision"),
     "cpK_0..6, cmK_0..6": ("in", "phase K's +h1 and -h1 slicer thresholds, 7-bit two's "

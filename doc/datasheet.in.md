@@ -49,7 +49,7 @@ corner that matches it:
 | condition | value |
 |---|---|
 | Data rate | 2.4 Gb/s NRZ, UI 416.7 ps |
-| Clocks | four 600 MHz phases one UI apart, from the bench: each a 600 MHz sine that drives its `ck` pin through two kit inverters and 20 fF of wire; the sampling instant below is timed from the sine's rising mid-level crossing; clk300 out |
+| Clocks | four 600 MHz phases one UI apart, from the bench, and clk300 out. Each phase is a 600 MHz sine that drives its `ck` pin through two kit inverters and 20 fF of wire, and the sampling instant below is timed from the sine's rising mid-level crossing. |
 | Reference | 50 uA into `iref` |
 | Channel | the project's 16 dB stripline and connector, 200 fF a pad side at both ends, 100 nF board coupling |
 
@@ -78,7 +78,7 @@ README (Registers).
 ## Training sequence
 
 The SoC writes the parameters, sets `line_idle` and writes start. Its transmitter may be sending
-or in electrical idle: the trim is made behind `cal_short`, and the lane bench's row `live_trim`
+or in electrical idle, because the trim is made behind `cal_short`. The lane bench's row `live_trim`
 trains once on an idle line and once with PRBS7 sent through TRIM and compares the nine trims. The
 SoC clears `line_idle` once its transmitter sends. The sequencer runs through these states, whose
 code is `STATUS[3:0]`:

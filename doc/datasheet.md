@@ -56,7 +56,7 @@ corner that matches it:
 | condition | value |
 |---|---|
 | Data rate | 2.4 Gb/s NRZ, UI 416.7 ps |
-| Clocks | four 600 MHz phases one UI apart, from the bench: each a 600 MHz sine that drives its `ck` pin through two kit inverters and 20 fF of wire; the sampling instant below is timed from the sine's rising mid-level crossing; clk300 out |
+| Clocks | four 600 MHz phases one UI apart, from the bench, and clk300 out. Each phase is a 600 MHz sine that drives its `ck` pin through two kit inverters and 20 fF of wire, and the sampling instant below is timed from the sine's rising mid-level crossing. |
 | Reference | 50 uA into `iref` |
 | Channel | the project's 16 dB stripline and connector, 200 fF a pad side at both ends, 100 nF board coupling |
 
@@ -70,7 +70,7 @@ The lane (`circuits/lane.sp`):
 | `ck0..3` | in | 600 MHz phases; phase k rises k UI after phase 0 |
 | `iref` | in | 50 uA reference current, flowing in |
 | `boost0..2` | in | CTLE boost code, 0 (least) to 7 (most) |
-| `cal_short` | in | 1 opens the first CTLE stage's gates from the line and shorts each pair's gates together, for the offset trim; the line may be live |
+| `cal_short` | in | 1 opens the first CTLE stage's gates from the line and shorts each pair's gates together for the offset trim, which can then run on a live line |
 | `frc_en`, `frc_sel` | in | with frc_en at 1 every phase's DFE mux takes frc_sel in place of the previous decision |
 | `cpK_0..6`, `cmK_0..6` | in | phase K's +h1 and -h1 slicer thresholds, 7-bit two's complement, about 3 mV a step |
 | `ce0..6` | in | error slicer (phase 0) threshold, about 6 mV a step |
@@ -136,7 +136,7 @@ README (Registers).
 ## Training sequence
 
 The SoC writes the parameters, sets `line_idle` and writes start. Its transmitter may be sending
-or in electrical idle: the trim is made behind `cal_short`, and the lane bench's row `live_trim`
+or in electrical idle, because the trim is made behind `cal_short`. The lane bench's row `live_trim`
 trains once on an idle line and once with PRBS7 sent through TRIM and compares the nine trims. The
 SoC clears `line_idle` once its transmitter sends. The sequencer runs through these states, whose
 code is `STATUS[3:0]`:

@@ -73,7 +73,7 @@ slicers of a group are searched at once. A result of -63 or 64, or beyond the tr
 `trim out of range` with the slicer's index (0 to 3 the +h1 slicers of phases 0 to 3, 4 to 7 the
 -h1 slicers, 8 the error slicer). The S-curve is then checked k codes either side. At the code plus
 k at most `low` of the decisions may be ones, and at the code minus k at least `high`, else the
-result is FAIL `line not quiet` with the index: a short that lets the line through makes the curve
+result is FAIL `line not quiet` with the index. A short that lets the line through makes the curve
 as wide as the live eye, far wider than the noise does.
 
 **Waiting for data.** After TRIM the sequencer does not go straight to ADAPT. With h1 = 0 and an
